@@ -1,0 +1,130 @@
+# =============================================================================
+# chain.py  decks of the whole converter on its bench
+# =============================================================================
+"""Deck text for the mdc top cell with the bench's sources, for signoff runs and for the main job."""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAVES = ("bias", "mop_core", "mop_fb", "trim_dac", "ota", "sc_int", "comparator", "clkgen")
+PARENTS = ("mop", "modulator", "mdc")
+PAIR_PATH = "xdut.xmop.xcore"
+VINT = ("xdut.xmod.ota_outp", "xdut.xmod.ota_outn")
+MOP_OUT = ("xdut.outp", "xdut.outn")
+CLOCK_S = 1e-6
+# The MOP's loop crosses over near 31 kHz, so its output takes about 20 us to settle once the
+# sampling switches start to load it. The integrator is held in reset for that long.
+RESET_CLOCKS = 20
+RESET_FALL_S = RESET_CLOCKS * CLOCK_S + 5e-9
+RESIDUAL_AFTER_S = 0.75 * CLOCK_S
+MID_CODE = 128
+SHIFTED_CODE = 112
+
+
+class ChainError(Exception):
+    pass
+
+
+def header_and_netlist():
+    """signoff's header and leaf netlist where it runs us, or the typical corner's from the kit."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        return [f'.include "{header}"', f'.include "{netlist}"']
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    return [f".lib {kit}/libs.tech/combined/sky130.lib.spice tt", ".temp 27", ".param vdd=1.8",
+            f'.include "{kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"',
+            *(f'.include "{ROOT}/cells/{leaf}.spice"' for leaf in LEAVES)]
+
+
+def netlist_text():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "\n".join((ROOT / "cells" / f"{leaf}.spice").read_text() for leaf in LEAVES)
+
+
+def decision_instants(reset_fall_s, clocks):
+    """Where bit holds the decision applied in each integration after the reset falls: mid-way
+    through each clock from the first full one, while clk is low and the latch holds."""
+    first = (int(reset_fall_s / CLOCK_S) + 0.5) * CLOCK_S
+    return [first + k * CLOCK_S for k in range(clocks)]
+
+
+def bits(code):
+    if not 0 <= code <= 255:
+        raise ChainError(f"trim code {code} is outside 0 to 255")
+    return [(code >> k) & 1 for k in range(8)]
+
+
+def bench(code, sensor_amps, reset_until_s):
+    """The bench around mdc: supplies, clock, references, trim pins, reset and the sensor."""
+    trim = "\n".join(f"vtrim{k}  trim{k}_in 0 {{vdd*{bit}}}\nxbuftrim{k} trim{k}_in 0 0 vbench vbench trim{k} sky130_fd_sc_hd__buf_2"
+                     for k, bit in enumerate(bits(code)))
+    fall = reset_until_s
+    return f"""
+* --- Supplies -----------------------------------------------------------------
+vvdd     vdd      0        {{vdd}}
+vbench   vbench   0        {{vdd}}
+
+* --- Clock from a 50 ohm source -------------------------------------------------
+vclk     clk_in   0        pulse(0 {{vdd}} 0 2n 2n {CLOCK_S / 2 - 2e-9:.6g} {CLOCK_S:.6g})
+rclk     clk_in   clk      50
+
+* --- References through 100 ohm with board decoupling ----------------------------
+vrefp    refp_in  0        0.98
+rrefp    refp_in  refp     100
+crefp    refp     0        10n
+vrefn    refn_in  0        0.82
+rrefn    refn_in  refn     100
+crefn    refn     0        10n
+vvcm     vcm_in   0        0.90
+rvcm     vcm_in   vcm      100
+cvcm     vcm      0        10n
+
+* --- Trim pins and reset through kit buffers ------------------------------------------
+{trim}
+vrst     rst_in   0        pwl(0 {{vdd}} {fall:.6g} {{vdd}} {fall + 2e-9:.6g} 0)
+xbufrst  rst_in   0 0 vbench vbench int_rst sky130_fd_sc_hd__buf_2
+
+* --- Sensor and bit load --------------------------------------------------------------
+isens    magp     magn     {sensor_amps:.9g}
+xbitload bit      0 0 vbench vbench bit_out sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 clk int_rst refp refn vcm {" ".join(f"trim{k}" for k in range(8))} bit magp magn mdc
+"""
+
+
+def deck(title, code, sensor_amps, reset_until_s, control):
+    lines = [title, *header_and_netlist(), *(f'.include "{ROOT}/cells/{parent}.spice"' for parent in PARENTS)]
+    return "\n".join(lines) + bench(code, sensor_amps, reset_until_s) + "\n.control\n" + control.strip() + "\n.endc\n.end\n"
+
+
+def _environment():
+    return os.environ | {"OMP_NUM_THREADS": "1"}
+
+
+def run(deck_text, folder, name):
+    """Run one deck in batch; returns the log text. Any ngspice error fails the run."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck_text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=_environment())
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    check(text, done.returncode, folder / f"{name}.log")
+    return text
+
+
+def start(deck_text, folder, name):
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck_text)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=_environment()), log
+
+
+def check(text, code, where):
+    bad = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if code != 0 or bad:
+        raise ChainError(f"ngspice failed (exit {code}): {bad[0] if bad else 'no message'}; see {where}")

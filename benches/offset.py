@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+# =============================================================================
+# offset.py  offset after trim over temperature and supply
+# =============================================================================
+"""One mismatch sample at one process corner: trim at 27 C and 1.8 V, then the residual offset at
+-40/27/125 C and 1.62/1.8/1.98 V, referred to the field with the gain of the same run.
+
+The integrator is held in reset, so the OTA output shows its own offset. The chain's offset at the
+modulator input is the MOP output offset plus (1 + Cref/Cin) times the OTA offset, because the
+running integrator sees the OTA offset on both capacitors. Prints residual_mt.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import chain
+import sensor
+import session
+import trim
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+TEMPERATURES = (-40.0, 27.0, 125.0)
+SUPPLIES = (1.62, 1.8, 1.98)
+CREF_OVER_CIN = 1.0
+FIELD_MT = 80.0
+
+
+class Bench:
+    """The converter held in reset, with its trim pins, supply, temperature and sensor under control."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        deck = chain.deck("Converter offset at DC, integrator in reset", chain.MID_CODE, 0.0, 1.0, "")
+        (self.folder / "offset.sp").write_text(deck)
+        self.spice = session.Session(self.folder / "offset.sp", self.folder / "offset.log")
+        self.vdd = TRIM_VDD
+        self.code = chain.MID_CODE
+        self.amps = 0.0
+
+    def set(self, code=None, vdd=None, temp=None, amps=None):
+        if vdd is not None:
+            self.vdd = vdd
+            for source in ("vvdd", "vbench"):
+                self.spice.command(f"alter {source} dc={vdd}")
+        if code is not None or vdd is not None:
+            self.code = self.code if code is None else code
+            for k, bit in enumerate(chain.bits(self.code)):
+                self.spice.command(f"alter vtrim{k} dc={self.vdd * bit}")
+        if temp is not None:
+            self.spice.command(f"option temp={temp}")
+        if amps is not None:
+            self.amps = amps
+            self.spice.command(f"alter isens dc={amps:.9g}")
+
+    def offset(self):
+        """Offset at the modulator input, in V."""
+        self.spice.operating_point()
+        mop = self.spice.scalar(f"v({chain.MOP_OUT[0]}) - v({chain.MOP_OUT[1]})")
+        ota = self.spice.scalar(f"v({chain.VINT[0]}) - v({chain.VINT[1]})")
+        return trim.input_offset(mop, ota, CREF_OVER_CIN)
+
+    def gm_sum(self):
+        self.spice.operating_point()
+        devices = sensor.main_pair(chain.netlist_text())
+        return sum(self.spice.scalar(vector) for vector in sensor.gm_vectors(devices, chain.PAIR_PATH))
+
+
+def measure(folder):
+    bench = Bench(folder)
+    bench.set(code=chain.MID_CODE, vdd=TRIM_VDD, temp=TRIM_TEMP, amps=0.0)
+    amps_per_mt = sensor.current(bench.gm_sum(), 1.0)
+    untrimmed = bench.offset()
+
+    def offset_at(code):
+        bench.set(code=code)
+        return bench.offset()
+
+    code, trimmed, tried = trim.search(offset_at)
+
+    bench.set(code=code, amps=amps_per_mt * FIELD_MT)
+    plus = bench.offset()
+    bench.set(amps=-amps_per_mt * FIELD_MT)
+    minus = bench.offset()
+    gain_mv_mt = (plus - minus) * 1e3 / (2 * FIELD_MT)
+    bench.set(amps=0.0)
+
+    residuals = {}
+    for temp in TEMPERATURES:
+        for vdd in SUPPLIES:
+            bench.set(temp=temp, vdd=vdd)
+            residuals[(temp, vdd)] = bench.offset()
+    worst = trim.worst(residuals.values())
+    where = next(key for key, value in residuals.items() if value == worst)
+    bench.spice.close()
+    return {"untrimmed_mv": untrimmed * 1e3, "trim_code": code, "codes_tried": len(tried), "trimmed_uv": trimmed * 1e6,
+            "gain_mv_mt": gain_mv_mt, "residual_mt": abs(trim.field_mt(worst, gain_mv_mt)),
+            "worst_temp": where[0], "worst_vdd": where[1]}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("offset: SIGNOFF_DIR is not set; run under signoff", flush=True)
+        return 1
+    try:
+        figures = measure(folder)
+    except (session.SpiceError, trim.TrimError, sensor.SensorError, chain.ChainError) as exc:
+        print(f"offset: {exc}", flush=True)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+* =============================================================================
+* bias.spice  beta-multiplier current reference with start-up
+* =============================================================================
+
+.subckt bias vdd vss ib_mop ib_ota
+
+* --- Reference core ----------------------------------------------------------
+* The wide side is eight copies of the reference unit, and its degeneration
+* resistor sets 5 uA in each branch.
+XMref     gate_n gate_n vss    vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ W/L=8 keeps VGS low at ss and -40 C
+XMwide1   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
+XMwide2   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
+XMwide3   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
+XMwide4   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
+XMwide5   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
+XMwide6   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
+XMwide7   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
+XMwide8   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
+XRdegen   degen  vss    vss        sky130_fd_pr__res_high_po   W=1  L=49  mult=1 m=1                                                                    $ about 16 kOhm for 5 uA at tt
+XMpdiode  gate_p gate_p vdd    vdd sky130_fd_pr__pfet_01v8_lvt L=4  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt and L=4 leave 0.6 V for the wide side at 1.62 V
+XMpmirror gate_n gate_p vdd    vdd sky130_fd_pr__pfet_01v8_lvt L=4  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ equal to the diode
+
+* --- Outputs -----------------------------------------------------------------
+XMmop1    ib_mop gate_p vdd    vdd sky130_fd_pr__pfet_01v8_lvt L=4  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two mirror units give 10 uA
+XMmop2    ib_mop gate_p vdd    vdd sky130_fd_pr__pfet_01v8_lvt L=4  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two mirror units give 10 uA
+XMota1    ib_ota gate_p vdd    vdd sky130_fd_pr__pfet_01v8_lvt L=4  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two mirror units give 10 uA
+XMota2    ib_ota gate_p vdd    vdd sky130_fd_pr__pfet_01v8_lvt L=4  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two mirror units give 10 uA
+
+* --- Start-up ----------------------------------------------------------------
+* While gate_n is low the weak pull-up raises kick and XMstart draws current
+* from gate_p into gate_n. Once the core runs, XMsense holds kick near vss,
+* XMstart is reverse biased and carries no current, and only the pull-up's
+* 0.06 uA (0.3 uA at ff and 125 C) remains.
+XMpull    kick   gate_n vdd    vdd sky130_fd_pr__pfet_01v8     L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak, standard VT so it nearly shuts when gate_n is up
+XMsense   kick   gate_n vss    vss sky130_fd_pr__nfet_01v8     L=1  W=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ ten times stronger than the pull-up
+XMstart   gate_p kick   gate_n vss sky130_fd_pr__nfet_01v8     L=1  W=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ start-up injector, microamps while kick is high
+
+* --- Wire loads --------------------------------------------------------------
+Cwire_gate_p gate_p vss 20f $ wire load estimate
+Cwire_gate_n gate_n vss 10f $ wire load estimate
+Cwire_degen  degen  vss 5f  $ wire load estimate
+Cwire_kick   kick   vss 5f  $ wire load estimate
+Cwire_ib_mop ib_mop vss 50f $ wire load estimate
+Cwire_ib_ota ib_ota vss 50f $ wire load estimate
+
+.ends bias

@@ -1,0 +1,45 @@
+* =============================================================================
+* clkgen.spice  non-overlapping two-phase clock with delayed phases
+* =============================================================================
+
+.subckt clkgen vdd vss clk p1 p1b p1d p1db p2 p2b p2d p2db cmp_clk
+
+* --- Input -------------------------------------------------------------------
+XINCLK   clk      vss vss vdd vdd clkb     sky130_fd_sc_hd__inv_1        $ minimum size, one gate load
+
+* --- Sampling phase, clk high ------------------------------------------------
+* p1 waits for p2d to fall, so no integrating switch is closed while sampling.
+* The delay cell is a clock delay buffer because the hvt L=0.5 bin inside
+* dlygate4sd3_1 stops the simulator at ss and -40 C.
+XNOR1    clkb p2d vss vss vdd vdd start1   sky130_fd_sc_hd__nor2_1       $ minimum size, one gate load
+XINP1B   start1   vss vss vdd vdd p1b      sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
+XINP1    p1b      vss vss vdd vdd p1       sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
+XDLY1    p1       vss vss vdd vdd late1    sky130_fd_sc_hd__clkdlybuf4s15_1 $ bottom-plate delay, L=0.15 only
+XINP1DB  late1    vss vss vdd vdd p1db     sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
+XINP1D   p1db     vss vss vdd vdd p1d      sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
+
+* --- Integrating phase, clk low ----------------------------------------------
+XNOR2    clk p1d  vss vss vdd vdd start2   sky130_fd_sc_hd__nor2_1       $ minimum size, one gate load
+XINP2B   start2   vss vss vdd vdd p2b      sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
+XINP2    p2b      vss vss vdd vdd p2       sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
+XDLY2    p2       vss vss vdd vdd late2    sky130_fd_sc_hd__clkdlybuf4s15_1 $ bottom-plate delay, L=0.15 only
+XINP2DB  late2    vss vss vdd vdd p2db     sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
+XINP2D   p2db     vss vss vdd vdd p2d      sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
+
+* --- Comparator clock --------------------------------------------------------
+* The comparator fires with p1d, after every integrating switch has opened.
+XINCMP   p1db     vss vss vdd vdd cmp_clk  sky130_fd_sc_hd__inv_1        $ minimum size, five gate loads
+
+* --- Wire loads --------------------------------------------------------------
+Cwire_p1       p1       vss  20f $ wire load estimate
+Cwire_p1b      p1b      vss  20f $ wire load estimate
+Cwire_p1d      p1d      vss  20f $ wire load estimate
+Cwire_p1db     p1db     vss  20f $ wire load estimate
+Cwire_p2       p2       vss  20f $ wire load estimate
+Cwire_p2b      p2b      vss  20f $ wire load estimate
+Cwire_p2d      p2d      vss  20f $ wire load estimate
+Cwire_p2db     p2db     vss  20f $ wire load estimate
+Cwire_cmp_clk  cmp_clk  vss  10f $ wire load estimate
+Cwire_clkb     clkb     vss  2f  $ wire load estimate
+
+.ends clkgen

@@ -1,0 +1,112 @@
+* =============================================================================
+* mop_core.spice  MAGFET-input folded-cascode amplifier core
+* =============================================================================
+
+.subckt mop_core vdd vss inp inn magp magn auxp auxn outp outn vcm ib sensep sensen
+
+* --- Bias --------------------------------------------------------------------
+XMB0     ib       ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=40    nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ ib diode, wide for low-VDSAT sinks
+XMB1     pbias    ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=20    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5 uA into the pmos diode
+XMB2     pbias    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pmos reference diode, 5 uA, L=4 for ro
+XMB3     pcas     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.5 uA for the pmos cascode bias
+XMB4     pcas     pcas     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=1     nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ narrow lvt diode sets magp about 0.3 V below vdd
+XMB5     ncas     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.5 uA for the nmos cascode bias
+XMB6     ncas     ncas     vss      vss  sky130_fd_pr__nfet_01v8 L=3    W=1     nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ narrow diode puts the sinks at about 0.13 V
+
+* --- MAGFET main pair --------------------------------------------------------
+* Four units per half, drains tied, kept separate for the common centroid.
+XMP0     magp     inp      tail     vss  sky130_fd_pr__nfet_01v8 L=20   W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 800 um2 per half for 0.17 mV rms, 4.7 uA
+XMP1     magp     inp      tail     vss  sky130_fd_pr__nfet_01v8 L=20   W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ MAGFET unit
+XMP2     magp     inp      tail     vss  sky130_fd_pr__nfet_01v8 L=20   W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ MAGFET unit
+XMP3     magp     inp      tail     vss  sky130_fd_pr__nfet_01v8 L=20   W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ MAGFET unit
+XMN0     magn     inn      tail     vss  sky130_fd_pr__nfet_01v8 L=20   W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 800 um2 per half for 0.17 mV rms, 4.7 uA
+XMN1     magn     inn      tail     vss  sky130_fd_pr__nfet_01v8 L=20   W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ MAGFET unit
+XMN2     magn     inn      tail     vss  sky130_fd_pr__nfet_01v8 L=20   W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ MAGFET unit
+XMN3     magn     inn      tail     vss  sky130_fd_pr__nfet_01v8 L=20   W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ MAGFET unit
+
+XMT0     tail     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 9.3 uA tail, VDSAT 0.06 V keeps it saturated at ss
+XMT1     tail     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tail unit
+XMT2     tail     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tail unit
+XMT3     tail     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tail unit
+
+* --- Offset trim pair --------------------------------------------------------
+* Split sinks with the degeneration between the sources, so the resistor
+* carries no bias current and costs no headroom.
+XAP0     magp     auxp     auxsp    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ main pair current density, one quarter of a half
+XAP1     magp     auxp     auxsp    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAP2     magp     auxp     auxsp    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAP3     magp     auxp     auxsp    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAN0     magn     auxn     auxsn    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ main pair current density, one quarter of a half
+XAN1     magn     auxn     auxsn    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAN2     magn     auxn     auxsn    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAN3     magn     auxn     auxsn    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAS0     auxsp    ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=5     nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux sink, one quarter of the tail per side
+XAS1     auxsn    ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=5     nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux sink, one quarter of the tail per side
+XRA0     auxsp    degen_1  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 190 kOhm sets the gm ratio to 0.0875
+XRA1     degen_1  degen_2  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
+XRA2     degen_2  degen_3  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
+XRA3     degen_3  degen_4  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
+XRA4     degen_4  degen_5  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
+XRA5     degen_5  degen_6  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
+XRA6     degen_6  degen_7  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
+XRA7     degen_7  degen_8  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
+XRA8     degen_8  degen_9  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
+XRA9     degen_9  auxsn    vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
+
+* --- Folded cascode ----------------------------------------------------------
+XMFP0    magp     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=18.4  nf=1 ad=5.336 as=5.336 pd=37.38 ps=37.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 10.8 uA, pair plus aux plus fold, W set for zero CM error
+XMFP1    firstp   pcas     magp     vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt cascode leaves headroom at 1.62 V
+XMFP2    firstp   ncas     sinkp    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 4.1 uA fold
+XMFP3    sinkp    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=20    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fold sink, whole current set by the cmfb
+XMFN0    magn     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=18.4  nf=1 ad=5.336 as=5.336 pd=37.38 ps=37.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 10.8 uA, pair plus aux plus fold, W set for zero CM error
+XMFN1    firstn   pcas     magn     vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt cascode leaves headroom at 1.62 V
+XMFN2    firstn   ncas     sinkn    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 4.1 uA fold
+XMFN3    sinkn    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=20    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fold sink, whole current set by the cmfb
+
+* --- Common-mode feedback ----------------------------------------------------
+* Two pairs compare each output with vcm. The sense side pulls current out of
+* the cmfb diode, so a high output common mode starves the fold sinks and lifts
+* the first stage. The sense gates are ports of their own, tied to the outputs
+* by the parent, so that a loop-gain bench can break the common-mode loop.
+XMC0     cmfb     sensep   cmtaila  vss  sky130_fd_pr__nfet_01v8 L=2    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ sense outp
+XMC1     cmref    vcm      cmtaila  vss  sky130_fd_pr__nfet_01v8 L=2    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference side
+XMC2     cmfb     sensen   cmtailb  vss  sky130_fd_pr__nfet_01v8 L=2    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ sense outn
+XMC3     cmref    vcm      cmtailb  vss  sky130_fd_pr__nfet_01v8 L=2    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference side
+XMC4     cmtaila  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.3 uA pair tail
+XMC5     cmtailb  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.3 uA pair tail
+XMC6     cmfb     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5 uA, twice the nominal diode current
+XMC7     cmfb     ncas     cmfbc    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cascode copies the sink drain voltage
+XMC8     cmfbc    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cmfb diode, 2.5 uA nominal, 1:2 to the sinks
+XMC9     cmref    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica source
+XMC10    cmref    ncas     cmrefc   vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica cascode
+XMC11    cmrefc   cmref    vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica diode matches the drain voltages
+
+* --- Output stages -----------------------------------------------------------
+XMOP0    outp     firstp   vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=12    nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA common source
+XMOP1    outp     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=64    nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA load, L=4 for gain
+XRZP     outp     millp    vss sky130_fd_pr__res_high_po W=1 L=30.2 mult=1 m=1 $ 10 kOhm nulling resistor
+XCCP     millp    firstp   sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7 MF=1 m=1 $ 3 pF Miller, 31 kHz loop crossover at gain 101
+XMON0    outn     firstn   vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=12    nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA common source
+XMON1    outn     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=64    nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA load, L=4 for gain
+XRZN     outn     milln    vss sky130_fd_pr__res_high_po W=1 L=30.2 mult=1 m=1 $ 10 kOhm nulling resistor
+XCCN     milln    firstn   sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7 MF=1 m=1 $ 3 pF Miller, 31 kHz loop crossover at gain 101
+
+* --- Wire loads --------------------------------------------------------------
+Cwire_magp    magp     vss 15f $ wire load estimate
+Cwire_magn    magn     vss 15f $ wire load estimate
+Cwire_tail    tail     vss 10f $ wire load estimate
+Cwire_firstp  firstp   vss 10f $ wire load estimate
+Cwire_firstn  firstn   vss 10f $ wire load estimate
+Cwire_outp    outp     vss 15f $ wire load estimate
+Cwire_outn    outn     vss 15f $ wire load estimate
+Cwire_cmfb    cmfb     vss 10f $ wire load estimate
+Cwire_cmref   cmref    vss 5f $ wire load estimate
+Cwire_pbias   pbias    vss 10f $ wire load estimate
+Cwire_pcas    pcas     vss 5f $ wire load estimate
+Cwire_ncas    ncas     vss 5f $ wire load estimate
+Cwire_auxsp   auxsp    vss 5f $ wire load estimate
+Cwire_auxsn   auxsn    vss 5f $ wire load estimate
+Cwire_sinkp   sinkp    vss 5f $ wire load estimate
+Cwire_sinkn   sinkn    vss 5f $ wire load estimate
+
+.ends mop_core

@@ -1,0 +1,89 @@
+=============================================================================
+design_review.rst  review findings of the converter plan
+=============================================================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete
+cases by hand. A second reading of the plan and the specification added cases S1 and S2. The table
+below gives each failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A sensor current of gm_sum x 12.4 uV/mT x B between magp and magn gives 2I/gm_half = 49.6 uV/mT
+       at the gates, so +80 mT puts 397 mV on a 160 mV reference and every gain reading saturates.
+     - Serious
+     - The bench sets I = (gm_sum/4) x 12.4 uV/mT x B.
+     - Closed-loop sensor test against a 0.992 mV gate source within 1% (tests/test_sensor_loop.py),
+       the unit test of the scale, and the gain_typical row.
+   * - R2
+     - With R1 between inp and inn the gain is 1 + 2R2/R1 = 201, and with no common-mode reference the
+       gates follow the outputs, so a start from 0 V at ss, -40 C and 1.62 V can hold the MOP dead.
+     - Serious
+     - R1 returns each input to vcm. The CMFB acts on the first stage with authority over the whole
+       folding current.
+     - bias_startup from all nodes at 0 V at -40 C and 1.62 V, mop_pm_common_mode and the gain rows.
+   * - R3
+     - The trim shift on top of +-80 mT lands at 151 mT, 117% of full scale, and the clipped
+       integrator moves the test gain by about 4%.
+     - Serious
+     - Field readings use the unshifted trim. The shift is read at 0 mT only, against the mean of the
+       two field readings. A change of tm_shift restarts the conversion.
+     - testmode_gain in the convert bench. The logic case that changes tm_shift mid-conversion comes
+       with the logic.
+   * - R4
+     - A reset-integrator DC reading counts the OTA offset once, while the running integrator counts
+       it on Cin and on Cref.
+     - Serious
+     - The offset bench weights the OTA offset by (1 + Cref/Cin). The OTA pair is sized for about
+       1 mV rms.
+     - offset_trimmed and the unit test of the weighting (tests/test_trim.py).
+   * - R5
+     - Bisection stops on one side of the zero and can leave a whole 4.41 mT code.
+     - Moderate
+     - The search compares the two codes around the zero and keeps the better.
+     - Unit test of the search on a known trim transfer, both slopes and both neighbours
+       (tests/test_trim.py), and offset_trimmed.
+   * - R6
+     - A weak-inversion aux pair spans only +-4.3 mV at -40 C, and its end steps shrink to a third,
+       so a part trimmed far from mid-code fails the 3% test-mode limit.
+     - Moderate
+     - The aux pair is degenerated with res_high_po at the main pair's current density.
+     - The trim-slope sweep outside CI (all 256 codes at each corner), recorded in the datasheet.
+   * - R7
+     - The output filter's loss was taken as f_s Cin Rf (1%), which is wrong for a filter that settles.
+     - Moderate
+     - Rf Cb is near 50 ns, so the residue Cin/(Cin + Cb) exp(-T1/tau) is negligible, and the model
+       takes it from the circuit values and the real phase lengths.
+     - model_agreement, once the model is built.
+   * - R8
+     - Seven chain readings a corner at 3 to 5 minutes each exceed the CI time.
+     - Moderate
+     - One convert bench makes the three readings a corner and prints every chain figure. Faults aim
+       at short benches.
+     - The CPU seconds a clock and each bench's CPU time, recorded in the README.
+   * - S1
+     - With the beta multiplier in its zero-current state, the feedback resistors alone pull the MOP
+       outputs to vcm in a few microseconds, so a time taken on the output common mode alone passes
+       with no block biased.
+     - Serious
+     - The start-up time ends only when the output common mode is within 20 mV of vcm and ib_mop,
+       ib_ota and the MOP supply current are within 10% of their operating-point values.
+     - bias_startup, and the unit tests of the start-up measurement (tests/test_startup_time.py).
+   * - S2
+     - A change of trim_in mid-conversion is not a restart, so the next code mixes two trims and can
+       send the trim search the wrong way.
+     - Serious
+     - Any change of trim_out, from trim_in or tm_shift, restarts the conversion, resets the
+       integrator and clears code_valid.
+     - Not built yet. The rule stands in the logic's description and on the pending list, with a
+       cocotb case that changes trim_in mid-conversion.

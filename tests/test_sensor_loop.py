@@ -1,0 +1,58 @@
+# =============================================================================
+# test_sensor_loop.py  sensor source against a gate source in the MOP
+# =============================================================================
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import chain
+import sensor
+
+FIELD_MT = 80.0
+GATE_VOLTS = 0.992e-3
+
+
+def deck(sensor_amps, gate_volts, control):
+    kit_lines = chain.header_and_netlist()
+    return "\n".join(["Sensor scale against a gate source", *kit_lines, f"""
+vvdd   vdd     0   1.8
+vrefp  refp    0   0.98
+vrefn  refn    0   0.82
+vvcm   vcm     0   0.90
+xbias  vdd 0 ib_mop ib_ota bias
+xload  ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac   vdd 0 refp refn 0 0 0 0 0 0 0 vdd dac mid trim_dac
+xcore  vdd 0 gate inn magp magn dac mid outp outn vcm ib_mop outp outn mop_core
+xfb    outp outn inp inn vcm 0 mop_fb
+vgate  gate inp {gate_volts:.9g}
+isens  magp magn {sensor_amps:.9g}
+.control
+{control}
+.endc
+.end
+"""])
+
+
+def run(tmp_path, name, text):
+    (tmp_path / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    chain.check(done.stdout, done.returncode, tmp_path / f"{name}.sp")
+    return done.stdout
+
+
+def output(text):
+    return sensor.read_values(text, ["vout"])[0]
+
+
+def test_sensor_at_80_mt_matches_gate_source(tmp_path):
+    vectors = sensor.gm_vectors(sensor.main_pair(chain.netlist_text()), "xcore")
+    probe = "op\nlet vout = v(outp) - v(outn)\nprint vout\n" + "\n".join(f"print {v}" for v in vectors)
+    base = run(tmp_path, "base", deck(0.0, 0.0, probe))
+    amps = sensor.current(sum(sensor.read_values(base, vectors)), FIELD_MT)
+
+    from_sensor = output(run(tmp_path, "sensor", deck(amps, 0.0, probe))) - output(base)
+    from_gate = output(run(tmp_path, "gate", deck(0.0, GATE_VOLTS, probe))) - output(base)
+
+    assert from_gate == pytest.approx(0.0992, rel=0.02)
+    assert from_sensor == pytest.approx(from_gate, rel=0.01)
