@@ -8,8 +8,9 @@ CONFIG  ?= signoff/mdc.toml
 CORNER  ?= tt_27C_1v80
 BENCH   ?= mop_loop
 FIELD   ?= 50
+RUN     ?= latest
 
-.PHONY: test unit signoff bench convert tables crossings clean
+.PHONY: test unit signoff bench convert tables clean
 
 # --- Tests -------------------------------------------------------------------
 test: unit
@@ -29,7 +30,7 @@ convert:
 
 # --- Datasheet tables ---------------------------------------------------------------
 tables:
-	$(PYTHON) tools/tables.py build/signoff/mdc/report.json doc/results.md
+	$(PYTHON) tools/tables.py build/signoff/mdc/spec/values.csv doc/results.md --run $(RUN)
 
 clean:
 	rm -rf build

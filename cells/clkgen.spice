@@ -9,12 +9,14 @@ XINCLK   clk      vss vss vdd vdd clkb     sky130_fd_sc_hd__inv_1        $ minim
 
 * --- Sampling phase, clk high ------------------------------------------------
 * p1 waits for p2d to fall, so no integrating switch is closed while sampling.
-* The delay cell is a clock delay buffer because the hvt L=0.5 bin inside
-* dlygate4sd3_1 stops the simulator at ss and -40 C.
+* The delay cells are clock delay buffers because the hvt L=0.5 bin inside
+* dlygate4sd3_1 stops the simulator at ss and -40 C. Two in series keep the
+* plate order at ff, where one left a 1.2% gain error.
 XNOR1    clkb p2d vss vss vdd vdd start1   sky130_fd_sc_hd__nor2_1       $ minimum size, one gate load
 XINP1B   start1   vss vss vdd vdd p1b      sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
 XINP1    p1b      vss vss vdd vdd p1       sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
-XDLY1    p1       vss vss vdd vdd late1    sky130_fd_sc_hd__clkdlybuf4s15_1 $ bottom-plate delay, L=0.15 only
+XDLY1A   p1       vss vss vdd vdd mid1     sky130_fd_sc_hd__clkdlybuf4s15_1 $ bottom-plate delay, L=0.15 only
+XDLY1B   mid1     vss vss vdd vdd late1    sky130_fd_sc_hd__clkdlybuf4s15_1 $ second stage, about 1 ns in all
 XINP1DB  late1    vss vss vdd vdd p1db     sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
 XINP1D   p1db     vss vss vdd vdd p1d      sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
 
@@ -22,7 +24,8 @@ XINP1D   p1db     vss vss vdd vdd p1d      sky130_fd_sc_hd__inv_1        $ minim
 XNOR2    clk p1d  vss vss vdd vdd start2   sky130_fd_sc_hd__nor2_1       $ minimum size, one gate load
 XINP2B   start2   vss vss vdd vdd p2b      sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
 XINP2    p2b      vss vss vdd vdd p2       sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
-XDLY2    p2       vss vss vdd vdd late2    sky130_fd_sc_hd__clkdlybuf4s15_1 $ bottom-plate delay, L=0.15 only
+XDLY2A   p2       vss vss vdd vdd mid2     sky130_fd_sc_hd__clkdlybuf4s15_1 $ bottom-plate delay, L=0.15 only
+XDLY2B   mid2     vss vss vdd vdd late2    sky130_fd_sc_hd__clkdlybuf4s15_1 $ second stage, about 1 ns in all
 XINP2DB  late2    vss vss vdd vdd p2db     sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
 XINP2D   p2db     vss vss vdd vdd p2d      sky130_fd_sc_hd__inv_1        $ minimum size, soft edges save CPU time
 

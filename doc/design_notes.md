@@ -1,0 +1,43 @@
+# Coomag design notes
+
+Each design failure met while building the converter is kept here with its cause and its fix.
+Figures are from the schematic at the corner named.
+
+## 1. MOP
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The tail sink of the main pair fell into triode at 20 uA a half. | The long-L nfet_01v8 needs about 0.80 V of VGS at that current, which leaves the tail below its VDSAT with the gates at vcm. | The pair runs at about 4.7 uA a half, and the ib diode is wide, so the sinks keep about 0.1 V of margin at ss, -40 C and 1.62 V. |
+| The common-mode loop could not be opened at the output ports. | The CMFB sensed the outputs inside mop_core, so a break at the ports left its loop closed. | The CMFB sense gates are ports of their own (sensep, sensen), tied to the outputs in the mop parent and placed on the load side of the break in the loop bench. |
+| The output common mode sat 22 mV above vcm. | Channel-length modulation in the top sources and the CMFB diode. | L = 4 PMOS mirrors, a cascoded CMFB diode and a trimmed top-source width bring it within 2 mV. |
+| A 16-code trim shift read -3.8% at ss and +3.1% at ff against typical, past the 3% test-mode limit. | The degeneration resistor set half of the aux pair's transconductance, and gm_main x R moves with the corners. | See section 4. |
+| The residual offset after trim reached 27.8 mT in one of ten samples at tt. | The folding loads carry more current than the main pair and their mismatch refers to the input almost one to one, so the untrimmed offset is about 1 mV rms and its drift over temperature scales with it. | See section 4. |
+
+## 2. Bias and trim DAC
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The PMOS mirror of the beta multiplier ran out of headroom at 1.62 V. | A standard pfet_01v8 needs 1.3 to 1.4 V of VSG at 5 uA and long L. | The mirror and its outputs are pfet_01v8_lvt. |
+| The ss model stopped with "Pclm not positive" on the start-up pull-up. | A pfet_01v8 of W = 0.42 um and L = 20 um lies outside the model's valid range. | The pull-up is W = 0.5 um. |
+| The ff, 125 C transient stopped with "timestep too small" at 1.6 ps. | Two stacked pull-ups left a floating internal node. | One pull-up device. |
+| NMOS lvt tap switches measured 47 MOhm for taps near 0.98 V at ss, -40 C and 1.62 V. | Too little gate overdrive with the source near 1 V and the body effect. | The tap switches are pfet_01v8_lvt, 44 kOhm at 0.98 V and 129 kOhm at 0.82 V in the same corner. |
+
+## 3. Chain benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first chain transient took 1.42 CPU s a clock against a bound of 0.7. | 388 MOSFETs of the trim DAC and about 5.5 Newton iterations a timepoint. The sparse solver's factorisation took a fifth of the time. | KLU brought it to 0.96 s and device bypass to 0.66 s, with no other change. See the README for the recorded figures. |
+| A 64-clock reading at 37 mT read 4.5% low, a 256-clock one about 1% low. | The integrator was released 3 us after the start, while the MOP output was still settling from the sampling switches' load with its 31 kHz loop. The first 16 clocks saw an input 20% low. | The integrator is held in reset for 20 clocks before a reading. |
+| The convert command failed with "unknown subckt" on the trim buffers. | A command bench's netlist holds only the cells that it lists and the kit cells they use, and no leaf uses buf_2. | The benches list sky130_fd_sc_hd__buf_2 among their cells. |
+
+## 4. Modulator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The OTA's operating point found a dead state with inputs and outputs at 0 V. | The CMFB reference side could not pull the first stage out of cut-off. | The vcm side of the CMFB sinks from the first-stage nodes while the sensing side drives the loads. |
+| The OTA had no headroom at 1.62 V. | pfet_01v8 loads need 1.37 to 1.45 V of VSG at 5 uA. | Wide pfet_01v8_lvt loads and output devices. |
+| ngspice stopped at ss, -40 C with "Dsub negative". | The hvt L = 0.5 um bin inside dlygate4sd3_1 fails the model check there. | The delayed phases use clkdlybuf4s15_1. |
+| The OTA's common-mode phase margin was 45.7 degrees. | The CMFB mirror pole sat close to the crossover. | Cc from 1 to 2 pF and the mirror at L = 1 um, giving 62 to 76 degrees. |
+| The OTA gain was 57.6 dB at ff, 125 C. | Short output devices. | Output devices at L = 2 um and sinks at L = 4 um, giving 64.8 dB. |
+| The transmission gates measured 10.4 kOhm at 0.82 V at ss. | A W = 1 um lvt nfet. | W = 2 um, giving 7.2 kOhm. |
+| After that change ff showed a 1.25% gain error. | The bottom-plate delay became too short for the wider switches' charge. | Two delay buffers in series for each delayed phase. |
