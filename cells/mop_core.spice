@@ -30,35 +30,30 @@ XMT2     tail     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    
 XMT3     tail     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tail unit
 
 * --- Offset trim pair --------------------------------------------------------
-* Split sinks with the degeneration between the sources, so the resistor
-* carries no bias current and costs no headroom.
-XAP0     magp     auxp     auxsp    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ main pair current density, one quarter of a half
-XAP1     magp     auxp     auxsp    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
-XAP2     magp     auxp     auxsp    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
-XAP3     magp     auxp     auxsp    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
-XAN0     magn     auxn     auxsn    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ main pair current density, one quarter of a half
-XAN1     magn     auxn     auxsn    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
-XAN2     magn     auxn     auxsn    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
-XAN3     magn     auxn     auxsn    vss  sky130_fd_pr__nfet_01v8 L=20   W=2.5   nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
-XAS0     auxsp    ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=5     nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux sink, one quarter of the tail per side
-XAS1     auxsn    ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=5     nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux sink, one quarter of the tail per side
-XRA0     auxsp    degen_1  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 190 kOhm sets the gm ratio to 0.0875
-XRA1     degen_1  degen_2  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
-XRA2     degen_2  degen_3  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
-XRA3     degen_3  degen_4  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
-XRA4     degen_4  degen_5  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
-XRA5     degen_5  degen_6  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
-XRA6     degen_6  degen_7  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
-XRA7     degen_7  degen_8  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
-XRA8     degen_8  degen_9  vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
-XRA9     degen_9  auxsn    vss sky130_fd_pr__res_high_po W=1 L=57.4 mult=1 m=1 $ 19 kOhm unit
+* The pair has the main pair's L and current density at 0.875 of its width, so
+* gm_aux/gm_main is 0.875 by geometry at every corner. The DAC swings the gates
+* by only +-8 mV, which keeps the plain pair linear. The tail units are W=8.75
+* because a W=5 unit falls in another model bin and carries 10% less current
+* per um than the W=10 main tail units.
+XAP0     magp     auxp     auxtail  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 0.875 of a main unit, 2 uA
+XAP1     magp     auxp     auxtail  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAP2     magp     auxp     auxtail  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAP3     magp     auxp     auxtail  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAN0     magn     auxn     auxtail  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 0.875 of a main unit, 2 uA
+XAN1     magn     auxn     auxtail  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAN2     magn     auxn     auxtail  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAN3     magn     auxn     auxtail  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux unit
+XAT0     auxtail  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 0.875 of a main tail unit, 8.1 uA in all
+XAT1     auxtail  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux tail unit
+XAT2     auxtail  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux tail unit
+XAT3     auxtail  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux tail unit
 
 * --- Folded cascode ----------------------------------------------------------
-XMFP0    magp     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=18.4  nf=1 ad=5.336 as=5.336 pd=37.38 ps=37.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 10.8 uA, pair plus aux plus fold, W set for zero CM error
+XMFP0    magp     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=23.6  nf=1 ad=6.844 as=6.844 pd=47.78 ps=47.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 13.8 uA, pair plus aux plus fold, W set for zero CM error
 XMFP1    firstp   pcas     magp     vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt cascode leaves headroom at 1.62 V
 XMFP2    firstp   ncas     sinkp    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 4.1 uA fold
 XMFP3    sinkp    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=20    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fold sink, whole current set by the cmfb
-XMFN0    magn     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=18.4  nf=1 ad=5.336 as=5.336 pd=37.38 ps=37.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 10.8 uA, pair plus aux plus fold, W set for zero CM error
+XMFN0    magn     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=23.6  nf=1 ad=6.844 as=6.844 pd=47.78 ps=47.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 13.8 uA, pair plus aux plus fold, W set for zero CM error
 XMFN1    firstn   pcas     magn     vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt cascode leaves headroom at 1.62 V
 XMFN2    firstn   ncas     sinkn    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 4.1 uA fold
 XMFN3    sinkn    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=20    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fold sink, whole current set by the cmfb
@@ -104,8 +99,7 @@ Cwire_cmref   cmref    vss 5f $ wire load estimate
 Cwire_pbias   pbias    vss 10f $ wire load estimate
 Cwire_pcas    pcas     vss 5f $ wire load estimate
 Cwire_ncas    ncas     vss 5f $ wire load estimate
-Cwire_auxsp   auxsp    vss 5f $ wire load estimate
-Cwire_auxsn   auxsn    vss 5f $ wire load estimate
+Cwire_auxtail auxtail  vss 10f $ wire load estimate
 Cwire_sinkp   sinkp    vss 5f $ wire load estimate
 Cwire_sinkn   sinkn    vss 5f $ wire load estimate
 
