@@ -85,7 +85,7 @@ cvcm     vcm      0        10n
 
 * --- Trim pins and reset through kit buffers ------------------------------------------
 {trim}
-vrst     rst_in   0        pwl(0 {{vdd}} {fall:.6g} {{vdd}} {fall + 2e-9:.6g} 0)
+vrst     rst_in   0        pwl(0 {{vdd}} {fall:.12g} {{vdd}} {fall + 2e-9:.12g} 0)
 xbufrst  rst_in   0 0 vbench vbench int_rst sky130_fd_sc_hd__buf_2
 
 * --- Sensor and bit load --------------------------------------------------------------

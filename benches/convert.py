@@ -27,7 +27,7 @@ FIELD_MT = 80.0
 
 # Field equivalent of the 16-code trim shift, fixed once from the typical corner's readings
 # (tt_27C_1v80, signoff run of the convert bench recorded in the README).
-TESTMODE_FACTOR_MT = -71.807
+TESTMODE_FACTOR_MT = -69.712
 
 # Typical conversion gain, for turning a reading into a field in the main job.
 TYPICAL_GAIN_MV_MT = 1.240

@@ -55,14 +55,15 @@ class Bench:
             self.spice.command(f"alter isens dc={amps:.9g}")
 
     def offset(self):
-        """Offset at the modulator input, in V."""
-        self.spice.operating_point()
+        """Offset at the modulator input, in V. Only the MOP and the OTA in reset are read, so a
+        comparator latch left undecided by a transient operating point does not matter."""
+        self.spice.operating_point(allow_transient=True)
         mop = self.spice.scalar(f"v({chain.MOP_OUT[0]}) - v({chain.MOP_OUT[1]})")
         ota = self.spice.scalar(f"v({chain.VINT[0]}) - v({chain.VINT[1]})")
         return trim.input_offset(mop, ota, CREF_OVER_CIN)
 
     def gm_sum(self):
-        self.spice.operating_point()
+        self.spice.operating_point(allow_transient=True)
         devices = sensor.main_pair(chain.netlist_text())
         return sum(self.spice.scalar(vector) for vector in sensor.gm_vectors(devices, chain.PAIR_PATH))
 
@@ -96,7 +97,7 @@ def measure(folder):
     bench.spice.close()
     return {"untrimmed_mv": untrimmed * 1e3, "trim_code": code, "codes_tried": len(tried), "trimmed_uv": trimmed * 1e6,
             "gain_mv_mt": gain_mv_mt, "residual_mt": abs(trim.field_mt(worst, gain_mv_mt)),
-            "worst_temp": where[0], "worst_vdd": where[1]}
+            "worst_temp": where[0], "worst_vdd": where[1], "transient_ops": bench.spice.fallbacks}
 
 
 def main():

@@ -40,9 +40,10 @@ class Session:
     ERRORS = ("error", "fatal", "simulation(s) aborted", "timestep too small", "no such vector")
 
     def __init__(self, deck, log):
-        self.log = open(log, "a")
+        self.log = open(log, "a", buffering=1)
         self.lines = []
         self.exited = False
+        self.fallbacks = 0
         self._print = _PRINT(self._on_print)
         self._status = _STATUS(lambda text, ident, user: 0)
         self._exit = _EXIT(self._on_exit)
@@ -76,10 +77,16 @@ class Session:
             raise SpiceError(f"ngspice, after '{text}': {said[0]}")
         return self.lines[start:]
 
-    def operating_point(self):
-        said = self.command("op")
-        if any("transient op" in line.lower() or "gmin stepping failed" in line.lower() and "source stepping" in line.lower() for line in said):
-            raise SpiceError("the operating point did not converge directly")
+    def operating_point(self, allow_transient=False):
+        """Run op. ngspice falls back to a transient op when stepping fails, which can leave a latch
+        undecided. Benches that read only linear nodes may accept it; it is counted either way."""
+        said = [line.lower() for line in self.command("op")]
+        if any("transient op" in line for line in said):
+            if not allow_transient:
+                raise SpiceError("the operating point did not converge directly")
+            if not any("transient op finished successfully" in line for line in said):
+                raise SpiceError("the transient operating point did not finish")
+            self.fallbacks += 1
 
     def scalar(self, expression, name="probe_value"):
         self.command(f"let {name} = {expression}")

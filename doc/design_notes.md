@@ -41,3 +41,13 @@ Figures are from the schematic at the corner named.
 | The OTA gain was 57.6 dB at ff, 125 C. | Short output devices. | Output devices at L = 2 um and sinks at L = 4 um, giving 64.8 dB. |
 | The transmission gates measured 10.4 kOhm at 0.82 V at ss. | A W = 1 um lvt nfet. | W = 2 um, giving 7.2 kOhm. |
 | After that change ff showed a 1.25% gain error. | The bottom-plate delay became too short for the wider switches' charge. | Two delay buffers in series for each delayed phase. |
+
+## 5. Trim path
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A 16-code trim shift read -3.8% at ss and +3.1% at ff against typical. | Half of the degenerated aux pair's transconductance came from the resistor, and gm_main x R moves with the corners. | The aux pair is undegenerated, at the main pair's current density and 0.875 of its width, so its gm ratio is set by geometry. The DAC string spans 16 mV through end resistors, so one code is 62.5 uV at the aux gates and 54.7 uV at the input. The DC shift now lies within 0.3% of typical at ss and ff. |
+| An aux tail of W = 5 um units ran 10% light. | W = 5 um falls in another model bin than the W = 10 um main tail units. | W = 8.75 um units in the same bin. |
+| The DAC span ratio moved 0.55% at ff with W = 1 um end resistors. | Their share of head resistance differs from the string units'. | W = 1.5 um end resistors, where the corner's poly width shift offsets it. |
+| Code steps of 4 to 8% appeared at every 8-code boundary at 125 C. | Switch junction leakage into the 1.1 MOhm string. | Each selector level is reflected by the next higher bit, so the leakage moves smoothly with the code. |
+| Start-up at ss went from 2.9 to 32.7 us. | The aux gates charge through the DAC's 1.1 MOhm taps for about 25 us, and until then the CMFB cannot absorb the aux tail current. | See the MOP notes. |
