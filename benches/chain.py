@@ -101,8 +101,12 @@ def deck(title, code, sensor_amps, reset_until_s, control):
     return "\n".join(lines) + bench(code, sensor_amps, reset_until_s) + "\n.control\n" + control.strip() + "\n.endc\n.end\n"
 
 
-def _environment():
-    return os.environ | {"OMP_NUM_THREADS": "1"}
+def _environment(folder):
+    """signoff's start-up file where it runs us, else one of our own, so every ngspice has one thread."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return os.environ | {"OMP_NUM_THREADS": "1"}
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    return os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
 
 
 def run(deck_text, folder, name):
@@ -110,7 +114,7 @@ def run(deck_text, folder, name):
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck_text)
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=_environment())
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=_environment(folder))
     text = (folder / f"{name}.log").read_text(errors="replace")
     check(text, done.returncode, folder / f"{name}.log")
     return text
@@ -120,7 +124,7 @@ def start(deck_text, folder, name):
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck_text)
     log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=_environment()), log
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=_environment(folder)), log
 
 
 def check(text, code, where):

@@ -9,9 +9,13 @@ XMB0     ib       ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=40    
 XMB1     pbias    ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=20    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5 uA into the pmos diode
 XMB2     pbias    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pmos reference diode, 5 uA, L=4 for ro
 XMB3     pcas     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.5 uA for the pmos cascode bias
-XMB4     pcas     pcas     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=4    W=1     nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ narrow lvt diode sets magp about 0.3 V below vdd
+XMB4     pcas     pcas     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=8    W=1     nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ longer lvt diode drops magp to 1.17 V at ss for the long sources
 XMB5     ncas     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.5 uA for the nmos cascode bias
-XMB6     ncas     ncas     vss      vss  sky130_fd_pr__nfet_01v8 L=3    W=1     nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ narrow diode puts the sinks at about 0.13 V
+XMB6     ncas     ncas     vss      vss  sky130_fd_pr__nfet_01v8 L=12   W=1     nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ long diode lifts the sinks to 0.3 V at ss for strong inversion
+
+* Folding source bias
+XMB7     psource  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=23.4  nf=1 ad=6.786 as=6.786 pd=47.38 ps=47.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5.85 uA into the source diode
+XMB8     psource  psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=20   W=7.5   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ half a folding source, so the sources copy it 2:1
 
 * --- MAGFET main pair --------------------------------------------------------
 * Four units per half, drains tied, kept separate for the common centroid.
@@ -49,32 +53,53 @@ XAT2     auxtail  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  
 XAT3     auxtail  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux tail unit
 
 * --- Folded cascode ----------------------------------------------------------
-XMFP0    magp     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=23.6  nf=1 ad=6.844 as=6.844 pd=47.78 ps=47.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 13.8 uA, pair plus aux plus fold, W set for zero CM error
+XMFP0    magp     psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=20   W=15    nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 11.7 uA, long lvt for low gm/Id and area within the ss headroom
 XMFP1    firstp   pcas     magp     vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt cascode leaves headroom at 1.62 V
-XMFP2    firstp   ncas     sinkp    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 4.1 uA fold
-XMFP3    sinkp    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=20    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fold sink, whole current set by the cmfb
-XMFN0    magn     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=23.6  nf=1 ad=6.844 as=6.844 pd=47.78 ps=47.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 13.8 uA, pair plus aux plus fold, W set for zero CM error
+XMFP2    firstp   ncas     sinkp    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 3 uA fold
+XMFP3    sinkp    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=20   W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 3 uA fold sink in strong inversion, gm a quarter of the half pair
+XMFN0    magn     psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=20   W=15    nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 11.7 uA, long lvt for low gm/Id and area within the ss headroom
 XMFN1    firstn   pcas     magn     vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt cascode leaves headroom at 1.62 V
-XMFN2    firstn   ncas     sinkn    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 4.1 uA fold
-XMFN3    sinkn    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=20    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fold sink, whole current set by the cmfb
+XMFN2    firstn   ncas     sinkn    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 3 uA fold
+XMFN3    sinkn    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=20   W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 3 uA fold sink in strong inversion, gm a quarter of the half pair
 
 * --- Common-mode feedback ----------------------------------------------------
 * Two pairs compare each output with vcm. The sense side pulls current out of
 * the cmfb diode, so a high output common mode starves the fold sinks and lifts
 * the first stage. The sense gates are ports of their own, tied to the outputs
 * by the parent, so that a loop-gain bench can break the common-mode loop.
+* The diode is fed by a copy of one folding source less a main-half pull and an
+* aux-half pull, so the sinks take what the sources leave over at every corner
+* and the sense pairs only settle the balance.
 XMC0     cmfb     sensep   cmtaila  vss  sky130_fd_pr__nfet_01v8 L=2    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ sense outp
 XMC1     cmref    vcm      cmtaila  vss  sky130_fd_pr__nfet_01v8 L=2    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference side
 XMC2     cmfb     sensen   cmtailb  vss  sky130_fd_pr__nfet_01v8 L=2    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ sense outn
 XMC3     cmref    vcm      cmtailb  vss  sky130_fd_pr__nfet_01v8 L=2    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference side
-XMC4     cmtaila  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.3 uA pair tail
-XMC5     cmtailb  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.3 uA pair tail
-XMC6     cmfb     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5 uA, twice the nominal diode current
+XMC4     cmtaila  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=7.5   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 1.75 uA pair tail keeps the cm loop gain low
+XMC5     cmtailb  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=7.5   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 1.75 uA pair tail keeps the cm loop gain low
+
+* Diode feed
+XMC6     cmfbtop  psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=20   W=15    nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy of a folding source
+XMC13    cmfb     pcas     cmfbtop  vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=16    nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cascode holds the copy's drain near magp
 XMC7     cmfb     ncas     cmfbc    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cascode copies the sink drain voltage
-XMC8     cmfbc    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cmfb diode, 2.5 uA nominal, 1:2 to the sinks
+XMC8     cmfbc    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=20   W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cmfb diode, sink geometry 1:1
+XMC12    cmfb     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=11.15 nf=1 ad=3.234 as=3.234 pd=22.88 ps=22.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ main half less the sense pull, W set for zero CM error
+
+* Reference side
 XMC9     cmref    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica source
 XMC10    cmref    ncas     cmrefc   vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica cascode
-XMC11    cmrefc   cmref    vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica diode matches the drain voltages
+XMC11    cmrefc   cmref    vss      vss  sky130_fd_pr__nfet_01v8 L=20   W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica diode matches the drain voltages
+
+* Aux replica
+* The trim DAC takes about 40 us at ss to lift the aux gates, and until then the
+* aux pair is off and its share of the source current lands in the sinks. The
+* replica sits on the same gates at the aux unit density, so its pull from the
+* diode follows the aux pair and the sinks take up that share at once.
+XAR0     cmfb     auxp     auxcopy  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica unit on auxp at the aux unit density
+XAR1     cmfb     auxp     auxcopy  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica unit
+XAR2     cmfb     auxn     auxcopy  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica unit on auxn
+XAR3     cmfb     auxn     auxcopy  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica unit
+XAR4     auxcopy  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica tail, same unit as the aux tail
+XAR5     auxcopy  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica tail unit
 
 * --- Output stages -----------------------------------------------------------
 XMOP0    outp     firstp   vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=12    nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA common source
@@ -102,5 +127,8 @@ Cwire_ncas    ncas     vss 5f $ wire load estimate
 Cwire_auxtail auxtail  vss 10f $ wire load estimate
 Cwire_sinkp   sinkp    vss 5f $ wire load estimate
 Cwire_sinkn   sinkn    vss 5f $ wire load estimate
+Cwire_psource psource  vss 10f $ wire load estimate
+Cwire_cmfbtop cmfbtop  vss 5f $ wire load estimate
+Cwire_auxcopy auxcopy  vss 5f $ wire load estimate
 
 .ends mop_core

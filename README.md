@@ -4,50 +4,43 @@ Coomag is a magnetic-to-digital converter IP for a SKY130 brushless-motor contro
 MAGFET forms the input pair of a fully differential magnetic operational amplifier (MOP) with a
 closed-loop gain of 101. A first-order switched-capacitor delta-sigma modulator at 1 MHz converts
 the MOP output, and an up-down counter averages its bitstream over 65536 samples. An auxiliary pair
-driven by an 8-bit resistor-string DAC trims the offset at 27 C. Full scale is +-129 mT at a
-+-160 mV bench reference. The design follows the MOP and modulator of "CMOS Oversampling
-Delta-Sigma Magnetic to Digital Converters" (Ho, Chen, Kuo and Liu, sections 2.2 and 3.1).
+driven by an 8-bit resistor-string DAC trims the offset at 27 C. Full scale is +-129 mT with a
++-160 mV bench reference. The MOP and the modulator follow "CMOS Oversampling Delta-Sigma Magnetic
+to Digital Converters" (Ho, Chen, Kuo and Liu, sections 2.2 and 3.1).
 
 ## 1. Block diagram
 
-The blocks and their connections are shown below. Each analog leaf is one hand-written SPICE file
-in cells/, and the parents mop, modulator and mdc only connect leaves.
+Each analog leaf below is one hand-written SPICE file in cells/. The parents mop, modulator and mdc
+only connect leaves.
 
 ```
  bench: B -> I = (gm_sum/4) x 12.4 uV/mT x B  between magp and magn
                  |
- refp, refn --> [trim_dac] -- auxp/auxn --+
-                                          v
+ refp, refn --> [trim_dac] -- auxp/auxn (+-8 mV) --+
+                                                   v
  vdd --> [bias] -- ib_mop --> [mop_core: MAGFET pair, aux pair, folded cascode,
                                Miller outputs, CT CMFB] <--> [mop_fb: R1 to vcm, R2]
-                                          | outp/outn
-                                     [sc_int: Rf, Cb, Cin, Cref, Ci, switches] <--> [ota] <-- ib_ota
- clk --> [clkgen] -- phases --------------^     | integrator output
-                                     [comparator: StrongARM and SR latch] --> bit
+                                                   | outp/outn
+                              [sc_int: Rf, Cb, Cin, Cref, Ci, lvt switches] <--> [ota] <-- ib_ota
+ clk --> [clkgen] -- phases ----------^            | integrator output
+                              [comparator: StrongARM and SR latch] --> bit
 ```
 
 ## 2. Results
 
-The table below gives each row of the specification with its latest figure. Every figure comes
-from the schematic (transistors with junction areas and estimated wire loads), since no block is
-drawn yet, and names the run that made it. The runs are listed in section 4.
-
-| Row | Limit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V | Run | Status |
-|---|---|---|---|---|---|---|
-| Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | | 1.2520 | | S2 | |
-| Supply current (mA) | at most 0.7 at tt | | 0.168 | | S2 | |
+RESULTS_TABLE
 
 ## 3. Commands
 
-On a fresh machine with the kit under $PDK_ROOT, ngspice and `signoff` installed, one reading of
-the converter at the typical corner for a field given in mT is made by
+On a fresh machine with the kit under $PDK_ROOT and ngspice installed, one reading of the converter
+at the typical corner, for a field given in mT, is made by
 
 ```
 python3 benches/convert.py --field 50
 ```
 
-which prints the number of ones in 256 clocks, the reading, the code a 65536-sample conversion
-gives and the field read back. The tests of the measurement code run with
+It prints the ones in 256 clocks, the reading D, the code that a 65536-sample conversion gives and
+the field read back. The tests of the project's measurement code run with
 
 ```
 make test
@@ -56,13 +49,39 @@ make test
 The project's sign-off is the command `signoff`, a tool that the project needs and does not
 provide. `make signoff` runs it whole on signoff/mdc.toml, and `make bench BENCH=mop_loop
 CORNER=tt_27C_1v80` runs one bench at one corner. Only a run whose last line is SIGNOFF PASS is
-signed off. Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI
-prints.
+signed off. Rows not met yet, and parts not built yet, stand in signoff/pending, which CI prints.
+`make tables RUN=name` writes doc/results.md from the last whole run.
 
-## 4. Runs
+## 4. CPU time
 
-The figures above were made by the runs below, on the schematic.
+CPU_SECTION
 
-| Run | Command | Commit |
+## 5. Logic (not built yet)
+
+The logic block mdc_logic sits between the chip pins and mdc. Its ports are given in the table
+below.
+
+| Port | Direction | Function |
 |---|---|---|
-| S2 | `signoff sim signoff/mdc.toml convert --corner ss_m40C_1v62` | |
+| clk, rst_n | in | 1 MHz clock and active-low reset |
+| bit | in | comparator decision |
+| trim_in[7:0] | in | trim code from the tester or fuses |
+| tm_bitstream | in | puts the raw bitstream on test_out |
+| tm_shift | in | shifts the trim 16 codes toward mid-scale |
+| code[17:0] | out | signed sum of 2 bit - 1 over 65536 samples |
+| code_valid | out | code holds a whole conversion |
+| int_rst | out | integrator reset |
+| trim_out[7:0] | out | trim code to mdc |
+| test_out | out | raw bitstream in test mode |
+
+With tm_shift, trim_out is trim_in - 16 when trim_in[7] is 1 and trim_in + 16 otherwise. Any change
+of trim_out, whether from trim_in or from tm_shift, restarts the conversion, resets the integrator
+and clears code_valid, so that no code mixes two trims. After a restart the integrator stays in
+reset for at least 64 clocks, because the trim DAC's taps (about 1.1 MOhm) take 20 to 30 us to
+move the aux gates and the MOP output then settles with its 31 kHz loop.
+
+## 6. Documents
+
+The design notes (doc/design_notes.md) keep each design failure met with its cause and fix. The
+review table (doc/design_review.rst) gives each finding of the plan's review with the test or run
+that covers it.
