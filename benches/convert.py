@@ -26,11 +26,11 @@ CLOCKS = 256
 FIELD_MT = 80.0
 
 # Field equivalent of the 16-code trim shift, fixed once from the typical corner's readings
-# (tt_27C_1v80, signoff run of the convert bench recorded in the README).
-TESTMODE_FACTOR_MT = -69.712
+# (run C2 in the README: signoff sim of the convert bench at tt_27C_1v80, schematic).
+TESTMODE_FACTOR_MT = -70.435
 
-# Typical conversion gain, for turning a reading into a field in the main job.
-TYPICAL_GAIN_MV_MT = 1.240
+# Typical conversion gain of run C2, for turning a reading into a field in the main job.
+TYPICAL_GAIN_MV_MT = 1.2518
 
 
 class ConvertError(Exception):
@@ -51,9 +51,10 @@ def reading_deck(name, field_mt, code, amps_per_mt, clocks=CLOCKS):
     reset = chain.RESET_FALL_S
     stop = chain.decision_instants(reset, clocks)[-1] + chain.RESIDUAL_AFTER_S + 0.05 * chain.CLOCK_S
     vint_p, vint_n = chain.VINT
-    # KLU and device bypass cut the CPU time a clock by about half, with the same decisions.
+    # KLU cuts the CPU time a clock by a third. Device bypass would halve it again, but it lets the
+    # initial operating point converge falsely (aux gates at vdd), so it stays off.
     control = f"""
-option klu bypass=1
+option klu
 save v(bit) v({vint_p}) v({vint_n}) i(vvdd)
 tran 10n {stop:.6g} 0 20n
 meas tran idd_avg avg i(vvdd) from={reset:.6g} to={stop - 0.05 * chain.CLOCK_S:.6g}

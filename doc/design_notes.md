@@ -10,8 +10,11 @@ Figures are from the schematic at the corner named.
 | The tail sink of the main pair fell into triode at 20 uA a half. | The long-L nfet_01v8 needs about 0.80 V of VGS at that current, which leaves the tail below its VDSAT with the gates at vcm. | The pair runs at about 4.7 uA a half, and the ib diode is wide, so the sinks keep about 0.1 V of margin at ss, -40 C and 1.62 V. |
 | The common-mode loop could not be opened at the output ports. | The CMFB sensed the outputs inside mop_core, so a break at the ports left its loop closed. | The CMFB sense gates are ports of their own (sensep, sensen), tied to the outputs in the mop parent and placed on the load side of the break in the loop bench. |
 | The output common mode sat 22 mV above vcm. | Channel-length modulation in the top sources and the CMFB diode. | L = 4 PMOS mirrors, a cascoded CMFB diode and a trimmed top-source width bring it within 2 mV. |
-| A 16-code trim shift read -3.8% at ss and +3.1% at ff against typical, past the 3% test-mode limit. | The degeneration resistor set half of the aux pair's transconductance, and gm_main x R moves with the corners. | See section 4. |
-| The residual offset after trim reached 27.8 mT in one of ten samples at tt. | The folding loads carry more current than the main pair and their mismatch refers to the input almost one to one, so the untrimmed offset is about 1 mV rms and its drift over temperature scales with it. | See section 4. |
+| A 16-code trim shift read -3.8% at ss and +3.1% at ff against typical, past the 3% test-mode limit. | The degeneration resistor set half of the aux pair's transconductance, and gm_main x R moves with the corners. | See section 5. |
+| The residual offset after trim reached 27.8 mT in one of ten samples at tt, and 77.6 mT once the larger aux pair was in. | The fold sinks (W = 20 um, L = 2 um, moderate inversion) and the folding sources referred their VT mismatch to the input with a sensitivity of about 1.6 each, so the untrimmed offset was 1.7 to 2 mV rms, and its drift over temperature and supply scales with it. | Long-L strong-inversion loads: lvt folding sources of L = 20 um on their own bias, fold sinks of L = 20 um at 3 uA with the cascode bias raised. The sensitivities fell to 0.56 and 0.26, the input offset to about 0.5 mV rms, and the worst residual to 8.7 mT at tt. |
+| With the DAC's slow taps, start-up at ss took 32.7 us. | Until the aux gates charged, the aux pair was off, and its 4 uA a side was more than the CMFB could take up, so the output common mode sat 90 mV low. | A replica of the aux pair draws its current from the CMFB node, so the sinks take up the aux share whether the aux pair conducts or not. Start-up is 2.8 us at ss. |
+| The common-mode error spread from -12 to +2 mV after the folding sources became lvt devices. | The CMFB diode was fed from the old pbias mirror, which no longer tracked the sources. | The diode is fed from an exact copy of one folding source, cascoded so that its drain sits near magp. |
+| A first aux replica of two units caused a 39 mV bump at 40 us and a start-up of 43.9 us at ss. | Twice the aux current density, so it turned on behind the aux pair. | Four units on two tail units, at the aux pair's density. |
 
 ## 2. Bias and trim DAC
 
@@ -26,7 +29,9 @@ Figures are from the schematic at the corner named.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The first chain transient took 1.42 CPU s a clock against a bound of 0.7. | 388 MOSFETs of the trim DAC and about 5.5 Newton iterations a timepoint. The sparse solver's factorisation took a fifth of the time. | KLU brought it to 0.96 s and device bypass to 0.66 s, with no other change. See the README for the recorded figures. |
+| The first chain transient took 1.42 CPU s a clock against a bound of 0.7. | 388 MOSFETs of the trim DAC and about 5.5 Newton iterations a timepoint. The sparse solver's factorisation took a fifth of the time. | KLU brought it to 0.96 s. Device bypass brought it to 0.66 s but was later dropped (next line). The bound is not met; see the README. |
+| Readings at ss read 3.9% low with a +7% test-mode error, and their input wandered by 15% between 32-clock windows. | With device bypass on, the transient's initial operating point converged falsely through true gmin stepping: the aux gates sat at vdd and refp 47 mV low, and the 1 MOhm DAC taps took tens of microseconds to recover. | Device bypass is off. The operating point then converges by dynamic gmin stepping to the right state. |
+| A larger truncation tolerance (trtol = 20) saved 40% of the CPU time. | It moved the typical gain by 0.7% and the trim shift by 1.8%, which is too much for the 2% model agreement and the 3% test-mode limit. | Not used. |
 | A 64-clock reading at 37 mT read 4.5% low, a 256-clock one about 1% low. | The integrator was released 3 us after the start, while the MOP output was still settling from the sampling switches' load with its 31 kHz loop. The first 16 clocks saw an input 20% low. | The integrator is held in reset for 20 clocks before a reading. |
 | The convert command failed with "unknown subckt" on the trim buffers. | A command bench's netlist holds only the cells that it lists and the kit cells they use, and no leaf uses buf_2. | The benches list sky130_fd_sc_hd__buf_2 among their cells. |
 
@@ -50,4 +55,4 @@ Figures are from the schematic at the corner named.
 | An aux tail of W = 5 um units ran 10% light. | W = 5 um falls in another model bin than the W = 10 um main tail units. | W = 8.75 um units in the same bin. |
 | The DAC span ratio moved 0.55% at ff with W = 1 um end resistors. | Their share of head resistance differs from the string units'. | W = 1.5 um end resistors, where the corner's poly width shift offsets it. |
 | Code steps of 4 to 8% appeared at every 8-code boundary at 125 C. | Switch junction leakage into the 1.1 MOhm string. | Each selector level is reflected by the next higher bit, so the leakage moves smoothly with the code. |
-| Start-up at ss went from 2.9 to 32.7 us. | The aux gates charge through the DAC's 1.1 MOhm taps for about 25 us, and until then the CMFB cannot absorb the aux tail current. | See the MOP notes. |
+| Start-up at ss went from 2.9 to 32.7 us. | The aux gates charge through the DAC's 1.1 MOhm taps for about 25 us, and until then the CMFB cannot absorb the aux tail current. | See section 1. |
