@@ -21,6 +21,7 @@ import numpy as np
 import chain
 import reading
 import sensor
+import wrdata
 
 CLOCKS = 256
 FIELD_MT = 80.0
@@ -66,9 +67,7 @@ wrdata {name}.data vbit vint
 
 
 def decode(folder, name, reset, vdd, clocks=CLOCKS):
-    table = np.loadtxt(Path(folder) / f"{name}.data", ndmin=2)
-    if table.shape[1] != 4:
-        raise ConvertError(f"{name}.data has {table.shape[1]} columns, not 4")
+    table = wrdata.read(Path(folder) / f"{name}.data", 4)
     times, bit, vint = table[:, 0], table[:, 1], table[:, 3]
     instants = chain.decision_instants(reset, clocks)
     signs = reading.decisions(reading.sample(times, bit, instants), vdd)
@@ -154,7 +153,7 @@ def main(argv=None):
             if not folder:
                 raise ConvertError("SIGNOFF_DIR is not set: run under signoff, or give --field")
             signoff_run(folder, float(os.environ["SIGNOFF_VDD"]))
-    except (ConvertError, chain.ChainError, reading.ReadingError, sensor.SensorError, OSError, ValueError) as error:
+    except (ConvertError, chain.ChainError, reading.ReadingError, sensor.SensorError, wrdata.TableError, OSError, ValueError) as error:
         print(f"convert: {error}", flush=True)
         return 1
     return 0

@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+import wrdata
+
 
 class MeasurementError(Exception):
     pass
@@ -22,17 +24,12 @@ class MeasurementError(Exception):
 
 def read_complex(path, count):
     """Frequency and `count` complex vectors from an ngspice wrdata file (x re im per vector)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} is not a numeric table: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 3 * count:
-        raise MeasurementError(f"{path} holds {table.shape[1]} columns in {table.shape[0]} rows, not {3 * count} columns")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path} holds a value that is not finite")
+        table = wrdata.read(path, 3 * count)
+    except wrdata.TableError as error:
+        raise MeasurementError(str(error)) from None
+    if table.shape[0] < 2:
+        raise MeasurementError(f"{path} holds fewer than two frequencies")
     frequency = table[:, 0]
     vectors = [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(count)]
     for k in range(1, count):

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+import wrdata
+
 CM_WINDOW_V = 0.020
 CURRENT_WINDOW = 0.10
 SUPPLY_SHARE = 0.90
@@ -28,17 +30,10 @@ class StartupError(Exception):
 
 def read_pairs(path, names):
     """The x column and one column a name from an ngspice wrdata file of real vectors (x y pairs)."""
-    path = Path(path)
-    if not path.is_file():
-        raise StartupError(f"{path} is missing")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise StartupError(f"{path} is not a numeric table: {error}") from None
-    if table.shape[1] != 2 * len(names):
-        raise StartupError(f"{path} holds {table.shape[1]} columns, not {2 * len(names)} for {', '.join(names)}")
-    if not np.all(np.isfinite(table)):
-        raise StartupError(f"{path} holds a value that is not finite")
+        table = wrdata.read(path, 2 * len(names))
+    except wrdata.TableError as error:
+        raise StartupError(str(error)) from None
     return table[:, 0], {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
 
 

@@ -57,8 +57,12 @@ below gives each failing case, its severity, the fix and the test or run that co
      - A weak-inversion aux pair spans only +-4.3 mV at -40 C, and its end steps shrink to a third,
        so a part trimmed far from mid-code fails the 3% test-mode limit.
      - Moderate
-     - The aux pair is degenerated with res_high_po at the main pair's current density.
-     - The trim-slope sweep outside CI (all 256 codes at each corner), recorded in the datasheet.
+     - The plan's degenerated pair was built first and missed the test-mode limit at ss and ff.
+       The aux pair is now undegenerated, at the main pair's current density and 0.875 of its
+       width, driven with +-8 mV from a DAC string that spans 16 mV.
+     - testmode_gain in the convert bench at every corner. A sweep of all 256 codes at the three
+       corners, run outside CI before the make target exists, kept every step within 1.9% of the
+       mid-code step. The make target stands on the pending list.
    * - R7
      - The output filter's loss was taken as f_s Cin Rf (1%), which is wrong for a filter that settles.
      - Moderate

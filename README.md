@@ -54,9 +54,44 @@ signed off. Rows not met yet, and parts not built yet, stand in signoff/pending,
 
 ## 4. CPU time
 
-CPU_SECTION
+A convert reading is 277 clocks of the whole chain at transistor level (20 in reset, 256 counted,
+one for the residual). The bound for the chain's time budget is 0.7 CPU s a clock. It is not met.
+The table below gives each step taken to cut the cost, with the run that measured it. Runs D1 to
+D4 are a 20-clock or 50-clock reading deck at typical, alone or beside other runs as noted, and
+C3 is one whole reading by the main job with nothing else running.
 
-## 5. Logic (not built yet)
+| Step | CPU s a clock | Run | Kept |
+|---|---|---|---|
+| First chain, one ngspice thread, sparse solver | 1.42 | D1, 20 clocks | |
+| KLU solver | 0.96 | D2, 20 clocks | yes |
+| KLU and device bypass | 0.66 | D3, 20 clocks | no: false operating points, see the design notes |
+| KLU, device bypass and a truncation tolerance of 20 | 0.54 (0.89 without the tolerance, same load) | D4, 256 clocks beside two other runs | no: gain moved 0.7% |
+| Final chain (larger trim and MOP), KLU | 1.51 | C3, 256 clocks alone | yes |
+
+The final chain costs more than the first one because the trim path gained its decoder's XOR
+reflection, the aux pair its replica and the DAC its end resistors, and because device bypass was
+dropped. The trim DAC's 324 switches and their decoder remain the largest share, so a cheaper
+selector is the next step. The bound stands open in signoff/pending.
+
+The CPU time of each bench in the CI run is given in the table below, from the listing that CI
+prints after the sign-off run (seconds a run folder, each ngspice on one thread).
+
+CI_TIMES
+
+## 5. Runs
+
+Every figure in this file names one of the runs below. All of them simulate the schematic
+(transistors with junction areas and estimated wire loads), since no block is drawn yet.
+
+| Run | What was run | Commit |
+|---|---|---|
+| D1 to D3 | the convert bench's reading deck, shortened to 20 clocks, run by `ngspice -b` with the solver options named | work tree before 0f6d14a |
+| D4 | `signoff sim signoff/mdc.toml convert --corner tt_27C_1v80` on a copy with the options named | 8c0e811 |
+| C2 | `signoff sim signoff/mdc.toml convert --corner X` for each of the three corners | 22d1149, before its test-mode factor was written |
+| C3 | `python3 benches/convert.py --field 80`, alone on the machine | 22d1149 |
+| R1 | `bash .ci/run` with an empty HOME in a clean clone | 22d1149 |
+
+## 6. Logic (not built yet)
 
 The logic block mdc_logic sits between the chip pins and mdc. Its ports are given in the table
 below.
@@ -80,7 +115,7 @@ and clears code_valid, so that no code mixes two trims. After a restart the inte
 reset for at least 64 clocks, because the trim DAC's taps (about 1.1 MOhm) take 20 to 30 us to
 move the aux gates and the MOP output then settles with its 31 kHz loop.
 
-## 6. Documents
+## 7. Documents
 
 The design notes (doc/design_notes.md) keep each design failure met with its cause and fix. The
 review table (doc/design_review.rst) gives each finding of the plan's review with the test or run
