@@ -48,7 +48,10 @@ def bound(row):
         parts.append(f"at least {row['min']:g}")
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts)
+    text = ", ".join(parts)
+    if "at" in row:
+        text += " (each process at " + ", ".join(f"{key} {value}" for key, value in row["at"].items()) + ")"
+    return text
 
 
 def main(argv=None):

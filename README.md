@@ -28,7 +28,25 @@ only connect leaves.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the main figures of run R1, the CI run on a clean clone, at the three
+locked corners. Every figure comes from the schematic (transistors with junction areas and
+estimated wire loads), since no block is drawn yet. The start-up row runs each process corner at
+-40 C and 1.62 V. doc/results.md lists every row of the specification from the same run, and
+rows not built yet stand in signoff/pending with their reasons.
+
+| Row | Limit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V |
+|---|---|---|---|---|
+| Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2518 | 1.2522 | 1.2488 |
+| Test-mode gain error (%) | -3 to +3 | 0.00 | -0.26 | +0.03 |
+| Offset after trim, worst of 10 samples (mT) | at most 25 | 8.7 | 19.2 | 11.7 |
+| Supply current (mA) | at most 0.7 at tt | 0.261 | 0.191 | 0.372 |
+| MOP phase margin, differential / common mode (deg) | at least 55 | 89.8 / 65.6 | 89.8 / 70.6 | 89.9 / 60.2 |
+| OTA phase margin, differential / common mode (deg) | at least 55 | 75.8 / 66.7 | 89.9 / 76.4 | 69.6 / 62.3 |
+| Bias and MOP start-up (us) | at most 50 | 2.71 | 2.83 | 2.58 |
+
+The sign-off verdict of R1 is SIGNOFF OPEN: every failing item is a row that is not built yet
+(the model, the logic and its flow). The stretch offset of 10 mT is met at tt only. The test-mode
+factor (-70.435 mT for 16 codes) and the typical gain that the main job uses come from run C2.
 
 ## 3. Commands
 
@@ -76,7 +94,15 @@ selector is the next step. The bound stands open in signoff/pending.
 The CPU time of each bench in the CI run is given in the table below, from the listing that CI
 prints after the sign-off run (seconds a run folder, each ngspice on one thread).
 
-CI_TIMES
+| Bench | Runs | Seconds in R1 | Note |
+|---|---|---|---|
+| convert | 3 | 2385 | three ngspice runs at once in each, 1.70 to 1.77 CPU s a clock under the run's load |
+| offset | 30 | 3328 | 10 mismatch samples at each corner |
+| mop_loop | 3 | 35 | |
+| ota_loop | 3 | 4 | |
+| startup | 3 | 85 | |
+
+The whole of R1, with the planted faults and the tests, took 19 minutes on 8 cores.
 
 ## 5. Runs
 
@@ -89,7 +115,7 @@ Every figure in this file names one of the runs below. All of them simulate the 
 | D4 | `signoff sim signoff/mdc.toml convert --corner tt_27C_1v80` on a copy with the options named | 8c0e811 |
 | C2 | `signoff sim signoff/mdc.toml convert --corner X` for each of the three corners | 22d1149, before its test-mode factor was written |
 | C3 | `python3 benches/convert.py --field 80`, alone on the machine | 22d1149 |
-| R1 | `bash .ci/run` with an empty HOME in a clean clone | 22d1149 |
+| R1 | `bash .ci/run` with an empty HOME in a clean clone | fb0334b |
 
 ## 6. Logic (not built yet)
 
