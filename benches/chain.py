@@ -128,7 +128,8 @@ def start(deck_text, folder, name):
 
 
 def check(text, code, where):
+    # A transient operating point can leave a latch or the 1 MOhm trim taps unsettled, so it fails too.
     bad = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-           or "timestep too small" in line.lower()]
+           or "timestep too small" in line.lower() or "transient op started" in line.lower()]
     if code != 0 or bad:
         raise ChainError(f"ngspice failed (exit {code}): {bad[0] if bad else 'no message'}; see {where}")
