@@ -42,6 +42,8 @@ made while the block was designed. The README names the runs whose figures stand
 | Failure | Cause | Fix |
 |---|---|---|
 | The OTA's operating point found a dead state with inputs and outputs at 0 V. | The CMFB reference side could not pull the first stage out of cut-off. | The vcm side of the CMFB sinks from the first-stage nodes while the sensing side drives the loads. |
+| The OTA's common-mode loop could not be opened at its output ports. | The CMFB sensed the outputs inside the cell. | As in the MOP, the sense inputs are ports (sensep, sensen) tied to the outputs in the modulator parent. |
+| The lvt transmission gates needed both phase polarities, which the plan's ports of sc_int do not carry. | A switch of lvt nfet and pfet needs a gate and its complement. | clkgen drives p1b, p1db, p2b and p2db beside p1, p1d, p2 and p2d, and sc_int takes them as ports. |
 | The OTA had no headroom at 1.62 V. | pfet_01v8 loads need 1.37 to 1.45 V of VSG at 5 uA. | Wide pfet_01v8_lvt loads and output devices. |
 | ngspice stopped at ss, -40 C with "Dsub negative". | The hvt L = 0.5 um bin inside dlygate4sd3_1 fails the model check there. | The delayed phases use clkdlybuf4s15_1. |
 | The OTA's common-mode phase margin was 45.7 degrees. | The CMFB mirror pole sat close to the crossover. | Cc from 1 to 2 pF and the mirror at L = 1 um, giving 62 to 76 degrees. |
