@@ -56,22 +56,18 @@ def zero(d_plus, d_minus):
     return (d_plus + d_minus) / 2
 
 
-def testmode_gain_mv_mt(d_shifted, d_zero, factor_mt, vref_mv=VREF_MV):
-    """Gain inferred from the trim shift, whose field equivalent was fixed once at typical."""
-    if not factor_mt:
-        raise ReadingError("the test-mode factor is zero")
-    return vref_mv * (d_shifted - d_zero) / factor_mt
-
-
-def testmode_error_pct(d_plus, d_minus, d_shifted, factor_mt, vref_mv=VREF_MV):
-    """Test-mode gain against the magnetic gain of the same run, in %."""
+def testmode_factor_mt(d_plus, d_minus, d_shifted, vref_mv=VREF_MV):
+    """The field equivalent of the trim shift in one run, with that run's magnetic gain. Fixed once
+    at typical, it is the factor that turns a shift into a test-mode gain."""
     magnetic = gain_mv_mt(d_plus, d_minus, vref_mv)
     if not magnetic:
         raise ReadingError("the magnetic gain is zero")
-    test = testmode_gain_mv_mt(d_shifted, zero(d_plus, d_minus), factor_mt, vref_mv)
-    return 100 * (test / magnetic - 1)
+    return vref_mv * (d_shifted - zero(d_plus, d_minus)) / magnetic
 
 
-def testmode_factor_mt(d_plus, d_minus, d_shifted, vref_mv=VREF_MV):
-    """The field equivalent of the trim shift at one run, used once at typical to fix the factor."""
-    return vref_mv * (d_shifted - zero(d_plus, d_minus)) / gain_mv_mt(d_plus, d_minus, vref_mv)
+def testmode_error_pct(d_plus, d_minus, d_shifted, factor_mt, vref_mv=VREF_MV):
+    """Test-mode gain, the shift read with the fixed factor, against the magnetic gain of the same
+    run, in %. The ratio of the two gains is the run's shift over the fixed factor."""
+    if not factor_mt:
+        raise ReadingError("the test-mode factor is zero")
+    return 100 * (testmode_factor_mt(d_plus, d_minus, d_shifted, vref_mv) / factor_mt - 1)

@@ -5,7 +5,6 @@
 without drawing its mismatch sample again."""
 
 import ctypes
-import os
 import shutil
 from pathlib import Path
 
@@ -101,7 +100,3 @@ class Session:
     def close(self):
         self.log.close()
 
-
-def environment_ready():
-    """Whether signoff's start-up folder is set, so that ngspice starts as in the other benches."""
-    return "SPICE_USERINIT_DIR" in os.environ

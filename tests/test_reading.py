@@ -94,3 +94,10 @@ def test_empty_reading_fails():
 def test_non_finite_residual_fails():
     with pytest.raises(reading.ReadingError):
         reading.value([1, -1], float("nan"))
+
+
+def test_testmode_with_zero_factor_or_gain_fails():
+    with pytest.raises(reading.ReadingError):
+        reading.testmode_error_pct(0.6, -0.6, -0.5, 0.0)
+    with pytest.raises(reading.ReadingError):
+        reading.testmode_factor_mt(0.3, 0.3, -0.5)

@@ -139,7 +139,8 @@ With tm_shift, trim_out is trim_in - 16 when trim_in[7] is 1 and trim_in + 16 ot
 of trim_out, whether from trim_in or from tm_shift, restarts the conversion, resets the integrator
 and clears code_valid, so that no code mixes two trims. After a restart the integrator stays in
 reset for at least 64 clocks, because the trim DAC's taps (about 1.1 MOhm) take 20 to 30 us to
-move the aux gates and the MOP output then settles with its 31 kHz loop.
+move the aux gates and the MOP output then settles with its 31 kHz loop. These two times come from
+development runs on the schematic of the trim path and the MOP loop bench, not from a run above.
 
 ## 7. Documents
 

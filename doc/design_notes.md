@@ -33,7 +33,7 @@ made while the block was designed. The README names the runs whose figures stand
 | The first chain transient took 1.42 CPU s a clock against a bound of 0.7. | 388 MOSFETs of the trim DAC and about 5.5 Newton iterations a timepoint. The sparse solver's factorisation took a fifth of the time. | KLU brought it to 0.96 s. Device bypass brought it to 0.66 s but was later dropped (next line). The bound is not met; see the README. |
 | Readings at ss read 3.9% low with a +7% test-mode error, and their input wandered by 15% between 32-clock windows. | With device bypass on, the transient's initial operating point converged falsely through true gmin stepping: the aux gates sat at vdd and refp 47 mV low, and the 1 MOhm DAC taps took tens of microseconds to recover. | Device bypass is off. The operating point then converges by dynamic gmin stepping to the right state. |
 | A larger truncation tolerance (trtol = 20) saved 40% of the CPU time. | It moved the typical gain by 0.7% and the trim shift by 1.8%, which is too much for the 2% model agreement and the 3% test-mode limit. | Not used. |
-| A 64-clock reading at 37 mT read 4.5% low, a 256-clock one about 1% low. | The integrator was released 3 us after the start, while the MOP output was still settling from the sampling switches' load with its 31 kHz loop. The first 16 clocks saw an input 20% low. | The integrator is held in reset for 20 clocks before a reading. |
+| A 64-clock reading at 37 mT read 4.5% low, a 256-clock one about 1% low. | The integrator was released 3 us after the start, while the MOP output was still settling from the sampling switches' load with its 31 kHz loop. The first 16 clocks saw an input 20% low. | The integrator is held in reset for 20 clocks before a reading. That reading was made with device bypass on, which was later found to start some runs from a false operating point (second row of this table), so part of its error may have come from there. The reset was kept, since the MOP's 31 kHz loop alone needs about four time constants (20 us) to settle once the switches load it. |
 | One mismatch sample of the offset bench stopped with an operating point that did not converge. | Dynamic and true gmin stepping and source stepping all failed for that sample, and ngspice fell back to a transient operating point. | The offset bench reads only the MOP outputs and the OTA in reset, which a transient operating point settles, so it accepts one and prints how many it needed (transient_ops). The convert bench refuses a transient operating point, because its comparator latch and the 1 MOhm trim taps would start unsettled. In run R1 every convert operating point converged by gmin stepping. |
 | The convert command failed with "unknown subckt" on the trim buffers. | A command bench's netlist holds only the cells that it lists and the kit cells they use, and no leaf uses buf_2. | The benches list sky130_fd_sc_hd__buf_2 among their cells. |
 
