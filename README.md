@@ -116,6 +116,7 @@ Every figure in this file names one of the runs below. All of them simulate the 
 | C2 | `signoff sim signoff/mdc.toml convert --corner X` for each of the three corners | 22d1149, before its test-mode factor was written |
 | C3 | `python3 benches/convert.py --field 80`, alone on the machine | 22d1149 |
 | R1 | `bash .ci/run` with an empty HOME in a clean clone | fb0334b |
+| R2 | the same as R1, repeated after the review mends; every figure equal to R1's, 19 minutes | 7f6fea9 |
 
 ## 6. Logic (not built yet)
 
