@@ -104,12 +104,14 @@ XAR5     auxcopy  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  
 * --- Output stages -----------------------------------------------------------
 XMOP0    outp     firstp   vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=12    nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA common source
 XMOP1    outp     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=64    nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA load, L=4 for gain
-XRZP     outp     millp    vss sky130_fd_pr__res_high_po W=1 L=30.2 mult=1 m=1 $ 10 kOhm nulling resistor
-XCCP     millp    firstp   sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7 MF=1 m=1 $ 3 pF Miller, 31 kHz loop crossover at gain 101
+XRZP     outp     millp    vss sky130_fd_pr__res_high_po W=1.41 L=43.04 mult=1 m=1 $ 10 kOhm nulling resistor at a generator width
+XCCP0    millp    firstp   sky130_fd_pr__cap_mim_m3_1 W=27.32 L=27.32 MF=1 m=1 $ half of the 3 pF Miller, 31 kHz crossover at gain 101
+XCCP1    millp    firstp   sky130_fd_pr__cap_mim_m3_1 W=27.32 L=27.32 MF=1 m=1 $ two units, since the generator stops at 30 um
 XMON0    outn     firstn   vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=12    nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA common source
 XMON1    outn     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=64    nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA load, L=4 for gain
-XRZN     outn     milln    vss sky130_fd_pr__res_high_po W=1 L=30.2 mult=1 m=1 $ 10 kOhm nulling resistor
-XCCN     milln    firstn   sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7 MF=1 m=1 $ 3 pF Miller, 31 kHz loop crossover at gain 101
+XRZN     outn     milln    vss sky130_fd_pr__res_high_po W=1.41 L=43.04 mult=1 m=1 $ 10 kOhm nulling resistor at a generator width
+XCCN0    milln    firstn   sky130_fd_pr__cap_mim_m3_1 W=27.32 L=27.32 MF=1 m=1 $ half of the 3 pF Miller, 31 kHz crossover at gain 101
+XCCN1    milln    firstn   sky130_fd_pr__cap_mim_m3_1 W=27.32 L=27.32 MF=1 m=1 $ two units, since the generator stops at 30 um
 
 * --- Wire loads --------------------------------------------------------------
 Cwire_magp    magp     vss 15f $ wire load estimate
