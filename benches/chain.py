@@ -27,7 +27,18 @@ class ChainError(Exception):
     pass
 
 
-def header_and_netlist():
+# Written by `make extract` from the drawn core
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "mop_core.spice"
+
+
+def leaf_files(core=None):
+    """The leaves' netlists outside signoff: the schematics, with mop_core taken from `core` if given."""
+    if core is not None and not Path(core).is_file():
+        raise ChainError(f"{core} does not exist; run make extract")
+    return [Path(core) if leaf == "mop_core" and core is not None else ROOT / "cells" / f"{leaf}.spice" for leaf in LEAVES]
+
+
+def header_and_netlist(core=None):
     """signoff's header and leaf netlist where it runs us, or the typical corner's from the kit."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
@@ -35,14 +46,14 @@ def header_and_netlist():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     return [f".lib {kit}/libs.tech/combined/sky130.lib.spice tt", ".temp 27", ".param vdd=1.8",
             f'.include "{kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"',
-            *(f'.include "{ROOT}/cells/{leaf}.spice"' for leaf in LEAVES)]
+            *(f'.include "{path}"' for path in leaf_files(core))]
 
 
-def netlist_text():
+def netlist_text(core=None):
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
         return Path(path).read_text()
-    return "\n".join((ROOT / "cells" / f"{leaf}.spice").read_text() for leaf in LEAVES)
+    return "\n".join(path.read_text() for path in leaf_files(core))
 
 
 def decision_instants(reset_fall_s, clocks):
@@ -96,8 +107,8 @@ xdut vdd 0 clk int_rst refp refn vcm {" ".join(f"trim{k}" for k in range(8))} bi
 """
 
 
-def deck(title, code, sensor_amps, reset_until_s, control):
-    lines = [title, *header_and_netlist(), *(f'.include "{ROOT}/cells/{parent}.spice"' for parent in PARENTS)]
+def deck(title, code, sensor_amps, reset_until_s, control, core=None):
+    lines = [title, *header_and_netlist(core), *(f'.include "{ROOT}/cells/{parent}.spice"' for parent in PARENTS)]
     return "\n".join(lines) + bench(code, sensor_amps, reset_until_s) + "\n.control\n" + control.strip() + "\n.endc\n.end\n"
 
 

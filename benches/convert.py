@@ -38,17 +38,17 @@ class ConvertError(Exception):
     pass
 
 
-def sensor_scale(folder):
+def sensor_scale(folder, core=None):
     """Amperes of sensor current per mT at this corner, from the main pair's gm at the operating point."""
-    devices = sensor.main_pair(chain.netlist_text())
+    devices = sensor.main_pair(chain.netlist_text(core))
     vectors = sensor.gm_vectors(devices, chain.PAIR_PATH)
     control = "op\n" + "\n".join(f"print {vector}" for vector in vectors)
-    text = chain.run(chain.deck("Converter operating point for the sensor scale", chain.MID_CODE, 0.0, 1e-6, control), folder, "sensor_op")
+    text = chain.run(chain.deck("Converter operating point for the sensor scale", chain.MID_CODE, 0.0, 1e-6, control, core), folder, "sensor_op")
     gm_sum = sum(sensor.read_values(text, vectors))
     return sensor.current(gm_sum, 1.0), gm_sum
 
 
-def reading_deck(name, field_mt, code, amps_per_mt, clocks=CLOCKS):
+def reading_deck(name, field_mt, code, amps_per_mt, clocks=CLOCKS, core=None):
     reset = chain.RESET_FALL_S
     stop = chain.decision_instants(reset, clocks)[-1] + chain.RESIDUAL_AFTER_S + 0.05 * chain.CLOCK_S
     vint_p, vint_n = chain.VINT
@@ -63,7 +63,7 @@ let vint = v({vint_p}) - v({vint_n})
 let vbit = v(bit)
 wrdata {name}.data vbit vint
 """
-    return chain.deck(f"Converter reading {name} at {field_mt:g} mT, trim {code}", code, amps_per_mt * field_mt, reset, control), reset
+    return chain.deck(f"Converter reading {name} at {field_mt:g} mT, trim {code}", code, amps_per_mt * field_mt, reset, control, core), reset
 
 
 def decode(folder, name, reset, vdd, clocks=CLOCKS):
@@ -82,13 +82,13 @@ def supply_current(log_text):
     raise ConvertError("the log has no idd_avg")
 
 
-def run_readings(folder, plan, amps_per_mt, vdd, clocks=CLOCKS):
+def run_readings(folder, plan, amps_per_mt, vdd, clocks=CLOCKS, core=None):
     """Start every reading at once (one ngspice thread each) and decode them."""
     started = []
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
     for name, field_mt, code in plan:
-        text, reset = reading_deck(name, field_mt, code, amps_per_mt, clocks)
+        text, reset = reading_deck(name, field_mt, code, amps_per_mt, clocks, core)
         process, log = chain.start(text, folder, name)
         started.append((name, process, log, reset))
     results = {}
@@ -123,11 +123,12 @@ def signoff_run(folder, vdd):
     print(f"wall_s = {wall:.1f}")
 
 
-def main_job(field_mt, code, folder, clocks):
+def main_job(field_mt, code, folder, clocks, core):
     vdd = 1.8
-    amps_per_mt, _ = sensor_scale(folder)
-    results, cpu_per_clock, _ = run_readings(folder, [("reading", field_mt, code)], amps_per_mt, vdd, clocks)
+    amps_per_mt, _ = sensor_scale(folder, core)
+    results, cpu_per_clock, _ = run_readings(folder, [("reading", field_mt, code)], amps_per_mt, vdd, clocks, core)
     d = results["reading"]["d"]
+    print(f"MOP core            {'extracted' if core else 'schematic':>10s}")
     print(f"field applied       {field_mt:10.3f} mT")
     print(f"ones in {clocks:<4d} clocks  {results['reading']['ones']:10d}")
     print(f"reading D           {d:10.6f}")
@@ -142,12 +143,13 @@ def main(argv=None):
     parser.add_argument("--code", type=int, default=chain.MID_CODE, help="trim code")
     parser.add_argument("--clocks", type=int, default=CLOCKS, help="clocks in the reading (default 256)")
     parser.add_argument("--dir", help="run folder (default: a new temporary one)")
+    parser.add_argument("--schematic", action="store_true", help="simulate the MOP core's schematic, not its extracted layout")
     arguments = parser.parse_args(argv)
     try:
         if arguments.field is not None:
             folder = Path(arguments.dir or tempfile.mkdtemp(prefix="coomag_"))
             folder.mkdir(parents=True, exist_ok=True)
-            main_job(arguments.field, arguments.code, folder, arguments.clocks)
+            main_job(arguments.field, arguments.code, folder, arguments.clocks, None if arguments.schematic else chain.EXTRACTED_CORE)
         else:
             folder = os.environ.get("SIGNOFF_DIR")
             if not folder:
