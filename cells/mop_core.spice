@@ -113,24 +113,4 @@ XRZN     outn     milln    vss sky130_fd_pr__res_high_po W=1.41 L=43.04 mult=1 m
 XCCN0    milln    firstn   sky130_fd_pr__cap_mim_m3_1 W=27.32 L=27.32 MF=1 m=1 $ half of the 3 pF Miller, 31 kHz crossover at gain 101
 XCCN1    milln    firstn   sky130_fd_pr__cap_mim_m3_1 W=27.32 L=27.32 MF=1 m=1 $ two units, since the generator stops at 30 um
 
-* --- Wire loads --------------------------------------------------------------
-Cwire_magp    magp     vss 15f $ wire load estimate
-Cwire_magn    magn     vss 15f $ wire load estimate
-Cwire_tail    tail     vss 10f $ wire load estimate
-Cwire_firstp  firstp   vss 10f $ wire load estimate
-Cwire_firstn  firstn   vss 10f $ wire load estimate
-Cwire_outp    outp     vss 15f $ wire load estimate
-Cwire_outn    outn     vss 15f $ wire load estimate
-Cwire_cmfb    cmfb     vss 10f $ wire load estimate
-Cwire_cmref   cmref    vss 5f $ wire load estimate
-Cwire_pbias   pbias    vss 10f $ wire load estimate
-Cwire_pcas    pcas     vss 5f $ wire load estimate
-Cwire_ncas    ncas     vss 5f $ wire load estimate
-Cwire_auxtail auxtail  vss 10f $ wire load estimate
-Cwire_sinkp   sinkp    vss 5f $ wire load estimate
-Cwire_sinkn   sinkn    vss 5f $ wire load estimate
-Cwire_psource psource  vss 10f $ wire load estimate
-Cwire_cmfbtop cmfbtop  vss 5f $ wire load estimate
-Cwire_auxcopy auxcopy  vss 5f $ wire load estimate
-
 .ends mop_core
