@@ -32,5 +32,20 @@ convert:
 tables:
 	$(PYTHON) tools/tables.py build/signoff/mdc/spec/values.csv doc/results.md --run $(RUN)
 
+# --- Layout ----------------------------------------------------------------------
+MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/mop_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mop_core.tcl < /dev/null > build/layout/mop_core.log 2>&1 || (tail -20 build/layout/mop_core.log; false)
+	test -s build/layout/mop_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/mop_core.gds doc/mop_core_layout.png
+
 clean:
 	rm -rf build

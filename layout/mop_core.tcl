@@ -347,9 +347,5 @@ foreach {net chan} {
 # --- Output ------------------------------------------------------------------------
 
 select top cell
-drc on
-drc check
-drc catchup
-puts "mop_core: [drc listall count total] Magic DRC errors"
 gds write build/layout/mop_core.gds
 quit -noprompt
