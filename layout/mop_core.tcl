@@ -16,9 +16,25 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via {layer x y size} {
+proc square {layer x y size} {
     set h [expr {$size / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Magic's contact area already holds the minimum enclosure, so the metal pads
+# are drawn larger to meet the directional enclosure rules as well.
+array set cut {
+    via1 {metal1 metal2 0.26 0.34}
+    via2 {metal2 metal3 0.28 0.40}
+    via3 {metal3 metal4 0.32 0.44}
+}
+
+proc via {layer x y} {
+    global cut
+    lassign $cut($layer) lower upper size pad
+    square $lower $x $y $pad
+    square $upper $x $y $pad
+    square $layer $x $y $size
 }
 
 # Moves the instance just made so that its centre lies at (x, y). The kit's
@@ -71,9 +87,9 @@ proc reach {chan net x} {
 
 proc stub {x y net chan} {
     set ty [track $chan $net]
-    via via1 $x $y 0.32
+    via via1 $x $y
     rect metal2 [expr {$x - 0.16}] [expr {min($y, $ty)}] [expr {$x + 0.16}] [expr {max($y, $ty)}]
-    via via2 $x $ty 0.4
+    via via2 $x $ty
     reach $chan $net $x
 }
 
@@ -85,7 +101,7 @@ proc spine {net x {top ""}} {
         set y [track $chan $net]
         lappend ys $y
         reach $chan $net $x
-        via via3 $x $y 0.4
+        via via3 $x $y
     }
     if {$top ne ""} { lappend ys $top }
     if {[llength $ys] < 2} { error "spine $net joins fewer than two places" }
@@ -276,10 +292,10 @@ proc nulling {name side x} {
     stub $x [expr {$y - $half}] out$side c8
     stub [expr {$x - 1.27}] $y vss c8
     set top [expr {$y + $half}]
-    via via1 $x $top 0.32
-    via via2 $x $top 0.4
-    via via3 $x $top 0.4
-    via metal3 $x $top 0.6
+    via via1 $x $top
+    via via2 $x $top
+    via via3 $x $top
+    square metal3 $x $top 0.6
     set sign [expr {$x < 0 ? 1 : -1}]
     rect metal4 [expr {min($x, $x + $sign * 10.5)}] [expr {$top - 0.2}] \
         [expr {max($x, $x + $sign * 10.5)}] [expr {$top + 0.2}]
