@@ -181,7 +181,7 @@ proc ring {x1 y1 x2 y2 chan} {
 }
 
 # Common-centroid array of two rows, ABBA over BAAB, dummies at both ends.
-# Each entry is a unit name, or D for a dummy tied to vss.
+# A unit named DUM* is a dummy with every terminal on vss.
 proc pair {w top bottom ytop ybottom chantop chanbottom nets} {
     set column 0
     foreach unit $top {

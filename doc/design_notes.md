@@ -60,3 +60,28 @@ made while the block was designed. The README names the runs whose figures stand
 | The DAC span ratio moved 0.55% at ff with W = 1 um end resistors. | Their share of head resistance differs from the string units'. | W = 1.5 um end resistors, where the corner's poly width shift offsets it. |
 | Code steps of 4 to 8% appeared at every 8-code boundary at 125 C. | Switch junction leakage into the 1.1 MOhm string. | Each selector level is reflected by the next higher bit, so the leakage moves smoothly with the code. |
 | Start-up at ss went from 2.9 to 32.7 us. | The aux gates charge through the DAC's 1.1 MOhm taps for about 25 us, and until then the CMFB cannot absorb the aux tail current. | See section 1. |
+
+## 6. MOP core layout
+
+The MOP core is drawn by layout/mop_core.tcl from the PDK's Magic device generators and covers 49,709 um2. The main pair and the aux pair are each a two-row common-centroid array (ABBA over BAAB) with a dummy unit at each row end inside a p+ substrate ring. The folded cascode, the CMFB and the output stages are placed mirrored about the vertical centre line, and the Miller capacitors and nulling resistors sit at the top. Every terminal is taken by a straight metal2 stub to a metal3 track in the channel next to its row, and metal4 spines join the tracks of a net in different channels. The figures below come from run L1 (`make layout && signoff run signoff/mop_core.toml`) on the extracted core, and from `signoff sim signoff/mop_core.toml mop_loop --schematic` on the schematic without its estimated wire loads.
+
+The loop-gain phase margins of the core are listed in this table.
+
+| Corner       | pm_dm_deg schematic | pm_dm_deg extracted | pm_cm_deg schematic | pm_cm_deg extracted |
+|--------------|---------------------|---------------------|---------------------|---------------------|
+| tt_27C_1v80  | 89.79               | 89.76               | 65.83               | 65.23               |
+| ss_m40C_1v62 | 89.80               | 89.75               | 70.83               | 70.00               |
+| ff_125C_1v98 | 89.86               | 89.84               | 60.31               | 60.00               |
+
+The extraction adds 1,825 fF of wiring capacitance in all. The largest shares are 57 fF from cmfb to vss, 41 fF from firstp to vss and 132 fF from firstp to millp at the MIM plate edges, which moves the common-mode margin at ff by 0.3 degrees. Both margins stay above the specification's 55 degrees, so the compensation was left as it is.
+
+Each failure met while drawing and signing off the core is listed in this table.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Magic's full rules found li.5 and li.6 errors at the right-hand corners of both substrate rings. | The drawn ring had a 0.17 um square of local interconnect at each corner, under the minimum area and apart from the contact strips, which stop 0.395 um short of the corner. | The corners are L-shaped in local interconnect and run up to the contact strips, as in the rings that the generators draw. |
+| Magic's full rules found a met3.6 error at the upper end of each nulling resistor. | The via stack that lifts the resistor end to metal4 left a metal3 pad of 0.16 um2, under the 0.24 um2 minimum. | A 0.6 um square metal3 pad at the via stack. |
+| Magic's DRC inside the drawing session counted 5,724 via enclosure errors, although the written GDS was clean when read back. | A Magic contact area already holds the minimum enclosure, and the directional rules (via.5a, met2.5, via2.4a, met3.4, via3.5) ask for more metal in one direction than a bare contact gives. | Each via is a contact of minimum size inside larger metal pads (0.34, 0.40 and 0.44 um), which is clean in the session and in the GDS. |
+| LVS refused the schematic. | The estimated wire loads (Cwire_*) are ideal capacitors, which cannot be drawn. | The wire loads were removed from cells/mop_core.spice, since the extraction carries the real ones. |
+| The phase-margin row failed with "bias, mop_fb, trim_dac has no layout yet". | The loop bench's other blocks were listed as cells of the analog configuration, which then requires a layout for each. | Only mop_core is a cell there. The schematics of bias, mop_fb and trim_dac are read through spice.include. |
+| The loop bench then stopped with "unknown subckt" on sky130_fd_sc_hd__xor2_1. | The trim DAC uses the PDK's inv_1, nand3_1 and xor2_1 cells, which are supplied only for listed cells, and a bench may list only cells that its deck instantiates. | The PDK's sky130_fd_sc_hd SPICE library is added to spice.include. |
