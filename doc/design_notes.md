@@ -79,8 +79,8 @@ Each failure met while drawing and signing off the core is listed in this table.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Magic's full rules found li.5 and li.6 errors at the right-hand corners of both substrate rings. | The drawn ring had a 0.17 um square of local interconnect at each corner, under the minimum area and apart from the contact strips, which stop 0.395 um short of the corner. | The corners are L-shaped in local interconnect and run up to the contact strips, as in the rings that the generators draw. |
-| Magic's full rules found a met3.6 error at the upper end of each nulling resistor. | The via stack that lifts the resistor end to metal4 left a metal3 pad of 0.16 um2, under the 0.24 um2 minimum. | A 0.6 um square metal3 pad at the via stack. |
+| A Magic DRC run on the written GDS found li.5 and li.6 errors at the right-hand corners of both substrate rings. | The drawn ring had a 0.17 um square of local interconnect at each corner, under the minimum area and apart from the contact strips, which stop 0.395 um short of the corner. | The corners are L-shaped in local interconnect and run up to the contact strips, as in the rings that the generators draw. |
+| The same run found a met3.6 error at the upper end of each nulling resistor. | The via stack that lifts the resistor end to metal4 left a metal3 pad of 0.16 um2, under the 0.24 um2 minimum. | A 0.6 um square metal3 pad at the via stack. |
 | Magic's DRC inside the drawing session counted 5,724 via enclosure errors, although the written GDS was clean when read back. | A Magic contact area already holds the minimum enclosure, and the directional rules (via.5a, met2.5, via2.4a, met3.4, via3.5) ask for more metal in one direction than a bare contact gives. | Each via is a contact of minimum size inside larger metal pads (0.34, 0.40 and 0.44 um), which is clean in the session and in the GDS. |
 | LVS refused the schematic. | The estimated wire loads (Cwire_*) are ideal capacitors, which cannot be drawn. | The wire loads were removed from cells/mop_core.spice, since the extraction carries the real ones. |
 | The phase-margin row failed with "bias, mop_fb, trim_dac has no layout yet". | The loop bench's other blocks were listed as cells of the analog configuration, which then requires a layout for each. | Only mop_core is a cell there. The schematics of bias, mop_fb and trim_dac are read through spice.include. |
