@@ -15,6 +15,8 @@ RUN     ?= latest
 # --- Tests -------------------------------------------------------------------
 test: unit
 
+unit: extract
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -25,7 +27,7 @@ signoff:
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-convert:
+convert: extract
 	$(PYTHON) benches/convert.py --field $(FIELD)
 
 # --- Datasheet tables ---------------------------------------------------------------
@@ -36,13 +38,17 @@ tables:
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png extract
 
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/mop_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mop_core.tcl < /dev/null > build/layout/mop_core.log 2>&1 || (tail -20 build/layout/mop_core.log; false)
 	test -s build/layout/mop_core.gds
+
+# Extracted core for the main job and the sensor test
+extract: layout
+	$(SIGNOFF) extract signoff/mop_core.toml mop_core
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/mop_core.gds doc/mop_core_layout.png
