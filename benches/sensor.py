@@ -36,6 +36,7 @@ def _logical_lines(text):
 def main_pair(netlist_text, cell=CELL):
     """Names of the devices in `cell` whose gate is inp or inn and whose drain or source is magp or magn."""
     inside, found, seen_cell = False, [], False
+    halves = {gate: 0 for gate in GATES}
     for line in _logical_lines(netlist_text):
         words = line.split()
         first = words[0].lower()
@@ -54,13 +55,9 @@ def main_pair(netlist_text, cell=CELL):
         drain, gate, source = nodes[0], nodes[1], nodes[2]
         if gate in GATES and (drain in DRAINS or source in DRAINS):
             found.append(words[0].lower())
+            halves[gate] += 1
     if not seen_cell:
         raise SensorError(f"the netlist has no .subckt {cell}")
-    halves = {gate: 0 for gate in GATES}
-    for line in _logical_lines(netlist_text):
-        words = line.split()
-        if words[0].lower() in found:
-            halves[words[2].lower()] += 1
     if not found or halves[GATES[0]] != halves[GATES[1]]:
         raise SensorError(f"{cell} has no balanced pair with gates {GATES} and drains {DRAINS}: {halves}")
     return found

@@ -71,3 +71,9 @@ def test_missing_or_garbled_value_fails():
 def test_dead_pair_fails():
     with pytest.raises(sensor.SensorError):
         sensor.current(0.0, 80.0)
+
+
+def test_device_names_reused_in_other_cells_are_not_counted():
+    # Extracted cells number their devices from X0, so another cell can hold the same names.
+    other = ".subckt trim_dac a b c\nXMP0 a b c vss sky130_fd_pr__nfet_01v8 L=1 W=1\nXMN0 a b c vss sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends trim_dac\n"
+    assert sensor.main_pair(other + PAIR) == ["xmp0", "xmp1", "xmn0", "xmn1"]
