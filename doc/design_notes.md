@@ -36,6 +36,8 @@ made while the block was designed. The README names the runs whose figures stand
 | A 64-clock reading at 37 mT read 4.5% low, a 256-clock one about 1% low. | The integrator was released 3 us after the start, while the MOP output was still settling from the sampling switches' load with its 31 kHz loop. The first 16 clocks saw an input 20% low. | The integrator is held in reset for 20 clocks before a reading. That reading was made with device bypass on, which was later found to start some runs from a false operating point (second row of this table), so part of its error may have come from there. The reset was kept, since the MOP's 31 kHz loop alone needs about four time constants (20 us) to settle once the switches load it. |
 | One mismatch sample of the offset bench stopped with an operating point that did not converge. | Dynamic and true gmin stepping and source stepping all failed for that sample, and ngspice fell back to a transient operating point. | The offset bench reads only the MOP outputs and the OTA in reset, which a transient operating point settles, so it accepts one and prints how many it needed (transient_ops). The convert bench refuses a transient operating point, because its comparator latch and the 1 MOhm trim taps would start unsettled. In run R1 every convert operating point converged by gmin stepping. |
 | The convert command failed with "unknown subckt" on the trim buffers. | A command bench's netlist holds only the cells that it lists and the kit cells they use, and no leaf uses buf_2. | The benches list sky130_fd_sc_hd__buf_2 among their cells. |
+| The convert bench stopped with "KeyError: 'b'" once the MOP core was simulated from its extraction. | The extracted core numbers its devices X0, X1 and so on, as the trim DAC's subcircuits also do, and the sensor code counted the pair's halves by device name over the whole netlist. | The halves are counted while the mop_core subcircuit is read, and a test holds a netlist that reuses the names in another cell. |
+| The planted Miller fault of the MOP no longer applied to the schematic. | Each Miller capacitor became two MIM units, and the converter now simulates the drawn core, so a schematic patch could not move what is simulated. Shrinking the drawn units instead broke the wiring to their plates, which LVS reported as open nets, not as a phase-margin failure. | The circuit fault is the same slipped decimal point in the integrator OTA's Miller capacitors, caught by the OTA's differential phase-margin row. A slip in the drawn core is caught by LVS through the layout fault. |
 
 ## 4. Modulator
 
