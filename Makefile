@@ -10,7 +10,7 @@ BENCH   ?= mop_loop
 FIELD   ?= 50
 RUN     ?= latest
 
-.PHONY: test unit signoff bench convert tables clean
+.PHONY: test unit signoff bench convert tables clean run-name crossings mismatch trim-sweep offset-transient
 
 # --- Tests -------------------------------------------------------------------
 test: unit
@@ -31,6 +31,28 @@ convert:
 # --- Datasheet tables ---------------------------------------------------------------
 tables:
 	$(PYTHON) tools/tables.py build/signoff/mdc/spec/values.csv doc/results.md --run $(RUN)
+
+# --- Sweeps outside CI ---------------------------------------------------------------
+# Each target runs its sweep, then writes doc/records/<target>.md. The times of every
+# signoff call go to a .time file beside its folder (wall, user and system seconds).
+SWEEP_CORNERS ?= tt_27C_1v80 ss_m40C_1v62 ff_125C_1v98
+JOBS          ?= 5
+TIMED          = /usr/bin/time -f "%e %U %S" -o
+COMMIT         = { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo dirty || echo clean; }
+
+run-name:
+	@test "$(origin RUN)" = "command line" || test "$(origin RUN)" = "environment" \
+		|| { echo "give the run a name: make $(MAKECMDGOALS) RUN=name"; exit 1; }
+
+mismatch: run-name
+	rm -rf build/mismatch && mkdir -p build/mismatch
+	$(COMMIT) > build/mismatch/commit
+	for corner in $(SWEEP_CORNERS); do \
+		$(TIMED) build/mismatch/$$corner.time $(SIGNOFF) sim signoff/mdc.toml offset --corner $$corner \
+			--samples 30 --out build/mismatch/$$corner -j $(JOBS); \
+		echo $$? > build/mismatch/$$corner.exit; \
+	done
+	$(PYTHON) tools/mismatch_record.py build/mismatch doc/records/mismatch.md --run $(RUN)
 
 clean:
 	rm -rf build
