@@ -44,6 +44,13 @@ run-name:
 	@test "$(origin RUN)" = "command line" || test "$(origin RUN)" = "environment" \
 		|| { echo "give the run a name: make $(MAKECMDGOALS) RUN=name"; exit 1; }
 
+crossings: run-name
+	rm -rf build/crossings && mkdir -p build/crossings
+	$(COMMIT) > build/crossings/commit
+	$(TIMED) build/crossings/sim.time $(SIGNOFF) sim crossings/crossings.toml mop_loop ota_loop startup offset \
+		--samples 1 --out build/crossings/sim -j $(JOBS); echo $$? > build/crossings/sim.exit
+	$(PYTHON) tools/crossings_record.py build/crossings crossings/crossings.toml doc/records/crossings.md --run $(RUN)
+
 mismatch: run-name
 	rm -rf build/mismatch && mkdir -p build/mismatch
 	$(COMMIT) > build/mismatch/commit
