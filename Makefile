@@ -48,7 +48,7 @@ crossings: run-name
 	rm -rf build/crossings && mkdir -p build/crossings
 	$(COMMIT) > build/crossings/commit
 	$(TIMED) build/crossings/sim.time $(SIGNOFF) sim crossings/crossings.toml mop_loop ota_loop startup offset \
-		--samples 1 --out build/crossings/sim -j $(JOBS); echo $$? > build/crossings/sim.exit
+		--out build/crossings/sim -j $(JOBS); echo $$? > build/crossings/sim.exit
 	$(PYTHON) tools/crossings_record.py build/crossings crossings/crossings.toml doc/records/crossings.md --run $(RUN)
 
 mismatch: run-name
