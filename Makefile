@@ -51,6 +51,14 @@ crossings: run-name
 		--out build/crossings/sim -j $(JOBS); echo $$? > build/crossings/sim.exit
 	$(PYTHON) tools/crossings_record.py build/crossings crossings/crossings.toml doc/records/crossings.md --run $(RUN)
 
+trim-sweep: run-name
+	rm -rf build/trim-sweep && mkdir -p build/trim-sweep
+	$(COMMIT) > build/trim-sweep/commit
+	$(TIMED) build/trim-sweep/sim.time $(SIGNOFF) sim sweeps/sweeps.toml trim_sweep \
+		--corner $(shell echo $(SWEEP_CORNERS) | tr ' ' ',') --out build/trim-sweep/sim -j $(JOBS); \
+		echo $$? > build/trim-sweep/sim.exit
+	$(PYTHON) tools/trim_record.py build/trim-sweep doc/records/trim-sweep.md --run $(RUN)
+
 mismatch: run-name
 	rm -rf build/mismatch && mkdir -p build/mismatch
 	$(COMMIT) > build/mismatch/commit
