@@ -10,7 +10,8 @@ BENCH   ?= mop_loop
 FIELD   ?= 50
 RUN     ?= latest
 
-.PHONY: test unit signoff bench convert tables clean run-name crossings mismatch trim-sweep offset-transient
+.PHONY: test unit signoff bench convert tables records clean run-name crossings mismatch trim-sweep offset-transient \
+	crossings-record mismatch-record trim-sweep-record offset-transient-record
 
 # --- Tests -------------------------------------------------------------------
 test: unit
@@ -32,12 +33,20 @@ convert:
 tables:
 	$(PYTHON) tools/tables.py build/signoff/mdc/spec/values.csv doc/results.md --run $(RUN)
 
+# Renews the sweep records in doc/results.md and keeps its table, for when the values of
+# the sign-off run are not at hand
+records:
+	$(PYTHON) tools/tables.py doc/results.md --records-only
+
 # --- Sweeps outside CI ---------------------------------------------------------------
-# Each target runs its sweep, then writes doc/records/<target>.md. The times of every
-# signoff call go to a .time file beside its folder (wall, user and system seconds).
+# Each target runs its sweep, then writes doc/records/<target>.md through its -record
+# target, which can be run again on the same build folder. The times of every run go
+# to a .time file beside its folder (wall, user and system seconds).
 SWEEP_CORNERS ?= tt_27C_1v80 ss_m40C_1v62 ff_125C_1v98
 JOBS          ?= 5
 TIMED          = /usr/bin/time -f "%e %U %S" -o
+MISMATCH_RUN  ?=
+MISMATCH_CODES = $(if $(MISMATCH_RUN),--mismatch build/mismatch --mismatch-run $(MISMATCH_RUN))
 COMMIT         = { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo dirty || echo clean; }
 
 run-name:
@@ -49,6 +58,9 @@ crossings: run-name
 	$(COMMIT) > build/crossings/commit
 	$(TIMED) build/crossings/sim.time $(SIGNOFF) sim crossings/crossings.toml mop_loop ota_loop startup offset \
 		--out build/crossings/sim -j $(JOBS); echo $$? > build/crossings/sim.exit
+	$(MAKE) --no-print-directory crossings-record
+
+crossings-record: run-name
 	$(PYTHON) tools/crossings_record.py build/crossings crossings/crossings.toml doc/records/crossings.md --run $(RUN)
 
 trim-sweep: run-name
@@ -57,7 +69,10 @@ trim-sweep: run-name
 	$(TIMED) build/trim-sweep/sim.time $(SIGNOFF) sim sweeps/sweeps.toml trim_sweep \
 		--corner $(shell echo $(SWEEP_CORNERS) | tr ' ' ',') --out build/trim-sweep/sim -j $(JOBS); \
 		echo $$? > build/trim-sweep/sim.exit
-	$(PYTHON) tools/trim_record.py build/trim-sweep doc/records/trim-sweep.md --run $(RUN)
+	$(MAKE) --no-print-directory trim-sweep-record
+
+trim-sweep-record: run-name
+	$(PYTHON) tools/trim_record.py build/trim-sweep doc/records/trim-sweep.md --run $(RUN) $(MISMATCH_CODES)
 
 mismatch: run-name
 	rm -rf build/mismatch && mkdir -p build/mismatch
@@ -67,7 +82,26 @@ mismatch: run-name
 			--samples 30 --out build/mismatch/$$corner -j $(JOBS); \
 		echo $$? > build/mismatch/$$corner.exit; \
 	done
+	$(MAKE) --no-print-directory mismatch-record
+
+mismatch-record: run-name
 	$(PYTHON) tools/mismatch_record.py build/mismatch doc/records/mismatch.md --run $(RUN)
+
+offset-transient: run-name
+	@test -d build/mismatch/tt_27C_1v80/spec/offset || { echo "offset-transient reads the samples of make mismatch"; exit 1; }
+	rm -rf build/offset-transient && mkdir -p build/offset-transient
+	$(COMMIT) > build/offset-transient/commit
+	$(PYTHON) tools/transient_record.py pick build/mismatch/tt_27C_1v80 > build/offset-transient/samples
+	for n in $$(cat build/offset-transient/samples); do \
+		( $(TIMED) build/offset-transient/sample_$$n.time $(PYTHON) benches/offset_transient.py \
+			build/mismatch/tt_27C_1v80/spec/offset/tt_27C_1v80_sample_$$n build/offset-transient/sample_$$n \
+			> build/offset-transient/sample_$$n.log 2>&1; echo $$? > build/offset-transient/sample_$$n.exit ) & \
+	done; wait
+	$(MAKE) --no-print-directory offset-transient-record
+
+offset-transient-record: run-name
+	$(PYTHON) tools/transient_record.py record build/offset-transient build/mismatch/tt_27C_1v80 \
+		doc/records/offset-transient.md --run $(RUN)
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 # =============================================================================
-# conftest.py  import path for the bench modules
+# conftest.py  import path for the bench and tool modules
 # =============================================================================
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))

@@ -1,0 +1,144 @@
+# =============================================================================
+# test_records.py  sweep records and their tables
+# =============================================================================
+import shutil
+from pathlib import Path
+
+import pytest
+
+import crossings_record
+import mismatch_record
+import records
+import tables
+import transient_record
+
+CASES = Path(__file__).parent / "cases" / "records"
+
+
+def offset_log(folder, corner, sample, **figures):
+    path = Path(folder) / corner / "spec" / "offset" / f"{corner}_sample_{sample}" / "command.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    return path
+
+
+# --- Bench output -----------------------------------------------------------------
+
+def test_figures_of_a_bench_log():
+    found = records.figures(CASES / "offset_command.log")
+    assert found["trim_code"] == 109
+    assert found["residual_mt"] == pytest.approx(4.307)
+    assert found["worst_temp"] == 125
+
+
+def test_garbled_or_missing_log_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.figures(CASES / "garbled_command.log")
+    with pytest.raises(records.RecordError):
+        records.figures(tmp_path / "command.log")
+
+
+def test_printed_keeps_messages_apart(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("pm_dm_deg = 89.8\nloop dm crosses unity at 2.4e4 Hz\n")
+    found, messages = records.printed(log)
+    assert found == {"pm_dm_deg": 89.8}
+    assert messages == ["loop dm crosses unity at 2.4e4 Hz"]
+
+
+def test_times_read_after_a_failed_command():
+    wall, cpu = records.times([CASES / "failed.time"])
+    assert wall == pytest.approx(125.4)
+    assert cpu == pytest.approx(243.6)
+
+
+def test_commit_file_must_be_whole(tmp_path):
+    (tmp_path / "commit").write_text("abc1234\ndirty\n")
+    assert records.commit(tmp_path) == "abc1234 with uncommitted changes"
+    (tmp_path / "commit").write_text("abc1234\n")
+    with pytest.raises(records.RecordError):
+        records.commit(tmp_path)
+
+
+# --- Crossings -------------------------------------------------------------------------
+
+@pytest.mark.parametrize("row,expected", [({"max": 25.0}, 9.0), ({"min": 55.0}, 3.0)])
+def test_crossings_worst_in_both_orders(row, expected):
+    assert crossings_record.worst([3.0, 9.0], row) == expected
+    assert crossings_record.worst([9.0, 3.0], row) == expected
+
+
+def test_crossings_judge():
+    assert crossings_record.judge(54.9, {"min": 55.0}) == "fail"
+    assert crossings_record.judge(25.1, {"max": 25.0}) == "fail"
+    assert crossings_record.judge(None, {"max": 25.0}) == "missing"
+    assert crossings_record.judge(2.8, {"max": 50.0}) == "pass"
+
+
+# --- Mismatch ----------------------------------------------------------------------------
+
+def test_mismatch_summary_known_spread(tmp_path):
+    corner = "tt_27C_1v80"
+    for sample, (residual, untrimmed, code) in enumerate([(2.0, 50.0, 120), (6.0, -50.0, 136), (4.0, 150.0, 110)], 1):
+        offset_log(tmp_path, corner, sample, untrimmed_mv=untrimmed, trim_code=code, gain_mv_mt=1.25,
+                   residual_mt=residual, worst_temp=-40 if sample == 2 else 125, worst_vdd=1.98)
+    figures = mismatch_record.summary(mismatch_record.samples(tmp_path, corner))
+    assert figures["worst"] == 2 and figures["worst_mt"] == 6.0 and figures["worst_temp"] == -40
+    assert figures["residual_mean"] == pytest.approx(4.0)
+    assert figures["residual_sigma"] == pytest.approx(2.0)
+    assert figures["untrimmed_mean_mv"] == pytest.approx(50.0)
+    assert figures["untrimmed_sigma_mv"] == pytest.approx(100.0)
+    assert figures["untrimmed_mean_mt"] == pytest.approx(40.0)
+    assert (figures["code_low"], figures["code_high"]) == (110, 136)
+
+
+@pytest.mark.parametrize("first,second,worst", [(30.0, 3.0, 1), (3.0, 30.0, 2)])
+def test_mismatch_worst_in_both_orders(tmp_path, first, second, worst):
+    for sample, residual in ((1, first), (2, second)):
+        offset_log(tmp_path, "ss_m40C_1v62", sample, untrimmed_mv=1, trim_code=128, gain_mv_mt=1.25,
+                   residual_mt=residual, worst_temp=27, worst_vdd=1.8)
+    figures = mismatch_record.summary(mismatch_record.samples(tmp_path, "ss_m40C_1v62"))
+    assert figures["worst"] == worst
+    assert figures["over"] == [worst]
+
+
+def test_mismatch_needs_two_samples(tmp_path):
+    offset_log(tmp_path, "tt_27C_1v80", 1, untrimmed_mv=1, trim_code=128, gain_mv_mt=1.25, residual_mt=1,
+               worst_temp=27, worst_vdd=1.8)
+    with pytest.raises(records.RecordError):
+        mismatch_record.summary(mismatch_record.samples(tmp_path, "tt_27C_1v80"))
+
+
+# --- Transient sample choice --------------------------------------------------------------
+
+def test_pick_worst_and_median_in_both_orders():
+    assert transient_record.pick({1: 9.0, 2: 1.0, 3: 4.0, 4: 5.0, 5: 2.0}) == (1, 3)
+    assert transient_record.pick({1: 2.0, 2: 5.0, 3: 4.0, 4: 1.0, 5: 9.0}) == (5, 3)
+
+
+# --- Results file ---------------------------------------------------------------------------
+
+def test_records_follow_the_table(tmp_path):
+    shutil.copy(CASES / "record.md", tmp_path / "mismatch.md")
+    lines = tables.record_lines(tmp_path)
+    assert lines[0] == tables.RECORDS_TITLE
+    assert "### Example sweep, run E1" in lines
+    assert not any(line.startswith("<!--") for line in lines)
+    assert "make crossings" in lines[-1] and "make mismatch" not in lines[-1]
+
+
+def test_hand_written_record_fails(tmp_path):
+    shutil.copy(CASES / "hand_written.md", tmp_path / "trim-sweep.md")
+    with pytest.raises(tables.TablesError):
+        tables.record_lines(tmp_path)
+
+
+def test_records_only_keeps_the_table(tmp_path):
+    results = tmp_path / "results.md"
+    results.write_text(tables.GENERATED + "tools/tables.py -->\n\n# Coomag results\n\n| Row |\n|---|\n| gain |\n")
+    shutil.copy(CASES / "record.md", tmp_path / "crossings.md")
+    tables.replace_records(results, tmp_path)
+    tables.replace_records(results, tmp_path)
+    text = results.read_text()
+    assert text.count(tables.RECORDS_TITLE) == 1
+    assert "| gain |" in text and "### Example sweep, run E1" in text

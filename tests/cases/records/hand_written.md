@@ -1,0 +1,3 @@
+# A record written by hand
+
+It has no generated first line.
