@@ -60,3 +60,19 @@ made while the block was designed. The README names the runs whose figures stand
 | The DAC span ratio moved 0.55% at ff with W = 1 um end resistors. | Their share of head resistance differs from the string units'. | W = 1.5 um end resistors, where the corner's poly width shift offsets it. |
 | Code steps of 4 to 8% appeared at every 8-code boundary at 125 C. | Switch junction leakage into the 1.1 MOhm string. | Each selector level is reflected by the next higher bit, so the leakage moves smoothly with the code. |
 | Start-up at ss went from 2.9 to 32.7 us. | The aux gates charge through the DAC's 1.1 MOhm taps for about 25 us, and until then the CMFB cannot absorb the aux tail current. | See section 1. |
+
+## 7. Corners, mismatch and trim sweeps
+
+The sweeps too long for CI are make targets, and each writes its own record into the results
+tables (Coomag results, section Sweeps outside CI). Every figure below comes from the schematic.
+Runs X1, M1, T1 and O1 are those records, and run S1 is a diagnostic scan of trim codes 100 to 110
+on one mismatch sample of M1, made with the offset bench's own session.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Start-up at ff, 125 C and 1.62 V gave no time_us in run X1. The MOP output common mode reached vcm only about 20 us after the supply and then stayed 27.1 mV below it, outside the 20 mV window, to the end of the 100 us run. At ff, 125 C and 1.98 V it settles in 2.6 us. | The common-mode loop of the MOP core leaves a static error at fast, hot and low supply. Its cause inside the core's CMFB has not been traced. | Not mended, since the MOP core is being drawn. The case stays a row of the crossings configuration and is listed as pending. |
+| signoff refused one mismatch sample for the crossings' offset row. | A mismatch row takes two samples or more. | Two samples at every crossing. |
+| The crossings' offset row first ran at one crossing only. | A mismatch row without a corners list runs at the typical corner alone, which in that configuration is the first one. | The row lists the four crossings. |
+| The first crossings record showed bias_startup missing at all four crossings. | signoff leaves a whole row out of values.csv when one of its runs prints no value. | The record reads each run's own log, and a run that printed no value is shown with its message. |
+| In run M1, sample 4 at ss kept 7.62 mV at the modulator input after trim, more than one 5.5 mV step, and its worst residual was 13.1 mT. | With ngspice's default reltol of 1e-3, an operating point may stop up to 0.9 mV short on the trim taps, which sit behind about 1.1 MOhm. In run S1 the aux gate difference read -1420, -1490, -1307 and -1367 uV at codes 103 to 106, and every tap moved by 127 uV with the code. With reltol = 1e-6 the same codes read -1420, -1363, -1307 and -1251 uV. | The offset bench sets reltol = 1e-5 in its session. On that sample it then trims to code 103 with 2.38 mV left, the same as with 1e-6, and its worst residual is 11.7 mT (run S1). Runs M1 and T1 were made before this change. |
+
