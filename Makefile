@@ -45,8 +45,9 @@ records:
 SWEEP_CORNERS ?= tt_27C_1v80 ss_m40C_1v62 ff_125C_1v98
 JOBS          ?= 5
 TIMED          = /usr/bin/time -f "%e %U %S" -o
+MISMATCH_DIR  ?= build/mismatch
 MISMATCH_RUN  ?=
-MISMATCH_CODES = $(if $(MISMATCH_RUN),--mismatch build/mismatch --mismatch-run $(MISMATCH_RUN))
+MISMATCH_CODES = $(if $(MISMATCH_RUN),--mismatch $(MISMATCH_DIR) --mismatch-run $(MISMATCH_RUN))
 COMMIT         = { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo dirty || echo clean; }
 
 run-name:
@@ -75,32 +76,32 @@ trim-sweep-record: run-name
 	$(PYTHON) tools/trim_record.py build/trim-sweep doc/records/trim-sweep.md --run $(RUN) $(MISMATCH_CODES)
 
 mismatch: run-name
-	rm -rf build/mismatch && mkdir -p build/mismatch
-	$(COMMIT) > build/mismatch/commit
+	rm -rf $(MISMATCH_DIR) && mkdir -p $(MISMATCH_DIR)
+	$(COMMIT) > $(MISMATCH_DIR)/commit
 	for corner in $(SWEEP_CORNERS); do \
-		$(TIMED) build/mismatch/$$corner.time $(SIGNOFF) sim signoff/mdc.toml offset --corner $$corner \
-			--samples 30 --out build/mismatch/$$corner -j $(JOBS); \
-		echo $$? > build/mismatch/$$corner.exit; \
+		$(TIMED) $(MISMATCH_DIR)/$$corner.time $(SIGNOFF) sim signoff/mdc.toml offset --corner $$corner \
+			--samples 30 --out $(MISMATCH_DIR)/$$corner -j $(JOBS); \
+		echo $$? > $(MISMATCH_DIR)/$$corner.exit; \
 	done
 	$(MAKE) --no-print-directory mismatch-record
 
 mismatch-record: run-name
-	$(PYTHON) tools/mismatch_record.py build/mismatch doc/records/mismatch.md --run $(RUN)
+	$(PYTHON) tools/mismatch_record.py $(MISMATCH_DIR) doc/records/mismatch.md --run $(RUN)
 
 offset-transient: run-name
-	@test -d build/mismatch/tt_27C_1v80/spec/offset || { echo "offset-transient reads the samples of make mismatch"; exit 1; }
+	@test -d $(MISMATCH_DIR)/tt_27C_1v80/spec/offset || { echo "offset-transient reads the samples of make mismatch"; exit 1; }
 	rm -rf build/offset-transient && mkdir -p build/offset-transient
 	$(COMMIT) > build/offset-transient/commit
-	$(PYTHON) tools/transient_record.py pick build/mismatch/tt_27C_1v80 > build/offset-transient/samples
+	$(PYTHON) tools/transient_record.py pick $(MISMATCH_DIR)/tt_27C_1v80 > build/offset-transient/samples
 	for n in $$(cat build/offset-transient/samples); do \
 		( $(TIMED) build/offset-transient/sample_$$n.time $(PYTHON) benches/offset_transient.py \
-			build/mismatch/tt_27C_1v80/spec/offset/tt_27C_1v80_sample_$$n build/offset-transient/sample_$$n \
+			$(MISMATCH_DIR)/tt_27C_1v80/spec/offset/tt_27C_1v80_sample_$$n build/offset-transient/sample_$$n \
 			> build/offset-transient/sample_$$n.log 2>&1; echo $$? > build/offset-transient/sample_$$n.exit ) & \
 	done; wait
 	$(MAKE) --no-print-directory offset-transient-record
 
 offset-transient-record: run-name
-	$(PYTHON) tools/transient_record.py record build/offset-transient build/mismatch/tt_27C_1v80 \
+	$(PYTHON) tools/transient_record.py record build/offset-transient $(MISMATCH_DIR)/tt_27C_1v80 \
 		doc/records/offset-transient.md --run $(RUN)
 
 clean:
