@@ -11,7 +11,7 @@ FIELD   ?= 50
 RUN     ?= latest
 
 .PHONY: test unit signoff bench convert tables records clean run-name crossings mismatch trim-sweep offset-transient \
-	crossings-record mismatch-record trim-sweep-record offset-transient-record
+	mismatch-corners crossings-record mismatch-record trim-sweep-record offset-transient-record
 
 # --- Tests -------------------------------------------------------------------
 test: unit
@@ -76,14 +76,21 @@ trim-sweep-record: run-name
 	$(PYTHON) tools/trim_record.py build/trim-sweep doc/records/trim-sweep.md --run $(RUN) $(MISMATCH_CODES)
 
 mismatch: run-name
-	rm -rf $(MISMATCH_DIR) && mkdir -p $(MISMATCH_DIR)
-	$(COMMIT) > $(MISMATCH_DIR)/commit
+	rm -rf $(MISMATCH_DIR)
+	$(MAKE) --no-print-directory mismatch-corners
+	$(MAKE) --no-print-directory mismatch-record
+
+# Runs the corners named, each into its own folder, so that the corners of one run can be
+# split between calls with the cores at hand
+mismatch-corners:
+	mkdir -p $(MISMATCH_DIR)
 	for corner in $(SWEEP_CORNERS); do \
+		rm -rf $(MISMATCH_DIR)/$$corner; \
+		$(COMMIT) > $(MISMATCH_DIR)/$$corner.commit; \
 		$(TIMED) $(MISMATCH_DIR)/$$corner.time $(SIGNOFF) sim signoff/mdc.toml offset --corner $$corner \
 			--samples 30 --out $(MISMATCH_DIR)/$$corner -j $(JOBS); \
 		echo $$? > $(MISMATCH_DIR)/$$corner.exit; \
 	done
-	$(MAKE) --no-print-directory mismatch-record
 
 mismatch-record: run-name
 	$(PYTHON) tools/mismatch_record.py $(MISMATCH_DIR) doc/records/mismatch.md --run $(RUN)

@@ -51,6 +51,21 @@ def summary(found):
     }
 
 
+def commits(folder):
+    """The commit of the run, from one file a corner, or from one for the whole run."""
+    folder = Path(folder)
+    found = []
+    for corner in CORNERS:
+        if (folder / f"{corner}.commit").is_file():
+            found.append(records.commit_file(folder / f"{corner}.commit"))
+    if not found:
+        return records.commit(folder)
+    if len(found) != len(CORNERS):
+        raise records.RecordError(f"{folder} lacks the commit of a corner")
+    unique = sorted(set(found))
+    return unique[0] if len(unique) == 1 else ", ".join(f"{c} ({name})" for c, name in zip(found, CORNERS))
+
+
 def build(folder, run):
     folder = Path(folder)
     netlists, rows, failures, missing = set(), [], [], []
@@ -78,8 +93,9 @@ def build(folder, run):
              "The offset bench ran 30 fixed-seed mismatch samples at each of the three corners, one signoff",
              "call and one output folder a corner. Each sample is trimmed at 27 C and 1.8 V and its residual is",
              "read at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, referred to the field with the gain of the",
-             "same sample. The untrimmed offset is given at the modulator input and referred to the field.", ""]
-    lines += records.facts(run, records.commit(folder), records.netlist_words(netlists), COMMAND, wall, cpu)
+             "same sample. The untrimmed offset is given at the modulator input and referred to the field.",
+             "The wall time is the sum of the three corners' calls, which may have overlapped.", ""]
+    lines += records.facts(run, commits(folder), records.netlist_words(netlists), COMMAND, wall, cpu)
     lines += ["", "The spread at each corner is given in the table below (mean / sample standard deviation).", ""]
     lines += records.table(["Corner", "Samples", "Worst residual (mT)", "Worst sample (at)", "Residual mean / sigma (mT)",
                             "Untrimmed mean / sigma (mV)", "Untrimmed mean / sigma (mT)", "Trim codes"], rows)

@@ -24,7 +24,11 @@ def first_line(script, target):
 
 def commit(folder):
     """The commit the run started from, as 'abc1234' or 'abc1234 with uncommitted changes'."""
-    path = Path(folder) / "commit"
+    return commit_file(Path(folder) / "commit")
+
+
+def commit_file(path):
+    path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} is missing")
     lines = path.read_text().split()

@@ -102,12 +102,11 @@ def build(folder, run, mismatch=None, mismatch_run=None):
              "modulator input. A part trimmed at code k is shifted 16 codes toward mid-scale in test mode (to",
              "k - 16 from code 128 up, else to k + 16), and that shift is referred to the field with the DC",
              "magnetic gain of the same corner (+-80 mT on the same bench).", "",
-             f"The test-mode error is scaled by the DC shift at code 128 at tt, {factor_dc:.3f} mT, beside the",
-             f"transient factor of {factor_transient:.3f} mT that the convert bench uses",
-             f"({100 * (factor_dc / factor_transient - 1):+.2f}% apart). The DC factor is the one applied, because the sweep",
-             "measures DC shifts, and scaling them by a factor from the same bench leaves only the trim's",
-             "non-linearity and its corner dependence in the error. The DC and transient difference at typical,",
-             "which the convert bench's factor carries, is common to every code. The range with the transient",
+             f"The test-mode error is scaled by the DC shift at code 128 at tt, {factor_dc:.3f} mT, which lies",
+             f"{100 * (factor_dc / factor_transient - 1):+.3f}% from the transient factor of {factor_transient:.3f} mT that the convert bench uses.",
+             "The DC factor is the one applied, because the sweep measures DC shifts, and a factor from the same",
+             "bench leaves only the trim's non-linearity and its corner dependence in the error. Any difference",
+             "between DC and clocked readings at typical is common to every code. The range with the transient",
              "factor is given beside it.", ""]
     lines += records.facts(run, records.commit(folder), records.netlist_words(netlists), COMMAND, wall, cpu)
     lines += ["", "The figures of each corner are given in the table below. Step ratios are each code's step over",
