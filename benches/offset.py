@@ -27,6 +27,8 @@ CREF_OVER_CIN = 1.0
 FIELD_MT = 80.0
 # The trim taps sit behind about 1.1 MOhm, and at the default reltol of 1e-3 an operating point may
 # stop up to 0.9 mV short on those nodes, which moved the aux gates by two codes in some samples.
+# With mismatch the sparse solver also settled one sample's trim string 12% short of its span, so
+# the session solves with KLU, as the convert bench does.
 RELTOL = 1e-5
 
 
@@ -38,6 +40,7 @@ class Bench:
         deck = chain.deck("Converter offset at DC, integrator in reset", chain.MID_CODE, 0.0, 1.0, "")
         (self.folder / "offset.sp").write_text(deck)
         self.spice = session.Session(self.folder / "offset.sp", self.folder / "offset.log")
+        self.spice.command("option klu")
         self.spice.command(f"option reltol={RELTOL}")
         self.vdd = TRIM_VDD
         self.code = chain.MID_CODE

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import records
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import wrdata  # noqa: E402
+
 CORNER = "tt_27C_1v80"
 AGREEMENT_MT = 2.0
 COMMAND = "python3 benches/offset_transient.py SAMPLE_FOLDER OUT, both samples at once"
@@ -32,6 +35,20 @@ def pick(residuals):
     return worst, median
 
 
+def ota_offsets(figures, data_path, cref_over_cin=1.0):
+    """The OTA's offset in reset (mV) in the DC session and at the transient's first point. The DC one
+    is the residual less the MOP output, over 1 + Cref/Cin, and the transient one is the integrator
+    output at t = 0. It does not depend on the trim path, so equal values show the same draw."""
+    dc = (figures["dc_residual_mv"] - figures["mop_dc_mv"]) / (1 + cref_over_cin)
+    try:
+        table = wrdata.read(data_path, 4)
+    except wrdata.TableError as error:
+        raise records.RecordError(str(error)) from None
+    if table[0, 0] != 0.0:
+        raise records.RecordError(f"{data_path} does not start at t = 0")
+    return dc, float(table[0, 3]) * 1e3
+
+
 def build(folder, mismatch, run):
     folder, mismatch = Path(folder), Path(mismatch)
     chosen = (folder / "samples").read_text().split()
@@ -50,11 +67,13 @@ def build(folder, mismatch, run):
         needed = ("seed", "trim_code", "untrimmed_mv", "mop_dc_mv", "mop_transient_mv", "dc_mt", "transient_mt", "difference_mt")
         if records.exit_code(folder / f"sample_{number}.exit") != 0 or any(name not in figures for name in needed):
             broken.append(f"sample {number}: " + (" ".join(messages)[:200] or "no output"))
-            rows.append([number, role, "failed", "", "", "", "", "", ""])
+            rows.append([number, role, "failed", "", "", "", "", "", "", ""])
             continue
+        ota_dc, ota_start = ota_offsets(figures, folder / f"sample_{number}" / "reading.data")
         rows.append([number, role, f"{figures['seed']:.0f}",
                      f"{earlier['trim_code']:.0f} / {figures['trim_code']:.0f}",
                      f"{earlier['untrimmed_mv']:.3f} / {figures['untrimmed_mv']:.3f}",
+                     f"{ota_dc:.4f} / {ota_start:.4f}",
                      f"{figures['mop_dc_mv']:.3f} / {figures['mop_transient_mv']:.3f}",
                      f"{figures['dc_mt']:+.2f}", f"{figures['transient_mt']:+.2f}", f"{figures['difference_mt']:+.2f}"])
         if abs(figures["difference_mt"]) > AGREEMENT_MT:
@@ -68,18 +87,20 @@ def build(folder, mismatch, run):
              "makes one 0 mT reading at the same code (20 clocks in reset, 256 counted clocks and the final",
              "integrator residual). Both figures are referred to the field with the typical gain of run C2.",
              "Both decks include the sample's own signoff header and netlist, so they draw the same seed. The",
-             "trim code and untrimmed offset of the first run, and the MOP output at the trimmed code in the DC",
-             "session and at the transient's first point, show that the same sample was drawn.", ""]
+             "OTA's offset in reset, which the trim path does not touch, is the same in the DC session and at",
+             "the transient's first point, and this shows that the same sample was drawn. The MOP output at the",
+             "trimmed code is given from both decks beside it.", ""]
     lines += records.facts(run, records.commit(folder), records.netlist_words(netlists), COMMAND, wall, cpu)
     lines += ["", "The two samples are given in the table below (first offset run / this run where both are shown).", ""]
-    lines += records.table(["Sample", "Chosen as", "Seed", "Trim code", "Untrimmed (mV)", "MOP output, DC / transient (mV)",
+    lines += records.table(["Sample", "Chosen as", "Seed", "Trim code", "Untrimmed (mV)", "OTA offset, DC / transient (mV)",
+                            "MOP output, DC / transient (mV)",
                             "DC residual (mT)", "Transient (mT)", "Difference (mT)"], rows)
     lines += [""]
     if broken:
         lines += ["These readings failed: " + "; ".join(broken) + "."]
     if differing:
         lines += [f"The transient reading differs from the DC residual by more than {AGREEMENT_MT:g} mT for "
-                  + ", ".join(differing) + ". The design notes give the cause."]
+                  + " and ".join(differing) + ". The design notes give the cause."]
     elif not broken:
         lines += [f"Both readings agree with their DC residuals within {AGREEMENT_MT:g} mT."]
     return lines, not broken

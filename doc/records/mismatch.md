@@ -6,6 +6,7 @@ The offset bench ran 30 fixed-seed mismatch samples at each of the three corners
 call and one output folder a corner. Each sample is trimmed at 27 C and 1.8 V and its residual is
 read at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, referred to the field with the gain of the
 same sample. The untrimmed offset is given at the modulator input and referred to the field.
+The wall time is the sum of the three corners' calls, which may have overlapped.
 
 | Item | Value |
 |---|---|

@@ -8,12 +8,11 @@ modulator input. A part trimmed at code k is shifted 16 codes toward mid-scale i
 k - 16 from code 128 up, else to k + 16), and that shift is referred to the field with the DC
 magnetic gain of the same corner (+-80 mT on the same bench).
 
-The test-mode error is scaled by the DC shift at code 128 at tt, -70.434 mT, beside the
-transient factor of -70.435 mT that the convert bench uses
-(-0.00% apart). The DC factor is the one applied, because the sweep
-measures DC shifts, and scaling them by a factor from the same bench leaves only the trim's
-non-linearity and its corner dependence in the error. The DC and transient difference at typical,
-which the convert bench's factor carries, is common to every code. The range with the transient
+The test-mode error is scaled by the DC shift at code 128 at tt, -70.434 mT, which lies
+-0.001% from the transient factor of -70.435 mT that the convert bench uses.
+The DC factor is the one applied, because the sweep measures DC shifts, and a factor from the same
+bench leaves only the trim's non-linearity and its corner dependence in the error. Any difference
+between DC and clocked readings at typical is common to every code. The range with the transient
 factor is given beside it.
 
 | Item | Value |
@@ -43,5 +42,5 @@ The test-mode error in % at selected trim codes, with the DC factor, is given in
 | ss_m40C_1v62 | +0.22 | +0.17 | +0.10 | +0.03 | -0.04 | -0.12 | -0.19 | -0.24 | -0.26 | -0.26 | -0.32 | -0.33 | -0.40 | -0.46 | -0.51 | -0.57 | -0.63 | -0.70 | -0.78 |
 | ff_125C_1v98 | +1.47 | +1.31 | +1.11 | +0.90 | +0.68 | +0.46 | +0.24 | +0.09 | +0.02 | +0.02 | -0.18 | -0.23 | -0.45 | -0.68 | -0.91 | -1.13 | -1.36 | -1.61 | -1.87 |
 
-The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1.
+The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1, 103 to 143 in run M1.
 They are testable at every corner.
