@@ -77,7 +77,10 @@ def record_lines(folder):
         text = path.read_text().split("\n")
         if not text[0].startswith(GENERATED) or not any(line.startswith("# ") for line in text):
             raise TablesError(f"{path} is not a generated record with a title")
-        for line in text[1:]:
+        body = text[1:]
+        while body and not body[0].strip():
+            body.pop(0)
+        for line in body:
             lines.append("##" + line if line.startswith("# ") else line)
         while lines[-1] == "":
             lines.pop()
