@@ -65,8 +65,11 @@ made while the block was designed. The README names the runs whose figures stand
 
 The sweeps too long for CI are make targets, and each writes its own record into the results
 tables (Coomag results, section Sweeps outside CI). Every figure below comes from the schematic.
-Runs X1, M1, T1 and O1 are those records, and run S1 is a diagnostic scan of trim codes 100 to 110
-on one mismatch sample of M1, made with the offset bench's own session.
+Runs X1, M1, T1 and O1 are those records. Run S1 is a diagnostic scan of trim codes 100 to 110 on
+sample 4 of M1 at ss, made with the offset bench's own session. Run S2 is a set of operating points
+of the reading deck for sample 4 of M1 at tt at code 103, with the sparse solver and with KLU, and
+with mismatch switched off. Run M2 repeated the 30 samples at tt after the reltol change, and run M3
+after the change to KLU.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -75,4 +78,6 @@ on one mismatch sample of M1, made with the offset bench's own session.
 | The crossings' offset row first ran at one crossing only. | A mismatch row without a corners list runs at the typical corner alone, which in that configuration is the first one. | The row lists the four crossings. |
 | The first crossings record showed bias_startup missing at all four crossings. | signoff leaves a whole row out of values.csv when one of its runs prints no value. | The record reads each run's own log, and a run that printed no value is shown with its message. |
 | In run M1, sample 4 at ss kept 7.62 mV at the modulator input after trim, more than one 5.5 mV step, and its worst residual was 13.1 mT. | With ngspice's default reltol of 1e-3, an operating point may stop up to 0.9 mV short on the trim taps, which sit behind about 1.1 MOhm. In run S1 the aux gate difference read -1420, -1490, -1307 and -1367 uV at codes 103 to 106, and every tap moved by 127 uV with the code. With reltol = 1e-6 the same codes read -1420, -1363, -1307 and -1251 uV. | The offset bench sets reltol = 1e-5 in its session. On that sample it then trims to code 103 with 2.38 mV left, the same as with 1e-6, and its worst residual is 11.7 mT (run S1). Runs M1 and T1 were made before this change. |
+| The 0 mT transient reading of sample 4 at tt read -14.56 mT against a DC residual of -1.95 mT at the same code 103, and sample 8 read +1.95 mT against -1.79 mT (run O1). | Both decks drew the same sample, since the OTA offset in reset is 6.0928 mV (sample 4) and -3.4145 mV (sample 8) in each. The DC session solved with the sparse solver, which settled the trim string of sample 4 at a span of 14.08 mV instead of 15.92 mV and put the aux gates at -1380 uV instead of -1560 uV at code 103 (run S2). KLU, which the reading deck uses, gives the designed span, and both solvers give 15.93 mV without mismatch. The MOP output at code 103 was -14.63 mV in the DC session and -30.67 mV at the transient's first point. | The offset bench solves with KLU, and its session then gives the transient's -30.67 mV at code 103. The comparison was run again as O2. Runs R1, M1, X1 and M2 used the sparse solver, so their offset figures stand until they are repeated. |
+| The reltol change alone left every figure of the 30 samples at tt unchanged (run M2 against M1). | The aux gate error of S1 came from the solver's tolerance at ss, and the larger error at tt came from the sparse solution itself (previous row). | None beyond the two bench changes above. |
 
