@@ -87,3 +87,24 @@ Each failure met while drawing and signing off the core is listed in this table.
 | LVS refused the schematic. | The estimated wire loads (Cwire_*) are ideal capacitors, which cannot be drawn. | The wire loads were removed from cells/mop_core.spice, since the extraction carries the real ones. |
 | The phase-margin row failed with "bias, mop_fb, trim_dac has no layout yet". | The loop bench's other blocks were listed as cells of the analog configuration, which then requires a layout for each. | Only mop_core is a cell there. The schematics of bias, mop_fb and trim_dac are read through spice.include. |
 | The loop bench then stopped with "unknown subckt" on sky130_fd_sc_hd__xor2_1. | The trim DAC uses the PDK's inv_1, nand3_1 and xor2_1 cells, which are supplied only for listed cells, and a bench may list only cells that its deck instantiates. | The PDK's sky130_fd_sc_hd SPICE library is added to spice.include. |
+
+## 7. Corners, mismatch and trim sweeps
+
+The sweeps too long for CI are make targets, and each writes its own record into the results
+tables (Coomag results, section Sweeps outside CI). Every figure below comes from the schematic.
+Runs X1, M1, T1 and O1 are those records. Run S1 is a diagnostic scan of trim codes 100 to 110 on
+sample 4 of M1 at ss, made with the offset bench's own session. Run S2 is a set of operating points
+of the reading deck for sample 4 of M1 at tt at code 103, with the sparse solver and with KLU, and
+with mismatch switched off. Run M2 repeated the 30 samples at tt after the reltol change, and run M3
+after the change to KLU.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Start-up at ff, 125 C and 1.62 V gave no time_us in run X1. The MOP output common mode reached vcm only about 20 us after the supply and then stayed 27.1 mV below it, outside the 20 mV window, to the end of the 100 us run. At ff, 125 C and 1.98 V it settles in 2.6 us. | The common-mode loop of the MOP core leaves a static error at fast, hot and low supply. Its cause inside the core's CMFB has not been traced. | Not mended, since the MOP core is being drawn. The case stays a row of the crossings configuration and is listed as pending. |
+| signoff refused one mismatch sample for the crossings' offset row. | A mismatch row takes two samples or more. | Two samples at every crossing. |
+| The crossings' offset row first ran at one crossing only. | A mismatch row without a corners list runs at the typical corner alone, which in that configuration is the first one. | The row lists the four crossings. |
+| The first crossings record showed bias_startup missing at all four crossings. | signoff leaves a whole row out of values.csv when one of its runs prints no value. | The record reads each run's own log, and a run that printed no value is shown with its message. |
+| In run M1, sample 4 at ss kept 7.62 mV at the modulator input after trim, more than one 5.5 mV step, and its worst residual was 13.1 mT. | With ngspice's default reltol of 1e-3, an operating point may stop up to 0.9 mV short on the trim taps, which sit behind about 1.1 MOhm. In run S1 the aux gate difference read -1420, -1490, -1307 and -1367 uV at codes 103 to 106, and every tap moved by 127 uV with the code. With reltol = 1e-6 the same codes read -1420, -1363, -1307 and -1251 uV. | The offset bench sets reltol = 1e-5 in its session. On that sample it then trims to code 103 with 2.38 mV left, the same as with 1e-6, and its worst residual is 11.7 mT (run S1). Runs M1 and T1 were made before this change. |
+| The 0 mT transient reading of sample 4 at tt read -14.56 mT against a DC residual of -1.95 mT at the same code 103, and sample 8 read +1.95 mT against -1.79 mT (run O1). | Both decks drew the same sample, since the OTA offset in reset is 6.0928 mV (sample 4) and -3.4145 mV (sample 8) in each. The DC session solved with the sparse solver, which settled the trim string of sample 4 at a span of 14.08 mV instead of 15.92 mV and put the aux gates at -1380 uV instead of -1560 uV at code 103 (run S2). KLU, which the reading deck uses, gives the designed span, and both solvers give 15.93 mV without mismatch. The MOP output at code 103 was -14.63 mV in the DC session and -30.67 mV at the transient's first point. | The offset bench solves with KLU, and its session then gives the transient's -30.67 mV at code 103. The comparison was run again as O2. Runs R1, M1, X1 and M2 used the sparse solver, so their offset figures stand until they are repeated. |
+| The reltol change alone left every figure of the 30 samples at tt unchanged (run M2 against M1). | The aux gate error of S1 came from the solver's tolerance at ss, and the larger error at tt came from the sparse solution itself (previous row). | None beyond the two bench changes above. |
+
