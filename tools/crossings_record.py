@@ -92,7 +92,7 @@ def build(folder, config, run):
              "outside CI, and judged against the specification's limits. The start-up bench runs at each",
              "crossing's own temperature and supply. The offset row takes two mismatch samples, the fewest",
              "that signoff draws, and each sample is trimmed at 27 C and 1.8 V.", ""]
-    lines += records.facts(run, records.commit(folder), records.netlist_words(netlists), COMMAND, wall, cpu)
+    lines += records.facts(run, records.commit(folder), records.netlist_words(netlists, folder / "sim"), COMMAND, wall, cpu)
     lines += ["", "The rows at each crossing are given in the table below."]
     lines += [""] + records.table(["Row", "Limit", *corners], cells)
     if samples:

@@ -69,12 +69,14 @@ def commits(folder):
 def build(folder, run):
     folder = Path(folder)
     netlists, rows, failures, missing = set(), [], [], []
+    words = set()
     time_files = []
     for corner in CORNERS:
         time_files.append(folder / f"{corner}.time")
         found = samples(folder, corner)
         _, named = records.values(folder / corner / "spec" / "values.csv")
         netlists |= named
+        words.add(records.netlist_words(named, folder / corner))
         if len(found) != SAMPLES:
             missing.append(f"{corner} has {len(found)} of {SAMPLES} samples")
         figures = summary(found)
@@ -95,7 +97,7 @@ def build(folder, run):
              "read at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, referred to the field with the gain of the",
              "same sample. The untrimmed offset is given at the modulator input and referred to the field.",
              "The wall time is the sum of the three corners' calls, which may have overlapped.", ""]
-    lines += records.facts(run, commits(folder), records.netlist_words(netlists), COMMAND, wall, cpu)
+    lines += records.facts(run, commits(folder), " and ".join(sorted(words)), COMMAND, wall, cpu)
     lines += ["", "The spread at each corner is given in the table below (mean / sample standard deviation).", ""]
     lines += records.table(["Corner", "Samples", "Worst residual (mT)", "Worst sample (at)", "Residual mean / sigma (mT)",
                             "Untrimmed mean / sigma (mV)", "Untrimmed mean / sigma (mT)", "Trim codes"], rows)

@@ -137,10 +137,22 @@ def values(path):
     return found, netlists
 
 
-def netlist_words(netlists):
+def netlist_words(netlists, out):
+    """The netlists of values.csv, and whether the MOP core came from its layout.
+
+    signoff names the netlist of a models configuration "schematic" when most cells are
+    schematics, so the MOP core's own file in the run's netlists folder is read too:
+    mop_core.spice is the extracted core, mop_core.schematic.spice the schematic."""
     if not netlists:
         raise RecordError("signoff named no netlist")
-    return " and ".join(sorted(netlists)) + (" (MOP core extracted)" if any("extract" in n for n in netlists) else "")
+    folder = Path(out) / "netlists"
+    if (folder / "mop_core.spice").is_file():
+        core = ", MOP core extracted"
+    elif (folder / "mop_core.schematic.spice").is_file():
+        core = ""
+    else:
+        raise RecordError(f"{folder} holds no MOP core netlist")
+    return " and ".join(sorted(netlists)) + core
 
 
 # -----------------------------------------------------------------------------

@@ -90,7 +90,7 @@ def build(folder, mismatch, run):
              "OTA's offset in reset, which the trim path does not touch, is the same in the DC session and at",
              "the transient's first point, and this shows that the same sample was drawn. The MOP output at the",
              "trimmed code is given from both decks beside it.", ""]
-    lines += records.facts(run, records.commit(folder), records.netlist_words(netlists), COMMAND, wall, cpu)
+    lines += records.facts(run, records.commit(folder), records.netlist_words(netlists, mismatch), COMMAND, wall, cpu)
     lines += ["", "The two samples are given in the table below (first offset run / this run where both are shown).", ""]
     lines += records.table(["Sample", "Chosen as", "Seed", "Trim code", "Untrimmed (mV)", "OTA offset, DC / transient (mV)",
                             "MOP output, DC / transient (mV)",

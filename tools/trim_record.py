@@ -108,7 +108,7 @@ def build(folder, run, mismatch=None, mismatch_run=None):
              "bench leaves only the trim's non-linearity and its corner dependence in the error. Any difference",
              "between DC and clocked readings at typical is common to every code. The range with the transient",
              "factor is given beside it.", ""]
-    lines += records.facts(run, records.commit(folder), records.netlist_words(netlists), COMMAND, wall, cpu)
+    lines += records.facts(run, records.commit(folder), records.netlist_words(netlists, folder / "sim"), COMMAND, wall, cpu)
     lines += ["", "The figures of each corner are given in the table below. Step ratios are each code's step over",
               "the mid-code step (code 127 to 128), and the testable range holds code 128 and every code whose",
               "test-mode error is within the specification's 3%.", ""]
