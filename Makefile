@@ -56,7 +56,7 @@ run-name:
 	@test "$(origin RUN)" = "command line" || test "$(origin RUN)" = "environment" \
 		|| { echo "give the run a name: make $(MAKECMDGOALS) RUN=name"; exit 1; }
 
-crossings: run-name
+crossings: run-name layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	$(COMMIT) > build/crossings/commit
 	$(TIMED) build/crossings/sim.time $(SIGNOFF) sim crossings/crossings.toml mop_loop ota_loop startup offset \
@@ -66,7 +66,7 @@ crossings: run-name
 crossings-record: run-name
 	$(PYTHON) tools/crossings_record.py build/crossings crossings/crossings.toml doc/records/crossings.md --run $(RUN)
 
-trim-sweep: run-name
+trim-sweep: run-name layout
 	rm -rf build/trim-sweep && mkdir -p build/trim-sweep
 	$(COMMIT) > build/trim-sweep/commit
 	$(TIMED) build/trim-sweep/sim.time $(SIGNOFF) sim sweeps/sweeps.toml trim_sweep \
@@ -84,7 +84,7 @@ mismatch: run-name
 
 # Runs the corners named, each into its own folder, so that the corners of one run can be
 # split between calls with the cores at hand
-mismatch-corners:
+mismatch-corners: layout
 	mkdir -p $(MISMATCH_DIR)
 	for corner in $(SWEEP_CORNERS); do \
 		rm -rf $(MISMATCH_DIR)/$$corner; \
