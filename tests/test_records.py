@@ -144,6 +144,33 @@ def test_records_only_keeps_the_table(tmp_path):
     assert "| gain |" in text and "### Example sweep, run E1" in text
 
 
+def run_folder(tmp_path, core_file):
+    """A sign-off run folder with one value and the MOP core netlist named."""
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "netlists").mkdir()
+    if core_file:
+        (tmp_path / "netlists" / core_file).write_text("* netlist\n")
+    values = tmp_path / "spec" / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nmop_pm_differential,tt_27C_1v80,89.7,deg,schematic\n")
+    (tmp_path / "records").mkdir()
+    return values
+
+
+def test_results_name_the_extracted_core(tmp_path):
+    values = run_folder(tmp_path, "mop_core.spice")
+    output = tmp_path / "results.md"
+    assert tables.main([str(values), str(output), "--run", "E1", "--records", str(tmp_path / "records")]) == 0
+    line = next(line for line in output.read_text().split("\n") if line.startswith("| mop_pm_differential"))
+    assert line.endswith("| schematic, MOP core extracted |")
+
+
+def test_results_without_a_core_netlist_fail(tmp_path):
+    values = run_folder(tmp_path, None)
+    output = tmp_path / "results.md"
+    assert tables.main([str(values), str(output), "--run", "E1", "--records", str(tmp_path / "records")]) == 1
+    assert not output.exists()
+
+
 # --- Same draw ---------------------------------------------------------------------------------
 
 def test_ota_offsets_from_both_decks(tmp_path):
