@@ -100,7 +100,7 @@ after the change to KLU.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Start-up at ff, 125 C and 1.62 V gave no time_us in run X1. The MOP output common mode reached vcm only about 20 us after the supply and then stayed 27.1 mV below it, outside the 20 mV window, to the end of the 100 us run. At ff, 125 C and 1.98 V it settles in 2.6 us. | The common-mode loop of the MOP core leaves a static error at fast, hot and low supply. Its cause inside the core's CMFB has not been traced. | Not mended, since the MOP core is being drawn. The case stays a row of the crossings configuration and is listed as pending. |
+| Start-up at ff, 125 C and 1.62 V gave no time_us in run X1. The MOP output common mode reached vcm only about 20 us after the supply and then stayed 27.1 mV below it, outside the 20 mV window, to the end of the 100 us run. At ff, 125 C and 1.98 V it settles in 2.6 us. | An operating point of the start-up deck at that crossing (run P1) shows the constant-gm bias raising the folding sources' current to 15.5 uA, against 8.0 uA at ss, -40 C and 1.62 V. The L = 20 um lvt folding sources then leave saturation (VSD 0.768 V against a VDSAT of 0.852 V), and so do the pmos cascodes (VSD 0.137 V against 0.235 V). The CMFB's copy source, whose drain sits 0.107 V higher, carries 14.82 uA against the folding sources' 15.50 uA, and the sense pairs absorb the difference with 27.0 mV of output common-mode error. At the other crossings and corners the error is 0.2 to 2.1 mV. | Attempt 1 (run P1): a wider copy source, W = 18, 20 and 24 um against 16 um, gives -24.0, -21.6 and -17.9 mV at that crossing, and W = 20 um moves typical by +0.3 mV. It was not kept, because the folding sources stay in triode and the error would only be shared out. A lasting fix needs folding sources with less overdrive (wider, with a new row in the layout) or a bias that rises less at fast and hot corners. The case stays a row of the crossings configuration and stands in signoff/pending with its figure. |
 | signoff refused one mismatch sample for the crossings' offset row. | A mismatch row takes two samples or more. | Two samples at every crossing. |
 | The crossings' offset row first ran at one crossing only. | A mismatch row without a corners list runs at the typical corner alone, which in that configuration is the first one. | The row lists the four crossings. |
 | The first crossings record showed bias_startup missing at all four crossings. | signoff leaves a whole row out of values.csv when one of its runs prints no value. | The record reads each run's own log, and a run that printed no value is shown with its message. |

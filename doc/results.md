@@ -28,3 +28,156 @@ was not measured in that run, and signoff/pending gives the reason.
 | flow_setup_slack | at least 0 | ns |  |  |  | not measured |
 | flow_hold_slack | at least 0 | ns |  |  |  | not measured |
 | flow_route_violations | at most 0 |  |  |  |  | not measured |
+
+## Sweeps outside CI
+
+The sweeps below are too long for CI. Each is a make target that writes its own record, and
+the records are copied here as they stand.
+
+### Corner crossings, run X2
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow,
+outside CI, and judged against the specification's limits. The start-up bench runs at each
+crossing's own temperature and supply. The offset row takes two mismatch samples, the fewest
+that signoff draws, and each sample is trimmed at 27 C and 1.8 V.
+
+| Item | Value |
+|---|---|
+| Run | X2 |
+| Commit | 6b0940d |
+| Netlist | schematic, MOP core extracted |
+| Command | `signoff sim crossings/crossings.toml mop_loop ota_loop startup offset` |
+| Wall time | 3.1 min |
+| CPU time | 8.6 min |
+
+The rows at each crossing are given in the table below.
+
+| Row | Limit | ss_m40C_1v62 | ff_125C_1v62 | ss_27C_1v80_rclow | ff_27C_1v80_rchigh |
+|---|---|---|---|---|---|
+| mop_pm_differential | at least 55 deg | 89.75 | 92.78 | 89.66 | 89.83 |
+| mop_pm_common_mode | at least 55 deg | 70 | 70.06 | 60.85 | 68.96 |
+| ota_pm_differential | at least 55 deg | 89.88 | 70.51 | 74.81 | 76.75 |
+| ota_pm_common_mode | at least 55 deg | 76.38 | 62.35 | 63.48 | 69.46 |
+| bias_startup | at most 50 us | 2.904 | no value **fail** | 3.427 | 2.678 |
+| offset_trimmed | at most 25 mT | 7.81 (worst of 2) | 8.127 (worst of 2) | 8.215 (worst of 2) | 3.2 (worst of 2) |
+
+The offset samples are given in the table below, with the untrimmed offset at the modulator input.
+
+| Crossing | Sample | Untrimmed (mV) | Trim code | Residual (mT) | Worst at |
+|---|---|---|---|---|---|
+| ff_125C_1v62 | 1 | 34.14 | 122 | 8.13 | 125 C, 1.62 V |
+| ff_125C_1v62 | 2 | -31.07 | 134 | 3.55 | 125 C, 1.62 V |
+| ff_27C_1v80_rchigh | 1 | 36.10 | 121 | 3.20 | 27 C, 1.62 V |
+| ff_27C_1v80_rchigh | 2 | -31.34 | 134 | 2.64 | 125 C, 1.62 V |
+| ss_27C_1v80_rclow | 1 | 18.83 | 125 | 4.73 | 125 C, 1.98 V |
+| ss_27C_1v80_rclow | 2 | -39.08 | 135 | 8.21 | -40 C, 1.98 V |
+| ss_m40C_1v62 | 1 | 23.16 | 124 | 4.08 | 125 C, 1.98 V |
+| ss_m40C_1v62 | 2 | -38.39 | 135 | 7.81 | -40 C, 1.98 V |
+
+The runs below printed no value, and their own messages are given.
+
+- startup at ff_125C_1v62 printed no time_us: startup_time: the MOP and bias never settle for good within the run, so there is no time_us
+
+Not met: bias_startup at ff_125C_1v62.
+
+### Offset after trim with 30 mismatch samples, run M1
+
+The offset bench ran 30 fixed-seed mismatch samples at each of the three corners, one signoff
+call and one output folder a corner. Each sample is trimmed at 27 C and 1.8 V and its residual is
+read at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, referred to the field with the gain of the
+same sample. The untrimmed offset is given at the modulator input and referred to the field.
+The wall time is the sum of the three corners' calls, which may have overlapped.
+
+| Item | Value |
+|---|---|
+| Run | M1 |
+| Commit | a074172 |
+| Netlist | schematic |
+| Command | `signoff sim signoff/mdc.toml offset --corner C --samples 30` |
+| Wall time | 76.7 min |
+| CPU time | 223.5 min |
+
+The spread at each corner is given in the table below (mean / sample standard deviation).
+
+| Corner | Samples | Worst residual (mT) | Worst sample (at) | Residual mean / sigma (mT) | Untrimmed mean / sigma (mV) | Untrimmed mean / sigma (mT) | Trim codes |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 30 | 14.98 | 4 (125 C, 1.62 V) | 4.76 / 3.15 | 9.4 / 55.7 | 7.4 / 44.7 | 103 to 142 |
+| ss_m40C_1v62 | 30 | 13.14 | 4 (125 C, 1.98 V) | 4.11 / 2.26 | 9.6 / 57.4 | 7.4 / 45.5 | 105 to 141 |
+| ff_125C_1v98 | 30 | 22.85 | 22 (125 C, 1.62 V) | 5.72 / 4.46 | 9.3 / 54.3 | 7.2 / 43.4 | 107 to 143 |
+
+Every sample meets the specification's 25 mT at every corner.
+
+### Trim sweep over all 256 codes, run T1
+
+Every trim code was stepped on the DC offset bench (integrator in reset, one loaded ngspice
+session, no mismatch) at each corner's own temperature and supply. The offset is read at the
+modulator input. A part trimmed at code k is shifted 16 codes toward mid-scale in test mode (to
+k - 16 from code 128 up, else to k + 16), and that shift is referred to the field with the DC
+magnetic gain of the same corner (+-80 mT on the same bench).
+
+The test-mode error is scaled by the DC shift at code 128 at tt, -70.434 mT, which lies
+-0.001% from the transient factor of -70.435 mT that the convert bench uses.
+The DC factor is the one applied, because the sweep measures DC shifts, and a factor from the same
+bench leaves only the trim's non-linearity and its corner dependence in the error. Any difference
+between DC and clocked readings at typical is common to every code. The range with the transient
+factor is given beside it.
+
+| Item | Value |
+|---|---|
+| Run | T1 |
+| Commit | d5cf105 |
+| Netlist | schematic |
+| Command | `signoff sim sweeps/sweeps.toml trim_sweep --corner tt_27C_1v80,ss_m40C_1v62,ff_125C_1v98` |
+| Wall time | 68.9 min |
+| CPU time | 91.3 min |
+
+The figures of each corner are given in the table below. Step ratios are each code's step over
+the mid-code step (code 127 to 128), and the testable range holds code 128 and every code whose
+test-mode error is within the specification's 3%.
+
+| Corner | DC gain (mV/mT) | Mid step (mV) | Span (mV) | Shift at 128 (mT) | Step ratios | Worst step | Testable codes (DC factor) | Testable codes (transient factor) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 1.2506 | 5.504 | 1403.3 | -70.434 | 0.993 to 1.006 | 0.993 (254 to 255) | 0 to 255 | 0 to 255 |
+| ss_m40C_1v62 | 1.2509 | 5.491 | 1400.3 | -70.253 | 0.995 to 1.005 | 0.995 (254 to 255) | 0 to 255 | 0 to 255 |
+| ff_125C_1v98 | 1.2483 | 5.491 | 1399.5 | -70.447 | 0.972 to 1.016 | 0.972 (233 to 234) | 0 to 255 | 0 to 255 |
+
+The test-mode error in % at selected trim codes, with the DC factor, is given in the table below.
+
+| Corner | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 107 | 112 | 128 | 141 | 144 | 160 | 176 | 192 | 208 | 224 | 240 | 255 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | +0.58 | +0.51 | +0.43 | +0.34 | +0.25 | +0.16 | +0.08 | +0.03 | +0.00 | +0.00 | -0.08 | -0.09 | -0.18 | -0.26 | -0.34 | -0.42 | -0.49 | -0.58 | -0.66 |
+| ss_m40C_1v62 | +0.22 | +0.17 | +0.10 | +0.03 | -0.04 | -0.12 | -0.19 | -0.24 | -0.26 | -0.26 | -0.32 | -0.33 | -0.40 | -0.46 | -0.51 | -0.57 | -0.63 | -0.70 | -0.78 |
+| ff_125C_1v98 | +1.47 | +1.31 | +1.11 | +0.90 | +0.68 | +0.46 | +0.24 | +0.09 | +0.02 | +0.02 | -0.18 | -0.23 | -0.45 | -0.68 | -0.91 | -1.13 | -1.36 | -1.61 | -1.87 |
+
+The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1, 103 to 143 in run M1.
+They are testable at every corner.
+
+### Transient offset at 0 mT against the DC offset, run O1
+
+Two mismatch samples of the offset run at tt_27C_1v80 were read again: the sample with the worst
+residual, and the sample nearest the median residual. Each one is trimmed by the offset bench's
+own search at 27 C and 1.8 V and its DC residual at that code is taken. The clocked converter then
+makes one 0 mT reading at the same code (20 clocks in reset, 256 counted clocks and the final
+integrator residual). Both figures are referred to the field with the typical gain of run C2.
+Both decks include the sample's own signoff header and netlist, so they draw the same seed. The
+OTA's offset in reset, which the trim path does not touch, is the same in the DC session and at
+the transient's first point, and this shows that the same sample was drawn. The MOP output at the
+trimmed code is given from both decks beside it.
+
+| Item | Value |
+|---|---|
+| Run | O1 |
+| Commit | d45ca2d |
+| Netlist | schematic |
+| Command | `python3 benches/offset_transient.py SAMPLE_FOLDER OUT, both samples at once` |
+| Wall time | 20.7 min |
+| CPU time | 41.0 min |
+
+The two samples are given in the table below (first offset run / this run where both are shown).
+
+| Sample | Chosen as | Seed | Trim code | Untrimmed (mV) | OTA offset, DC / transient (mV) | MOP output, DC / transient (mV) | DC residual (mT) | Transient (mT) | Difference (mT) |
+|---|---|---|---|---|---|---|---|---|---|
+| 4 | worst at tt | 4 | 103 / 103 | 120.331 / 120.331 | 6.0928 / 6.0928 | -14.628 / -30.670 | -1.95 | -14.56 | -12.61 |
+| 8 | near the median | 8 | 140 / 140 | -63.714 / -63.714 | -3.4145 / -3.4145 | 4.592 / 9.062 | -1.79 | +1.95 | +3.73 |
+
+The transient reading differs from the DC residual by more than 2 mT for sample 4 (-12.61 mT), sample 8 (+3.73 mT). The design notes give the cause.
