@@ -80,7 +80,7 @@ The runs below printed no value, and their own messages are given.
 
 Not met: bias_startup at ff_125C_1v62.
 
-### Offset after trim with 30 mismatch samples, run M1
+### Offset after trim with 30 mismatch samples, run M3
 
 The offset bench ran 30 fixed-seed mismatch samples at each of the three corners, one signoff
 call and one output folder a corner. Each sample is trimmed at 27 C and 1.8 V and its residual is
@@ -90,24 +90,24 @@ The wall time is the sum of the three corners' calls, which may have overlapped.
 
 | Item | Value |
 |---|---|
-| Run | M1 |
-| Commit | a074172 |
-| Netlist | schematic |
+| Run | M3 |
+| Commit | 6b0940d (tt_27C_1v80), 0f220a6 with uncommitted changes (ss_m40C_1v62), 1b7c79e (ff_125C_1v98) |
+| Netlist | schematic, MOP core extracted |
 | Command | `signoff sim signoff/mdc.toml offset --corner C --samples 30` |
-| Wall time | 76.7 min |
-| CPU time | 223.5 min |
+| Wall time | 20.4 min |
+| CPU time | 71.9 min |
 
 The spread at each corner is given in the table below (mean / sample standard deviation).
 
 | Corner | Samples | Worst residual (mT) | Worst sample (at) | Residual mean / sigma (mT) | Untrimmed mean / sigma (mV) | Untrimmed mean / sigma (mT) | Trim codes |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 30 | 14.98 | 4 (125 C, 1.62 V) | 4.76 / 3.15 | 9.4 / 55.7 | 7.4 / 44.7 | 103 to 142 |
-| ss_m40C_1v62 | 30 | 13.14 | 4 (125 C, 1.98 V) | 4.11 / 2.26 | 9.6 / 57.4 | 7.4 / 45.5 | 105 to 141 |
-| ff_125C_1v98 | 30 | 22.85 | 22 (125 C, 1.62 V) | 5.72 / 4.46 | 9.3 / 54.3 | 7.2 / 43.4 | 107 to 143 |
+| tt_27C_1v80 | 30 | 20.09 | 7 (125 C, 1.62 V) | 5.35 / 4.30 | -2.8 / 63.7 | -2.3 / 50.9 | 94 to 154 |
+| ss_m40C_1v62 | 30 | 11.26 | 7 (27 C, 1.62 V) | 4.53 / 2.91 | -3.6 / 64.7 | -3.1 / 50.9 | 95 to 155 |
+| ff_125C_1v98 | 30 | 35.94 | 7 (-40 C, 1.98 V) | 8.33 / 6.49 | -2.2 / 63.1 | -2.2 / 49.3 | 99 to 153 |
 
-Every sample meets the specification's 25 mT at every corner.
+Not met against the specification's 25 mT: sample 7 at ff_125C_1v98 (35.94 mT).
 
-### Trim sweep over all 256 codes, run T1
+### Trim sweep over all 256 codes, run T2
 
 Every trim code was stepped on the DC offset bench (integrator in reset, one loaded ngspice
 session, no mismatch) at each corner's own temperature and supply. The offset is read at the
@@ -115,8 +115,8 @@ modulator input. A part trimmed at code k is shifted 16 codes toward mid-scale i
 k - 16 from code 128 up, else to k + 16), and that shift is referred to the field with the DC
 magnetic gain of the same corner (+-80 mT on the same bench).
 
-The test-mode error is scaled by the DC shift at code 128 at tt, -70.434 mT, which lies
--0.001% from the transient factor of -70.435 mT that the convert bench uses.
+The test-mode error is scaled by the DC shift at code 128 at tt, -70.427 mT, which lies
+-0.012% from the transient factor of -70.435 mT that the convert bench uses.
 The DC factor is the one applied, because the sweep measures DC shifts, and a factor from the same
 bench leaves only the trim's non-linearity and its corner dependence in the error. Any difference
 between DC and clocked readings at typical is common to every code. The range with the transient
@@ -124,12 +124,12 @@ factor is given beside it.
 
 | Item | Value |
 |---|---|
-| Run | T1 |
-| Commit | d5cf105 |
-| Netlist | schematic |
+| Run | T2 |
+| Commit | 0f220a6 with uncommitted changes |
+| Netlist | schematic, MOP core extracted |
 | Command | `signoff sim sweeps/sweeps.toml trim_sweep --corner tt_27C_1v80,ss_m40C_1v62,ff_125C_1v98` |
-| Wall time | 68.9 min |
-| CPU time | 91.3 min |
+| Wall time | 12.6 min |
+| CPU time | 29.3 min |
 
 The figures of each corner are given in the table below. Step ratios are each code's step over
 the mid-code step (code 127 to 128), and the testable range holds code 128 and every code whose
@@ -137,22 +137,22 @@ test-mode error is within the specification's 3%.
 
 | Corner | DC gain (mV/mT) | Mid step (mV) | Span (mV) | Shift at 128 (mT) | Step ratios | Worst step | Testable codes (DC factor) | Testable codes (transient factor) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1.2506 | 5.504 | 1403.3 | -70.434 | 0.993 to 1.006 | 0.993 (254 to 255) | 0 to 255 | 0 to 255 |
-| ss_m40C_1v62 | 1.2509 | 5.491 | 1400.3 | -70.253 | 0.995 to 1.005 | 0.995 (254 to 255) | 0 to 255 | 0 to 255 |
-| ff_125C_1v98 | 1.2483 | 5.491 | 1399.5 | -70.447 | 0.972 to 1.016 | 0.972 (233 to 234) | 0 to 255 | 0 to 255 |
+| tt_27C_1v80 | 1.2508 | 5.504 | 1403.4 | -70.427 | 0.993 to 1.006 | 0.993 (254 to 255) | 0 to 255 | 0 to 255 |
+| ss_m40C_1v62 | 1.2512 | 5.492 | 1400.5 | -70.247 | 0.995 to 1.005 | 0.995 (254 to 255) | 0 to 255 | 0 to 255 |
+| ff_125C_1v98 | 1.2484 | 5.491 | 1399.5 | -70.438 | 0.980 to 1.016 | 0.980 (254 to 255) | 0 to 255 | 0 to 255 |
 
 The test-mode error in % at selected trim codes, with the DC factor, is given in the table below.
 
 | Corner | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 107 | 112 | 128 | 141 | 144 | 160 | 176 | 192 | 208 | 224 | 240 | 255 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | +0.58 | +0.51 | +0.43 | +0.34 | +0.25 | +0.16 | +0.08 | +0.03 | +0.00 | +0.00 | -0.08 | -0.09 | -0.18 | -0.26 | -0.34 | -0.42 | -0.49 | -0.58 | -0.66 |
-| ss_m40C_1v62 | +0.22 | +0.17 | +0.10 | +0.03 | -0.04 | -0.12 | -0.19 | -0.24 | -0.26 | -0.26 | -0.32 | -0.33 | -0.40 | -0.46 | -0.51 | -0.57 | -0.63 | -0.70 | -0.78 |
-| ff_125C_1v98 | +1.47 | +1.31 | +1.11 | +0.90 | +0.68 | +0.46 | +0.24 | +0.09 | +0.02 | +0.02 | -0.18 | -0.23 | -0.45 | -0.68 | -0.91 | -1.13 | -1.36 | -1.61 | -1.87 |
+| tt_27C_1v80 | +0.58 | +0.51 | +0.43 | +0.34 | +0.25 | +0.16 | +0.08 | +0.03 | +0.00 | +0.00 | -0.08 | -0.09 | -0.18 | -0.26 | -0.34 | -0.42 | -0.49 | -0.58 | -0.67 |
+| ss_m40C_1v62 | +0.22 | +0.17 | +0.11 | +0.04 | -0.04 | -0.12 | -0.19 | -0.24 | -0.26 | -0.26 | -0.32 | -0.33 | -0.40 | -0.46 | -0.51 | -0.57 | -0.63 | -0.70 | -0.77 |
+| ff_125C_1v98 | +1.45 | +1.30 | +1.11 | +0.90 | +0.68 | +0.46 | +0.24 | +0.08 | +0.02 | +0.02 | -0.18 | -0.23 | -0.46 | -0.68 | -0.91 | -1.14 | -1.37 | -1.61 | -1.88 |
 
-The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1, 103 to 143 in run M1.
+The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1, 94 to 155 in run M3.
 They are testable at every corner.
 
-### Transient offset at 0 mT against the DC offset, run O1
+### Transient offset at 0 mT against the DC offset, run O2
 
 Two mismatch samples of the offset run at tt_27C_1v80 were read again: the sample with the worst
 residual, and the sample nearest the median residual. Each one is trimmed by the offset bench's
@@ -166,18 +166,18 @@ trimmed code is given from both decks beside it.
 
 | Item | Value |
 |---|---|
-| Run | O1 |
-| Commit | d45ca2d |
-| Netlist | schematic |
+| Run | O2 |
+| Commit | 1b7c79e |
+| Netlist | schematic, MOP core extracted |
 | Command | `python3 benches/offset_transient.py SAMPLE_FOLDER OUT, both samples at once` |
-| Wall time | 20.7 min |
-| CPU time | 41.0 min |
+| Wall time | 9.4 min |
+| CPU time | 16.3 min |
 
 The two samples are given in the table below (first offset run / this run where both are shown).
 
 | Sample | Chosen as | Seed | Trim code | Untrimmed (mV) | OTA offset, DC / transient (mV) | MOP output, DC / transient (mV) | DC residual (mT) | Transient (mT) | Difference (mT) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4 | worst at tt | 4 | 103 / 103 | 120.331 / 120.331 | 6.0928 / 6.0928 | -14.628 / -30.670 | -1.95 | -14.56 | -12.61 |
-| 8 | near the median | 8 | 140 / 140 | -63.714 / -63.714 | -3.4145 / -3.4145 | 4.592 / 9.062 | -1.79 | +1.95 | +3.73 |
+| 7 | worst at tt | 7 | 94 / 94 | 164.318 / 164.318 | 5.9622 / 5.9622 | -12.120 / -12.120 | -0.16 | -16.84 | -16.68 |
+| 19 | near the median | 19 | 124 / 124 | 21.932 / 21.932 | -7.0661 / -7.0661 | 14.147 / 14.147 | +0.01 | -0.27 | -0.28 |
 
-The transient reading differs from the DC residual by more than 2 mT for sample 4 (-12.61 mT), sample 8 (+3.73 mT). The design notes give the cause.
+The transient reading differs from the DC residual by more than 2 mT for sample 7 (-16.68 mT). The design notes give the cause.
