@@ -69,18 +69,22 @@ def bits(code):
     return [(code >> k) & 1 for k in range(8)]
 
 
-def bench(code, sensor_amps, reset_until_s):
-    """The bench around mdc: supplies, clock, references, trim pins, reset and the sensor."""
+def bench(code, sensor_amps, reset_until_s, clock_high=False):
+    """The bench around mdc: supplies, clock, references, trim pins, reset and the sensor. With
+    clock_high, the clock rests high for a DC bench: phase 1 holds, and the reference selectors,
+    which only conduct in phase 2, stay open."""
     trim = "\n".join(f"vtrim{k}  trim{k}_in 0 {{vdd*{bit}}}\nxbuftrim{k} trim{k}_in 0 0 vbench vbench trim{k} sky130_fd_sc_hd__buf_2"
                      for k, bit in enumerate(bits(code)))
     fall = reset_until_s
+    clock = ("vclk     clk_in   0        {vdd}" if clock_high
+             else f"vclk     clk_in   0        pulse(0 {{vdd}} 0 2n 2n {CLOCK_S / 2 - 2e-9:.6g} {CLOCK_S:.6g})")
     return f"""
 * --- Supplies -----------------------------------------------------------------
 vvdd     vdd      0        {{vdd}}
 vbench   vbench   0        {{vdd}}
 
 * --- Clock from a 50 ohm source -------------------------------------------------
-vclk     clk_in   0        pulse(0 {{vdd}} 0 2n 2n {CLOCK_S / 2 - 2e-9:.6g} {CLOCK_S:.6g})
+{clock}
 rclk     clk_in   clk      50
 
 * --- References through 100 ohm with board decoupling ----------------------------
@@ -107,9 +111,10 @@ xdut vdd 0 clk int_rst refp refn vcm {" ".join(f"trim{k}" for k in range(8))} bi
 """
 
 
-def deck(title, code, sensor_amps, reset_until_s, control, core=None):
+def deck(title, code, sensor_amps, reset_until_s, control, core=None, clock_high=False):
     lines = [title, *header_and_netlist(core), *(f'.include "{ROOT}/cells/{parent}.spice"' for parent in PARENTS)]
-    return "\n".join(lines) + bench(code, sensor_amps, reset_until_s) + "\n.control\n" + control.strip() + "\n.endc\n.end\n"
+    return ("\n".join(lines) + bench(code, sensor_amps, reset_until_s, clock_high)
+            + "\n.control\n" + control.strip() + "\n.endc\n.end\n")
 
 
 def _environment(folder):

@@ -30,6 +30,14 @@ FIELD_MT = 80.0
 # With mismatch the sparse solver also settled one sample's trim string 12% short of its span, so
 # the session solves with KLU, as the convert bench does.
 RELTOL = 1e-5
+# With the clock low at DC, phase 2 holds and the comparator's SR latch may rest at its undecided
+# operating point near 0.8 V, where both reference selectors conduct. Up to 170 uA then ran from
+# refp to refn through the 100 ohm board resistors, and the trim DAC's span, fed from the same
+# pins, shrank by up to 22%. The session holds the clock high (phase 1, selectors open) and
+# refuses an operating point that draws reference current.
+REF_SOURCES = (("vrefp", "refp_in", "refp"), ("vrefn", "refn_in", "refn"))
+REF_OHMS = 100.0
+REF_AMPS_MAX = 1e-6
 
 
 class Bench:
@@ -37,7 +45,7 @@ class Bench:
 
     def __init__(self, folder):
         self.folder = Path(folder)
-        deck = chain.deck("Converter offset at DC, integrator in reset", chain.MID_CODE, 0.0, 1.0, "")
+        deck = chain.deck("Converter offset at DC, integrator in reset", chain.MID_CODE, 0.0, 1.0, "", clock_high=True)
         (self.folder / "offset.sp").write_text(deck)
         self.spice = session.Session(self.folder / "offset.sp", self.folder / "offset.log")
         self.spice.command("option klu")
@@ -49,7 +57,7 @@ class Bench:
     def set(self, code=None, vdd=None, temp=None, amps=None):
         if vdd is not None:
             self.vdd = vdd
-            for source in ("vvdd", "vbench"):
+            for source in ("vvdd", "vbench", "vclk"):
                 self.spice.command(f"alter {source} dc={vdd}")
         if code is not None or vdd is not None:
             self.code = self.code if code is None else code
@@ -62,15 +70,22 @@ class Bench:
             self.spice.command(f"alter isens dc={amps:.9g}")
 
     def offset(self):
-        """Offset at the modulator input, in V. Only the MOP and the OTA in reset are read, so a
-        comparator latch left undecided by a transient operating point does not matter."""
-        self.spice.operating_point(allow_transient=True)
+        """Offset at the modulator input, in V. Only the MOP and the OTA in reset are read; the
+        comparator's state matters only through the reference current, which operating_point checks."""
+        self.operating_point()
         mop = self.spice.scalar(f"v({chain.MOP_OUT[0]}) - v({chain.MOP_OUT[1]})")
         ota = self.spice.scalar(f"v({chain.VINT[0]}) - v({chain.VINT[1]})")
         return trim.input_offset(mop, ota, CREF_OVER_CIN)
 
-    def gm_sum(self):
+    def operating_point(self):
         self.spice.operating_point(allow_transient=True)
+        for _, outside, pin in REF_SOURCES:
+            amps = self.spice.scalar(f"v({outside}) - v({pin})") / REF_OHMS
+            if abs(amps) > REF_AMPS_MAX:
+                raise chain.ChainError(f"{amps * 1e6:.1f} uA flows into {pin} at DC, which moves the trim DAC's span")
+
+    def gm_sum(self):
+        self.operating_point()
         devices = sensor.main_pair(chain.netlist_text())
         return sum(self.spice.scalar(vector) for vector in sensor.gm_vectors(devices, chain.PAIR_PATH))
 

@@ -35,3 +35,10 @@ def test_check_refuses_a_bad_exit_code():
 
 def test_check_accepts_gmin_stepping():
     chain.check("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", 0, "run.log")
+
+
+def test_dc_bench_holds_the_clock_high():
+    clocked = [line for line in chain.bench(128, 0.0, 1.0).split("\n") if line.startswith("vclk")]
+    held = [line for line in chain.bench(128, 0.0, 1.0, clock_high=True).split("\n") if line.startswith("vclk")]
+    assert len(clocked) == 1 and "pulse(" in clocked[0]
+    assert len(held) == 1 and held[0].split()[-1] == "{vdd}"

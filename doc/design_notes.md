@@ -91,20 +91,25 @@ Each failure met while drawing and signing off the core is listed in this table.
 ## 7. Corners, mismatch and trim sweeps
 
 The sweeps too long for CI are make targets, and each writes its own record into the results
-tables (Coomag results, section Sweeps outside CI). Every figure below comes from the schematic.
-Runs X1, M1, T1 and O1 are those records. Run S1 is a diagnostic scan of trim codes 100 to 110 on
-sample 4 of M1 at ss, made with the offset bench's own session. Run S2 is a set of operating points
-of the reading deck for sample 4 of M1 at tt at code 103, with the sparse solver and with KLU, and
-with mismatch switched off. Run M2 repeated the 30 samples at tt after the reltol change, and run M3
-after the change to KLU.
+tables (Coomag results, section Sweeps outside CI). Runs X1, M1, T1 and O1 were the first records,
+on the schematic. Run S1 is a diagnostic scan of trim codes 100 to 110 on sample 4 of M1 at ss,
+made with the offset bench's own session. Run S2 is a set of operating points of the reading deck
+for sample 4 of M1 at tt at code 103, with the sparse solver and with KLU, and with mismatch
+switched off. Run M2 repeated the 30 samples at tt after the reltol change. Runs P1 and P2 are
+operating points and start-up runs of the schematic core at the crossing of ff, 125 C and 1.62 V,
+P2 on a copy with wider folding sources. Runs X2, M3, T2 and O2 repeated X1, M1, T1 and O1 with
+the MOP core extracted. Run S3 is a set of operating points of the offset bench's session for
+samples 7, 15 and 27 of M3, also with the core extracted. Runs X3, M4, T3 and O3 are the records
+after the DC bench's fix, with the core extracted.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Start-up at ff, 125 C and 1.62 V gave no time_us in run X1. The MOP output common mode reached vcm only about 20 us after the supply and then stayed 27.1 mV below it, outside the 20 mV window, to the end of the 100 us run. At ff, 125 C and 1.98 V it settles in 2.6 us. | An operating point of the start-up deck at that crossing (run P1) shows the constant-gm bias raising the folding sources' current to 15.5 uA, against 8.0 uA at ss, -40 C and 1.62 V. The L = 20 um lvt folding sources then leave saturation (VSD 0.768 V against a VDSAT of 0.852 V), and so do the pmos cascodes (VSD 0.137 V against 0.235 V). The CMFB's copy source, whose drain sits 0.107 V higher, carries 14.82 uA against the folding sources' 15.50 uA, and the sense pairs absorb the difference with 27.0 mV of output common-mode error. At the other crossings and corners the error is 0.2 to 2.1 mV. | Attempt 1 (run P1): a wider copy source, W = 18, 20 and 24 um against 16 um, gives -24.0, -21.6 and -17.9 mV at that crossing, and W = 20 um moves typical by +0.3 mV. It was not kept, because the folding sources stay in triode and the error would only be shared out. A lasting fix needs folding sources with less overdrive (wider, with a new row in the layout) or a bias that rises less at fast and hot corners. The case stays a row of the crossings configuration and stands in signoff/pending with its figure. |
+| Start-up at ff, 125 C and 1.62 V gave no time_us in run X1. The MOP output common mode reached vcm only about 20 us after the supply and then stayed 27.1 mV below it, outside the 20 mV window, to the end of the 100 us run. At ff, 125 C and 1.98 V it settles in 2.6 us. | An operating point of the start-up deck at that crossing (run P1) shows the constant-gm bias raising the folding sources' current to 15.5 uA, against 8.0 uA at ss, -40 C and 1.62 V. The L = 20 um lvt folding sources then leave saturation (VSD 0.768 V against a VDSAT of 0.852 V), and so do the pmos cascodes (VSD 0.137 V against 0.235 V). The CMFB's copy source, whose drain sits 0.107 V higher, carries 14.82 uA against the folding sources' 15.50 uA, and the sense pairs absorb the difference with 27.0 mV of output common-mode error. At the other crossings and corners the error is 0.2 to 2.1 mV. | Attempt 1 (run P1): a wider copy source, W = 18, 20 and 24 um against 16 um, gives -24.0, -21.6 and -17.9 mV at that crossing, and W = 20 um moves typical by +0.3 mV. It was not kept, because the folding sources stay in triode and the error would only be shared out. A lasting fix needs folding sources with less overdrive (wider, with a new row in the layout) or a bias that rises less at fast and hot corners. Attempt 2 (run P2): the folding sources, the CMFB copy and the source diode at twice the width (W = 30 um, diode 15 um, same L and ratios) leave the error at -11.3 mV and start-up at 18.4 us there, with common-mode margins of 60.5 to 71.4 degrees. But the start-up run at ff, 27 C, 1.8 V with res and cap high then stopped at 1.3 ns with a time step too small on the OTA bias source, where the drawn design starts in 2.7 us, and the change needs four wider devices in the layout. It was not kept. On the extracted core the error is -26.4 mV (run X2). The case stays a row of the crossings configuration and stands in signoff/pending with its figure. |
 | signoff refused one mismatch sample for the crossings' offset row. | A mismatch row takes two samples or more. | Two samples at every crossing. |
 | The crossings' offset row first ran at one crossing only. | A mismatch row without a corners list runs at the typical corner alone, which in that configuration is the first one. | The row lists the four crossings. |
 | The first crossings record showed bias_startup missing at all four crossings. | signoff leaves a whole row out of values.csv when one of its runs prints no value. | The record reads each run's own log, and a run that printed no value is shown with its message. |
 | In run M1, sample 4 at ss kept 7.62 mV at the modulator input after trim, more than one 5.5 mV step, and its worst residual was 13.1 mT. | With ngspice's default reltol of 1e-3, an operating point may stop up to 0.9 mV short on the trim taps, which sit behind about 1.1 MOhm. In run S1 the aux gate difference read -1420, -1490, -1307 and -1367 uV at codes 103 to 106, and every tap moved by 127 uV with the code. With reltol = 1e-6 the same codes read -1420, -1363, -1307 and -1251 uV. | The offset bench sets reltol = 1e-5 in its session. On that sample it then trims to code 103 with 2.38 mV left, the same as with 1e-6, and its worst residual is 11.7 mT (run S1). Runs M1 and T1 were made before this change. |
-| The 0 mT transient reading of sample 4 at tt read -14.56 mT against a DC residual of -1.95 mT at the same code 103, and sample 8 read +1.95 mT against -1.79 mT (run O1). | Both decks drew the same sample, since the OTA offset in reset is 6.0928 mV (sample 4) and -3.4145 mV (sample 8) in each. The DC session solved with the sparse solver, which settled the trim string of sample 4 at a span of 14.08 mV instead of 15.92 mV and put the aux gates at -1380 uV instead of -1560 uV at code 103 (run S2). KLU, which the reading deck uses, gives the designed span, and both solvers give 15.93 mV without mismatch. The MOP output at code 103 was -14.63 mV in the DC session and -30.67 mV at the transient's first point. | The offset bench solves with KLU, and its session then gives the transient's -30.67 mV at code 103. The comparison was run again as O2. Runs R1, M1, X1 and M2 used the sparse solver, so their offset figures stand until they are repeated. |
+| The 0 mT transient reading of sample 4 at tt read -14.56 mT against a DC residual of -1.95 mT at the same code 103, and sample 8 read +1.95 mT against -1.79 mT (run O1). | Both decks drew the same sample, since the OTA offset in reset is 6.0928 mV (sample 4) and -3.4145 mV (sample 8) in each. The DC session with the sparse solver settled the trim string of sample 4 at a span of 14.08 mV instead of 15.92 mV, and KLU gave the designed span (run S2). This was first put down to the sparse solver. Runs M3 and O2 showed the real cause, given in the next row: the sparse solver had found the comparator latch's undecided operating point, and the span was short because the references were loaded. | The offset bench solves with KLU, which left the cause in place for some samples (next row). The fix that holds is in the next row. |
+| In run M3 on the extracted core, sample 7 at ff kept 35.94 mT after trim, worst at -40 C and 1.98 V, against the specification's 25 mT. Its gain read 1.397 mV/mT instead of 1.25. In run O2 the same sample read -16.84 mT in the transient against a DC residual of -0.16 mT at tt. | In the DC session the clock rests low, so phase 2 holds, and the comparator's SR latch sits in hold. The operating point may then land on the latch's undecided point, with bit and bitb both near 0.8 V (run S3: 0.756 and 0.749 V at 1.62 V, 0.897 and 0.886 V at 1.98 V). Both reference selectors then conduct, and up to 174 uA runs from refp to refn through the bench's 100 ohm board resistors. The reference difference fell to 151.4 mV at 1.62 V and 125.1 mV at 1.98 V against 160.0 mV, and the trim DAC's span, which the same pins feed, fell with it, so the trim current of a far-trimmed sample moved by up to 22% with the supply. Which operating point the solver finds depends on the sample, the solver and the steps before, so the error came and went. In operation the latch is decided at every clock and the selectors draw only switched-capacitor charge. | The DC session holds the clock high: phase 1 holds and both selectors stay open whatever the latch does. Each operating point is refused if more than 1 uA flows through either reference resistor. Sample 7 then trims to code 99 at ff with 7.74 mT left and a gain of 1.2505 mV/mT, and to code 98 at tt with 6.74 mT left (run S3). Every DC figure of runs R1, M1, M3, X1, X2, T1, T2, O1 and O2 came from the older session; the offset, trim-sweep, crossings and transient runs were made again as M4, T3, X3 and O3. |
 | The reltol change alone left every figure of the 30 samples at tt unchanged (run M2 against M1). | The aux gate error of S1 came from the solver's tolerance at ss, and the larger error at tt came from the sparse solution itself (previous row). | None beyond the two bench changes above. |
 
