@@ -60,9 +60,9 @@ below gives each failing case, its severity, the fix and the test or run that co
      - The plan's degenerated pair was built first and missed the test-mode limit at ss and ff.
        The aux pair is now undegenerated, at the main pair's current density and 0.875 of its
        width, driven with +-8 mV from a DAC string that spans 16 mV.
-     - testmode_gain in the convert bench at every corner. A sweep of all 256 codes at the three
-       corners, run outside CI before the make target exists, kept every step within 1.9% of the
-       mid-code step. The make target stands on the pending list.
+     - testmode_gain in the convert bench at every corner, and `make trim-sweep`, outside CI: in
+       run T3 every step of the 256 codes lay within 2.0% of the mid-code step at the three
+       corners, and every code was testable within 3%.
    * - R7
      - The output filter's loss was taken as f_s Cin Rf (1%), which is wrong for a filter that settles.
      - Moderate

@@ -34,7 +34,7 @@ was not measured in that run, and signoff/pending gives the reason.
 The sweeps below are too long for CI. Each is a make target that writes its own record, and
 the records are copied here as they stand.
 
-### Corner crossings, run X2
+### Corner crossings, run X3
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow,
 outside CI, and judged against the specification's limits. The start-up bench runs at each
@@ -43,12 +43,12 @@ that signoff draws, and each sample is trimmed at 27 C and 1.8 V.
 
 | Item | Value |
 |---|---|
-| Run | X2 |
-| Commit | 6b0940d |
+| Run | X3 |
+| Commit | 701fe09 |
 | Netlist | schematic, MOP core extracted |
 | Command | `signoff sim crossings/crossings.toml mop_loop ota_loop startup offset` |
-| Wall time | 3.1 min |
-| CPU time | 8.6 min |
+| Wall time | 6.0 min |
+| CPU time | 10.7 min |
 
 The rows at each crossing are given in the table below.
 
@@ -59,20 +59,20 @@ The rows at each crossing are given in the table below.
 | ota_pm_differential | at least 55 deg | 89.88 | 70.51 | 74.81 | 76.75 |
 | ota_pm_common_mode | at least 55 deg | 76.38 | 62.35 | 63.48 | 69.46 |
 | bias_startup | at most 50 us | 2.904 | no value **fail** | 3.427 | 2.678 |
-| offset_trimmed | at most 25 mT | 7.81 (worst of 2) | 8.127 (worst of 2) | 8.215 (worst of 2) | 3.2 (worst of 2) |
+| offset_trimmed | at most 25 mT | 4.077 (worst of 2) | 8.127 (worst of 2) | 4.731 (worst of 2) | 3.2 (worst of 2) |
 
 The offset samples are given in the table below, with the untrimmed offset at the modulator input.
 
 | Crossing | Sample | Untrimmed (mV) | Trim code | Residual (mT) | Worst at |
 |---|---|---|---|---|---|
 | ff_125C_1v62 | 1 | 34.14 | 122 | 8.13 | 125 C, 1.62 V |
-| ff_125C_1v62 | 2 | -31.07 | 134 | 3.55 | 125 C, 1.62 V |
+| ff_125C_1v62 | 2 | -31.07 | 134 | 3.65 | 125 C, 1.62 V |
 | ff_27C_1v80_rchigh | 1 | 36.10 | 121 | 3.20 | 27 C, 1.62 V |
 | ff_27C_1v80_rchigh | 2 | -31.34 | 134 | 2.64 | 125 C, 1.62 V |
 | ss_27C_1v80_rclow | 1 | 18.83 | 125 | 4.73 | 125 C, 1.98 V |
-| ss_27C_1v80_rclow | 2 | -39.08 | 135 | 8.21 | -40 C, 1.98 V |
+| ss_27C_1v80_rclow | 2 | -39.08 | 135 | 2.96 | 125 C, 1.62 V |
 | ss_m40C_1v62 | 1 | 23.16 | 124 | 4.08 | 125 C, 1.98 V |
-| ss_m40C_1v62 | 2 | -38.39 | 135 | 7.81 | -40 C, 1.98 V |
+| ss_m40C_1v62 | 2 | -38.39 | 135 | 2.25 | -40 C, 1.98 V |
 
 The runs below printed no value, and their own messages are given.
 
@@ -80,7 +80,7 @@ The runs below printed no value, and their own messages are given.
 
 Not met: bias_startup at ff_125C_1v62.
 
-### Offset after trim with 30 mismatch samples, run M3
+### Offset after trim with 30 mismatch samples, run M4
 
 The offset bench ran 30 fixed-seed mismatch samples at each of the three corners, one signoff
 call and one output folder a corner. Each sample is trimmed at 27 C and 1.8 V and its residual is
@@ -90,24 +90,24 @@ The wall time is the sum of the three corners' calls, which may have overlapped.
 
 | Item | Value |
 |---|---|
-| Run | M3 |
-| Commit | 6b0940d (tt_27C_1v80), 0f220a6 with uncommitted changes (ss_m40C_1v62), 1b7c79e (ff_125C_1v98) |
+| Run | M4 |
+| Commit | 701fe09 (tt_27C_1v80), 701fe09 with uncommitted changes (ss_m40C_1v62), 701fe09 with uncommitted changes (ff_125C_1v98) |
 | Netlist | schematic, MOP core extracted |
 | Command | `signoff sim signoff/mdc.toml offset --corner C --samples 30` |
-| Wall time | 20.4 min |
-| CPU time | 71.9 min |
+| Wall time | 22.2 min |
+| CPU time | 80.3 min |
 
 The spread at each corner is given in the table below (mean / sample standard deviation).
 
 | Corner | Samples | Worst residual (mT) | Worst sample (at) | Residual mean / sigma (mT) | Untrimmed mean / sigma (mV) | Untrimmed mean / sigma (mT) | Trim codes |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 30 | 20.09 | 7 (125 C, 1.62 V) | 5.35 / 4.30 | -2.8 / 63.7 | -2.3 / 50.9 | 94 to 154 |
-| ss_m40C_1v62 | 30 | 11.26 | 7 (27 C, 1.62 V) | 4.53 / 2.91 | -3.6 / 64.7 | -3.1 / 50.9 | 95 to 155 |
-| ff_125C_1v98 | 30 | 35.94 | 7 (-40 C, 1.98 V) | 8.33 / 6.49 | -2.2 / 63.1 | -2.2 / 49.3 | 99 to 153 |
+| tt_27C_1v80 | 30 | 7.10 | 14 (125 C, 1.98 V) | 4.00 / 1.54 | -2.8 / 63.7 | -2.3 / 50.9 | 98 to 154 |
+| ss_m40C_1v62 | 30 | 7.95 | 7 (-40 C, 1.98 V) | 3.70 / 1.87 | -3.6 / 64.7 | -2.8 / 51.7 | 97 to 155 |
+| ff_125C_1v98 | 30 | 11.84 | 6 (125 C, 1.98 V) | 6.30 / 2.42 | -2.2 / 63.1 | -1.7 / 50.5 | 99 to 153 |
 
-Not met against the specification's 25 mT: sample 7 at ff_125C_1v98 (35.94 mT).
+Every sample meets the specification's 25 mT at every corner.
 
-### Trim sweep over all 256 codes, run T2
+### Trim sweep over all 256 codes, run T3
 
 Every trim code was stepped on the DC offset bench (integrator in reset, one loaded ngspice
 session, no mismatch) at each corner's own temperature and supply. The offset is read at the
@@ -124,12 +124,12 @@ factor is given beside it.
 
 | Item | Value |
 |---|---|
-| Run | T2 |
-| Commit | 0f220a6 with uncommitted changes |
+| Run | T3 |
+| Commit | 701fe09 |
 | Netlist | schematic, MOP core extracted |
 | Command | `signoff sim sweeps/sweeps.toml trim_sweep --corner tt_27C_1v80,ss_m40C_1v62,ff_125C_1v98` |
-| Wall time | 12.6 min |
-| CPU time | 29.3 min |
+| Wall time | 13.7 min |
+| CPU time | 34.2 min |
 
 The figures of each corner are given in the table below. Step ratios are each code's step over
 the mid-code step (code 127 to 128), and the testable range holds code 128 and every code whose
@@ -139,7 +139,7 @@ test-mode error is within the specification's 3%.
 |---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | 1.2508 | 5.504 | 1403.4 | -70.427 | 0.993 to 1.006 | 0.993 (254 to 255) | 0 to 255 | 0 to 255 |
 | ss_m40C_1v62 | 1.2512 | 5.492 | 1400.5 | -70.247 | 0.995 to 1.005 | 0.995 (254 to 255) | 0 to 255 | 0 to 255 |
-| ff_125C_1v98 | 1.2484 | 5.491 | 1399.5 | -70.438 | 0.980 to 1.016 | 0.980 (254 to 255) | 0 to 255 | 0 to 255 |
+| ff_125C_1v98 | 1.2484 | 5.492 | 1399.6 | -70.445 | 0.980 to 1.016 | 0.980 (254 to 255) | 0 to 255 | 0 to 255 |
 
 The test-mode error in % at selected trim codes, with the DC factor, is given in the table below.
 
@@ -147,12 +147,12 @@ The test-mode error in % at selected trim codes, with the DC factor, is given in
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | +0.58 | +0.51 | +0.43 | +0.34 | +0.25 | +0.16 | +0.08 | +0.03 | +0.00 | +0.00 | -0.08 | -0.09 | -0.18 | -0.26 | -0.34 | -0.42 | -0.49 | -0.58 | -0.67 |
 | ss_m40C_1v62 | +0.22 | +0.17 | +0.11 | +0.04 | -0.04 | -0.12 | -0.19 | -0.24 | -0.26 | -0.26 | -0.32 | -0.33 | -0.40 | -0.46 | -0.51 | -0.57 | -0.63 | -0.70 | -0.77 |
-| ff_125C_1v98 | +1.45 | +1.30 | +1.11 | +0.90 | +0.68 | +0.46 | +0.24 | +0.08 | +0.02 | +0.02 | -0.18 | -0.23 | -0.46 | -0.68 | -0.91 | -1.14 | -1.37 | -1.61 | -1.88 |
+| ff_125C_1v98 | +1.46 | +1.31 | +1.12 | +0.91 | +0.69 | +0.47 | +0.25 | +0.09 | +0.03 | +0.03 | -0.17 | -0.22 | -0.45 | -0.67 | -0.90 | -1.12 | -1.36 | -1.60 | -1.87 |
 
-The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1, 94 to 155 in run M3.
+The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1, 97 to 155 in run M4.
 They are testable at every corner.
 
-### Transient offset at 0 mT against the DC offset, run O2
+### Transient offset at 0 mT against the DC offset, run O3
 
 Two mismatch samples of the offset run at tt_27C_1v80 were read again: the sample with the worst
 residual, and the sample nearest the median residual. Each one is trimmed by the offset bench's
@@ -166,18 +166,18 @@ trimmed code is given from both decks beside it.
 
 | Item | Value |
 |---|---|
-| Run | O2 |
-| Commit | 1b7c79e |
+| Run | O3 |
+| Commit | 701fe09 with uncommitted changes |
 | Netlist | schematic, MOP core extracted |
 | Command | `python3 benches/offset_transient.py SAMPLE_FOLDER OUT, both samples at once` |
-| Wall time | 9.4 min |
-| CPU time | 16.3 min |
+| Wall time | 8.5 min |
+| CPU time | 15.8 min |
 
 The two samples are given in the table below (first offset run / this run where both are shown).
 
 | Sample | Chosen as | Seed | Trim code | Untrimmed (mV) | OTA offset, DC / transient (mV) | MOP output, DC / transient (mV) | DC residual (mT) | Transient (mT) | Difference (mT) |
 |---|---|---|---|---|---|---|---|---|---|
-| 7 | worst at tt | 7 | 94 / 94 | 164.318 / 164.318 | 5.9622 / 5.9622 | -12.120 / -12.120 | -0.16 | -16.84 | -16.68 |
-| 19 | near the median | 19 | 124 / 124 | 21.932 / 21.932 | -7.0661 / -7.0661 | 14.147 / 14.147 | +0.01 | -0.27 | -0.28 |
+| 14 | worst at tt | 14 | 143 / 143 | -82.504 / -82.504 | -2.3151 / -2.3151 | 3.905 / 3.905 | -0.58 | -0.44 | +0.14 |
+| 13 | near the median | 13 | 136 / 136 | -45.627 / -45.627 | -3.6681 / -3.6681 | 5.727 / 5.727 | -1.29 | -1.34 | -0.05 |
 
-The transient reading differs from the DC residual by more than 2 mT for sample 7 (-16.68 mT). The design notes give the cause.
+Both readings agree with their DC residuals within 2 mT.
