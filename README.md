@@ -28,27 +28,71 @@ only connect leaves.
 
 ## 2. Results
 
-The table below gives the main figures of run R1, the CI run on a clean clone, at the three
-locked corners. Every figure comes from the schematic (transistors with junction areas and
-estimated wire loads), since no block is drawn yet. The start-up row runs each process corner at
--40 C and 1.62 V. doc/results.md lists every row of the specification from the same run, and
-rows not built yet stand in signoff/pending with their reasons.
+The table below gives the main figures of run R3, the CI run on a clean clone, at the three
+locked corners. Every figure comes from a transistor-level bench in which the MOP core is
+simulated from its drawn layout, extracted with its wiring capacitance, and the other blocks from
+their schematics (transistors with junction areas and estimated wire loads). The start-up row runs
+each process corner at -40 C and 1.62 V. doc/results.md lists every row of the specification from
+the same run, and rows not built yet stand in signoff/pending with their reasons.
 
 | Row | Limit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V |
 |---|---|---|---|---|
-| Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2518 | 1.2522 | 1.2488 |
-| Test-mode gain error (%) | -3 to +3 | 0.00 | -0.26 | +0.03 |
-| Offset after trim, worst of 10 samples (mT) | at most 25 | 8.7 | 19.2 | 11.7 |
-| Supply current (mA) | at most 0.7 at tt | 0.261 | 0.191 | 0.372 |
-| MOP phase margin, differential / common mode (deg) | at least 55 | 89.8 / 65.6 | 89.8 / 70.6 | 89.9 / 60.2 |
+| Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2520 | 1.2525 | 1.2490 |
+| Test-mode gain error (%) | -3 to +3 | -0.00 | -0.27 | +0.02 |
+| Offset after trim, worst of 10 samples (mT) | at most 25 | 6.7 | 7.9 | 11.8 |
+| Supply current (mA) | at most 0.7 at tt | 0.265 |  |  |
+| MOP phase margin, differential / common mode (deg) | at least 55 | 89.8 / 65.2 | 89.8 / 70.0 | 89.8 / 60.0 |
 | OTA phase margin, differential / common mode (deg) | at least 55 | 75.8 / 66.7 | 89.9 / 76.4 | 69.6 / 62.3 |
-| Bias and MOP start-up (us) | at most 50 | 2.71 | 2.83 | 2.58 |
+| Bias and MOP start-up (us) | at most 50 | 2.72 | 2.90 | 2.59 |
 
-The sign-off verdict of R1 is SIGNOFF OPEN: every failing item is a row that is not built yet
-(the model, the logic and its flow). The stretch offset of 10 mT is met at tt only. The test-mode
-factor (-70.435 mT for 16 codes) and the typical gain that the main job uses come from run C2.
+The sign-off verdict of R3 on the converter is SIGNOFF OPEN: every failing item is a row that is
+not built yet (the model, the logic and its flow), and both planted circuit faults are caught.
+Every row met in R1 is still met. The MOP core's own configuration gives SIGNOFF PASS (section 3).
+The stretch offset of 10 mT is met at tt and ss, not at ff. The test-mode factor (-70.435 mT for
+16 codes) and the typical gain that the main job uses come from run C2, on the schematic; with the
+core extracted the test-mode error at tt stays at -0.004%.
 
-## 3. Commands
+## 3. MOP core layout
+
+![MOP core layout](doc/mop_core_layout.png)
+
+The MOP core is drawn by layout/mop_core.tcl, a Magic script that places the kit's device
+generators by coordinates: the main pair and the aux pair each in a two-row common centroid (ABBA
+over BAAB) with dummies at the row ends inside a guard ring, the folded cascode, CMFB and output
+stages mirrored about the vertical centre line, and the Miller capacitors (two MIM units a side)
+and nulling resistors at the top. `make layout` writes build/layout/mop_core.gds, and
+signoff/mop_core.toml judges it. In run R3 it gave zero DRC errors, an LVS match and the
+differential phase margin at gain 101 on the extracted core of 89.8, 89.8 and 89.8 degrees at
+tt, ss and ff (at least 55), with SIGNOFF PASS and its planted fault (layout_aux_replica_gate: one aux
+replica unit's gate on the auxn track instead of auxp) caught by LVS. The core covers 49,709 um2
+(mop_core.area_um2 of R3). The design notes give the figures of the schematic beside the
+extracted core, and each failure met while drawing it.
+
+## 4. Sweeps outside CI
+
+Four make targets run what is too long for CI, each into its own build folder with fixed seeds,
+and write their records into doc/results.md (section Sweeps outside CI), failures included. The
+records of the last runs, all with the MOP core extracted, say in brief:
+
+- `make crossings RUN=X3`: the loop, start-up and offset benches at the four crossings that the
+  ranges allow (ss at -40 C and 1.62 V with res and cap high, ff at 125 C and 1.62 V, and ss or ff
+  at 27 C and 1.8 V with res and cap against the transistors). Every phase margin is at least
+  60.85 degrees and every offset sample within 8.2 mT. Start-up at ff, 125 C and 1.62 V prints no
+  time, since the MOP output common mode stays 26.4 mV from vcm against a 20 mV window; it stands
+  in signoff/pending.
+- `make mismatch RUN=M4`: the offset bench with 30 samples at each corner. The worst residuals
+  are 7.10, 7.95 and 11.84 mT at tt, ss and ff (at most 25), with trim codes 97 to 155.
+- `make trim-sweep RUN=T3`: all 256 codes at each corner. Every step lies within 2.0% of the
+  mid-code step, and every code is testable within the 3% test-mode limit at every corner, so the
+  codes that mismatch chose are testable.
+- `make offset-transient RUN=O3`: a 0 mT transient reading of the worst sample and one near the
+  median at tt, against their DC residuals. They differ by +0.14 and -0.05 mT.
+
+Earlier runs of these targets found a fault in the DC benches: with the clock at rest low, the
+comparator latch could sit undecided and load the references. The design notes (section 7) give
+it, with the runs before and after the fix.
+
+## 5. Commands
 
 On a fresh machine with the kit under $PDK_ROOT and ngspice installed, one reading of the converter
 at the typical corner, for a field given in mT, is made by
@@ -57,8 +101,10 @@ at the typical corner, for a field given in mT, is made by
 python3 benches/convert.py --field 50
 ```
 
-It prints the ones in 256 clocks, the reading D, the code that a 65536-sample conversion gives and
-the field read back. The tests of the project's measurement code run with
+It simulates the MOP core extracted from its layout (`--schematic` takes the schematic), and prints
+the ones in 256 clocks, the reading D, D scaled to the 65536-sample code range (a scaled figure,
+not a conversion of that length, which waits for the model) and the field read back. The tests of
+the project's measurement code run with
 
 ```
 make test
@@ -70,13 +116,27 @@ CORNER=tt_27C_1v80` runs one bench at one corner. Only a run whose last line is 
 signed off. Rows not met yet, and parts not built yet, stand in signoff/pending, which CI prints.
 `make tables RUN=name` writes doc/results.md from the last whole run.
 
-## 4. CPU time
+The other targets are given in the table below. Each sweep target takes a run name (RUN=name)
+and writes its record, and its -record target writes the record again from the same build folder.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the MOP core with Magic into build/layout/mop_core.gds |
+| `make extract` | extracts the drawn core into build/extracted/mop_core.spice, for the main job and the tests |
+| `make layout-png` | renders doc/mop_core_layout.png from the GDS with KLayout |
+| `make crossings` | the shortest benches at the four corner crossings (crossings/crossings.toml) |
+| `make mismatch` | the offset bench with 30 mismatch samples at each corner |
+| `make trim-sweep` | all 256 trim codes at each corner (sweeps/sweeps.toml) |
+| `make offset-transient` | the 0 mT transient reading of two samples of `make mismatch` at tt |
+| `make records` | copies the sweep records into doc/results.md and keeps its table |
+
+## 6. CPU time
 
 A convert reading is 277 clocks of the whole chain at transistor level (20 in reset, 256 counted,
 one for the residual). The bound for the chain's time budget is 0.7 CPU s a clock. It is not met.
 The table below gives each step taken to cut the cost, with the run that measured it. Runs D1 to
 D4 are a 20-clock or 50-clock reading deck at typical, alone or beside other runs as noted, and
-C3 is one whole reading by the main job with nothing else running.
+C3 and C4 are one whole reading by the main job with nothing else running.
 
 | Step | CPU s a clock | Run | Kept |
 |---|---|---|---|
@@ -85,40 +145,51 @@ C3 is one whole reading by the main job with nothing else running.
 | KLU and device bypass | 0.66 | D3, 20 clocks | no: false operating points, see the design notes |
 | KLU, device bypass and a truncation tolerance of 20 | 0.54 (0.89 without the tolerance, same load) | D4, 256 clocks beside two other runs | no: gain moved 0.7% |
 | Final chain (larger trim and MOP), KLU | 1.51 | C3, 256 clocks alone | yes |
+| The same with the MOP core extracted | 1.85 | C4, 256 clocks alone | yes |
 
 The final chain costs more than the first one because the trim path gained its decoder's XOR
 reflection, the aux pair its replica and the DAC its end resistors, and because device bypass was
-dropped. The trim DAC's 324 switches and their decoder remain the largest share, so a cheaper
-selector is the next step. The bound stands open in signoff/pending.
+dropped. The extracted core adds 23%: the extraction splits the output stages' pmos into eight
+fingers each and adds 1,825 fF of wiring capacitance. The trim DAC's 324 switches and their
+decoder remain the largest share, so a cheaper selector is the next step. It was not taken yet,
+since the whole CI run stays within 25 minutes (R3, below). The bound stands open in
+signoff/pending.
 
 The CPU time of each bench in the CI run is given in the table below, from the listing that CI
 prints after the sign-off run (seconds a run folder, each ngspice on one thread).
 
-| Bench | Runs | Seconds in R1 | Note |
+| Bench | Runs | Seconds in R3 | Note |
 |---|---|---|---|
-| convert | 3 | 2385 | three ngspice runs at once in each, 1.70 to 1.77 CPU s a clock under the run's load |
-| offset | 30 | 3328 | 10 mismatch samples at each corner |
-| mop_loop | 3 | 35 | |
-| ota_loop | 3 | 4 | |
-| startup | 3 | 85 | |
+| convert | 3 | 2784 | three ngspice runs at once in each, 2.02 to 2.12 CPU s a clock under the run's load |
+| offset | 30 | 3463 | 10 mismatch samples at each corner |
+| mop_loop | 3 | 55 | |
+| ota_loop | 3 | 7 | |
+| startup | 3 | 126 | |
 
-The whole of R1, with the planted faults and the tests, took 19 minutes on 8 cores.
+The whole of R3, with the MOP core's layout, its sign-off, the planted faults and the tests, took
+17.5 minutes of wall time and 125 minutes of CPU time on 8 cores (R1 took 19 minutes, on the
+schematic).
 
-## 5. Runs
+## 7. Runs
 
-Every figure in this file names one of the runs below. All of them simulate the schematic
-(transistors with junction areas and estimated wire loads), since no block is drawn yet.
+Every figure in this file names one of the runs below. Runs up to R2 simulate the schematic
+(transistors with junction areas and estimated wire loads); runs from X3 on simulate the MOP core
+extracted from its layout and the other blocks from their schematics. The design notes name the
+development runs behind their own figures.
 
 | Run | What was run | Commit |
 |---|---|---|
 | D1 to D3 | the convert bench's reading deck, shortened to 20 clocks, run by `ngspice -b` with the solver options named | work tree before 0f6d14a |
 | D4 | `signoff sim signoff/mdc.toml convert --corner tt_27C_1v80` on a copy with the options named | 8c0e811 |
 | C2 | `signoff sim signoff/mdc.toml convert --corner X` for each of the three corners | 22d1149, before its test-mode factor was written |
-| C3 | `python3 benches/convert.py --field 80`, alone on the machine | 22d1149 |
+| C3 | `python3 benches/convert.py --field 80`, alone on the machine, when the main job simulated the schematic | 22d1149 |
 | R1 | `bash .ci/run` with an empty HOME in a clean clone | fb0334b |
 | R2 | the same as R1, repeated after the review mends; every figure equal to R1's, 19 minutes | 7f6fea9 |
+| X3, M4, T3, O3 | `make crossings`, `make mismatch`, `make trim-sweep` and `make offset-transient` with RUN named; their records give commit, wall and CPU time | 701fe09 |
+| C4 | `python3 benches/convert.py --field 80`, alone on the machine: 208 ones in 256 clocks, 80.076 mT read | 1941059 |
+| R3 | `bash .ci/run` with an empty HOME in a clean clone: SIGNOFF OPEN on the converter (11 of 19 rows, faults 2 of 2), SIGNOFF PASS on the MOP core, 109 tests passed, exit 0 | 1941059 |
 
-## 6. Logic (not built yet)
+## 8. Logic (not built yet)
 
 The logic block mdc_logic sits between the chip pins and mdc. Its ports are given in the table
 below.
@@ -143,7 +214,7 @@ reset for at least 64 clocks, because the trim DAC's taps (about 1.1 MOhm) take 
 move the aux gates and the MOP output then settles with its 31 kHz loop. These two times come from
 development runs on the schematic of the trim path and the MOP loop bench, not from a run above.
 
-## 7. Documents
+## 9. Documents
 
 The design notes (doc/design_notes.md) keep each design failure met with its cause and fix. The
 review table (doc/design_review.rst) gives each finding of the plan's review with the test or run

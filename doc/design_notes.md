@@ -1,8 +1,10 @@
 # Coomag design notes
 
 Each design failure met while building the converter is kept here with its cause and its fix.
-The figures come from development runs on the schematic, one block or bench at the corner named,
-made while the block was designed. The README names the runs whose figures stand as results.
+The figures of sections 1 to 5 come from development runs on the schematic, one block or bench at
+the corner named, made while the block was designed. Sections 6 and 7 name their runs and say which
+of them simulate the MOP core extracted from its layout. The README names the runs whose figures
+stand as results.
 
 ## 1. MOP
 

@@ -2,27 +2,27 @@
 
 # Coomag results
 
-The table below gives every row of the specification as measured in run R1. A blank cell
+The table below gives every row of the specification as measured in run R3. A blank cell
 was not measured in that run, and signoff/pending gives the reason.
 
 | Row | Limit | Unit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V | Netlist |
 |---|---|---|---|---|---|---|
-| gain_typical | at least 1.203, at most 1.277 | mV/mT | 1.252 |  |  | schematic |
-| gain_low | at least 1.155 | mV/mT | 1.252 | 1.252 | 1.249 | schematic |
-| gain_high | at most 1.328 | mV/mT | 1.252 | 1.252 | 1.249 | schematic |
-| testmode_gain | at least -3, at most 3 | % | -0.0002 | -0.2641 | 0.0327 | schematic |
-| offset_trimmed | at most 25 | mT | 8.718 (worst of 10) | 19.15 (worst of 10) | 11.65 (worst of 10) | schematic |
-| offset_trimmed_stretch | at most 10 | mT | 8.718 (worst of 10) | 19.15 (worst of 10) | 11.65 (worst of 10) | schematic |
+| gain_typical | at least 1.203, at most 1.277 | mV/mT | 1.252 |  |  | schematic, MOP core extracted |
+| gain_low | at least 1.155 | mV/mT | 1.252 | 1.252 | 1.249 | schematic, MOP core extracted |
+| gain_high | at most 1.328 | mV/mT | 1.252 | 1.252 | 1.249 | schematic, MOP core extracted |
+| testmode_gain | at least -3, at most 3 | % | -0.0039 | -0.2722 | 0.0217 | schematic, MOP core extracted |
+| offset_trimmed | at most 25 | mT | 6.74 (worst of 10) | 7.948 (worst of 10) | 11.84 (worst of 10) | schematic, MOP core extracted |
+| offset_trimmed_stretch | at most 10 | mT | 6.74 (worst of 10) | 7.948 (worst of 10) | 11.84 (worst of 10) | schematic, MOP core extracted |
 | resolution | at most 1 | mT |  |  |  | not measured |
 | resolution_stretch | at most 0.5 | mT |  |  |  | not measured |
 | nonlinearity | at most 1 | % |  |  |  | not measured |
 | model_agreement | at least -2, at most 2 | % |  |  |  | not measured |
-| supply_current | at most 0.7 | mA | 0.2605 |  |  | schematic |
-| mop_pm_differential | at least 55 | deg | 89.79 | 89.8 | 89.86 | schematic |
-| mop_pm_common_mode | at least 55 | deg | 65.64 | 70.59 | 60.17 | schematic |
-| ota_pm_differential | at least 55 | deg | 75.75 | 89.88 | 69.55 | schematic |
-| ota_pm_common_mode | at least 55 | deg | 66.7 | 76.38 | 62.33 | schematic |
-| bias_startup | at most 50 (each process at temp -40, vdd 1.62) | us | 2.707 | 2.831 | 2.584 | schematic |
+| supply_current | at most 0.7 | mA | 0.2645 |  |  | schematic, MOP core extracted |
+| mop_pm_differential | at least 55 | deg | 89.76 | 89.75 | 89.84 | schematic, MOP core extracted |
+| mop_pm_common_mode | at least 55 | deg | 65.23 | 70 | 60 | schematic, MOP core extracted |
+| ota_pm_differential | at least 55 | deg | 75.75 | 89.88 | 69.55 | schematic, MOP core extracted |
+| ota_pm_common_mode | at least 55 | deg | 66.7 | 76.38 | 62.33 | schematic, MOP core extracted |
+| bias_startup | at most 50 (each process at temp -40, vdd 1.62) | us | 2.721 | 2.904 | 2.586 | schematic, MOP core extracted |
 | logic_bench | at most 0 |  |  |  |  | not measured |
 | logic_reset | at most 0 |  |  |  |  | not measured |
 | flow_setup_slack | at least 0 | ns |  |  |  | not measured |
