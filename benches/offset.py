@@ -90,24 +90,37 @@ class Bench:
         return sum(self.spice.scalar(vector) for vector in sensor.gm_vectors(devices, chain.PAIR_PATH))
 
 
+    def sensor_scale(self):
+        """Sensor current for 1 mT, from the main pair's gm at the present operating point."""
+        return sensor.current(self.gm_sum(), 1.0)
+
+    def trim(self):
+        """The offset bench's trim search at the present conditions; leaves the code found set."""
+        def offset_at(code):
+            self.set(code=code)
+            return self.offset()
+
+        code, trimmed, tried = trim.search(offset_at)
+        self.set(code=code)
+        return code, trimmed, tried
+
+    def gain_mv_mt(self, amps_per_mt):
+        """DC gain from readings at +-FIELD_MT; leaves the sensor at 0 mT."""
+        self.set(amps=amps_per_mt * FIELD_MT)
+        plus = self.offset()
+        self.set(amps=-amps_per_mt * FIELD_MT)
+        minus = self.offset()
+        self.set(amps=0.0)
+        return (plus - minus) * 1e3 / (2 * FIELD_MT)
+
+
 def measure(folder):
     bench = Bench(folder)
     bench.set(code=chain.MID_CODE, vdd=TRIM_VDD, temp=TRIM_TEMP, amps=0.0)
-    amps_per_mt = sensor.current(bench.gm_sum(), 1.0)
+    amps_per_mt = bench.sensor_scale()
     untrimmed = bench.offset()
-
-    def offset_at(code):
-        bench.set(code=code)
-        return bench.offset()
-
-    code, trimmed, tried = trim.search(offset_at)
-
-    bench.set(code=code, amps=amps_per_mt * FIELD_MT)
-    plus = bench.offset()
-    bench.set(amps=-amps_per_mt * FIELD_MT)
-    minus = bench.offset()
-    gain_mv_mt = (plus - minus) * 1e3 / (2 * FIELD_MT)
-    bench.set(amps=0.0)
+    code, trimmed, tried = bench.trim()
+    gain_mv_mt = bench.gain_mv_mt(amps_per_mt)
 
     residuals = {}
     for temp in TEMPERATURES:

@@ -58,24 +58,13 @@ def printed(log_text, name):
 def dc_part(folder):
     bench = offset.Bench(folder)
     bench.set(code=chain.MID_CODE, vdd=VDD, temp=TEMP, amps=0.0)
-    amps_per_mt = sensor.current(bench.gm_sum(), 1.0)
+    amps_per_mt = bench.sensor_scale()
     untrimmed = bench.offset()
-
-    def offset_at(code):
-        bench.set(code=code)
-        return bench.offset()
-
-    code, trimmed, _ = trim.search(offset_at)
-    bench.set(code=code)
+    code, _, _ = bench.trim()
     trimmed = bench.offset()
     mop = bench.spice.scalar(f"v({chain.MOP_OUT[0]}) - v({chain.MOP_OUT[1]})")
-
-    bench.set(amps=amps_per_mt * offset.FIELD_MT)
-    plus = bench.offset()
-    bench.set(amps=-amps_per_mt * offset.FIELD_MT)
-    minus = bench.offset()
+    gain_mv_mt = bench.gain_mv_mt(amps_per_mt)
     bench.spice.close()
-    gain_mv_mt = (plus - minus) * 1e3 / (2 * offset.FIELD_MT)
     return {"amps_per_mt": amps_per_mt, "untrimmed_mv": untrimmed * 1e3, "trim_code": code,
             "dc_residual_mv": trimmed * 1e3, "dc_gain_mv_mt": gain_mv_mt, "mop_dc_mv": mop * 1e3,
             "transient_ops": bench.spice.fallbacks}

@@ -20,7 +20,6 @@ import trim
 
 CODES = range(256)
 SHIFT_CODES = 16
-FIELD_MT = 80.0
 TESTMODE_LIMIT_PCT = 3.0
 
 
@@ -104,14 +103,7 @@ def worst_ratio(ratios):
 def sweep(folder, vdd, temp):
     bench = offset.Bench(folder)
     bench.set(code=chain.MID_CODE, vdd=vdd, temp=temp, amps=0.0)
-    amps_per_mt = sensor.current(bench.gm_sum(), 1.0)
-
-    bench.set(amps=amps_per_mt * FIELD_MT)
-    plus = bench.offset()
-    bench.set(amps=-amps_per_mt * FIELD_MT)
-    minus = bench.offset()
-    gain_mv_mt = (plus - minus) * 1e3 / (2 * FIELD_MT)
-    bench.set(amps=0.0)
+    gain_mv_mt = bench.gain_mv_mt(bench.sensor_scale())
 
     offsets = []
     for code in CODES:
