@@ -27,11 +27,10 @@ CREF_OVER_CIN = 1.0
 FIELD_MT = 80.0
 # The trim taps sit behind about 1.1 MOhm, and at the default reltol of 1e-3 an operating point may
 # stop up to 0.9 mV short on those nodes, which moved the aux gates by two codes in some samples.
-# With mismatch the sparse solver also settled one sample's trim string 12% short of its span, so
-# the session solves with KLU, as the convert bench does.
+# The session solves with KLU, as the convert bench does.
 RELTOL = 1e-5
 # With the clock low at DC, phase 2 holds and the comparator's SR latch may rest at its undecided
-# operating point near 0.8 V, where both reference selectors conduct. Up to 170 uA then ran from
+# operating point near 0.8 V, where both reference selectors conduct. Up to 174 uA then ran from
 # refp to refn through the 100 ohm board resistors, and the trim DAC's span, fed from the same
 # pins, shrank by up to 22%. The session holds the clock high (phase 1, selectors open) and
 # refuses an operating point that draws reference current.
@@ -89,12 +88,11 @@ class Bench:
         devices = sensor.main_pair(chain.netlist_text())
         return sum(self.spice.scalar(vector) for vector in sensor.gm_vectors(devices, chain.PAIR_PATH))
 
-
     def sensor_scale(self):
         """Sensor current for 1 mT, from the main pair's gm at the present operating point."""
         return sensor.current(self.gm_sum(), 1.0)
 
-    def trim(self):
+    def trim_search(self):
         """The offset bench's trim search at the present conditions; leaves the code found set."""
         def offset_at(code):
             self.set(code=code)
@@ -119,7 +117,7 @@ def measure(folder):
     bench.set(code=chain.MID_CODE, vdd=TRIM_VDD, temp=TRIM_TEMP, amps=0.0)
     amps_per_mt = bench.sensor_scale()
     untrimmed = bench.offset()
-    code, trimmed, tried = bench.trim()
+    code, trimmed, tried = bench.trim_search()
     gain_mv_mt = bench.gain_mv_mt(amps_per_mt)
 
     residuals = {}

@@ -60,7 +60,7 @@ def dc_part(folder):
     bench.set(code=chain.MID_CODE, vdd=VDD, temp=TEMP, amps=0.0)
     amps_per_mt = bench.sensor_scale()
     untrimmed = bench.offset()
-    code, _, _ = bench.trim()
+    code, _, _ = bench.trim_search()
     trimmed = bench.offset()
     mop = bench.spice.scalar(f"v({chain.MOP_OUT[0]}) - v({chain.MOP_OUT[1]})")
     gain_mv_mt = bench.gain_mv_mt(amps_per_mt)

@@ -150,7 +150,8 @@ C3 and C4 are one whole reading by the main job with nothing else running.
 The final chain costs more than the first one because the trim path gained its decoder's XOR
 reflection, the aux pair its replica and the DAC its end resistors, and because device bypass was
 dropped. The extracted core adds 23%: the extraction splits the output stages' pmos into eight
-fingers each and adds 1,825 fF of wiring capacitance. The trim DAC's 324 switches and their
+fingers each and adds 1,825 fF of wiring capacitance (design notes, section 6, from the
+layout's first sign-off run). The trim DAC's 324 switches and their
 decoder remain the largest share, so a cheaper selector is the next step. It was not taken yet,
 since the whole CI run stays within 25 minutes (R3, below). The bound stands open in
 signoff/pending.
