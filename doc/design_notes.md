@@ -111,7 +111,7 @@ after the DC bench's fix, with the core extracted.
 | The crossings' offset row first ran at one crossing only. | A mismatch row without a corners list runs at the typical corner alone, which in that configuration is the first one. | The row lists the four crossings. |
 | The first crossings record showed bias_startup missing at all four crossings. | signoff leaves a whole row out of values.csv when one of its runs prints no value. | The record reads each run's own log, and a run that printed no value is shown with its message. |
 | In run M1, sample 4 at ss kept 7.62 mV at the modulator input after trim, more than one 5.5 mV step, and its worst residual was 13.1 mT. | With ngspice's default reltol of 1e-3, an operating point may stop up to 0.9 mV short on the trim taps, which sit behind about 1.1 MOhm. In run S1 the aux gate difference read -1420, -1490, -1307 and -1367 uV at codes 103 to 106, and every tap moved by 127 uV with the code. With reltol = 1e-6 the same codes read -1420, -1363, -1307 and -1251 uV. | The offset bench sets reltol = 1e-5 in its session. On that sample it then trims to code 103 with 2.38 mV left, the same as with 1e-6, and its worst residual is 11.7 mT (run S1). Runs M1 and T1 were made before this change. |
-| The 0 mT transient reading of sample 4 at tt read -14.56 mT against a DC residual of -1.95 mT at the same code 103, and sample 8 read +1.95 mT against -1.79 mT (run O1). | Both decks drew the same sample, since the OTA offset in reset is 6.0928 mV (sample 4) and -3.4145 mV (sample 8) in each. The DC session with the sparse solver settled the trim string of sample 4 at a span of 14.08 mV instead of 15.92 mV, and KLU gave the designed span (run S2). This was first put down to the sparse solver. Runs M3 and O2 showed the real cause, given in the next row: the sparse solver had found the comparator latch's undecided operating point, and the span was short because the references were loaded. | The offset bench solves with KLU, which left the cause in place for some samples (next row). The fix that holds is in the next row. |
+| The 0 mT transient reading of sample 4 at tt read -14.56 mT against a DC residual of -1.95 mT at the same code 103, and sample 8 read +1.95 mT against -1.79 mT (run O1). | Both decks drew the same sample, since the OTA offset in reset is 6.0928 mV (sample 4) and -3.4145 mV (sample 8) in each. The DC session with the sparse solver settled the trim string of sample 4 at a span of 14.08 mV instead of 15.92 mV, and KLU gave the designed span (run S2). This was first put down to the sparse solver. Runs M3 and O2 showed a cause that fits, given in the next row: a short span follows when the comparator latch rests undecided and the references are loaded. S2 did not read the latch or the reference pins, so that this was the sparse solution's fault is inferred, not measured. | The offset bench solves with KLU, which left the cause in place for some samples (next row). The fix that holds is in the next row. |
 | In run M3 on the extracted core, sample 7 at ff kept 35.94 mT after trim, worst at -40 C and 1.98 V, against the specification's 25 mT. Its gain read 1.397 mV/mT instead of 1.25. In run O2 the same sample read -16.84 mT in the transient against a DC residual of -0.16 mT at tt. | In the DC session the clock rests low, so phase 2 holds, and the comparator's SR latch sits in hold. The operating point may then land on the latch's undecided point, with bit and bitb both near 0.8 V (run S3: 0.756 and 0.749 V at 1.62 V, 0.897 and 0.886 V at 1.98 V). Both reference selectors then conduct, and up to 174 uA runs from refp to refn through the bench's 100 ohm board resistors. The reference difference fell to 151.4 mV at 1.62 V and 125.1 mV at 1.98 V against 160.0 mV, and the trim DAC's span, which the same pins feed, fell with it, so the trim current of a far-trimmed sample moved by up to 22% with the supply. Which operating point the solver finds depends on the sample, the solver and the steps before, so the error came and went. In operation the latch is decided at every clock and the selectors draw only switched-capacitor charge. | The DC session holds the clock high: phase 1 holds and both selectors stay open whatever the latch does. Each operating point is refused if more than 1 uA flows through either reference resistor. Sample 7 then trims to code 99 at ff with 7.74 mT left and a gain of 1.2505 mV/mT, and to code 98 at tt with 6.74 mT left (run S3). Every DC figure of runs R1, M1, M3, X1, X2, T1, T2, O1 and O2 came from the older session; the offset, trim-sweep, crossings and transient runs were made again as M4, T3, X3 and O3. |
-| The reltol change alone left every figure of the 30 samples at tt unchanged (run M2 against M1). | The aux gate error of S1 came from the solver's tolerance at ss, and the larger error at tt came from the sparse solution itself (previous row). | None beyond the two bench changes above. |
+| The reltol change alone left every figure of the 30 samples at tt unchanged (run M2 against M1). | The aux gate error of S1 came from the solver's tolerance at ss. The larger error of sample 4 at tt came from the operating point that the sparse solver found (the O1 row), not from the tolerance. | None beyond the two bench changes above. |
 
