@@ -190,6 +190,7 @@ development runs behind their own figures.
 | C4 | `python3 benches/convert.py --field 80`, alone on the machine: 208 ones in 256 clocks, 80.076 mT read | 1941059 |
 | R3 | `bash .ci/run` with an empty HOME in a clean clone: SIGNOFF OPEN on the converter (11 of 19 rows, faults 2 of 2), SIGNOFF PASS on the MOP core, 109 tests passed, exit 0 | 1941059 |
 | R4 | the same as R3, repeated after the DC benches came to share the offset bench's trim search and gain reading; every figure of the results table equal to R3's, 17.4 minutes, exit 0 | 53e9b0e |
+| R5 | the same as R3, repeated after comment and name changes in the offset bench; every figure of the results table equal to R3's, 14.9 minutes, exit 0 | 4474351 |
 
 ## 8. Logic (not built yet)
 
