@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model.py  resolution and linearity from the behavioural model
+# =============================================================================
+"""The behavioural model at one corner, sized by block runs made in this run.
+
+Every figure printed here comes from the model. Its noise is an estimate from .noise of the MOP,
+because ngspice has no periodic noise analysis and its devices are silent in transient.
+"""
+
+import csv
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+# This file shares its name with the model package, so the project root goes first on the path.
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import model  # noqa: E402
+from model import blocks, measure, noise  # noqa: E402
+
+CONVERSIONS = 128
+SEED = 2026
+INL_FIELDS_MT = np.linspace(-100.0, 100.0, 81)
+# Full scale is the code at +129 mT, 65536 codes, the stricter of the two readings (the other
+# being the 131072-code span from -129 to +129 mT).
+FULL_SCALE_CODES = model.SAMPLES
+
+
+def write_curves(folder, parameters, support, fields_mt, codes):
+    """The datasheet's model curves: transfer with its deviation, and the input noise spectrum."""
+    slope, intercept = measure.best_line(fields_mt, codes)
+    with open(Path(folder) / "model_transfer.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["field_mt", "code", "deviation_pct_fs"])
+        for field, code in zip(fields_mt, codes):
+            table.writerow([f"{field:.3f}", int(code), f"{100 * (code - slope * field - intercept) / FULL_SCALE_CODES:.6f}"])
+    with open(Path(folder) / "model_noise.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["f_hz", "input_nv_rthz", "fitted_nv_rthz"])
+        for f, density in zip(support["noise_f_hz"], support["noise_v_rthz"]):
+            fitted = np.sqrt(parameters.white_v_rthz ** 2 + parameters.flicker_v2 / f)
+            table.writerow([f"{f:.6g}", f"{density * 1e9:.6g}", f"{fitted * 1e9:.6g}"])
+
+
+def figures(parameters, support, folder=None):
+    p = parameters
+    lines = []
+
+    def show(name, value, digits=4):
+        lines.append(f"{name} = {value:.{digits}f}")
+
+    # Loop results
+    gain = model.gain_mv_mt(p)
+    codes_per_mt = gain * 1e-3 * model.SAMPLES / p.vref_v
+    started = time.process_time()
+    quiet = model.codes(p, np.zeros(CONVERSIONS), seed=SEED)
+    resolution = measure.spread(quiet) / codes_per_mt
+    inl_codes = model.codes(p, INL_FIELDS_MT)
+    inl = measure.inl_pct_fs(INL_FIELDS_MT, inl_codes, FULL_SCALE_CODES)
+    deviation, where = measure.worst_deviation(INL_FIELDS_MT, inl_codes)
+    loop_s = time.process_time() - started
+    if folder is not None:
+        write_curves(folder, p, support, INL_FIELDS_MT, inl_codes)
+
+    # Noise, model and the .noise spectrum taken directly
+    f_hz, density = support["noise_f_hz"], support["noise_v_rthz"]
+    fitted = noise.average_variance(p.white_v_rthz, p.flicker_v2, p.flicker_from_hz, model.SAMPLES, p.clock_s)
+    direct = noise.spectrum_variance(f_hz, density, model.SAMPLES, p.clock_s)
+
+    # MOP alone over +-100 mT
+    inside = np.abs(p.mop_input_v / p.sensor_v_mt) <= 100.0 + 1e-6
+    mop_fields = p.mop_input_v[inside] / p.sensor_v_mt
+    mop_slope, _ = measure.best_line(mop_fields, p.mop_output_v[inside])
+
+    show("resolution_mt", resolution)
+    show("inl_pct_fs", inl)
+    show("inl_worst_codes", deviation, 1)
+    show("inl_worst_at_mt", where, 1)
+    show("gain_mv_mt", gain, 5)
+    show("zero_code", float(np.mean(quiet)), 1)
+    show("noise_integral_mt", np.sqrt(direct) / p.sensor_v_mt)
+    show("fitted_noise_mt", np.sqrt(fitted) / p.sensor_v_mt)
+    show("white_nv_rthz", p.white_v_rthz * 1e9, 2)
+    show("flicker_at_1hz_nv_rthz", np.sqrt(p.flicker_v2) * 1e9, 1)
+    show("noise_fit_error_pct", 100 * measure.fit_error(f_hz, density, p.white_v_rthz, p.flicker_v2), 1)
+    show("mop_gain_mv_mt", mop_slope * 1e3, 5)
+    show("mop_inl_pct", measure.inl_pct_fs(mop_fields, p.mop_output_v[inside], p.vref_v), 4)
+    show("mop_offset_mt", support["mop_offset_v"] * 1e3 / (mop_slope * 1e3))
+    show("gm_sum_us", support["gm_sum_us"], 3)
+    show("ota_gain_db", 20 * np.log10(p.ota_gain), 2)
+    show("ota_offset_uv", p.ota_offset_v * 1e6, 3)
+    show("sampling_ns", p.sampling_s * 1e9, 2)
+    show("filter_tau_ns", p.filter_tau_s * 1e9, 2)
+    show("kick_residue_ppm", p.kick_residue * 1e6, 3)
+    show("rf_kohm", p.rf_ohm * 1e-3, 3)
+    show("cb_pf", p.cb_f * 1e12, 4)
+    show("cin_pf", p.cin_f * 1e12, 4)
+    show("cref_pf", p.cref_f * 1e12, 4)
+    show("ci_pf", p.ci_f * 1e12, 4)
+    show("poly_noise_ratio", support["resistor_noise_ratio"], 4)
+    show("conversions", CONVERSIONS, 0)
+    show("block_cpu_s", support["cpu_s"], 1)
+    show("loop_cpu_s", loop_s, 1)
+    return lines
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("model: SIGNOFF_DIR is not set; run under signoff", flush=True)
+        return 1
+    try:
+        parameters, support = model.parameters_at(folder)
+        print("Figures of the behavioural model, sized by this run's block runs. Its noise is estimated from")
+        print(".noise of the MOP, because ngspice has no periodic noise analysis and its devices make no noise in transient.")
+        for line in figures(parameters, support, folder):
+            print(line, flush=True)
+    except (model.ModelError, blocks.chain.ChainError, blocks.sensor.SensorError, blocks.wrdata.TableError,
+            OSError, ValueError) as error:
+        print(f"model: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+# =============================================================================
+# loop.py  modulator loop, readings and conversions
+# =============================================================================
+"""The first-order loop, run sample by sample and vectorised across conversions.
+
+Each clock the comparator decides on the integrator output, then one charge transfer adds
+Cin x (sampled MOP output) and takes off Cref x y Vref, with y = 2 bit - 1. A conversion's code
+is the sum of y over its samples.
+"""
+
+import numpy as np
+
+from . import noise as noise_records
+from .parameters import SAMPLES, ModelError
+
+
+def mop_input(parameters, field_mt, noise_v=0.0):
+    """MOP differential input: the sensor's voltage plus the input-referred noise."""
+    return parameters.sensor_v_mt * field_mt + noise_v
+
+
+def sampled(parameters, field_mt, noise_v=0.0):
+    """What Cin holds at the end of the sampling phase: the MOP output less the kick residue."""
+    return parameters.mop_output(mop_input(parameters, field_mt, noise_v)) * (1.0 - parameters.kick_residue)
+
+
+def run(parameters, fields_mt, samples, noise_v=None):
+    """The loop from a reset integrator for each field. Returns the decisions y (+1 or -1, one row
+    a field) and the final integrator outputs (differential, V)."""
+    fields = np.atleast_1d(np.asarray(fields_mt, dtype=float))
+    if fields.ndim != 1 or samples < 1:
+        raise ModelError("the loop needs a list of fields and at least one sample")
+    if noise_v is not None and np.shape(noise_v) != (len(fields), samples):
+        raise ModelError(f"the noise record is {np.shape(noise_v)}, not {(len(fields), samples)}")
+    p = parameters
+
+    # Charge transfer with a finite OTA gain A: the summing node sits at -Vout/A
+    leak = p.ci_f * (1.0 + 1.0 / p.ota_gain)
+    denominator = leak + (p.cin_f + p.cref_f) / p.ota_gain
+    offset_charge = (p.cin_f + p.cref_f) * p.ota_offset_v
+
+    vint = np.zeros(len(fields))
+    decisions = np.empty((len(fields), samples), dtype=np.int8)
+    quiet = sampled(p, fields) if noise_v is None else None
+    for n in range(samples):
+        y = np.where(vint >= p.comparator_offset_v, 1, -1)
+        decisions[:, n] = y
+        vin = quiet if noise_v is None else sampled(p, fields, noise_v[:, n])
+        charge = p.cin_f * vin - p.cref_f * p.vref_v * y + offset_charge
+        vint = (leak * vint + charge) / denominator
+    return decisions, vint
+
+
+def count(bits):
+    """The counter's code: the sum of 2 bit - 1."""
+    bits = np.asarray(bits)
+    if bits.size == 0 or not np.all(np.isin(bits, (0, 1))):
+        raise ModelError("a count needs decisions of 0 and 1")
+    return int(np.sum(2 * bits.astype(np.int64) - 1))
+
+
+def bitstream(parameters, field_mt, samples, seed=None):
+    """0/1 decisions from a reset integrator at one field, the first decision first. With a seed
+    the MOP's input noise is added, without one the loop is noiseless."""
+    noise_v = None if seed is None else noise_records.record(parameters, 1, samples, seed)
+    decisions, _ = run(parameters, [field_mt], samples, noise_v)
+    return ((decisions[0] + 1) // 2).astype(np.uint8)
+
+
+def reading(parameters, field_mt, clocks, seed=None):
+    """D over `clocks` from a reset integrator, with the final residual added as in the transistor
+    reading: D = (sum y + (Ci/Cin) Vint/Vref) / N."""
+    noise_v = None if seed is None else noise_records.record(parameters, 1, clocks, seed)
+    decisions, vint = run(parameters, [field_mt], clocks, noise_v)
+    return float((decisions[0].sum() + parameters.ci_f / parameters.cin_f * vint[0] / parameters.vref_v) / clocks)
+
+
+def gain_mv_mt(parameters, field_mt=80.0, clocks=SAMPLES):
+    """Conversion gain as the convert bench takes it, Vref (D(+B) - D(-B)) / 2B, noiseless."""
+    decisions, vint = run(parameters, [field_mt, -field_mt], clocks)
+    d = (decisions.sum(axis=1) + parameters.ci_f / parameters.cin_f * vint / parameters.vref_v) / clocks
+    return parameters.vref_v * 1e3 * (d[0] - d[1]) / (2 * field_mt)
+
+
+def codes(parameters, fields_mt, samples=SAMPLES, seed=None):
+    """65536-sample codes at each field, noiseless or with one seeded noise record a field."""
+    fields = np.atleast_1d(np.asarray(fields_mt, dtype=float))
+    noise_v = None if seed is None else noise_records.record(parameters, len(fields), samples, seed)
+    decisions, _ = run(parameters, fields, samples, noise_v)
+    return decisions.sum(axis=1, dtype=np.int64)
+
+
+def conversion(parameters, field_mt, seed=None):
+    """One 65536-sample code at `field_mt` and the field it reads with the model's own gain."""
+    code = int(codes(parameters, [field_mt], SAMPLES, seed)[0])
+    return code, code / SAMPLES * parameters.vref_v * 1e3 / gain_mv_mt(parameters)
