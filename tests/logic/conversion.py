@@ -1,0 +1,362 @@
+# =============================================================================
+# conversion.py  cocotb cases of the converter logic
+# =============================================================================
+"""Every case drives bit_in from the behavioural model's bitstreams and records its checks
+instead of stopping at the first miss, so that the bench can count failed checks. The counts
+go to the JSON file named by LOGIC_CHECKS, one entry a case."""
+
+import functools
+import json
+import os
+import random
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+
+ROOT = Path(os.environ.get("COOMAG_ROOT", Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
+
+SAMPLES = 65536
+RESET_CLOCKS = 64
+MID_CODE = 128
+SHIFT = 16
+PERIOD_NS = 1000
+DECISION_NS = 5
+PIN_LATENCY = 3
+RELEASE_LIMIT = RESET_CLOCKS + 8
+TRIM_CODES = (0, 1, 15, 16, 17, 100, 111, 112, 127, 128, 129, 143, 144, 145, 200, 239, 240, 254, 255)
+
+
+# -----------------------------------------------------------------------------
+# Checks and their record
+# -----------------------------------------------------------------------------
+class Record:
+    def __init__(self, case, log):
+        self.case = case
+        self.log = log
+        self.checks = 0
+        self.misses = []
+
+    def check(self, passed, what):
+        self.checks += 1
+        if not passed:
+            self.misses.append(what)
+            if len(self.misses) <= 20:
+                self.log.error("miss: %s", what)
+        return passed
+
+    def equal(self, got, expected, what):
+        return self.check(got == expected, f"{what}: {got} against {expected}")
+
+    def write(self):
+        path = os.environ.get("LOGIC_CHECKS")
+        if not path:
+            raise RuntimeError("LOGIC_CHECKS names no results file")
+        path = Path(path)
+        results = json.loads(path.read_text()) if path.exists() else {}
+        results[self.case] = {"checks": self.checks, "failures": len(self.misses), "misses": self.misses[:50]}
+        path.write_text(json.dumps(results, indent=1))
+        self.log.info("%s: %d checks, %d failed", self.case, self.checks, len(self.misses))
+        assert not self.misses, f"{len(self.misses)} of {self.checks} checks failed"
+
+
+def level(signal, signed=False):
+    """The signal's value, or None where a bit is X or Z."""
+    value = signal.value
+    if not value.is_resolvable:
+        return None
+    if signed:
+        return value.to_signed()
+    return int(value) if len(signal) == 1 else value.to_unsigned()
+
+
+def shifted(code):
+    return code - SHIFT if code >= MID_CODE else code + SHIFT
+
+
+def stream(field_mt, samples, seed=None):
+    return [int(b) for b in model.bitstream(model.ideal_parameters(), field_mt, samples, seed=seed)]
+
+
+# -----------------------------------------------------------------------------
+# Harness
+# -----------------------------------------------------------------------------
+class Logic:
+    """Drives the pins just after each rising edge, as the comparator and the tester do, and
+    reads the outputs there."""
+
+    def __init__(self, dut, record, seed):
+        self.dut = dut
+        self.record = record
+        self.rng = random.Random(seed)
+        self.edge = 0
+        self.int_rst = None
+        self.code_valid = None
+
+    async def start(self, trim=MID_CODE, shift=0, bitstream=0):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.bit_in.value = 0
+        dut.trim_in.value = trim
+        dut.tm_shift.value = shift
+        dut.tm_bitstream.value = bitstream
+        cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start())
+        await self.tick()
+        await self.tick()
+        dut.rst_n.value = 1
+
+    async def tick(self):
+        await RisingEdge(self.dut.clk)
+        await Timer(DECISION_NS, unit="ns")
+        self.edge += 1
+        self.int_rst = level(self.dut.int_rst)
+        self.code_valid = level(self.dut.code_valid)
+
+    def code(self):
+        return level(self.dut.code, signed=True)
+
+    def trim_out(self):
+        return level(self.dut.trim_out)
+
+    def drive(self, bit=None, **pins):
+        self.dut.bit_in.value = self.rng.getrandbits(1) if bit is None else bit
+        for name, value in pins.items():
+            getattr(self.dut, name).value = value
+
+    async def released(self, what, high=0):
+        """Runs with random decisions until int_rst falls. `high` counts the clocks of int_rst
+        already seen. Returns the clocks that int_rst was high, or None if it never fell."""
+        record = self.record
+        valid_seen = False
+        for _ in range(RELEASE_LIMIT):
+            if self.int_rst == 0:
+                break
+            record.check(self.int_rst == 1, f"{what}: int_rst unknown at edge {self.edge}")
+            valid_seen |= self.code_valid != 0
+            high += 1
+            self.drive()
+            await self.tick()
+        else:
+            record.check(False, f"{what}: int_rst still high {RELEASE_LIMIT} clocks on")
+            return None
+        record.check(not valid_seen, f"{what}: code_valid high under int_rst")
+        record.check(high >= RESET_CLOCKS, f"{what}: int_rst high {high} clocks, fewer than {RESET_CLOCKS}")
+        return high
+
+    async def convert(self, bits, what, valid=0, stop=None, pins_at=None, watch=None):
+        """Drives bits from the edge where int_rst fell and checks each whole conversion's code
+        against the model's count. With `stop` it returns after that many decisions. `pins_at`
+        maps a decision index to pin changes made with that decision, and `watch` is called
+        after each edge."""
+        record = self.record
+        previous = self.code() if valid else None
+        total = len(bits) if stop is None else stop
+        pins_at = pins_at or {}
+        for index in range(total):
+            self.drive(bits[index], **pins_at.get(index, {}))
+            await self.tick()
+            if watch:
+                watch()
+            done = index + 1
+            if self.int_rst != 0:
+                record.check(False, f"{what}: int_rst {self.int_rst} at decision {done}")
+                return False
+            if done % SAMPLES:
+                if self.code_valid != valid:
+                    record.check(False, f"{what}: code_valid {self.code_valid} at decision {done}")
+                    return False
+                if done % SAMPLES == SAMPLES - 1 and valid:
+                    record.equal(self.code(), previous, f"{what}: code one clock before conversion end")
+                continue
+            first = done - SAMPLES
+            expected = model.count(bits[first:done])
+            record.equal(self.code_valid, 1, f"{what}: code_valid after decision {done}")
+            record.equal(self.code(), expected, f"{what}: code of decisions {first} to {done - 1}")
+            valid, previous = 1, expected
+        return True
+
+
+async def reset_and_release(logic, what):
+    """Two clocks of rst_n low, which count toward the integrator reset, then the release."""
+    logic.dut.rst_n.value = 0
+    await logic.tick()
+    await logic.tick()
+    logic.record.equal(logic.int_rst, 1, f"{what}: int_rst in reset")
+    logic.dut.rst_n.value = 1
+    await logic.tick()
+    return await logic.released(what, high=2)
+
+
+# -----------------------------------------------------------------------------
+# Cases
+# -----------------------------------------------------------------------------
+def case(seed):
+    """A cocotb test with its own record and harness. A case that stops on an exception
+    counts it as a failed check before the test fails."""
+
+    def wrap(body):
+        @functools.wraps(body)
+        async def run(dut):
+            record = Record(body.__name__, dut._log)
+            try:
+                await body(dut, Logic(dut, record, seed))
+            except Exception as error:
+                record.check(False, f"case stopped: {error!r}")
+                raise
+            finally:
+                record.write()
+
+        return cocotb.test()(run)
+
+    return wrap
+
+
+@case(seed=1)
+async def fields(dut, logic):
+    """One conversion from reset at fields across the range, past full scale, and at the two
+    constant streams."""
+    await logic.start()
+    cases = [(f"{field} mT", stream(field, SAMPLES)) for field in (-140.0, -129.0, -100.0, -64.5, -20.0, 0.4, 20.0, 64.5, 100.0, 129.0, 140.0)]
+    cases.append(("0 mT with noise", stream(0.0, SAMPLES, seed=3)))
+    cases.append(("all ones", [1] * SAMPLES))
+    cases.append(("all zeros", [0] * SAMPLES))
+    for what, bits in cases:
+        if await reset_and_release(logic, what) is None:
+            continue
+        await logic.convert(bits, what)
+
+
+@case(seed=2)
+async def back_to_back(dut, logic):
+    """Conversions follow one another from one integrator reset, and code_valid stays high."""
+    await logic.start(trim=77)
+    for field, count, seed in ((37.0, 3, None), (-101.0, 2, 11)):
+        what = f"{count} conversions at {field} mT"
+        if await reset_and_release(logic, what) is None:
+            continue
+        await logic.convert(stream(field, count * SAMPLES, seed=seed), what)
+
+
+async def restart_check(logic, what, trim, valid=1):
+    """The three clocks after a pin change: the synchronisers, then trim_out, int_rst and
+    code_valid move together."""
+    record = logic.record
+    before = logic.trim_out()
+    for clock in range(1, PIN_LATENCY + 1):
+        logic.drive()
+        await logic.tick()
+        if clock < PIN_LATENCY:
+            record.equal(logic.trim_out(), before, f"{what}: trim_out {clock} clocks after the pin change")
+            record.equal(logic.int_rst, 0, f"{what}: int_rst {clock} clocks after the pin change")
+            record.equal(logic.code_valid, valid, f"{what}: code_valid {clock} clocks after the pin change")
+    record.equal(logic.trim_out(), trim, f"{what}: trim_out after the synchronisers")
+    record.equal(logic.int_rst, 1, f"{what}: int_rst after the synchronisers")
+    record.equal(logic.code_valid, 0, f"{what}: code_valid after the synchronisers")
+    return await logic.released(what)
+
+
+@case(seed=3)
+async def trim_restart(dut, logic):
+    """A new trim code halfway through the second conversion restarts it, and the next code
+    counts decisions of the new trim only."""
+    await logic.start(trim=MID_CODE)
+    await reset_and_release(logic, "trim 128")
+    first = stream(60.0, 2 * SAMPLES)
+    if await logic.convert(first, "trim 128, 60 mT", stop=SAMPLES + SAMPLES // 2):
+        logic.dut.trim_in.value = 141
+        if await restart_check(logic, "trim 128 to 141", 141) is not None:
+            await logic.convert(stream(-55.0, 2 * SAMPLES), "trim 141, -55 mT")
+
+
+@case(seed=4)
+async def tm_shift_restart(dut, logic):
+    """tm_shift set and cleared halfway through conversions restarts each of them."""
+    await logic.start(trim=100)
+    await reset_and_release(logic, "trim 100")
+    steps = ((1, 116, 45.0), (0, 100, -12.0))
+    if await logic.convert(stream(80.0, 2 * SAMPLES), "trim 100, 80 mT", stop=SAMPLES + 1000):
+        for shift, trim, field in steps:
+            what = f"tm_shift {shift}, trim_out {trim}"
+            logic.dut.tm_shift.value = shift
+            if await restart_check(logic, what, trim) is None:
+                break
+            if not await logic.convert(stream(field, 2 * SAMPLES), f"{what}, {field} mT", stop=SAMPLES + 20000):
+                break
+
+
+@case(seed=5)
+async def reset_mid_conversion(dut, logic):
+    """rst_n pulled low halfway through a conversion clears the outputs at once."""
+    record = logic.record
+    await logic.start(trim=200)
+    await reset_and_release(logic, "trim 200")
+    if await logic.convert(stream(-30.0, 2 * SAMPLES), "trim 200, -30 mT", stop=SAMPLES + 30000):
+        await Timer(300, unit="ns")
+        dut.rst_n.value = 0
+        await Timer(1, unit="ns")
+        outputs = (level(dut.code, signed=True), level(dut.code_valid), level(dut.int_rst), level(dut.trim_out), level(dut.test_out))
+        record.equal(outputs, (0, 0, 1, MID_CODE, 0), "code, code_valid, int_rst, trim_out, test_out in reset")
+        for _ in range(3):
+            logic.drive()
+            await logic.tick()
+            record.equal(logic.int_rst, 1, "int_rst while rst_n is low")
+        dut.rst_n.value = 1
+        for clock in range(PIN_LATENCY):
+            logic.drive()
+            await logic.tick()
+        record.equal(logic.trim_out(), 200, "trim_out taken from the pins after reset")
+        if await logic.released("after reset", high=PIN_LATENCY - 1) is not None:
+            await logic.convert(stream(90.0, SAMPLES), "after reset, 90 mT")
+
+
+@case(seed=6)
+async def trim_codes(dut, logic):
+    """trim_out for codes on both sides of mid-scale, with and without tm_shift. A change of the
+    pins that leaves trim_out as it is must not restart."""
+    record = logic.record
+    await logic.start(trim=MID_CODE)
+    await reset_and_release(logic, "trim codes")
+    trim = MID_CODE
+    steps = [(code, 0) for code in TRIM_CODES] + [(code, 1) for code in TRIM_CODES] + [(144, 1), (128, 0), (112, 0), (96, 1)]
+    for code, shift in steps:
+        expected = shifted(code) if shift else code
+        what = f"trim_in {code}, tm_shift {shift}"
+        logic.drive(trim_in=code, tm_shift=shift)
+        if expected == trim:
+            for _ in range(PIN_LATENCY + 2):
+                await logic.tick()
+                logic.drive()
+            record.equal(logic.trim_out(), trim, f"{what}: trim_out")
+            record.equal(logic.int_rst, 0, f"{what}: int_rst with trim_out unchanged")
+            continue
+        await restart_check(logic, what, expected, valid=0)
+        trim = expected
+
+
+@case(seed=7)
+async def test_output(dut, logic):
+    """test_out carries each decision, registered, while tm_bitstream is set, and the mode
+    leaves the conversion running."""
+    record = logic.record
+    await logic.start(trim=MID_CODE)
+    await reset_and_release(logic, "test output")
+    bits = stream(23.0, SAMPLES, seed=5)
+    pins = [0] * SAMPLES
+    for index in range(SAMPLES // 4, 3 * SAMPLES // 4):
+        pins[index] = 1
+    changes = {index: {"tm_bitstream": pins[index]} for index in (SAMPLES // 4, 3 * SAMPLES // 4)}
+    seen = []
+    await logic.convert(bits, "23 mT under tm_bitstream", pins_at=changes, watch=lambda: seen.append(level(dut.test_out)))
+
+    # test_out after decision n holds bit n gated by the pin as driven two decisions earlier
+    misses = 0
+    for index, got in enumerate(seen):
+        pin = pins[index - 2] if index >= 2 else 0
+        misses += got != (bits[index] & pin)
+    record.check(len(seen) == SAMPLES, f"test_out read {len(seen)} times")
+    record.check(misses == 0, f"test_out wrong after {misses} decisions")
+    record.check(sum(value or 0 for value in seen) > SAMPLES // 8, "test_out seldom high under tm_bitstream")

@@ -1,0 +1,189 @@
+# =============================================================================
+# test_logic_bench.py  result readers of the logic bench and the flow
+# =============================================================================
+import importlib.util
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import logic
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULT = ROOT / "tests" / "faults" / "logic_shift_away.patch"
+
+
+def load_flow():
+    spec = importlib.util.spec_from_file_location("flow_script", ROOT / "flow" / "flow.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+flow = load_flow()
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+# -----------------------------------------------------------------------------
+# Cocotb results
+# -----------------------------------------------------------------------------
+def write_results(folder, counts, failed=()):
+    checks = folder / "checks.json"
+    checks.write_text(json.dumps(counts))
+    cases = "".join(f'<testcase name="{name}">{"<failure/>" if name in failed else ""}</testcase>' for name in counts)
+    results = folder / "results.xml"
+    results.write_text(f"<testsuites><testsuite>{cases}</testsuite></testsuites>")
+    return checks, results
+
+
+def test_failed_checks_add_over_cases(tmp_path):
+    counts = {"a": {"checks": 10, "failures": 2, "misses": []}, "b": {"checks": 5, "failures": 3, "misses": []}}
+    checks, results = write_results(tmp_path, counts, failed=("a", "b"))
+    total, _ = logic.failed_checks(checks, results, ["a", "b"])
+    assert total == 5
+
+
+def test_failed_checks_clean_run_is_zero(tmp_path):
+    counts = {"a": {"checks": 10, "failures": 0, "misses": []}}
+    checks, results = write_results(tmp_path, counts)
+    assert logic.failed_checks(checks, results, ["a"])[0] == 0
+
+
+def test_failed_checks_missing_case_fails(tmp_path):
+    counts = {"a": {"checks": 10, "failures": 0, "misses": []}}
+    checks, results = write_results(tmp_path, counts)
+    with pytest.raises(logic.BenchError):
+        logic.failed_checks(checks, results, ["a", "b"])
+
+
+def test_failed_checks_crash_without_miss_fails(tmp_path):
+    counts = {"a": {"checks": 10, "failures": 0, "misses": []}}
+    checks, results = write_results(tmp_path, counts, failed=("a",))
+    with pytest.raises(logic.BenchError):
+        logic.failed_checks(checks, results, ["a"])
+
+
+def test_failed_checks_garbled_or_missing_files_fail(tmp_path):
+    checks, results = write_results(tmp_path, {"a": {"checks": "ten", "failures": 0}})
+    with pytest.raises(logic.BenchError):
+        logic.failed_checks(checks, results, ["a"])
+    checks.write_text("{")
+    with pytest.raises(logic.BenchError):
+        logic.failed_checks(checks, results, ["a"])
+    with pytest.raises(logic.BenchError):
+        logic.failed_checks(tmp_path / "none.json", results, ["a"])
+
+
+def test_case_names_match_the_module():
+    names = logic.case_names()
+    assert "trim_restart" in names and "tm_shift_restart" in names and len(names) == len(set(names))
+
+
+# -----------------------------------------------------------------------------
+# Reset test
+# -----------------------------------------------------------------------------
+def test_unknown_bits_reads_the_count():
+    text = "reset_tb: output bit 0 unknown\nreset_tb: output bit 10 unknown\nreset_tb: 900 looks, unknown bits 2\n"
+    assert logic.unknown_bits(text) == (2, ["test_out", "code_valid"])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "reset_tb: 900 looks, unknown bits two\n",
+    "reset_tb: 0 looks, unknown bits 0\n",
+    "reset_tb: output bit 3 unknown\nreset_tb: 900 looks, unknown bits 0\n",
+    "reset_tb: 900 looks, unknown bits 0\nreset_tb: 900 looks, unknown bits 0\n",
+])
+def test_unknown_bits_refuses_garbled_output(text):
+    with pytest.raises(logic.BenchError):
+        logic.unknown_bits(text)
+
+
+def variant(tmp_path, old, new):
+    text = logic.RTL.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "mdc_logic.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@needs_icarus
+@pytest.mark.parametrize("old, new, names", [
+    ("            test_out <= 1'b0;", "            test_out <= test_out;", ["test_out"]),
+    ("            code         <= '0;\n", "", [f"code[{i}]" for i in range(18)]),
+])
+def test_reset_test_finds_registers_without_reset(tmp_path, old, new, names):
+    assert logic.run_reset(tmp_path, variant(tmp_path, old, new)) == (len(names), names)
+
+
+# -----------------------------------------------------------------------------
+# Cocotb bench against the planted fault
+# -----------------------------------------------------------------------------
+@needs_icarus
+def test_trim_codes_case_catches_the_wrong_shift(tmp_path):
+    pytest.importorskip("cocotb_tools")
+    faulty = tmp_path / "faulty"
+    faulty.mkdir()
+    shutil.copy(logic.RTL, faulty / "mdc_logic.sv")
+    lines = FAULT.read_text().splitlines(keepends=True)
+    diff = "".join(lines[lines.index("--- a/rtl/mdc_logic.sv\n"):])
+    subprocess.run(["patch", "-s", str(faulty / "mdc_logic.sv")], input=diff, text=True, check=True)
+    failures, _ = logic.run_cases(tmp_path, faulty / "mdc_logic.sv", cases=["trim_codes"])
+    assert failures > 0
+    clean, _ = logic.run_cases(tmp_path, logic.RTL, cases=["trim_codes"])
+    assert clean == 0
+
+
+# -----------------------------------------------------------------------------
+# Flow reports
+# -----------------------------------------------------------------------------
+def timing_text(slow_setup, fast_setup, slow_hold, fast_hold):
+    return "".join(f"timing: {corner} {check} slack {value:.4f} ns over 2 groups\n" for corner, check, value in (
+        ("slow", "setup", slow_setup), ("slow", "hold", slow_hold), ("fast", "setup", fast_setup), ("fast", "hold", fast_hold)))
+
+
+def test_worst_slacks_take_the_worse_corner_in_both_orders():
+    assert flow.worst_slacks(timing_text(3.0, 2.0, 0.2, 0.5)) == (2.0, 0.2)
+    assert flow.worst_slacks(timing_text(2.0, 3.0, 0.5, 0.2)) == (2.0, 0.2)
+    assert flow.worst_slacks(timing_text(4.0, 5.0, -0.3, 0.1)) == (4.0, -0.3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    timing_text(1.0, 1.0, 1.0, 1.0).replace("fast hold", "fast hole"),
+    timing_text(1.0, 1.0, 1.0, 1.0).replace("slack 1.0000 ns", "slack nan.x ns", 1),
+    timing_text(1.0, 1.0, 1.0, 1.0).replace("slack 1.0000 ns", "slack nan ns", 1),
+    timing_text(1.0, 1.0, 1.0, 1.0) + "timing: slow setup slack 0.5000 ns over 2 groups\n",
+])
+def test_worst_slacks_refuse_missing_or_garbled_lines(text):
+    with pytest.raises(flow.FlowError):
+        flow.worst_slacks(text)
+
+
+def test_setup_clean_needs_an_empty_section():
+    assert flow.setup_clean("x\ntiming: check_setup begin\ntiming: check_setup end\n")
+    assert not flow.setup_clean("timing: check_setup begin\nWarning: There are 2 unconstrained endpoints.\ntiming: check_setup end\n")
+    with pytest.raises(flow.FlowError):
+        flow.setup_clean("timing: check_setup begin\n")
+
+
+def test_route_violations_read_metric_and_markers(tmp_path):
+    metrics, drc = tmp_path / "5_2_route.json", tmp_path / "5_route_drc.rpt"
+    metrics.write_text(json.dumps({"detailedroute__route__drc_errors": 3}))
+    drc.write_text("")
+    assert flow.route_violations(metrics, drc) == 3
+    metrics.write_text(json.dumps({"detailedroute__route__drc_errors": 0}))
+    drc.write_text("violation type: Short\n  srcs: a b\nviolation type: Min spacing\n  srcs: c\n")
+    assert flow.route_violations(metrics, drc) == 2
+
+
+def test_route_violations_refuse_missing_reports(tmp_path):
+    metrics, drc = tmp_path / "5_2_route.json", tmp_path / "5_route_drc.rpt"
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(metrics, drc)
+    metrics.write_text(json.dumps({"globalroute__overflow": 0}))
+    drc.write_text("")
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(metrics, drc)
