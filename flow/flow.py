@@ -75,6 +75,18 @@ def route_violations(metrics_path, drc_path):
     return max(count, markers)
 
 
+def die_area(report_path):
+    """The routed block's die area in um2, from the flow's final metrics."""
+    report_path = Path(report_path)
+    try:
+        area = json.loads(report_path.read_text())["finish__design__die__area"]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        raise FlowError(f"no die area in {report_path}") from error
+    if not isinstance(area, (int, float)) or area <= 0:
+        raise FlowError(f"die area {area!r} in {report_path}")
+    return float(area)
+
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -114,16 +126,16 @@ def run_flow(work):
     if not setup_clean(timing.stdout):
         raise FlowError(f"check_setup found unconstrained paths, see {work / 'timing.log'}")
     setup, hold = worst_slacks(timing.stdout)
-    violations = route_violations(work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json",
-                                  work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt")
-    return setup, hold, violations
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    violations = route_violations(logs / "5_2_route.json", work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt")
+    return setup, hold, violations, die_area(logs / "6_report.json")
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve() / "orfs"
     start = time.monotonic()
     try:
-        setup, hold, violations = run_flow(work)
+        setup, hold, violations, area = run_flow(work)
     except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -131,6 +143,7 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"die_area_um2 = {area:.0f}")
     return 0
 
 

@@ -187,3 +187,19 @@ def test_route_violations_refuse_missing_reports(tmp_path):
     drc.write_text("")
     with pytest.raises(flow.FlowError):
         flow.route_violations(metrics, drc)
+
+
+def test_die_area_reads_the_final_metric(tmp_path):
+    report = tmp_path / "6_report.json"
+    report.write_text(json.dumps({"finish__design__die__area": 14089.7, "finish__design__core__area": 12011.5}))
+    assert flow.die_area(report) == pytest.approx(14089.7)
+
+
+@pytest.mark.parametrize("text", ["{}", "not json", '{"finish__design__die__area": -1}'])
+def test_die_area_refuses_missing_or_garbled_metric(tmp_path, text):
+    report = tmp_path / "6_report.json"
+    report.write_text(text)
+    with pytest.raises(flow.FlowError):
+        flow.die_area(report)
+    with pytest.raises(flow.FlowError):
+        flow.die_area(tmp_path / "absent.json")
