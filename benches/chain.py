@@ -15,10 +15,15 @@ VINT = ("xdut.xmod.ota_outp", "xdut.xmod.ota_outn")
 MOP_OUT = ("xdut.outp", "xdut.outn")
 CLOCK_S = 1e-6
 # The MOP's loop crosses over near 31 kHz, so its output takes about 20 us to settle once the
-# sampling switches start to load it. The integrator is held in reset for that long.
+# sampling switches start to load it. A bench without the logic holds the integrator in reset
+# for that long. With the logic in the deck, int_rst follows the logic's own reset count.
 RESET_CLOCKS = 20
 RESET_FALL_S = RESET_CLOCKS * CLOCK_S + 5e-9
-RESIDUAL_AFTER_S = 0.75 * CLOCK_S
+# bit is read in the middle of clk's low half, while the reference selectors apply it. At clk's
+# fall an undecided comparator can still flip the latch (once in 256 clocks at tt), and the
+# integrator then takes the later value, so the fall itself is no place to read it.
+DECISION_PHASE = 0.75
+RESIDUAL_AFTER_S = 0.5 * CLOCK_S
 MID_CODE = 128
 SHIFTED_CODE = 112
 
@@ -58,8 +63,8 @@ def netlist_text(core=None):
 
 def decision_instants(reset_fall_s, clocks):
     """Where bit holds the decision applied in each integration after the reset falls: mid-way
-    through each clock from the first full one, while clk is low and the latch holds."""
-    first = (int(reset_fall_s / CLOCK_S) + 0.5) * CLOCK_S
+    through the low half of each clock from the first full one."""
+    first = (int(reset_fall_s / CLOCK_S) + DECISION_PHASE) * CLOCK_S
     return [first + k * CLOCK_S for k in range(clocks)]
 
 
@@ -69,13 +74,21 @@ def bits(code):
     return [(code >> k) & 1 for k in range(8)]
 
 
-def bench(code, sensor_amps, reset_until_s, clock_high=False):
+def bench(code, sensor_amps, reset_until_s, clock_high=False, logic=None):
     """The bench around mdc: supplies, clock, references, trim pins, reset and the sensor. With
     clock_high, the clock rests high for a DC bench: phase 1 holds, and the reference selectors,
-    which only conduct in phase 2, stay open."""
-    trim = "\n".join(f"vtrim{k}  trim{k}_in 0 {{vdd*{bit}}}\nxbuftrim{k} trim{k}_in 0 0 vbench vbench trim{k} sky130_fd_sc_hd__buf_2"
-                     for k, bit in enumerate(bits(code)))
-    fall = reset_until_s
+    which only conduct in phase 2, stay open. With logic (logic_cosim.Pins), mdc_logic drives the
+    trim and reset buffers from its tester pins, and reset_until_s is not used."""
+    buffer = "xbuftrim{0} trim{0}_in 0 0 vbench vbench trim{0} sky130_fd_sc_hd__buf_2"
+    reset_buffer = "xbufrst  rst_in   0 0 vbench vbench int_rst sky130_fd_sc_hd__buf_2"
+    if logic is None:
+        fall = reset_until_s
+        pins = "\n".join(f"vtrim{k}  trim{k}_in 0 {{vdd*{bit}}}\n" + buffer.format(k) for k, bit in enumerate(bits(code)))
+        pins += f"\nvrst     rst_in   0        pwl(0 {{vdd}} {fall:.12g} {{vdd}} {fall + 2e-9:.12g} 0)\n" + reset_buffer
+    elif clock_high or logic.trim_in != code:
+        raise ChainError("the logic runs on a clocked bench, with its trim_in as the bench's code")
+    else:
+        pins = logic.text().strip() + "\n\n" + "\n".join(buffer.format(k) for k in range(8)) + "\n" + reset_buffer
     clock = ("vclk     clk_in   0        {vdd}" if clock_high
              else f"vclk     clk_in   0        pulse(0 {{vdd}} 0 2n 2n {CLOCK_S / 2 - 2e-9:.6g} {CLOCK_S:.6g})")
     return f"""
@@ -99,9 +112,7 @@ rvcm     vcm_in   vcm      100
 cvcm     vcm      0        10n
 
 * --- Trim pins and reset through kit buffers ------------------------------------------
-{trim}
-vrst     rst_in   0        pwl(0 {{vdd}} {fall:.12g} {{vdd}} {fall + 2e-9:.12g} 0)
-xbufrst  rst_in   0 0 vbench vbench int_rst sky130_fd_sc_hd__buf_2
+{pins}
 
 * --- Sensor and bit load --------------------------------------------------------------
 isens    magp     magn     {sensor_amps:.9g}
@@ -111,9 +122,9 @@ xdut vdd 0 clk int_rst refp refn vcm {" ".join(f"trim{k}" for k in range(8))} bi
 """
 
 
-def deck(title, code, sensor_amps, reset_until_s, control, core=None, clock_high=False):
+def deck(title, code, sensor_amps, reset_until_s, control, core=None, clock_high=False, logic=None):
     lines = [title, *header_and_netlist(core), *(f'.include "{ROOT}/cells/{parent}.spice"' for parent in PARENTS)]
-    return ("\n".join(lines) + bench(code, sensor_amps, reset_until_s, clock_high)
+    return ("\n".join(lines) + bench(code, sensor_amps, reset_until_s, clock_high, logic)
             + "\n.control\n" + control.strip() + "\n.endc\n.end\n")
 
 

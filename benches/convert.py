@@ -4,11 +4,14 @@
 # =============================================================================
 """Readings of the transistor-level converter on its bench.
 
-Under signoff (one corner a run) it prints gain_mv_mt, idd_ma and testmode_error_pct.
-With --field B it makes one reading at that field and prints the code and the field.
+Under signoff (one corner a run) it prints gain_mv_mt, idd_ma, testmode_error_pct and
+count_mismatch. With --field B it makes one reading at that field and prints the code and the
+field. mdc_logic runs in every reading through d_cosim: it drives the trim pins and int_rst, and
+its count must equal the one decoded from bit.
 """
 
 import argparse
+import dataclasses
 import os
 import resource
 import sys
@@ -19,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 import chain
+import logic_cosim
 import reading
 import sensor
 import wrdata
@@ -32,6 +36,10 @@ TESTMODE_FACTOR_MT = -70.435
 
 # Typical conversion gain of run C2, for turning a reading into a field in the main job.
 TYPICAL_GAIN_MV_MT = 1.2518
+
+
+# The int_rst pin must fall this close to the instant that the logic's timing gives
+FALL_TOLERANCE_S = 0.05 * chain.CLOCK_S
 
 
 class ConvertError(Exception):
@@ -48,31 +56,53 @@ def sensor_scale(folder, core=None):
     return sensor.current(gm_sum, 1.0), gm_sum
 
 
-def reading_deck(name, field_mt, code, amps_per_mt, clocks=CLOCKS, core=None):
-    reset = chain.RESET_FALL_S
+def reading_deck(name, field_mt, code, amps_per_mt, clocks=CLOCKS, core=None, logic=None):
+    """Deck of one reading and the instant at which int_rst is due to fall. Without logic, bench
+    sources hold the trim code and release the reset after chain.RESET_CLOCKS."""
+    if logic is None:
+        reset, trim, digital = chain.RESET_FALL_S, code, ""
+    else:
+        reset = logic.fall_edge() * chain.CLOCK_S + logic_cosim.PIN_DELAY_S
+        trim = logic_cosim.trim_out(logic.trim_in, logic.tm_shift)
+        # XSPICE cuts the truncation tolerance to 1 once an A device is present. It is set back
+        # to ngspice's default of 7, so the analog steps match the chain's runs without logic.
+        digital = "set xtrtol=7"
     stop = chain.decision_instants(reset, clocks)[-1] + chain.RESIDUAL_AFTER_S + 0.05 * chain.CLOCK_S
     vint_p, vint_n = chain.VINT
     # KLU cuts the CPU time a clock by a third. Device bypass would halve it again, but it lets the
     # initial operating point converge falsely (aux gates at vdd), so it stays off.
     control = f"""
 option klu
-save v(bit) v({vint_p}) v({vint_n}) i(vvdd)
+{digital}
+save v(bit) v({vint_p}) v({vint_n}) v(int_rst) i(vvdd)
 tran 10n {stop:.6g} 0 20n
 meas tran idd_avg avg i(vvdd) from={reset:.6g} to={stop - 0.05 * chain.CLOCK_S:.6g}
 let vint = v({vint_p}) - v({vint_n})
 let vbit = v(bit)
-wrdata {name}.data vbit vint
+let vrst = v(int_rst)
+wrdata {name}.data vbit vint vrst
+{logic_cosim.eprint_line() if logic is not None else ""}
 """
-    return chain.deck(f"Converter reading {name} at {field_mt:g} mT, trim {code}", code, amps_per_mt * field_mt, reset, control, core), reset
+    title = f"Converter reading {name} at {field_mt:g} mT, trim {trim}"
+    return chain.deck(title, code, amps_per_mt * field_mt, reset, control, core, logic=logic), reset
+
+
+def decode_table(table, reset, vdd, clocks=CLOCKS):
+    """D, decisions, residual and the int_rst fall from the reading's table (time, bit, vint, int_rst).
+    The decisions are read from the measured fall, which must lie near the expected one."""
+    times, bit, vint, vrst = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    fall = reading.falling_edge(times, vrst, vdd / 2)
+    if abs(fall - reset) > FALL_TOLERANCE_S:
+        raise ConvertError(f"int_rst falls at {fall * 1e6:.4f} us, not at {reset * 1e6:.4f} us")
+    instants = chain.decision_instants(fall, clocks)
+    signs = reading.decisions(reading.sample(times, bit, instants), vdd)
+    residual = float(reading.sample(times, vint, [instants[-1] + chain.RESIDUAL_AFTER_S])[0])
+    return reading.value(signs, residual), signs, residual, fall
 
 
 def decode(folder, name, reset, vdd, clocks=CLOCKS):
-    table = wrdata.read(Path(folder) / f"{name}.data", 4)
-    times, bit, vint = table[:, 0], table[:, 1], table[:, 3]
-    instants = chain.decision_instants(reset, clocks)
-    signs = reading.decisions(reading.sample(times, bit, instants), vdd)
-    residual = float(reading.sample(times, vint, [instants[-1] + chain.RESIDUAL_AFTER_S])[0])
-    return reading.value(signs, residual), signs, residual
+    d, signs, residual, _ = decode_table(wrdata.read(Path(folder) / f"{name}.data", 6), reset, vdd, clocks)
+    return d, signs, residual
 
 
 def supply_current(log_text):
@@ -83,30 +113,44 @@ def supply_current(log_text):
 
 
 def run_readings(folder, plan, amps_per_mt, vdd, clocks=CLOCKS, core=None):
-    """Start every reading at once (one ngspice thread each) and decode them."""
-    started = []
+    """Build the logic, start every reading at once (one ngspice thread each) and decode them. The
+    plan lists (name, field in mT, logic_cosim.Pins)."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
-    for name, field_mt, code in plan:
-        text, reset = reading_deck(name, field_mt, code, amps_per_mt, clocks, core)
+    vvp = logic_cosim.build(folder, clocks)
+    started = []
+    for name, field_mt, pins in plan:
+        pins = dataclasses.replace(pins, vvp=vvp)
+        text, reset = reading_deck(name, field_mt, pins.trim_in, amps_per_mt, clocks, core, logic=pins)
         process, log = chain.start(text, folder, name)
-        started.append((name, process, log, reset))
+        started.append((name, process, log, reset, pins.fall_edge()))
     results = {}
-    for name, process, log, reset in started:
-        code = process.wait()
+    for name, process, log, reset, edge in started:
+        status = process.wait()
         log.close()
         text = (Path(folder) / f"{name}.log").read_text(errors="replace")
-        chain.check(text, code, Path(folder) / f"{name}.log")
-        d, signs, residual = decode(folder, name, reset, vdd, clocks)
-        results[name] = {"d": d, "ones": int((signs > 0).sum()), "residual": residual, "idd": supply_current(text)}
+        chain.check(text, status, Path(folder) / f"{name}.log")
+        table = wrdata.read(Path(folder) / f"{name}.data", 6)
+        d, signs, residual, fall = decode_table(table, reset, vdd, clocks)
+        _, count = logic_cosim.logic_count(text)
+        results[name] = {"d": d, "ones": int((signs > 0).sum()), "residual": residual, "idd": supply_current(text),
+                         "bench_count": int(signs.sum()), "logic_count": count, "fall": fall, "clocks": edge + clocks + 1}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return results, cpu / (len(plan) * (clocks + chain.RESET_CLOCKS + 1)), time.time() - wall
+    return results, cpu / sum(result["clocks"] for result in results.values()), time.time() - wall
+
+
+def count_mismatch(results):
+    """Sum over the readings of |logic count - bench count|."""
+    return sum(abs(result["logic_count"] - result["bench_count"]) for result in results.values())
 
 
 def signoff_run(folder, vdd):
     amps_per_mt, gm_sum = sensor_scale(folder)
-    plan = [("plus", FIELD_MT, chain.MID_CODE), ("minus", -FIELD_MT, chain.MID_CODE), ("shifted", 0.0, chain.SHIFTED_CODE)]
+    plan = [("plus", FIELD_MT, logic_cosim.Pins(chain.MID_CODE)), ("minus", -FIELD_MT, logic_cosim.Pins(chain.MID_CODE)),
+            ("shifted", 0.0, logic_cosim.Pins(chain.MID_CODE, tm_shift=1))]
+    if logic_cosim.trim_out(chain.MID_CODE, 1) != chain.SHIFTED_CODE:
+        raise ConvertError("the logic's shifted trim is not the bench's shifted code")
     results, cpu_per_clock, wall = run_readings(folder, plan, amps_per_mt, vdd)
     d_plus, d_minus, d_shift = (results[name]["d"] for name in ("plus", "minus", "shifted"))
 
@@ -114,6 +158,11 @@ def signoff_run(folder, vdd):
     for name in ("plus", "minus", "shifted"):
         print(f"d_{name} = {results[name]['d']:.6f}")
         print(f"residual_{name}_mv = {results[name]['residual'] * 1e3:.4f}")
+        print(f"count_{name}_bench = {results[name]['bench_count']}")
+        print(f"count_{name}_logic = {results[name]['logic_count']}")
+        print(f"int_rst_fall_{name}_us = {results[name]['fall'] * 1e6:.4f}")
+        print(f"clocks_{name} = {results[name]['clocks']}")
+    print(f"count_mismatch = {count_mismatch(results)}")
     print(f"gain_mv_mt = {reading.gain_mv_mt(d_plus, d_minus):.5f}")
     print(f"idd_ma = {np.mean([r['idd'] for r in results.values()]) * 1e3:.5f}")
     print(f"shift_mt = {reading.testmode_factor_mt(d_plus, d_minus, d_shift):.4f}")
@@ -126,7 +175,9 @@ def signoff_run(folder, vdd):
 def main_job(field_mt, code, folder, clocks, core):
     vdd = 1.8
     amps_per_mt, _ = sensor_scale(folder, core)
-    results, cpu_per_clock, _ = run_readings(folder, [("reading", field_mt, code)], amps_per_mt, vdd, clocks, core)
+    results, cpu_per_clock, _ = run_readings(folder, [("reading", field_mt, logic_cosim.Pins(code))], amps_per_mt, vdd, clocks, core)
+    if count_mismatch(results):
+        raise ConvertError(f"the logic counts {results['reading']['logic_count']}, the bench decodes {results['reading']['bench_count']}")
     d = results["reading"]["d"]
     print(f"MOP core            {'extracted' if core else 'schematic':>10s}")
     print(f"field applied       {field_mt:10.3f} mT")
@@ -155,7 +206,8 @@ def main(argv=None):
             if not folder:
                 raise ConvertError("SIGNOFF_DIR is not set: run under signoff, or give --field")
             signoff_run(folder, float(os.environ["SIGNOFF_VDD"]))
-    except (ConvertError, chain.ChainError, reading.ReadingError, sensor.SensorError, wrdata.TableError, OSError, ValueError) as error:
+    except (ConvertError, chain.ChainError, logic_cosim.CosimError, reading.ReadingError, sensor.SensorError, wrdata.TableError,
+            OSError, ValueError) as error:
         print(f"convert: {error}", flush=True)
         return 1
     return 0

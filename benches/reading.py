@@ -26,6 +26,21 @@ def sample(times, values, instants):
     return np.interp(instants, times, values)
 
 
+def falling_edge(times, values, threshold):
+    """The one instant at which a waveform falls through the threshold, by linear interpolation."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
+        raise ReadingError("the waveform is empty or its columns differ in length")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(times) < 0):
+        raise ReadingError("the waveform holds a non-finite value or runs backwards in time")
+    above = values >= threshold
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if len(falls) != 1:
+        raise ReadingError(f"the waveform falls through {threshold:.3g} {len(falls)} times, not once")
+    k = falls[0]
+    return float(times[k] + (values[k] - threshold) / (values[k] - values[k + 1]) * (times[k + 1] - times[k]))
+
+
 def decisions(bit_volts, vdd):
     """+1 or -1 for each sampled comparator output. A level between 20% and 80% of vdd is no decision."""
     bit_volts = np.asarray(bit_volts, dtype=float)

@@ -69,6 +69,29 @@ def test_decisions_threshold_and_sign():
     assert reading.decisions([0.0, 1.8, 1.6, 0.1], 1.8).tolist() == [-1, 1, 1, -1]
 
 
+def test_falling_edge_interpolates_the_one_fall():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert reading.falling_edge(times, [0.0, 1.8, 1.8, 0.0, 0.0], 0.9) == pytest.approx(2.5)
+    assert reading.falling_edge(times, [1.8, 1.8, 1.2, 0.0, 0.0], 0.9) == pytest.approx(2.25)
+
+
+@pytest.mark.parametrize("values, times_falling", [
+    ([0.0, 0.0, 0.0, 0.0, 0.0], 0),
+    ([0.0, 1.8, 1.8, 1.8, 1.8], 0),
+    ([1.8, 0.0, 1.8, 0.0, 0.0], 2),
+])
+def test_falling_edge_missing_or_repeated_fails(values, times_falling):
+    with pytest.raises(reading.ReadingError, match=f"{times_falling} times"):
+        reading.falling_edge([0.0, 1.0, 2.0, 3.0, 4.0], values, 0.9)
+
+
+def test_falling_edge_of_garbled_waveform_fails():
+    with pytest.raises(reading.ReadingError):
+        reading.falling_edge([0.0, 1.0, 2.0], [1.8, float("nan"), 0.0], 0.9)
+    with pytest.raises(reading.ReadingError):
+        reading.falling_edge([0.0, 1.0], [1.8, 0.0, 0.0], 0.9)
+
+
 def test_undecided_bit_fails():
     with pytest.raises(reading.ReadingError, match="neither"):
         reading.decisions([0.0, 0.9], 1.8)

@@ -1,0 +1,70 @@
+# =============================================================================
+# test_convert.py  reading decode from the int_rst fall, count check
+# =============================================================================
+import numpy as np
+import pytest
+
+import chain
+import convert
+import reading
+
+VDD = 1.8
+STEP_S = 10e-9
+
+
+def reading_table(fall_s, signs_by_clock, residual_v, clocks_total):
+    """Table of a reading as wrdata writes it: time, bit, time, vint, time, int_rst. bit takes
+    clock k's decision 5 ns after that clock's edge and holds it through the clock."""
+    times = np.arange(0, clocks_total * chain.CLOCK_S, STEP_S)
+    clock = np.floor((times - 5e-9) / chain.CLOCK_S).astype(int)
+    bit = np.array([VDD if signs_by_clock.get(k, -1) > 0 else 0.0 for k in clock])
+    vint = np.full_like(times, residual_v)
+    int_rst = np.where(times < fall_s, VDD, 0.0)
+    int_rst[(times >= fall_s) & (times < fall_s + 2e-9)] = VDD / 2
+    return np.column_stack([times, bit, times, vint, times, int_rst])
+
+
+PATTERN = [1, 1, -1, 1, 1, 1, -1, 1]
+
+
+def pattern_table(fall_s, first_clock=67):
+    signs = {first_clock + k: sign for k, sign in enumerate(PATTERN)}
+    signs[first_clock - 1] = 1
+    signs[first_clock + len(PATTERN)] = 1
+    return reading_table(fall_s, signs, 0.01, first_clock + len(PATTERN) + 2)
+
+
+def test_decisions_start_in_the_clock_where_int_rst_falls():
+    d, signs, residual, fall = convert.decode_table(pattern_table(67.0045e-6), 67.005e-6, VDD, len(PATTERN))
+    assert signs.tolist() == PATTERN
+    assert fall == pytest.approx(67.0045e-6, abs=STEP_S)
+    assert residual == pytest.approx(0.01)
+    assert d == pytest.approx((4 + reading.CI_OVER_CIN * 0.01 / 0.160) / 8)
+
+
+def test_fall_a_clock_from_the_logic_timing_fails():
+    with pytest.raises(convert.ConvertError, match="int_rst falls"):
+        convert.decode_table(pattern_table(66.0045e-6, first_clock=66), 67.005e-6, VDD, len(PATTERN))
+    with pytest.raises(convert.ConvertError, match="int_rst falls"):
+        convert.decode_table(pattern_table(68.0045e-6, first_clock=68), 67.005e-6, VDD, len(PATTERN))
+
+
+def test_reading_without_int_rst_fall_fails():
+    table = pattern_table(67.0045e-6)
+    table[:, 5] = VDD
+    with pytest.raises(reading.ReadingError, match="0 times"):
+        convert.decode_table(table, 67.005e-6, VDD, len(PATTERN))
+
+
+def test_count_mismatch_sums_both_signs():
+    results = {"plus": {"logic_count": 10, "bench_count": 8}, "minus": {"logic_count": 3, "bench_count": 5}}
+    swapped = {name: {"logic_count": r["bench_count"], "bench_count": r["logic_count"]} for name, r in results.items()}
+    assert convert.count_mismatch(results) == 4
+    assert convert.count_mismatch(swapped) == 4
+    assert convert.count_mismatch({"plus": {"logic_count": -24, "bench_count": -24}}) == 0
+
+
+def test_supply_current_missing_fails():
+    assert convert.supply_current("idd_avg             =  -2.65e-04 from= 6.7e-05 to= 3.2e-04\n") == pytest.approx(2.65e-4)
+    with pytest.raises(convert.ConvertError):
+        convert.supply_current("no measure here\n")
