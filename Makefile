@@ -9,6 +9,8 @@ CORNER  ?= tt_27C_1v80
 BENCH   ?= mop_loop
 FIELD   ?= 50
 RUN     ?= latest
+# Area of the drawn MOP core (mop_core.area_um2 of the last sign-off run)
+DRAWN_UM2 ?= 49709
 
 .PHONY: test unit signoff bench convert tables records clean run-name crossings mismatch trim-sweep offset-transient \
 	mismatch-corners crossings-record mismatch-record trim-sweep-record offset-transient-record
@@ -112,6 +114,22 @@ offset-transient: run-name
 offset-transient-record: run-name
 	$(PYTHON) tools/transient_record.py record build/offset-transient $(MISMATCH_DIR)/tt_27C_1v80 \
 		doc/records/offset-transient.md --run $(RUN)
+
+# --- Datasheet curves ------------------------------------------------------------------
+# The model's curves come from a model bench run at typical made here; the trim curve reads the
+# folder of the last make trim-sweep.
+.PHONY: plots-model plots-trim area
+
+plots-model: run-name layout
+	rm -rf build/plots/$(RUN)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt_27C_1v80 --out build/plots/$(RUN)
+	$(PYTHON) tools/plots.py model build/plots/$(RUN)/spec/model/tt_27C_1v80 --run $(RUN)
+
+plots-trim: run-name
+	$(PYTHON) tools/plots.py trim build/trim-sweep --run $(RUN)
+
+area:
+	$(PYTHON) tools/area.py $(DRAWN_UM2)
 
 # --- Layout ----------------------------------------------------------------------
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

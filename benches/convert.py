@@ -4,10 +4,11 @@
 # =============================================================================
 """Readings of the transistor-level converter on its bench.
 
-Under signoff (one corner a run) it prints gain_mv_mt, idd_ma, testmode_error_pct and
-count_mismatch. With --field B it makes one reading at that field and prints the code and the
-field. mdc_logic runs in every reading through d_cosim: it drives the trim pins and int_rst, and
-its count must equal the one decoded from bit.
+Under signoff (one corner a run) it prints gain_mv_mt, idd_ma, testmode_error_pct,
+count_mismatch and model_error_pct. With --field B it makes one reading at that field at typical,
+and gives the behavioural model's 65536-sample code at the same field. mdc_logic runs in every
+reading through d_cosim: it drives the trim pins and int_rst, and its count must equal the one
+decoded from bit.
 """
 
 import argparse
@@ -27,6 +28,9 @@ import reading
 import sensor
 import wrdata
 
+sys.path.append(str(chain.ROOT))
+import model  # noqa: E402
+
 CLOCKS = 256
 FIELD_MT = 80.0
 
@@ -36,6 +40,9 @@ TESTMODE_FACTOR_MT = -70.435
 
 # Typical conversion gain of run C2, for turning a reading into a field in the main job.
 TYPICAL_GAIN_MV_MT = 1.2518
+
+# Seed of the model's noise in the main job's conversion
+MODEL_SEED = 1
 
 
 # The int_rst pin must fall this close to the instant that the logic's timing gives
@@ -145,6 +152,20 @@ def count_mismatch(results):
     return sum(abs(result["logic_count"] - result["bench_count"]) for result in results.values())
 
 
+def model_error_pct(model_gain, gain):
+    if not gain > 0 or not model_gain > 0:
+        raise ConvertError(f"gains of {model_gain!r} and {gain!r} mV/mT cannot be compared")
+    return 100.0 * (model_gain / gain - 1.0)
+
+
+def model_agreement(folder, gain, core=None):
+    """The model's gain from +-80 mT readings as long as the transistor ones, sized by block runs
+    at this corner, and its error in % against the transistors' gain of the same run."""
+    parameters, _ = model.parameters_at(folder, core)
+    model_gain = model.gain_mv_mt(parameters, FIELD_MT, CLOCKS)
+    return model_gain, model_error_pct(model_gain, gain)
+
+
 def signoff_run(folder, vdd):
     amps_per_mt, gm_sum = sensor_scale(folder)
     plan = [("plus", FIELD_MT, logic_cosim.Pins(chain.MID_CODE)), ("minus", -FIELD_MT, logic_cosim.Pins(chain.MID_CODE)),
@@ -162,12 +183,15 @@ def signoff_run(folder, vdd):
         print(f"count_{name}_logic = {results[name]['logic_count']}")
         print(f"int_rst_fall_{name}_us = {results[name]['fall'] * 1e6:.4f}")
         print(f"clocks_{name} = {results[name]['clocks']}")
+    gain = reading.gain_mv_mt(d_plus, d_minus)
+    model_gain, model_error = model_agreement(folder, gain)
     print(f"count_mismatch = {count_mismatch(results)}")
-    print(f"gain_mv_mt = {reading.gain_mv_mt(d_plus, d_minus):.5f}")
+    print(f"gain_mv_mt = {gain:.5f}")
+    print(f"model_gain_mv_mt = {model_gain:.5f}")
+    print(f"model_error_pct = {model_error:.4f}")
     print(f"idd_ma = {np.mean([r['idd'] for r in results.values()]) * 1e3:.5f}")
     print(f"shift_mt = {reading.testmode_factor_mt(d_plus, d_minus, d_shift):.4f}")
-    if TESTMODE_FACTOR_MT is not None:
-        print(f"testmode_error_pct = {reading.testmode_error_pct(d_plus, d_minus, d_shift, TESTMODE_FACTOR_MT):.4f}")
+    print(f"testmode_error_pct = {reading.testmode_error_pct(d_plus, d_minus, d_shift, TESTMODE_FACTOR_MT):.4f}")
     print(f"cpu_s_per_clock = {cpu_per_clock:.4f}")
     print(f"wall_s = {wall:.1f}")
 
@@ -179,13 +203,19 @@ def main_job(field_mt, code, folder, clocks, core):
     if count_mismatch(results):
         raise ConvertError(f"the logic counts {results['reading']['logic_count']}, the bench decodes {results['reading']['bench_count']}")
     d = results["reading"]["d"]
-    print(f"MOP core            {'extracted' if core else 'schematic':>10s}")
-    print(f"field applied       {field_mt:10.3f} mT")
-    print(f"ones in {clocks:<4d} clocks  {results['reading']['ones']:10d}")
-    print(f"reading D           {d:10.6f}")
-    print(f"code (65536 samples){round(d * 65536):10d}")
-    print(f"field read          {d * reading.VREF_MV / TYPICAL_GAIN_MV_MT:10.3f} mT")
-    print(f"CPU per clock       {cpu_per_clock:10.3f} s")
+    parameters, _ = model.parameters_at(folder, core)
+    code_65536, field_read = model.conversion(parameters, field_mt, seed=MODEL_SEED)
+
+    print(f"Transistors, {clocks} clocks from a reset integrator, MOP core {'extracted' if core else 'schematic'}")
+    print(f"  field applied        {field_mt:10.3f} mT")
+    print(f"  ones                 {results['reading']['ones']:10d}")
+    print(f"  logic count          {results['reading']['logic_count']:10d}")
+    print(f"  reading D            {d:10.6f}")
+    print(f"  field read           {d * reading.VREF_MV / TYPICAL_GAIN_MV_MT:10.3f} mT")
+    print(f"  CPU per clock        {cpu_per_clock:10.3f} s")
+    print("Model sized by block runs at the same corner, noise estimated from .noise")
+    print(f"  code, 65536 samples  {code_65536:10d}")
+    print(f"  field read           {field_read:10.3f} mT")
 
 
 def main(argv=None):
@@ -207,7 +237,7 @@ def main(argv=None):
                 raise ConvertError("SIGNOFF_DIR is not set: run under signoff, or give --field")
             signoff_run(folder, float(os.environ["SIGNOFF_VDD"]))
     except (ConvertError, chain.ChainError, logic_cosim.CosimError, reading.ReadingError, sensor.SensorError, wrdata.TableError,
-            OSError, ValueError) as error:
+            model.ModelError, OSError, ValueError) as error:
         print(f"convert: {error}", flush=True)
         return 1
     return 0

@@ -68,3 +68,14 @@ def test_supply_current_missing_fails():
     assert convert.supply_current("idd_avg             =  -2.65e-04 from= 6.7e-05 to= 3.2e-04\n") == pytest.approx(2.65e-4)
     with pytest.raises(convert.ConvertError):
         convert.supply_current("no measure here\n")
+
+
+def test_model_error_has_the_sign_of_the_model():
+    assert convert.model_error_pct(1.2645, 1.2520) == pytest.approx(0.9984, abs=1e-4)
+    assert convert.model_error_pct(1.2520, 1.2645) == pytest.approx(-0.9885, abs=1e-4)
+
+
+@pytest.mark.parametrize("gains", [(1.25, 0.0), (0.0, 1.25), (float("nan"), 1.25), (1.25, -1.25)])
+def test_model_error_refuses_gains_that_cannot_be_compared(gains):
+    with pytest.raises(convert.ConvertError):
+        convert.model_error_pct(*gains)

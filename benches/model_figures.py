@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# model.py  resolution and linearity from the behavioural model
+# model_figures.py  resolution and linearity from the behavioural model
 # =============================================================================
 """The behavioural model at one corner, sized by block runs made in this run.
 
@@ -16,7 +16,6 @@ from pathlib import Path
 
 import numpy as np
 
-# This file shares its name with the model package, so the project root goes first on the path.
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 

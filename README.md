@@ -101,9 +101,12 @@ at the typical corner, for a field given in mT, is made by
 python3 benches/convert.py --field 50
 ```
 
-It simulates the MOP core extracted from its layout (`--schematic` takes the schematic), and prints
-the ones in 256 clocks, the reading D, D scaled to the 65536-sample code range (a scaled figure,
-not a conversion of that length, which waits for the model) and the field read back. The tests of
+It simulates the whole chain at transistor level with the MOP core extracted from its layout
+(`--schematic` takes the core's schematic) and mdc_logic in the loop through d_cosim, and prints
+what it measured: the ones in 256 clocks from a reset integrator, the logic's count, the reading D
+and the field that D reads with the typical gain. It then sizes the behavioural model by block
+runs at the same corner and prints the code of one 65536-sample conversion at the same field,
+with seeded noise estimated from .noise, and the field that code reads. The tests of
 the project's measurement code run with
 
 ```
@@ -129,6 +132,9 @@ and writes its record, and its -record target writes the record again from the s
 | `make trim-sweep` | all 256 trim codes at each corner (sweeps/sweeps.toml) |
 | `make offset-transient` | the 0 mT transient reading of two samples of `make mismatch` at tt |
 | `make records` | copies the sweep records into doc/results.md and keeps its table |
+| `make plots-model` | runs the model bench at typical and draws the transfer, INL and noise curves into doc/plots |
+| `make plots-trim` | draws the trim transfer of the last `make trim-sweep` into doc/plots |
+| `make area` | prints the area estimate of every analog block, scaled by the drawn MOP core |
 
 ## 6. CPU time
 
@@ -192,30 +198,55 @@ development runs behind their own figures.
 | R4 | the same as R3, repeated after the DC benches came to share the offset bench's trim search and gain reading; every figure of the results table equal to R3's, 17.4 minutes, exit 0 | 53e9b0e |
 | R5 | the same as R3, repeated after comment and name changes in the offset bench; every figure of the results table equal to R3's, 14.9 minutes, exit 0 | 4474351 |
 
-## 8. Logic (not built yet)
+## 8. Logic
 
-The logic block mdc_logic sits between the chip pins and mdc. Its ports are given in the table
-below.
+The logic block mdc_logic (rtl/mdc_logic.sv) sits between the chip pins and mdc. Its ports are
+given in the table below. The comparator's output is named bit_in, since bit is a keyword of
+SystemVerilog.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk, rst_n | in | 1 MHz clock and active-low reset |
-| bit | in | comparator decision |
+| bit_in | in | comparator decision |
 | trim_in[7:0] | in | trim code from the tester or fuses |
 | tm_bitstream | in | puts the raw bitstream on test_out |
 | tm_shift | in | shifts the trim 16 codes toward mid-scale |
-| code[17:0] | out | signed sum of 2 bit - 1 over 65536 samples |
+| code[17:0] | out | signed sum of 2 bit_in - 1 over 65536 samples |
 | code_valid | out | code holds a whole conversion |
 | int_rst | out | integrator reset |
 | trim_out[7:0] | out | trim code to mdc |
 | test_out | out | raw bitstream in test mode |
 
-With tm_shift, trim_out is trim_in - 16 when trim_in[7] is 1 and trim_in + 16 otherwise. Any change
-of trim_out, whether from trim_in or from tm_shift, restarts the conversion, resets the integrator
-and clears code_valid, so that no code mixes two trims. After a restart the integrator stays in
-reset for at least 64 clocks, because the trim DAC's taps (about 1.1 MOhm) take 20 to 30 us to
-move the aux gates and the MOP output then settles with its 31 kHz loop. These two times come from
-development runs on the schematic of the trim path and the MOP loop bench, not from a run above.
+With tm_shift, trim_out is trim_in - 16 when trim_in[7] is 1 and trim_in + 16 otherwise. The trim
+and test-mode pins pass through two-stage synchronisers. Any change of trim_out, whether from
+trim_in or from tm_shift, restarts the conversion, holds int_rst for 64 clocks and clears
+code_valid, so that no code mixes two trims. The 64 clocks cover the trim DAC's taps (about
+1.1 MOhm), which take 20 to 30 us to move the aux gates, and the MOP output's settling with its
+31 kHz loop. These two times come from development runs on the schematic of the trim path and the
+MOP loop bench. The decision made just after the edge on which int_rst falls is the first one
+counted, and conversions follow back to back without a new reset, so the integrator's residual
+carries into the next code. rst_n clears every register at once and must be released in step with
+clk, because its release is timed at the pin (recovery and removal) and the block has no reset
+synchroniser of its own.
+
+Three benches check the logic:
+
+- `logic` (benches/logic.py) runs the cocotb testbench tests/logic/conversion.py in Icarus around
+  the behavioural model's bitstreams. Its cases cover fields from -140 to +140 mT (all ones and all
+  zeros included), back-to-back conversions, a trim_in change and a tm_shift change
+  mid-conversion, a reset mid-conversion, 19 trim codes with and without the shift, and test_out.
+  Every code is compared exactly with the model's count. It then runs the reset test
+  tests/logic/reset_tb.sv, which drives unknown inputs, resets twice and counts every unknown output
+  bit after reset. It prints failures and unknown_outputs.
+- `flow` (flow/flow.py) takes the block through OpenROAD-flow-scripts on sky130hd at 1 MHz, with the
+  slow and fast Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V) and a 5% derate, then times
+  the routed block with its parasitics at both corners. It prints setup_slack_ns, hold_slack_ns,
+  route_violations and die_area_um2.
+- `convert` runs the logic inside ngspice through d_cosim with Icarus (benches/logic_cosim.py and
+  the harness benches/mdc_logic_cosim.sv, which gathers the ports into one input and one output
+  vector). int_rst and the trim code, the test-mode shift included, come from the logic, and the
+  logic's count must equal the count decoded from bit (row logic_count_match, a row of the
+  project's own).
 
 ## 9. Documents
 

@@ -115,3 +115,32 @@ after the DC bench's fix, with the core extracted.
 | In run M3 on the extracted core, sample 7 at ff kept 35.94 mT after trim, worst at -40 C and 1.98 V, against the specification's 25 mT. Its gain read 1.397 mV/mT instead of 1.25. In run O2 the same sample read -16.84 mT in the transient against a DC residual of -0.16 mT at tt. | In the DC session the clock rests low, so phase 2 holds, and the comparator's SR latch sits in hold. The operating point may then land on the latch's undecided point, with bit and bitb both near 0.8 V (run S3: 0.756 and 0.749 V at 1.62 V, 0.897 and 0.886 V at 1.98 V). Both reference selectors then conduct, and up to 174 uA runs from refp to refn through the bench's 100 ohm board resistors. The reference difference fell to 151.4 mV at 1.62 V and 125.1 mV at 1.98 V against 160.0 mV, and the trim DAC's span, which the same pins feed, fell with it, so the trim current of a far-trimmed sample moved by up to 22% with the supply. Which operating point the solver finds depends on the sample, the solver and the steps before, so the error came and went. In operation the latch is decided at every clock and the selectors draw only switched-capacitor charge. | The DC session holds the clock high: phase 1 holds and both selectors stay open whatever the latch does. Each operating point is refused if more than 1 uA flows through either reference resistor. Sample 7 then trims to code 99 at ff with 7.74 mT left and a gain of 1.2505 mV/mT, and to code 98 at tt with 6.74 mT left (run S3). Every DC figure of runs R1, M1, M3, X1, X2, T1, T2, O1 and O2 came from the older session; the offset, trim-sweep, crossings and transient runs were made again as M4, T3, X3 and O3. |
 | The reltol change alone left every figure of the 30 samples at tt unchanged (run M2 against M1). | The aux gate error of S1 came from the solver's tolerance at ss. The larger error of sample 4 at tt came from the operating point that the sparse solver found (the O1 row), not from the tolerance. | None beyond the two bench changes above. |
 
+
+## 8. Model
+
+The model's block runs were developed with `signoff sim signoff/mdc.toml model` at each locked
+corner, with the MOP core extracted. Run P1 is the typical one whose files drew the datasheet's
+model curves.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first planted fault for the model, R1 returned between inp and inn instead of to vcm, stopped the model bench instead of moving a figure. | The operating point settled with the main pair off (gm_sum 45 pS at tt), the dead state that the plan's review found for this network, so the DC sweep covered no field. | The model bench refuses an operating point with gm_sum under 1 uS. The planted fault gives the R2 units twice their length instead, which doubles the gain and takes the model's nonlinearity at tt to 27.9% of full scale. |
+| Every point of the MOP's DC sweep fell back to gmin stepping, at about 1.2 s a point with the trim DAC attached. | Not traced. It happens with the sparse solver and with KLU, with and without the DAC. | The DC deck uses KLU and 27 points over +-129 mT. |
+| The MOP's input noise is 97 to 106 nV/rtHz white and 1.4 to 1.6 uV/rtHz at 1 Hz, against the plan's 10 nV/rtHz and 0.5 uV/rtHz. | The trim DAC's taps put about 1.1 MOhm on each aux gate, and the aux pair refers its gate voltage to the input at nearly 0.9 (about +-8 mV at the gates for +-7 mV at the input), so their thermal noise is the likely main white term. The split between the contributors was not measured. The spectrum is not a clean white plus 1/f, and the fit is off by up to 27% in density. | None needed for the rows: the resolution is 0.21 to 0.25 mT against 1 mT, and the stretch of 0.5 mT is met too. The fitted noise and the straight integral of the .noise spectrum give conversion noise within 3% of each other. |
+| The sampling-kick residue is 1 to 51 ppm, not the 0.04 to 0.26% that the plan's review estimated. | The sampling phase lasts about 499 ns against a filter time constant of 44 to 66 ns. | None. The model takes the residue from the Rf and Cb of the netlist and the phase lengths that clkgen gives. |
+| The model's code clips from about +128 mT. | The MOP gain is 1.2508 mV/mT at tt, so +129 mT gives 161.4 mV against the 160 mV reference. | None. The specified range is +-100 mT, and the datasheet gives full scale as measured. |
+
+## 9. Logic in the convert bench
+
+mdc_logic runs in the convert bench through d_cosim with Icarus. Runs K1 and K2 are diagnostic
+runs of the comparator made while this was built. K1 is a deck of the comparator alone at tt,
+clocked with inputs of +8 and -7 mV about 0.915 V, with a largest time step of 20 ns and of 1 ns.
+K2 repeats the first 198 us of the +80 mT reading at tt with the truncation tolerance set to 1
+instead of 7.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first typical run with the logic counted 160 where the bench decoded 162 at +80 mT, and -160 against -162 at -80 mT. | The bench read bit at the instant the clock starts to fall, not in the middle of its low half as its comment said. In one clock of each reading the comparator's decision changed 2.7 ns after that instant, and the integrator, whose reference selectors wait for p2d, used the late decision, as did the logic. | bit is read at three quarters of each clock, in the middle of the low half, and the residual at the same instant as before. With the old instant the gain read 1.2677 mV/mT, with the new one 1.2521 mV/mT, equal to the readings without the logic. |
+| In clock 196 of the +80 mT reading the StrongARM latch sat with both nodes near 0.9 V, swinging by about 40 mV, through the whole 500 ns evaluation with -7.2 mV at its input, and decided only when its clock fell. At +7.8 mV in the clock before it decided within 1 ns. | A numerical artefact. The comparator alone decides within 5 ns at -7 mV with either time step (K1), and the same reading with a truncation tolerance of 1 decides in clock 196 within 5 ns, with no clock left undecided up to 198 us (K2). With the tolerance of 7 the step can exceed the latch's regeneration time by far, and the trapezoidal rule then shows its growing mode as a swing of steady size. | The readings keep the tolerance of 7, since 1 doubles their CPU time. The integrator and the logic act on the same decision in such a clock, so the count and the residual still account for every charge packet and the reading stays exact. The logic's count is compared with the bench's in every reading (row logic_count_match). |
+| With the logic in the deck, a 40-clock reading on the schematic took 2.62 CPU s a clock against 1.28 without it. | XSPICE sets the truncation tolerance to 1 whenever a code model is present. | The reading deck sets xtrtol back to ngspice's default of 7. D moved by 1.4e-4 between the two settings. |
+| The operating point found the trim pins at code 0 and int_rst low. | d_cosim holds its outputs at 0 until its first event, 1 ns into the transient. | None needed. The logic's reset values reach the pins at 1 ns, and the trim taps have 67 us to settle before int_rst falls. |
