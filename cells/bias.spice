@@ -6,7 +6,10 @@
 
 * --- Reference core ----------------------------------------------------------
 * The wide side is eight copies of the reference unit, and its degeneration
-* resistor sets 5 uA in each branch.
+* resistor sets 5 uA in each branch. The resistor is n+ diffusion, whose
+* temperature coefficient (+1.4e-3/K against +0.5e-3/K for res_high_po) and
+* narrower spread hold the current down at ff and 125 C, where the MOP's
+* folding sources would otherwise leave saturation.
 XMref     gate_n gate_n vss    vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ W/L=8 keeps VGS low at ss and -40 C
 XMwide1   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
 XMwide2   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
@@ -16,7 +19,7 @@ XMwide5   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 a
 XMwide6   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
 XMwide7   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
 XMwide8   gate_p gate_n degen  vss sky130_fd_pr__nfet_01v8     L=1  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit of the 1:8 ratio
-XRdegen   degen  vss    vss        sky130_fd_pr__res_high_po   W=1  L=49  mult=1 m=1                                                                    $ about 16 kOhm for 5 uA at tt
+XRdegen   degen  vss    vss        sky130_fd_pr__res_generic_nd W=1  L=138 mult=1 m=1                                                                    $ about 16 kOhm for 5 uA at tt
 XMpdiode  gate_p gate_p vdd    vdd sky130_fd_pr__pfet_01v8_lvt L=4  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt and L=4 leave 0.6 V for the wide side at 1.62 V
 XMpmirror gate_n gate_p vdd    vdd sky130_fd_pr__pfet_01v8_lvt L=4  W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ equal to the diode
 

@@ -99,14 +99,15 @@ made with the offset bench's own session. Run S2 is a set of operating points of
 for sample 4 of M1 at tt at code 103, with the sparse solver and with KLU, and with mismatch
 switched off. Run M2 repeated the 30 samples at tt after the reltol change. Runs P1 and P2 are
 operating points and start-up runs of the schematic core at the crossing of ff, 125 C and 1.62 V,
-P2 on a copy with wider folding sources. Runs X2, M3, T2 and O2 repeated X1, M1, T1 and O1 with
+P2 on a copy with wider folding sources. Run P3 is attempt 3 at that crossing, the start-up, loop and
+operating-point runs of a copy with a diffusion degeneration resistor in the bias. Runs X2, M3, T2 and O2 repeated X1, M1, T1 and O1 with
 the MOP core extracted. Run S3 is a set of operating points of the offset bench's session for
 samples 7, 15 and 27 of M3, also with the core extracted. Runs X3, M4, T3 and O3 are the records
 after the DC bench's fix, with the core extracted.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Start-up at ff, 125 C and 1.62 V gave no time_us in run X1. The MOP output common mode reached vcm only about 20 us after the supply and then stayed 27.1 mV below it, outside the 20 mV window, to the end of the 100 us run. At ff, 125 C and 1.98 V it settles in 2.6 us. | An operating point of the start-up deck at that crossing (run P1) shows the constant-gm bias raising the folding sources' current to 15.5 uA, against 8.0 uA at ss, -40 C and 1.62 V. The L = 20 um lvt folding sources then leave saturation (VSD 0.768 V against a VDSAT of 0.852 V), and so do the pmos cascodes (VSD 0.137 V against 0.235 V). The CMFB's copy source, whose drain sits 0.107 V higher, carries 14.82 uA against the folding sources' 15.50 uA, and the sense pairs absorb the difference with 27.0 mV of output common-mode error. At the other crossings and corners the error is 0.2 to 2.1 mV. | Attempt 1 (run P1): a wider copy source, W = 18, 20 and 24 um against 16 um, gives -24.0, -21.6 and -17.9 mV at that crossing, and W = 20 um moves typical by +0.3 mV. It was not kept, because the folding sources stay in triode and the error would only be shared out. A lasting fix needs folding sources with less overdrive (wider, with a new row in the layout) or a bias that rises less at fast and hot corners. Attempt 2 (run P2): the folding sources, the CMFB copy and the source diode at twice the width (W = 30 um, diode 15 um, same L and ratios) leave the error at -11.3 mV and start-up at 18.4 us there, with common-mode margins of 60.5 to 71.4 degrees. But the start-up run at ff, 27 C, 1.8 V with res and cap high then stopped at 1.3 ns with a time step too small on the OTA bias source, where the drawn design starts in 2.7 us, and the change needs four wider devices in the layout. It was not kept. On the extracted core the error is -26.4 mV (run X2). The case stays a row of the crossings configuration and stands in signoff/pending with its figure. |
+| Start-up at ff, 125 C and 1.62 V gave no time_us in run X1. The MOP output common mode reached vcm only about 20 us after the supply and then stayed 27.1 mV below it, outside the 20 mV window, to the end of the 100 us run. At ff, 125 C and 1.98 V it settles in 2.6 us. | An operating point of the start-up deck at that crossing (run P1) shows the constant-gm bias raising the folding sources' current to 15.5 uA, against 8.0 uA at ss, -40 C and 1.62 V. The L = 20 um lvt folding sources then leave saturation (VSD 0.768 V against a VDSAT of 0.852 V), and so do the pmos cascodes (VSD 0.137 V against 0.235 V). The CMFB's copy source, whose drain sits 0.107 V higher, carries 14.82 uA against the folding sources' 15.50 uA, and the sense pairs absorb the difference with 27.0 mV of output common-mode error. At the other crossings and corners the error is 0.2 to 2.1 mV. | Attempt 1 (run P1): a wider copy source, W = 18, 20 and 24 um against 16 um, gives -24.0, -21.6 and -17.9 mV at that crossing, and W = 20 um moves typical by +0.3 mV. It was not kept, because the folding sources stay in triode and the error would only be shared out. A lasting fix needs folding sources with less overdrive (wider, with a new row in the layout) or a bias that rises less at fast and hot corners. Attempt 2 (run P2): the folding sources, the CMFB copy and the source diode at twice the width (W = 30 um, diode 15 um, same L and ratios) leave the error at -11.3 mV and start-up at 18.4 us there, with common-mode margins of 60.5 to 71.4 degrees. But the start-up run at ff, 27 C, 1.8 V with res and cap high then stopped at 1.3 ns with a time step too small on the OTA bias source, where the drawn design starts in 2.7 us, and the change needs four wider devices in the layout. It was not kept. On the extracted core the error is -26.4 mV (run X2). Attempt 3 (run P3, extracted core): the beta multiplier's degeneration resistor is n+ diffusion (res_generic_nd, W = 1 um, L = 138 um, 16.3 kOhm at tt) instead of res_high_po. Its temperature coefficient (+14.6% from 27 to 125 C in ngspice, against +6.0% for res_high_po) and its narrower spread hold the bias down at fast and hot corners, so ib_mop falls from 13.95 to 11.70 uA and the folding sources from 15.51 to 13.18 uA at the crossing. They still sit just below VDSAT (VSD 0.736 V against 0.795 V), but the error falls to -11.9 mV and start-up takes 16.5 us there. A series pair of poly and diffusion left -18.1 mV. At tt the bias moves by +0.1% and the output common-mode error stays at +0.2 mV. At ss, -40 C and 1.62 V ib_mop rises from 7.28 to 8.44 uA (+16%), with the folding sources still in saturation and a common-mode error of -1.9 mV. Every phase margin and start-up row at the locked corners and the four crossings is met (lowest MOP common-mode margin 60.1 degrees). It was kept, and the drawn core is unchanged. |
 | signoff refused one mismatch sample for the crossings' offset row. | A mismatch row takes two samples or more. | Two samples at every crossing. |
 | The crossings' offset row first ran at one crossing only. | A mismatch row without a corners list runs at the typical corner alone, which in that configuration is the first one. | The row lists the four crossings. |
 | The first crossings record showed bias_startup missing at all four crossings. | signoff leaves a whole row out of values.csv when one of its runs prints no value. | The record reads each run's own log, and a run that printed no value is shown with its message. |
