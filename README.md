@@ -74,12 +74,13 @@ Four make targets run what is too long for CI, each into its own build folder wi
 and write their records into doc/results.md (section Sweeps outside CI), failures included. The
 records of the last runs, all with the MOP core extracted, say in brief:
 
-- `make crossings RUN=X3`: the loop, start-up and offset benches at the four crossings that the
+- `make crossings RUN=X4`: the loop, start-up and offset benches at the four crossings that the
   ranges allow (ss at -40 C and 1.62 V with res and cap high, ff at 125 C and 1.62 V, and ss or ff
   at 27 C and 1.8 V with res and cap against the transistors). Every phase margin is at least
-  60.85 degrees and every offset sample within 8.2 mT. Start-up at ff, 125 C and 1.62 V prints no
-  time, since the MOP output common mode stays 26.4 mV from vcm against a 20 mV window; it stands
-  in signoff/pending.
+  60.89 degrees, every start-up takes at most 16.5 us (ff, 125 C and 1.62 V) and every offset
+  sample is within 5.95 mT. In run X3, before the bias's degeneration resistor became n+ diffusion,
+  the MOP output common mode stayed 26.4 mV from vcm at ff, 125 C and 1.62 V and no start-up time
+  was printed (design notes, section 7).
 - `make mismatch RUN=M4`: the offset bench with 30 samples at each corner. The worst residuals
   are 7.10, 7.95 and 11.84 mT at tt, ss and ff (at most 25), with trim codes 97 to 155.
 - `make trim-sweep RUN=T3`: all 256 codes at each corner. Every step lies within 2.0% of the
