@@ -28,29 +28,40 @@ only connect leaves.
 
 ## 2. Results
 
-The table below gives the main figures of run R3, the CI run on a clean clone, at the three
-locked corners. Every figure comes from a transistor-level bench in which the MOP core is
-simulated from its drawn layout, extracted with its wiring capacitance, and the other blocks from
-their schematics (transistors with junction areas and estimated wire loads). The start-up row runs
-each process corner at -40 C and 1.62 V. doc/results.md lists every row of the specification from
-the same run, and rows not built yet stand in signoff/pending with their reasons.
+The table below gives the main figures of run R6, the CI run on a clean clone, at the three
+locked corners. Every transistor figure comes from a bench in which the MOP core is simulated from
+its drawn layout, extracted with its wiring capacitance, and the other blocks from their
+schematics (transistors with junction areas and estimated wire loads). The start-up row runs each
+process corner at -40 C and 1.62 V. Resolution and nonlinearity come from the behavioural model,
+sized at each corner by block runs of the same run, with its noise estimated from .noise.
+doc/results.md lists every row of the specification from the same run, and doc/datasheet.md gives
+the converter's data.
 
 | Row | Limit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V |
 |---|---|---|---|---|
-| Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2520 | 1.2525 | 1.2490 |
-| Test-mode gain error (%) | -3 to +3 | -0.00 | -0.27 | +0.02 |
-| Offset after trim, worst of 10 samples (mT) | at most 25 | 6.7 | 7.9 | 11.8 |
+| Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2521 | 1.2524 | 1.2505 |
+| Test-mode gain error (%) | -3 to +3 | -0.01 | -0.26 | +0.01 |
+| Offset after trim, worst of 10 samples (mT) | at most 25 (stretch 10) | 7.3 | 6.6 | 7.6 |
+| Resolution, model (mT rms) | at most 1 (stretch 0.5) | 0.227 | 0.214 | 0.245 |
+| Nonlinearity over +-100 mT, model (% FS) | at most 1 | 0.0016 | 0.0019 | 0.0016 |
+| Model gain against transistors (%) | -2 to +2 | -0.11 | -0.11 | -0.10 |
 | Supply current (mA) | at most 0.7 at tt | 0.265 |  |  |
-| MOP phase margin, differential / common mode (deg) | at least 55 | 89.8 / 65.2 | 89.8 / 70.0 | 89.8 / 60.0 |
+| MOP phase margin, differential / common mode (deg) | at least 55 | 89.8 / 65.2 | 89.8 / 70.0 | 89.8 / 60.1 |
 | OTA phase margin, differential / common mode (deg) | at least 55 | 75.8 / 66.7 | 89.9 / 76.4 | 69.6 / 62.3 |
-| Bias and MOP start-up (us) | at most 50 | 2.72 | 2.90 | 2.59 |
+| Bias and MOP start-up (us) | at most 50 | 2.73 | 2.89 | 2.55 |
 
-The sign-off verdict of R3 on the converter is SIGNOFF OPEN: every failing item is a row that is
-not built yet (the model, the logic and its flow), and both planted circuit faults are caught.
-Every row met in R1 is still met. The MOP core's own configuration gives SIGNOFF PASS (section 3).
-The stretch offset of 10 mT is met at tt and ss, not at ff. The test-mode factor (-70.435 mT for
-16 codes) and the typical gain that the main job uses come from run C2, on the schematic; with the
-core extracted the test-mode error at tt stays at -0.004%.
+The logic's rows, run once, are met too: the cocotb bench finds 0 failures and the reset test 0
+unknown outputs, and the routed block has 499.9 ns of setup slack, 0.157 ns of hold slack and no
+routing violation at the slow and fast corners with a 5% derate. In every convert reading the
+logic's count equals the count decoded from bit (row logic_count_match, the project's own).
+
+The sign-off verdict of R6 on the converter is SIGNOFF PASS: 20 of 20 rows and goals, and the four
+planted faults of the converter's configuration are caught (ota_miller_decimal, bias_no_startup,
+mop_fb_r2_length on the model's nonlinearity, and logic_shift_away on the logic bench). The MOP
+core's own configuration also gives SIGNOFF PASS, with its layout fault caught by LVS (section 3).
+Both stretch rows are met. The one item left in signoff/pending is the CPU bound of a reading
+(section 6). The test-mode factor (-70.435 mT for 16 codes) and the typical gain that the main job
+uses come from run C2, on the schematic.
 
 ## 3. MOP core layout
 
@@ -61,11 +72,11 @@ generators by coordinates: the main pair and the aux pair each in a two-row comm
 over BAAB) with dummies at the row ends inside a guard ring, the folded cascode, CMFB and output
 stages mirrored about the vertical centre line, and the Miller capacitors (two MIM units a side)
 and nulling resistors at the top. `make layout` writes build/layout/mop_core.gds, and
-signoff/mop_core.toml judges it. In run R3 it gave zero DRC errors, an LVS match and the
+signoff/mop_core.toml judges it. In run R6 it gave zero DRC errors, an LVS match and the
 differential phase margin at gain 101 on the extracted core of 89.8, 89.8 and 89.8 degrees at
 tt, ss and ff (at least 55), with SIGNOFF PASS and its planted fault (layout_aux_replica_gate: one aux
 replica unit's gate on the auxn track instead of auxp) caught by LVS. The core covers 49,709 um2
-(mop_core.area_um2 of R3). The design notes give the figures of the schematic beside the
+(mop_core.area_um2 of R6). The design notes give the figures of the schematic beside the
 extracted core, and each failure met while drawing it.
 
 ## 4. Sweeps outside CI
@@ -139,50 +150,63 @@ and writes its record, and its -record target writes the record again from the s
 
 ## 6. CPU time
 
-A convert reading is 277 clocks of the whole chain at transistor level (20 in reset, 256 counted,
-one for the residual). The bound for the chain's time budget is 0.7 CPU s a clock. It is not met.
-The table below gives each step taken to cut the cost, with the run that measured it. Runs D1 to
-D4 are a 20-clock or 50-clock reading deck at typical, alone or beside other runs as noted, and
-C3 and C4 are one whole reading by the main job with nothing else running.
+A convert reading runs the whole chain at transistor level with the logic in the loop: 67 clocks
+until int_rst falls (rst_n is released after 3.75 us, then the logic's reset of 64 clocks and its
+synchronisers), 256 counted and a half for the residual, 324 clocks in all, or 327 for the shifted
+reading, whose trim change restarts the logic. The bound for the chain's time budget is 0.7 CPU s a
+clock. It is not met, and three recorded attempts to reach it are in the table below with the run
+that measured each. Runs D1 to D4 are a 20-clock or 50-clock reading deck at typical, alone or
+beside other runs as noted. C3 and C4 are one whole reading by the main job with nothing else
+running, and C5 and C6 the convert bench's three readings at once at tt, with and without the logic,
+on one later day.
 
 | Step | CPU s a clock | Run | Kept |
 |---|---|---|---|
 | First chain, one ngspice thread, sparse solver | 1.42 | D1, 20 clocks | |
-| KLU solver | 0.96 | D2, 20 clocks | yes |
-| KLU and device bypass | 0.66 | D3, 20 clocks | no: false operating points, see the design notes |
-| KLU, device bypass and a truncation tolerance of 20 | 0.54 (0.89 without the tolerance, same load) | D4, 256 clocks beside two other runs | no: gain moved 0.7% |
+| Attempt 1, KLU solver | 0.96 | D2, 20 clocks | yes |
+| Attempt 2, KLU and device bypass | 0.66 | D3, 20 clocks | no: false operating points, see the design notes |
+| Attempt 3, KLU, device bypass and a truncation tolerance of 20 | 0.54 (0.89 without the tolerance, same load) | D4, 256 clocks beside two other runs | no: gain moved 0.7% |
 | Final chain (larger trim and MOP), KLU | 1.51 | C3, 256 clocks alone | yes |
 | The same with the MOP core extracted | 1.85 | C4, 256 clocks alone | yes |
+| The same, three readings at once, no logic | 1.28 | C6 | reference |
+| The same with the logic through d_cosim | 1.33 | C5 | yes |
 
 The final chain costs more than the first one because the trim path gained its decoder's XOR
 reflection, the aux pair its replica and the DAC its end resistors, and because device bypass was
 dropped. The extracted core adds 23%: the extraction splits the output stages' pmos into eight
-fingers each and adds 1,825 fF of wiring capacitance (design notes, section 6, from the
-layout's first sign-off run). The trim DAC's 324 switches and their
-decoder remain the largest share, so a cheaper selector is the next step. It was not taken yet,
-since the whole CI run stays within 25 minutes (R3, below). The bound stands open in
-signoff/pending.
+fingers each and adds 1,825 fF of wiring capacitance (design notes, section 6, from the layout's
+first sign-off run). C4 and C6 simulate the same netlist and differ by the machine's speed on
+their days. The logic adds 4% a clock once the deck sets the truncation tolerance back to its
+default, since XSPICE lowers it to 1 with a code model present (design notes, section 9), and its
+longer reset adds 47 to 50 clocks to each reading. The trim DAC's 324 switches and their decoder
+remain the largest share, so a cheaper selector would be the next step. The bound stands in
+signoff/pending as out of reach after those three attempts.
 
 The CPU time of each bench in the CI run is given in the table below, from the listing that CI
 prints after the sign-off run (seconds a run folder, each ngspice on one thread).
 
-| Bench | Runs | Seconds in R3 | Note |
+| Bench | Runs | Seconds in R6 | Note |
 |---|---|---|---|
-| convert | 3 | 2784 | three ngspice runs at once in each, 2.02 to 2.12 CPU s a clock under the run's load |
-| offset | 30 | 3463 | 10 mismatch samples at each corner |
-| mop_loop | 3 | 55 | |
-| ota_loop | 3 | 7 | |
-| startup | 3 | 126 | |
+| convert | 3 | 3050 | three readings and the model's block runs in each, 1.82 to 1.91 CPU s a clock under the run's load |
+| offset | 30 | 3268 | 10 mismatch samples at each corner |
+| model | 3 | 216 | |
+| logic | 1 | 177 | cocotb bench and reset test in Icarus |
+| flow | 1 | 156 | OpenROAD-flow-scripts, two threads |
+| mop_loop | 3 | 51 | |
+| ota_loop | 3 | 5 | |
+| startup | 3 | 118 | |
 
-The whole of R3, with the MOP core's layout, its sign-off, the planted faults and the tests, took
-17.5 minutes of wall time and 125 minutes of CPU time on 8 cores (R1 took 19 minutes, on the
-schematic).
+The whole of R6, with the MOP core's layout, both sign-off runs, the four planted faults of the
+converter and the tests, took 20.8 minutes of wall time and 139 minutes of CPU time on 8 cores,
+within the 30 minutes that CI aims at. On a machine of 2 cores it would take about four times as
+long.
 
 ## 7. Runs
 
 Every figure in this file names one of the runs below. Runs up to R2 simulate the schematic
 (transistors with junction areas and estimated wire loads); runs from X3 on simulate the MOP core
-extracted from its layout and the other blocks from their schematics. The design notes name the
+extracted from its layout and the other blocks from their schematics. Runs from X4 on have the
+bias's diffusion degeneration resistor, and the records of M4, T3 and O3 predate it. The design notes name the
 development runs behind their own figures.
 
 | Run | What was run | Commit |
@@ -198,6 +222,12 @@ development runs behind their own figures.
 | R3 | `bash .ci/run` with an empty HOME in a clean clone: SIGNOFF OPEN on the converter (11 of 19 rows, faults 2 of 2), SIGNOFF PASS on the MOP core, 109 tests passed, exit 0 | 1941059 |
 | R4 | the same as R3, repeated after the DC benches came to share the offset bench's trim search and gain reading; every figure of the results table equal to R3's, 17.4 minutes, exit 0 | 53e9b0e |
 | R5 | the same as R3, repeated after comment and name changes in the offset bench; every figure of the results table equal to R3's, 14.9 minutes, exit 0 | 4474351 |
+| C5 | `signoff sim signoff/mdc.toml convert --corner X` at each corner with the logic through d_cosim, before the model's agreement was added | work tree before aa890a0 |
+| C6 | the convert bench's three readings at tt on the same extracted netlist without the logic (20-clock bench reset) | work tree before aa890a0 |
+| P1 | `signoff sim signoff/mdc.toml model --corner tt_27C_1v80`, whose files drew the datasheet's model curves | 37d5a4b |
+| P3 | the start-up, loop and operating-point runs of attempt 3 at ff, 125 C and 1.62 V (design notes, section 7) | a copy of b50faf3 with the bias change |
+| X4 | `make crossings RUN=X4` after the bias change; its record gives commit, wall and CPU time | a7577c8 |
+| R6 | `bash .ci/run` with an empty HOME in a clean clone: SIGNOFF PASS on the converter (20 of 20 rows, 2 of 2 goals, faults 4 of 4) and on the MOP core, 234 tests passed, 20.8 minutes, exit 0 | 2acdd62 |
 
 ## 8. Logic
 
@@ -251,6 +281,8 @@ Three benches check the logic:
 
 ## 9. Documents
 
-The design notes (doc/design_notes.md) keep each design failure met with its cause and fix. The
+The datasheet (doc/datasheet.md) gives the converter's pins, conditions, characteristics, curves,
+trim and test procedures and area. Its curves are drawn by tools/plots.py (`make plots-model`,
+`make plots-trim`). The design notes (doc/design_notes.md) keep each design failure met with its cause and fix. The
 review table (doc/design_review.rst) gives each finding of the plan's review with the test or run
 that covers it.

@@ -2,39 +2,39 @@
 
 # Coomag results
 
-The table below gives every row of the specification as measured in run R3. A blank cell
+The table below gives every row of the specification as measured in run R6. A blank cell
 was not measured in that run, and signoff/pending gives the reason.
 
-| Row | Limit | Unit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V | Netlist |
+| Row | Limit | Unit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V | Source |
 |---|---|---|---|---|---|---|
 | gain_typical | at least 1.203, at most 1.277 | mV/mT | 1.252 |  |  | schematic, MOP core extracted |
-| gain_low | at least 1.155 | mV/mT | 1.252 | 1.252 | 1.249 | schematic, MOP core extracted |
-| gain_high | at most 1.328 | mV/mT | 1.252 | 1.252 | 1.249 | schematic, MOP core extracted |
-| testmode_gain | at least -3, at most 3 | % | -0.0039 | -0.2722 | 0.0217 | schematic, MOP core extracted |
-| offset_trimmed | at most 25 | mT | 6.74 (worst of 10) | 7.948 (worst of 10) | 11.84 (worst of 10) | schematic, MOP core extracted |
-| offset_trimmed_stretch | at most 10 | mT | 6.74 (worst of 10) | 7.948 (worst of 10) | 11.84 (worst of 10) | schematic, MOP core extracted |
-| resolution | at most 1 | mT |  |  |  | not measured |
-| resolution_stretch | at most 0.5 | mT |  |  |  | not measured |
-| nonlinearity | at most 1 | % |  |  |  | not measured |
-| model_agreement | at least -2, at most 2 | % |  |  |  | not measured |
-| supply_current | at most 0.7 | mA | 0.2645 |  |  | schematic, MOP core extracted |
-| mop_pm_differential | at least 55 | deg | 89.76 | 89.75 | 89.84 | schematic, MOP core extracted |
-| mop_pm_common_mode | at least 55 | deg | 65.23 | 70 | 60 | schematic, MOP core extracted |
+| gain_low | at least 1.155 | mV/mT | 1.252 | 1.252 | 1.25 | schematic, MOP core extracted |
+| gain_high | at most 1.328 | mV/mT | 1.252 | 1.252 | 1.25 | schematic, MOP core extracted |
+| testmode_gain | at least -3, at most 3 | % | -0.0146 | -0.2596 | 0.0114 | schematic, MOP core extracted |
+| offset_trimmed | at most 25 | mT | 7.269 (worst of 10) | 6.593 (worst of 10) | 7.589 (worst of 10) | schematic, MOP core extracted |
+| offset_trimmed_stretch | at most 10 | mT | 7.269 (worst of 10) | 6.593 (worst of 10) | 7.589 (worst of 10) | schematic, MOP core extracted |
+| resolution | at most 1 | mT | 0.2274 | 0.2137 | 0.2445 | model from block runs on the schematic, MOP core extracted |
+| resolution_stretch | at most 0.5 | mT | 0.2274 | 0.2137 | 0.2445 | model from block runs on the schematic, MOP core extracted |
+| nonlinearity | at most 1 | % | 0.0016 | 0.0019 | 0.0016 | model from block runs on the schematic, MOP core extracted |
+| model_agreement | at least -2, at most 2 | % | -0.1112 | -0.1098 | -0.1022 | model against the transistors, schematic, MOP core extracted |
+| supply_current | at most 0.7 | mA | 0.2648 |  |  | schematic, MOP core extracted |
+| mop_pm_differential | at least 55 | deg | 89.76 | 89.76 | 89.78 | schematic, MOP core extracted |
+| mop_pm_common_mode | at least 55 | deg | 65.23 | 70.02 | 60.11 | schematic, MOP core extracted |
 | ota_pm_differential | at least 55 | deg | 75.75 | 89.88 | 69.55 | schematic, MOP core extracted |
 | ota_pm_common_mode | at least 55 | deg | 66.7 | 76.38 | 62.33 | schematic, MOP core extracted |
-| bias_startup | at most 50 (each process at temp -40, vdd 1.62) | us | 2.721 | 2.904 | 2.586 | schematic, MOP core extracted |
-| logic_bench | at most 0 |  |  |  |  | not measured |
-| logic_reset | at most 0 |  |  |  |  | not measured |
-| flow_setup_slack | at least 0 | ns |  |  |  | not measured |
-| flow_hold_slack | at least 0 | ns |  |  |  | not measured |
-| flow_route_violations | at most 0 |  |  |  |  | not measured |
+| bias_startup | at most 50 (each process at temp -40, vdd 1.62) | us | 2.733 | 2.894 | 2.547 | schematic, MOP core extracted |
+| logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
+| logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus |
+| flow_setup_slack | at least 0 | ns | 499.9 |  |  | routed logic, OpenROAD on sky130hd |
+| flow_hold_slack | at least 0 | ns | 0.1566 |  |  | routed logic, OpenROAD on sky130hd |
+| flow_route_violations | at most 0 |  | 0 |  |  | routed logic, OpenROAD on sky130hd |
 
 ## Sweeps outside CI
 
 The sweeps below are too long for CI. Each is a make target that writes its own record, and
 the records are copied here as they stand.
 
-### Corner crossings, run X3
+### Corner crossings, run X4
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow,
 outside CI, and judged against the specification's limits. The start-up bench runs at each
@@ -43,42 +43,38 @@ that signoff draws, and each sample is trimmed at 27 C and 1.8 V.
 
 | Item | Value |
 |---|---|
-| Run | X3 |
-| Commit | 701fe09 |
+| Run | X4 |
+| Commit | a7577c8 |
 | Netlist | schematic, MOP core extracted |
 | Command | `signoff sim crossings/crossings.toml mop_loop ota_loop startup offset` |
-| Wall time | 6.0 min |
-| CPU time | 10.7 min |
+| Wall time | 1.7 min |
+| CPU time | 7.2 min |
 
 The rows at each crossing are given in the table below.
 
 | Row | Limit | ss_m40C_1v62 | ff_125C_1v62 | ss_27C_1v80_rclow | ff_27C_1v80_rchigh |
 |---|---|---|---|---|---|
-| mop_pm_differential | at least 55 deg | 89.75 | 92.78 | 89.66 | 89.83 |
-| mop_pm_common_mode | at least 55 deg | 70 | 70.06 | 60.85 | 68.96 |
+| mop_pm_differential | at least 55 deg | 89.76 | 91.06 | 89.66 | 89.83 |
+| mop_pm_common_mode | at least 55 deg | 70.02 | 66.05 | 60.89 | 68.96 |
 | ota_pm_differential | at least 55 deg | 89.88 | 70.51 | 74.81 | 76.75 |
 | ota_pm_common_mode | at least 55 deg | 76.38 | 62.35 | 63.48 | 69.46 |
-| bias_startup | at most 50 us | 2.904 | no value **fail** | 3.427 | 2.678 |
-| offset_trimmed | at most 25 mT | 4.077 (worst of 2) | 8.127 (worst of 2) | 4.731 (worst of 2) | 3.2 (worst of 2) |
+| bias_startup | at most 50 us | 2.894 | 16.52 | 3.333 | 2.685 |
+| offset_trimmed | at most 25 mT | 4.937 (worst of 2) | 5.536 (worst of 2) | 4.013 (worst of 2) | 5.947 (worst of 2) |
 
 The offset samples are given in the table below, with the untrimmed offset at the modulator input.
 
 | Crossing | Sample | Untrimmed (mV) | Trim code | Residual (mT) | Worst at |
 |---|---|---|---|---|---|
-| ff_125C_1v62 | 1 | 34.14 | 122 | 8.13 | 125 C, 1.62 V |
-| ff_125C_1v62 | 2 | -31.07 | 134 | 3.65 | 125 C, 1.62 V |
-| ff_27C_1v80_rchigh | 1 | 36.10 | 121 | 3.20 | 27 C, 1.62 V |
-| ff_27C_1v80_rchigh | 2 | -31.34 | 134 | 2.64 | 125 C, 1.62 V |
-| ss_27C_1v80_rclow | 1 | 18.83 | 125 | 4.73 | 125 C, 1.98 V |
-| ss_27C_1v80_rclow | 2 | -39.08 | 135 | 2.96 | 125 C, 1.62 V |
-| ss_m40C_1v62 | 1 | 23.16 | 124 | 4.08 | 125 C, 1.98 V |
-| ss_m40C_1v62 | 2 | -38.39 | 135 | 2.25 | -40 C, 1.98 V |
+| ff_125C_1v62 | 1 | 54.42 | 118 | 5.15 | 125 C, 1.98 V |
+| ff_125C_1v62 | 2 | -55.54 | 138 | 5.54 | 125 C, 1.98 V |
+| ff_27C_1v80_rchigh | 1 | 55.01 | 118 | 5.32 | 125 C, 1.98 V |
+| ff_27C_1v80_rchigh | 2 | -56.39 | 138 | 5.95 | 125 C, 1.98 V |
+| ss_27C_1v80_rclow | 1 | 48.89 | 119 | 4.01 | 125 C, 1.98 V |
+| ss_27C_1v80_rclow | 2 | -53.40 | 138 | 4.01 | 125 C, 1.62 V |
+| ss_m40C_1v62 | 1 | 50.31 | 119 | 4.94 | 125 C, 1.98 V |
+| ss_m40C_1v62 | 2 | -54.44 | 138 | 2.88 | 125 C, 1.98 V |
 
-The runs below printed no value, and their own messages are given.
-
-- startup at ff_125C_1v62 printed no time_us: startup_time: the MOP and bias never settle for good within the run, so there is no time_us
-
-Not met: bias_startup at ff_125C_1v62.
+Every row was met at every crossing.
 
 ### Offset after trim with 30 mismatch samples, run M4
 

@@ -1,0 +1,225 @@
+# Coomag magnetic-to-digital converter
+
+## 1. Description
+
+Coomag converts a magnetic field of up to +-100 mT to an 18-bit code on the SKY130 process. It is
+meant for the rotor-position sensing of a brushless-motor controller. A split-drain MAGFET is the
+input pair of a fully differential magnetic operational amplifier (MOP) with a closed-loop gain of
+101. A first-order switched-capacitor delta-sigma modulator clocked at 1 MHz converts the MOP
+output, and a digital up-down counter averages its bitstream over 65536 clocks into one code. An
+auxiliary input pair, driven by an 8-bit resistor-string DAC, trims the offset once at 27 C. A
+test mode lets a production tester check the electronic gain without a magnet. The MOP and the
+modulator follow "CMOS Oversampling Delta-Sigma Magnetic to Digital Converters" (Ho, Chen, Kuo and
+Liu, sections 2.2 and 3.1).
+
+The blocks are shown in the diagram below. Every analog block is a transistor-level SPICE
+subcircuit on the kit's devices. The MOP core is drawn and its extracted netlist is the one that
+every bench simulates. The logic is synthesisable SystemVerilog taken through the kit's standard
+cells.
+
+```
+            B --> [MAGFET pair] ------------------------------+
+                                                              v
+ refp, refn --> [trim_dac] -- auxp, auxn --> [mop_core: MAGFET and aux pairs,
+                    ^                         folded cascode, Miller outputs,
+                    | trim_out[7:0]           CT CMFB] <--> [mop_fb: R1, R2]
+                    |                                  | outp, outn
+ vdd --> [bias] ----+---> ib_mop, ib_ota     [sc_int: Rf, Cb, Cin, Cref, Ci] <--> [ota]
+                                                       | integrator output
+ clk --> [clkgen] -- phases                  [comparator: StrongARM, SR latch]
+                                                       | bit
+ trim_in, tm_shift, tm_bitstream, rst_n --> [mdc_logic] --> code[17:0], code_valid, test_out
+                                                 | int_rst, trim_out
+```
+
+A conversion starts from a reset integrator. Each clock the comparator decides on the integrator
+output, and the decision selects the reference charge of the next integration. The code is the sum
+of 2 bit - 1 over 65536 clocks, so a field B reads
+
+    code = 65536 x G x B / 160 mV
+
+where G is the conversion gain at the modulator input in mV/mT (about 1.25). One code is about
+2 uT, and one mT is about 512 codes.
+
+## 2. Pins
+
+The IP's pins are given in the table below. The nets between mdc_logic and the analog part (bit,
+int_rst and trim_out) are internal.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | in | 1 MHz clock, 50% duty |
+| rst_n | in | active-low reset of the logic |
+| refp, refn | in | references at vcm + 80 mV and vcm - 80 mV |
+| vcm | in | common-mode reference, 0.90 V |
+| trim_in[7:0] | in | offset trim code |
+| tm_shift | in | test mode, trim shifted 16 codes toward mid-scale |
+| tm_bitstream | in | test mode, bitstream on test_out |
+| code[17:0] | out | two's-complement sum of 2 bit - 1 over 65536 clocks |
+| code_valid | out | code holds a whole conversion |
+| test_out | out | comparator decision of each clock under tm_bitstream, else 0 |
+
+## 3. Operating conditions
+
+Every figure of this datasheet holds over the conditions in the table below. The benches drive the
+references and vcm each through 100 ohm with 10 nF of decoupling, and the clock from a 50 ohm
+source with 2 ns edges.
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Clock frequency | | 1.0 | | MHz |
+| refp - refn | | 160 | | mV |
+| vcm | | 0.90 | | V |
+| Field, specified range | -100 | | 100 | mT |
+
+## 4. Electrical characteristics
+
+The figures below come from run R6, the CI run on a clean clone, at the three locked corners (tt at
+27 C and 1.8 V, ss at -40 C and 1.62 V, ff at 125 C and 1.98 V, with the resistors and capacitors
+at their high and low corners at ss and ff). The source column says whether a figure comes from
+the transistors (the MOP core extracted from its layout, every other block from its schematic) or
+from the behavioural model, which is sized at each corner by block runs of the same run. The
+model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient.
+
+| Parameter | Conditions | tt | ss | ff | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Conversion gain G | +-80 mT, 256 clocks each, from a reset integrator | 1.2521 | 1.2524 | 1.2505 | 1.203 to 1.277 at tt, 1.155 to 1.328 | mV/mT | transistors |
+| Full scale | 160 mV / G | 127.8 | 127.8 | 127.9 | | mT | transistors |
+| Sensitivity | 65536 G / 160 mV | 512.9 | 513.0 | 512.2 | | codes/mT | transistors |
+| Test-mode gain error | 16-code shift at 0 mT, factor 70.435 mT fixed at typical | -0.01 | -0.26 | +0.01 | -3 to +3 | % | transistors |
+| Offset after trim | worst of 10 mismatch samples trimmed at 27 C and 1.8 V, over -40, 27 and 125 C and 1.62, 1.8 and 1.98 V | 7.3 | 6.6 | 7.6 | at most 25 (stretch 10) | mT | transistors, DC |
+| Resolution | rms of one 65536-sample conversion at 0 mT, flicker from 0.1 Hz, 128 seeds | 0.227 | 0.214 | 0.245 | at most 1 (stretch 0.5) | mT rms | model |
+| Nonlinearity | largest deviation from the best line over +-100 mT, 81 fields, full scale 65536 codes | 0.0016 | 0.0019 | 0.0016 | at most 1 | % FS | model |
+| Model gain error | model against transistors, same readings | -0.11 | -0.11 | -0.10 | -2 to +2 | % | model |
+| Supply current | mean while converting | 0.265 | 0.224 | 0.318 | at most 0.7 at tt | mA | transistors |
+| MOP phase margin, differential | gain 101, network and sampling load | 89.8 | 89.8 | 89.8 | at least 55 | deg | transistors |
+| MOP phase margin, common mode | same loads | 65.2 | 70.0 | 60.1 | at least 55 | deg | transistors |
+| OTA phase margin, differential / common mode | integrating phase | 75.8 / 66.7 | 89.9 / 76.4 | 69.6 / 62.3 | at least 55 | deg | transistors |
+| Start-up | supply at 90% to the MOP output within 20 mV of vcm, from 0 V, at -40 C and 1.62 V for each process | 2.73 | 2.89 | 2.55 | at most 50 | us | transistors |
+| MOP input noise, white | .noise with the network and trim DAC | 97 | 96 | 108 | | nV/rtHz | transistors |
+| MOP input noise at 1 Hz | fitted white and 1/f | 1.46 | 1.37 | 1.57 | | uV/rtHz | transistors |
+
+Note that the supply current at ss and ff and the noise densities are given for information and
+have no limit of their own. The logic's figures are given in the
+table below, from the same run.
+
+| Parameter | Conditions | Value | Limit | Source |
+|---|---|---|---|---|
+| Failed checks | cocotb bench around the model's bitstreams, 7 cases | 0 | 0 | RTL in Icarus |
+| Unknown outputs after reset | reset test with unknown inputs | 0 | 0 | RTL in Icarus |
+| Setup slack | routed, ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 499.9 ns | at least 0 | OpenROAD, sky130hd |
+| Hold slack | same corners and derate | 0.157 ns | at least 0 | OpenROAD, sky130hd |
+| Routing violations | detailed routing | 0 | 0 | OpenROAD, sky130hd |
+| Count against the chain | logic's count against the count decoded from bit, three readings a corner | 0 | 0 | transistors and RTL through d_cosim |
+
+## 6. Operation
+
+After rst_n is released, and after any change of the trim code that reaches the DAC, the logic
+holds the integrator in reset for 64 clocks and clears code_valid. The trim DAC's taps (about
+1.1 MOhm) take 20 to 30 us to move the aux gates, and the MOP output then settles with its loop
+of about 31 kHz, so the 64 clocks cover both. The trim and test-mode pins pass through two-stage
+synchronisers, so a pin change reaches trim_out after three clocks. Conversions then follow back
+to back. Each takes 65536 clocks (65.5 ms at 1 MHz), and code_valid stays asserted from the end of
+the first one. The integrator is not reset between conversions, so its residual carries into the
+next code and no charge is lost.
+
+The timing of the logic is given in the table below.
+
+| Event | Clocks |
+|---|---|
+| Trim or test-mode pin change to trim_out | 3 |
+| int_rst asserted after a restart | 64 |
+| First code after int_rst falls | 65536 |
+| Each further code | 65536 |
+
+## 7. Trim procedure
+
+The offset is trimmed once at 27 C and 1.8 V with no field on the part. The trim code sets an
+offset that rises with the code by about 4.4 mT a step, from about -565 mT at code 0 to +557 mT at
+code 255.
+
+1. Apply trim_in = 128 with tm_shift and tm_bitstream low, and wait for code_valid.
+2. Search the code by bisection over trim_in, lowering it while the code is positive. Each change
+   restarts the conversion, so each step takes one conversion and the reset (about 65.7 ms).
+3. Of the two trim codes around the zero, keep the one whose conversion lies nearer to 0.
+4. Store that code where it drives trim_in (fuses or a register of the host).
+
+Eight steps and the final comparison take about 0.7 s a part.
+
+## 8. Production test
+
+The test mode checks the electronic gain (MOP and modulator) without a magnet. Under tm_shift the
+logic moves the trim code 16 codes toward mid-scale, which steps the offset by an amount equal to
+a field of 70.4 mT at typical. The tester reads the code change and infers the gain from it.
+
+1. With the part trimmed to code k, at 27 C and 1.8 V and with no field, read a code C0.
+2. Assert tm_shift and read a code C1.
+3. The test-mode gain is G_test = 160 mV x |C1 - C0| / (65536 x 70.435 mT).
+4. Accept the part if G_test lies within 1.211 to 1.268 mV/mT, that is if |C1 - C0| lies within
+   34,940 to 36,596 codes.
+
+The factor of 70.435 mT for 16 codes was fixed once from the typical corner's readings (run C2)
+and is the same for every part. The window is the conversion gain's limits at typical (1.203 to
+1.277 mV/mT) narrowed by the largest error of the test-mode gain at 27 C and 1.8 V over all 256
+trim codes, 0.67% (run T3), so that an accepted part has its gain within those limits. The error
+of the test-mode gain over the corners is given in section 4. Every trim code from 0 to 255 can be
+tested, since the test-mode error stays within 3% at every code and corner (run T3, with the DC
+factor of that run). The test does not cover the sensor's own sensitivity, which only a field can
+check.
+
+tm_bitstream puts the comparator's decision of each clock on test_out, so the tester can also
+check the modulator alone, for example its ones density at a known input.
+
+## 9. Area
+
+The drawn MOP core is measured, and every other analog block is estimated from its schematic by
+tools/area.py. The estimate takes each block's device outlines, scales its transistors and cells
+by the ratio that the drawn core shows (about 6.4, with its guard rings, dummies and common
+centroids), and takes resistor and capacitor arrays at 1.5 times their outline. The logic's area is
+the die of its routed block from the flow. The areas are given in the table below.
+
+| Block | Area (um2) | Basis |
+|---|---|---|
+| mop_core | 49,709 | drawn (mop_core.area_um2, run R6) |
+| trim_dac | 69,582 | estimate |
+| sc_int | 13,955 | estimate |
+| ota | 11,111 | estimate |
+| mop_fb | 6,955 | estimate |
+| bias | 2,803 | estimate |
+| clkgen | 541 | estimate |
+| comparator | 123 | estimate |
+| mdc_logic | 14,090 | routed die (die_area_um2, run R6) |
+| Total | 168,869 | 63,799 of it drawn or routed |
+
+The trim DAC is the largest block, because its 256-tap string and the long end resistors that
+centre its span take about 45,000 um2 of poly. The total leaves out the wiring between the blocks.
+
+## 5. Typical curves
+
+The transfer of one 65536-sample conversion and its deviation from the best straight line are
+shown below. They come from the behavioural model sized by block runs at tt (run P1, `make
+plots-model`), with no noise. The deviation stays within one code, so the MOP and the modulator add
+no visible bow over +-100 mT.
+
+![Transfer and INL](plots/transfer_inl.png)
+
+The MOP's input-referred noise with its resistor network and the trim DAC attached is shown below,
+from .noise in the same run P1, with the white and 1/f fit that the model uses. The trim DAC's
+taps, about 1.1 MOhm on each aux gate, set the white floor near 100 nV/rtHz, and the flicker of the
+long-L pairs rises to about 1.5 uV/rtHz at 1 Hz. One conversion averages this to 0.227 mT rms at tt.
+
+![Input noise](plots/input_noise.png)
+
+The trim transfer at the modulator input and the size of each code step against the mid-code
+step are shown below for the three corners (run T3, `make trim-sweep`, MOP core extracted).
+
+![Trim transfer](plots/trim_transfer.png)
+
+The MOP core's layout is shown below (layout/mop_core.tcl, `make layout-png`). The main and aux
+pairs are common centroids in two rows inside a guard ring.
+
+![MOP core layout](mop_core_layout.png)
