@@ -175,12 +175,12 @@ def test_results_without_a_core_netlist_fail(tmp_path):
 
 def test_ota_offsets_from_both_decks(tmp_path):
     data = tmp_path / "reading.data"
-    data.write_text(" 0.0 1.8 0.0 6.0e-03\n 2.0e-11 1.8 2.0e-11 6.0e-03\n")
+    data.write_text(" 0.0 1.8 0.0 6.0e-03 0.0 1.8\n 2.0e-11 1.8 2.0e-11 6.0e-03 2.0e-11 1.8\n")
     figures = {"dc_residual_mv": -2.0, "mop_dc_mv": -14.0}
     dc, start = transient_record.ota_offsets(figures, data)
     assert dc == pytest.approx(6.0)
     assert start == pytest.approx(6.0)
-    data.write_text(" 1.0e-9 1.8 1.0e-9 6.0e-03\n 2.0e-9 1.8 2.0e-9 6.0e-03\n")
+    data.write_text(" 1.0e-9 1.8 1.0e-9 6.0e-03 1.0e-9 1.8\n 2.0e-9 1.8 2.0e-9 6.0e-03 2.0e-9 1.8\n")
     with pytest.raises(records.RecordError):
         transient_record.ota_offsets(figures, data)
     with pytest.raises(records.RecordError):

@@ -41,7 +41,8 @@ def ota_offsets(figures, data_path, cref_over_cin=1.0):
     output at t = 0. It does not depend on the trim path, so equal values show the same draw."""
     dc = (figures["dc_residual_mv"] - figures["mop_dc_mv"]) / (1 + cref_over_cin)
     try:
-        table = wrdata.read(data_path, 4)
+        # time, bit, time, integrator output, time, int_rst, as the reading deck writes them
+        table = wrdata.read(data_path, 6)
     except wrdata.TableError as error:
         raise records.RecordError(str(error)) from None
     if table[0, 0] != 0.0:

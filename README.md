@@ -92,13 +92,13 @@ records of the last runs, all with the MOP core extracted, say in brief:
   sample is within 5.95 mT. In run X3, before the bias's degeneration resistor became n+ diffusion,
   the MOP output common mode stayed 26.4 mV from vcm at ff, 125 C and 1.62 V and no start-up time
   was printed (design notes, section 7).
-- `make mismatch RUN=M4`: the offset bench with 30 samples at each corner. The worst residuals
-  are 7.10, 7.95 and 11.84 mT at tt, ss and ff (at most 25), with trim codes 97 to 155.
-- `make trim-sweep RUN=T3`: all 256 codes at each corner. Every step lies within 2.0% of the
+- `make mismatch RUN=M5`: the offset bench with 30 samples at each corner. The worst residuals
+  are 7.27, 7.72 and 8.01 mT at tt, ss and ff (at most 25, stretch 10), with trim codes 111 to 142.
+- `make trim-sweep RUN=T4`: all 256 codes at each corner. Every step lies within 1.9% of the
   mid-code step, and every code is testable within the 3% test-mode limit at every corner, so the
   codes that mismatch chose are testable.
-- `make offset-transient RUN=O3`: a 0 mT transient reading of the worst sample and one near the
-  median at tt, against their DC residuals. They differ by +0.14 and -0.05 mT.
+- `make offset-transient RUN=O4`: a 0 mT transient reading of the worst sample and one near the
+  median at tt, against their DC residuals. They differ by +0.10 and +0.00 mT.
 
 Earlier runs of these targets found a fault in the DC benches: with the clock at rest low, the
 comparator latch could sit undecided and load the references. The design notes (section 7) give
@@ -206,7 +206,7 @@ long.
 Every figure in this file names one of the runs below. Runs up to R2 simulate the schematic
 (transistors with junction areas and estimated wire loads); runs from X3 on simulate the MOP core
 extracted from its layout and the other blocks from their schematics. Runs from X4 on have the
-bias's diffusion degeneration resistor, and the records of M4, T3 and O3 predate it. The design notes name the
+bias's diffusion degeneration resistor. The design notes name the
 development runs behind their own figures.
 
 | Run | What was run | Commit |
@@ -226,7 +226,7 @@ development runs behind their own figures.
 | C6 | the convert bench's three readings at tt on the same extracted netlist without the logic (20-clock bench reset) | work tree before aa890a0 |
 | P1 | `signoff sim signoff/mdc.toml model --corner tt_27C_1v80`, whose files drew the datasheet's model curves | 37d5a4b |
 | P3 | the start-up, loop and operating-point runs of attempt 3 at ff, 125 C and 1.62 V (design notes, section 7) | a copy of b50faf3 with the bias change |
-| X4 | `make crossings RUN=X4` after the bias change; its record gives commit, wall and CPU time | a7577c8 |
+| X4, M5, T4, O4 | `make crossings`, `make mismatch`, `make trim-sweep` and `make offset-transient` with RUN named, after the bias change; their records give commit, wall and CPU time | a7577c8, 5e4cfee |
 | R6 | `bash .ci/run` with an empty HOME in a clean clone: SIGNOFF PASS on the converter (20 of 20 rows, 2 of 2 goals, faults 4 of 4) and on the MOP core, 234 tests passed, 20.8 minutes, exit 0 | 2acdd62 |
 
 ## 8. Logic

@@ -165,9 +165,9 @@ a field of 70.4 mT at typical. The tester reads the code change and infers the g
 The factor of 70.435 mT for 16 codes was fixed once from the typical corner's readings (run C2)
 and is the same for every part. The window is the conversion gain's limits at typical (1.203 to
 1.277 mV/mT) narrowed by the largest error of the test-mode gain at 27 C and 1.8 V over all 256
-trim codes, 0.67% (run T3), so that an accepted part has its gain within those limits. The error
+trim codes, 0.67% (run T4), so that an accepted part has its gain within those limits. The error
 of the test-mode gain over the corners is given in section 4. Every trim code from 0 to 255 can be
-tested, since the test-mode error stays within 3% at every code and corner (run T3, with the DC
+tested, since the test-mode error stays within 3% at every code and corner (run T4, with the DC
 factor of that run). The test does not cover the sensor's own sensitivity, which only a field can
 check.
 
@@ -215,7 +215,7 @@ long-L pairs rises to about 1.5 uV/rtHz at 1 Hz. One conversion averages this to
 ![Input noise](plots/input_noise.png)
 
 The trim transfer at the modulator input and the size of each code step against the mid-code
-step are shown below for the three corners (run T3, `make trim-sweep`, MOP core extracted).
+step are shown below for the three corners (run T4, `make trim-sweep`, MOP core extracted).
 
 ![Trim transfer](plots/trim_transfer.png)
 

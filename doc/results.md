@@ -76,7 +76,7 @@ The offset samples are given in the table below, with the untrimmed offset at th
 
 Every row was met at every crossing.
 
-### Offset after trim with 30 mismatch samples, run M4
+### Offset after trim with 30 mismatch samples, run M5
 
 The offset bench ran 30 fixed-seed mismatch samples at each of the three corners, one signoff
 call and one output folder a corner. Each sample is trimmed at 27 C and 1.8 V and its residual is
@@ -86,24 +86,24 @@ The wall time is the sum of the three corners' calls, which may have overlapped.
 
 | Item | Value |
 |---|---|
-| Run | M4 |
-| Commit | 701fe09 (tt_27C_1v80), 701fe09 with uncommitted changes (ss_m40C_1v62), 701fe09 with uncommitted changes (ff_125C_1v98) |
+| Run | M5 |
+| Commit | 5e4cfee (tt_27C_1v80), 5e4cfee (ss_m40C_1v62), 5e4cfee with uncommitted changes (ff_125C_1v98) |
 | Netlist | schematic, MOP core extracted |
 | Command | `signoff sim signoff/mdc.toml offset --corner C --samples 30` |
-| Wall time | 22.2 min |
-| CPU time | 80.3 min |
+| Wall time | 15.1 min |
+| CPU time | 57.0 min |
 
 The spread at each corner is given in the table below (mean / sample standard deviation).
 
 | Corner | Samples | Worst residual (mT) | Worst sample (at) | Residual mean / sigma (mT) | Untrimmed mean / sigma (mV) | Untrimmed mean / sigma (mT) | Trim codes |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 30 | 7.10 | 14 (125 C, 1.98 V) | 4.00 / 1.54 | -2.8 / 63.7 | -2.3 / 50.9 | 98 to 154 |
-| ss_m40C_1v62 | 30 | 7.95 | 7 (-40 C, 1.98 V) | 3.70 / 1.87 | -3.6 / 64.7 | -2.8 / 51.7 | 97 to 155 |
-| ff_125C_1v98 | 30 | 11.84 | 6 (125 C, 1.98 V) | 6.30 / 2.42 | -2.2 / 63.1 | -1.7 / 50.5 | 99 to 153 |
+| tt_27C_1v80 | 30 | 7.27 | 10 (125 C, 1.98 V) | 3.60 / 1.46 | 3.3 / 47.0 | 2.6 / 37.6 | 112 to 140 |
+| ss_m40C_1v62 | 30 | 7.72 | 27 (125 C, 1.98 V) | 3.53 / 1.82 | 3.6 / 48.9 | 2.9 / 39.1 | 111 to 142 |
+| ff_125C_1v98 | 30 | 8.01 | 12 (125 C, 1.98 V) | 4.15 / 1.74 | 3.1 / 45.7 | 2.5 / 36.5 | 112 to 139 |
 
 Every sample meets the specification's 25 mT at every corner.
 
-### Trim sweep over all 256 codes, run T3
+### Trim sweep over all 256 codes, run T4
 
 Every trim code was stepped on the DC offset bench (integrator in reset, one loaded ngspice
 session, no mismatch) at each corner's own temperature and supply. The offset is read at the
@@ -120,12 +120,12 @@ factor is given beside it.
 
 | Item | Value |
 |---|---|
-| Run | T3 |
-| Commit | 701fe09 |
+| Run | T4 |
+| Commit | 5e4cfee |
 | Netlist | schematic, MOP core extracted |
 | Command | `signoff sim sweeps/sweeps.toml trim_sweep --corner tt_27C_1v80,ss_m40C_1v62,ff_125C_1v98` |
-| Wall time | 13.7 min |
-| CPU time | 34.2 min |
+| Wall time | 9.2 min |
+| CPU time | 21.7 min |
 
 The figures of each corner are given in the table below. Step ratios are each code's step over
 the mid-code step (code 127 to 128), and the testable range holds code 128 and every code whose
@@ -134,21 +134,21 @@ test-mode error is within the specification's 3%.
 | Corner | DC gain (mV/mT) | Mid step (mV) | Span (mV) | Shift at 128 (mT) | Step ratios | Worst step | Testable codes (DC factor) | Testable codes (transient factor) |
 |---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | 1.2508 | 5.504 | 1403.4 | -70.427 | 0.993 to 1.006 | 0.993 (254 to 255) | 0 to 255 | 0 to 255 |
-| ss_m40C_1v62 | 1.2512 | 5.492 | 1400.5 | -70.247 | 0.995 to 1.005 | 0.995 (254 to 255) | 0 to 255 | 0 to 255 |
-| ff_125C_1v98 | 1.2484 | 5.492 | 1399.6 | -70.445 | 0.980 to 1.016 | 0.980 (254 to 255) | 0 to 255 | 0 to 255 |
+| ss_m40C_1v62 | 1.2512 | 5.493 | 1400.7 | -70.256 | 0.995 to 1.005 | 1.005 (6 to 7) | 0 to 255 | 0 to 255 |
+| ff_125C_1v98 | 1.2496 | 5.497 | 1401.1 | -70.443 | 0.981 to 1.017 | 0.981 (254 to 255) | 0 to 255 | 0 to 255 |
 
 The test-mode error in % at selected trim codes, with the DC factor, is given in the table below.
 
 | Corner | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 107 | 112 | 128 | 141 | 144 | 160 | 176 | 192 | 208 | 224 | 240 | 255 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | +0.58 | +0.51 | +0.43 | +0.34 | +0.25 | +0.16 | +0.08 | +0.03 | +0.00 | +0.00 | -0.08 | -0.09 | -0.18 | -0.26 | -0.34 | -0.42 | -0.49 | -0.58 | -0.67 |
-| ss_m40C_1v62 | +0.22 | +0.17 | +0.11 | +0.04 | -0.04 | -0.12 | -0.19 | -0.24 | -0.26 | -0.26 | -0.32 | -0.33 | -0.40 | -0.46 | -0.51 | -0.57 | -0.63 | -0.70 | -0.77 |
-| ff_125C_1v98 | +1.46 | +1.31 | +1.12 | +0.91 | +0.69 | +0.47 | +0.25 | +0.09 | +0.03 | +0.03 | -0.17 | -0.22 | -0.45 | -0.67 | -0.90 | -1.12 | -1.36 | -1.60 | -1.87 |
+| ss_m40C_1v62 | +0.24 | +0.19 | +0.12 | +0.05 | -0.03 | -0.11 | -0.18 | -0.22 | -0.24 | -0.24 | -0.30 | -0.32 | -0.38 | -0.44 | -0.50 | -0.55 | -0.61 | -0.68 | -0.75 |
+| ff_125C_1v98 | +1.55 | +1.35 | +1.13 | +0.91 | +0.69 | +0.47 | +0.25 | +0.09 | +0.02 | +0.02 | -0.18 | -0.23 | -0.45 | -0.68 | -0.90 | -1.13 | -1.35 | -1.58 | -1.81 |
 
-The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1, 97 to 155 in run M4.
+The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1.
 They are testable at every corner.
 
-### Transient offset at 0 mT against the DC offset, run O3
+### Transient offset at 0 mT against the DC offset, run O4
 
 Two mismatch samples of the offset run at tt_27C_1v80 were read again: the sample with the worst
 residual, and the sample nearest the median residual. Each one is trimmed by the offset bench's
@@ -162,18 +162,18 @@ trimmed code is given from both decks beside it.
 
 | Item | Value |
 |---|---|
-| Run | O3 |
-| Commit | 701fe09 with uncommitted changes |
+| Run | O4 |
+| Commit | 5e4cfee with uncommitted changes |
 | Netlist | schematic, MOP core extracted |
 | Command | `python3 benches/offset_transient.py SAMPLE_FOLDER OUT, both samples at once` |
-| Wall time | 8.5 min |
-| CPU time | 15.8 min |
+| Wall time | 5.7 min |
+| CPU time | 11.1 min |
 
 The two samples are given in the table below (first offset run / this run where both are shown).
 
 | Sample | Chosen as | Seed | Trim code | Untrimmed (mV) | OTA offset, DC / transient (mV) | MOP output, DC / transient (mV) | DC residual (mT) | Transient (mT) | Difference (mT) |
 |---|---|---|---|---|---|---|---|---|---|
-| 14 | worst at tt | 14 | 143 / 143 | -82.504 / -82.504 | -2.3151 / -2.3151 | 3.905 / 3.905 | -0.58 | -0.44 | +0.14 |
-| 13 | near the median | 13 | 136 / 136 | -45.627 / -45.627 | -3.6681 / -3.6681 | 5.727 / 5.727 | -1.29 | -1.34 | -0.05 |
+| 10 | worst at tt | 10 | 135 / 135 | -40.505 / -40.505 | 4.5841 / 4.5841 | -11.337 / -11.337 | -1.73 | -1.64 | +0.10 |
+| 26 | near the median | 26 | 140 / 140 | -66.056 / -66.056 | -4.2958 / -4.2958 | 8.577 / 8.577 | -0.01 | -0.01 | +0.00 |
 
 Both readings agree with their DC residuals within 2 mT.
