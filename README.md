@@ -228,6 +228,7 @@ development runs behind their own figures.
 | P3 | the start-up, loop and operating-point runs of attempt 3 at ff, 125 C and 1.62 V (design notes, section 7) | a copy of b50faf3 with the bias change |
 | X4, M5, T4, O4 | `make crossings`, `make mismatch`, `make trim-sweep` and `make offset-transient` with RUN named, after the bias change; their records give commit, wall and CPU time | a7577c8, 5e4cfee |
 | R6 | `bash .ci/run` with an empty HOME in a clean clone: SIGNOFF PASS on the converter (20 of 20 rows, 2 of 2 goals, faults 4 of 4) and on the MOP core, 234 tests passed, 20.8 minutes, exit 0 | 2acdd62 |
+| R7 | the same as R6 after the sweeps M5, T4 and O4 and the record tool's fix: SIGNOFF PASS on both configurations, 234 tests passed, exit 0 | 3e9af6d |
 
 ## 8. Logic
 
