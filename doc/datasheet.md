@@ -120,7 +120,8 @@ table below, from the same run.
 
 After rst_n is released, and after any change of the trim code that reaches the DAC, the logic
 holds the integrator in reset for 64 clocks and clears code_valid. The trim DAC's taps (about
-1.1 MOhm) take 20 to 30 us to move the aux gates, and the MOP output then settles with its loop
+1.1 MOhm) take 20 to 30 us to move the aux gates (development runs on the schematic of the trim
+path), and the MOP output then settles with its loop
 of about 31 kHz, so the 64 clocks cover both. The trim and test-mode pins pass through two-stage
 synchronisers, so a pin change reaches trim_out after three clocks. Conversions then follow back
 to back. Each takes 65536 clocks (65.5 ms at 1 MHz), and code_valid stays asserted from the end of
@@ -140,7 +141,7 @@ The timing of the logic is given in the table below.
 
 The offset is trimmed once at 27 C and 1.8 V with no field on the part. The trim code sets an
 offset that rises with the code by about 4.4 mT a step, from about -565 mT at code 0 to +557 mT at
-code 255.
+code 255 (run T4 at tt, MOP core extracted).
 
 1. Apply trim_in = 128 with tm_shift and tm_bitstream low, and wait for code_valid.
 2. Search the code by bisection over trim_in, lowering it while the code is positive. Each change

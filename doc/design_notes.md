@@ -145,3 +145,4 @@ instead of 7.
 | In clock 196 of the +80 mT reading the StrongARM latch sat with both nodes near 0.9 V, swinging by about 40 mV, through the whole 500 ns evaluation with -7.2 mV at its input, and decided only when its clock fell. At +7.8 mV in the clock before it decided within 1 ns. | A numerical artefact. The comparator alone decides within 5 ns at -7 mV with either time step (K1), and the same reading with a truncation tolerance of 1 decides in clock 196 within 5 ns, with no clock left undecided up to 198 us (K2). With the tolerance of 7 the step can exceed the latch's regeneration time by far, and the trapezoidal rule then shows its growing mode as a swing of steady size. | The readings keep the tolerance of 7, since 1 doubles their CPU time. The integrator and the logic act on the same decision in such a clock, so the count and the residual still account for every charge packet and the reading stays exact. The logic's count is compared with the bench's in every reading (row logic_count_match). |
 | With the logic in the deck, a 40-clock reading on the schematic took 2.62 CPU s a clock against 1.28 without it. | XSPICE sets the truncation tolerance to 1 whenever a code model is present. | The reading deck sets xtrtol back to ngspice's default of 7. D moved by 1.4e-4 between the two settings. |
 | The operating point found the trim pins at code 0 and int_rst low. | d_cosim holds its outputs at 0 until its first event, 1 ns into the transient. | None needed. The logic's reset values reach the pins at 1 ns, and the trim taps have 67 us to settle before int_rst falls. |
+| The transient record of run O4 stopped on a reading table of 6 columns where it expected 4. | The reading deck gained an int_rst column for the logic's reset, and the record tool still read the older layout. | The record tool reads the six columns, and its test writes them. |
