@@ -9,13 +9,13 @@ XMB0     ib       ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=40    
 XMB1     pbias    ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=20    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5 uA into the pmos diode
 XMB2     pbias    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pmos reference diode, 5 uA, L=4 for ro
 XMB3     pcas     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.5 uA for the pmos cascode bias
-XMB4     pcas     pcas     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=8    W=1     nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ longer lvt diode drops magp to 1.17 V at ss for the long sources
+XMB4     pcas     pcas     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=8    W=1.5   nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt diode, holds magp about 70 mV below the sources' edge of saturation
 XMB5     ncas     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.5 uA for the nmos cascode bias
 XMB6     ncas     ncas     vss      vss  sky130_fd_pr__nfet_01v8 L=12   W=1     nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ long diode lifts the sinks to 0.3 V at ss for strong inversion
 
 * Folding source bias
 XMB7     psource  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=23.4  nf=1 ad=6.786 as=6.786 pd=47.38 ps=47.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5.85 uA into the source diode
-XMB8     psource  psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=20   W=7.5   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ half a folding source, so the sources copy it 2:1
+XMB8     psource  psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=12.5  nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ half a folding source, so the sources copy it 2:1
 
 * --- MAGFET main pair --------------------------------------------------------
 * Four units per half, drains tied, kept separate for the common centroid.
@@ -53,14 +53,14 @@ XAT2     auxtail  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  
 XAT3     auxtail  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux tail unit
 
 * --- Folded cascode ----------------------------------------------------------
-XMFP0    magp     psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=20   W=15    nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 11.7 uA, long lvt for low gm/Id and area within the ss headroom
+XMFP0    magp     psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=25    nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 11.7 uA, VDSAT 0.53 V at ff 125 C leaves 50 mV at 1.62 V
 XMFP1    firstp   pcas     magp     vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt cascode leaves headroom at 1.62 V
 XMFP2    firstp   ncas     sinkp    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 3 uA fold
-XMFP3    sinkp    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=20   W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 3 uA fold sink in strong inversion, gm a quarter of the half pair
-XMFN0    magn     psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=20   W=15    nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 11.7 uA, long lvt for low gm/Id and area within the ss headroom
+XMFP3    sinkp    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=14   W=5.6   nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 3 uA fold sink, shorter for VDSAT at ff, gm a quarter of the half pair
+XMFN0    magn     psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=25    nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 11.7 uA, VDSAT 0.53 V at ff 125 C leaves 50 mV at 1.62 V
 XMFN1    firstn   pcas     magn     vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt cascode leaves headroom at 1.62 V
 XMFN2    firstn   ncas     sinkn    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 3 uA fold
-XMFN3    sinkn    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=20   W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 3 uA fold sink in strong inversion, gm a quarter of the half pair
+XMFN3    sinkn    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=14   W=5.6   nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 3 uA fold sink, shorter for VDSAT at ff, gm a quarter of the half pair
 
 * --- Common-mode feedback ----------------------------------------------------
 * Two pairs compare each output with vcm. The sense side pulls current out of
@@ -78,16 +78,16 @@ XMC4     cmtaila  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=7.5   
 XMC5     cmtailb  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=7.5   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 1.75 uA pair tail keeps the cm loop gain low
 
 * Diode feed
-XMC6     cmfbtop  psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=20   W=15    nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy of a folding source
-XMC13    cmfb     pcas     cmfbtop  vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=16    nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cascode holds the copy's drain near magp
+XMC6     cmfbtop  psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=25    nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy of a folding source
+XMC13    cmfb     pcas     cmfbtop  vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=32    nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ wide, so the copy keeps its VSD at ff 125 C and 1.62 V
 XMC7     cmfb     ncas     cmfbc    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cascode copies the sink drain voltage
-XMC8     cmfbc    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=20   W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cmfb diode, sink geometry 1:1
-XMC12    cmfb     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=11.15 nf=1 ad=3.234 as=3.234 pd=22.88 ps=22.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ main half less the sense pull, W set for zero CM error
+XMC8     cmfbc    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=14   W=5.6   nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cmfb diode, sink geometry 1:1
+XMC12    cmfb     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=11.6  nf=1 ad=3.364 as=3.364 pd=23.78 ps=23.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ main half less the sense pull, W set for zero CM error
 
 * Reference side
 XMC9     cmref    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica source
 XMC10    cmref    ncas     cmrefc   vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica cascode
-XMC11    cmrefc   cmref    vss      vss  sky130_fd_pr__nfet_01v8 L=20   W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica diode matches the drain voltages
+XMC11    cmrefc   cmref    vss      vss  sky130_fd_pr__nfet_01v8 L=14   W=5.6   nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica diode matches the drain voltages
 
 * Aux replica
 * The trim DAC takes about 40 us at ss to lift the aux gates, and until then the

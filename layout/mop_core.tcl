@@ -218,10 +218,10 @@ ring -66.6 43.2 66.6 66.0 c2
 # name       type        w     l   nf  x       y      drain    gate     source   bulk  side chan mirror
 
 mos XMB6     nfet_01v8   1     12  1   0.0     78.5   {ncas    ncas     vss      vss}  up   c5
-mos XMC8     nfet_01v8   4     20  1   -19.96  78.5   {cmfbc   cmfb     vss      vss}  up   c5
-mos XMC11    nfet_01v8   4     20  1   19.96   78.5   {cmrefc  cmref    vss      vss}  up   c5   1
-mos XMFP3    nfet_01v8   4     20  1   -43.92  78.5   {sinkp   cmfb     vss      vss}  up   c5
-mos XMFN3    nfet_01v8   4     20  1   43.92   78.5   {sinkn   cmfb     vss      vss}  up   c5   1
+mos XMC8     nfet_01v8   5.6   14  1   -19.96  78.5   {cmfbc   cmfb     vss      vss}  up   c5
+mos XMC11    nfet_01v8   5.6   14  1   19.96   78.5   {cmrefc  cmref    vss      vss}  up   c5   1
+mos XMFP3    nfet_01v8   5.6   14  1   -43.92  78.5   {sinkp   cmfb     vss      vss}  up   c5
+mos XMFN3    nfet_01v8   5.6   14  1   43.92   78.5   {sinkn   cmfb     vss      vss}  up   c5   1
 mos XAR1     nfet_01v8   8.75  20  1   -67.88  78.5   {cmfb    auxp     auxcopy  vss}  up   c5
 mos XAR2     nfet_01v8   8.75  20  1   67.88   78.5   {cmfb    auxn     auxcopy  vss}  up   c5   1
 mos XAR0     nfet_01v8   8.75  20  1   -91.84  78.5   {cmfb    auxp     auxcopy  vss}  up   c5
@@ -230,7 +230,7 @@ mos XAR3     nfet_01v8   8.75  20  1   91.84   78.5   {cmfb    auxn     auxcopy 
 # --- Short NMOS row --------------------------------------------------------------
 
 mos XMB0     nfet_01v8   10    2   4   0.0     102.0  {ib      ib       vss      vss}  up   c6
-mos XMC12    nfet_01v8   11.15 2   1   -9.39   102.0  {cmfb    ib       vss      vss}  up   c6
+mos XMC12    nfet_01v8   11.6  2   1   -9.39   102.0  {cmfb    ib       vss      vss}  up   c6
 mos XMB3     nfet_01v8   10    2   1   9.39    102.0  {pcas    ib       vss      vss}  up   c6   1
 mos XMB7     nfet_01v8   11.7  2   2   -16.5   102.0  {psource ib       vss      vss}  up   c6
 mos XMB1     nfet_01v8   10    2   2   16.5    102.0  {pbias   ib       vss      vss}  up   c6   1
@@ -259,17 +259,17 @@ mos XMON0    nfet_01v8   12    1   1   80.7    102.0  {outn    firstn   vss     
 
 # --- PMOS row --------------------------------------------------------------------
 
-mos XMC13    pfet_01v8_lvt 8   1   2   0.0     140.0  {cmfb    pcas     cmfbtop  vdd}  up   c7
+mos XMC13    pfet_01v8_lvt 16  1   2   0.0     140.0  {cmfb    pcas     cmfbtop  vdd}  up   c7
 mos XMB2     pfet_01v8   8     4   1   -7.11   140.0  {pbias   pbias    vdd      vdd}  up   c7
 mos XMC9     pfet_01v8   8     4   1   7.11    140.0  {cmref   pbias    vdd      vdd}  up   c7   1
 mos XMB5     pfet_01v8   4     4   1   -17.07  140.0  {ncas    pbias    vdd      vdd}  up   c7
-mos XMB4     pfet_01v8_lvt 1   8   1   17.07   140.0  {pcas    pcas     vdd      vdd}  up   c7   1
+mos XMB4     pfet_01v8_lvt 1.5 8   1   17.07   140.0  {pcas    pcas     vdd      vdd}  up   c7   1
 mos XMFP1    pfet_01v8_lvt 4   1   1   -25.53  140.0  {firstp  pcas     magp     vdd}  up   c7
 mos XMFN1    pfet_01v8_lvt 4   1   1   25.53   140.0  {firstn  pcas     magn     vdd}  up   c7   1
-mos XMFP0    pfet_01v8_lvt 15  20  1   -39.98  140.0  {magp    psource  vdd      vdd}  up   c7
-mos XMFN0    pfet_01v8_lvt 15  20  1   39.98   140.0  {magn    psource  vdd      vdd}  up   c7   1
-mos XMB8     pfet_01v8_lvt 7.5 20  1   -63.95  140.0  {psource psource  vdd      vdd}  up   c7
-mos XMC6     pfet_01v8_lvt 15  20  1   63.95   140.0  {cmfbtop psource  vdd      vdd}  up   c7   1
+mos XMFP0    pfet_01v8_lvt 12.5 12  2   -42.2   140.0  {magp    psource  vdd      vdd}  up   c7
+mos XMFN0    pfet_01v8_lvt 12.5 12  2   42.2    140.0  {magn    psource  vdd      vdd}  up   c7   1
+mos XMB8     pfet_01v8_lvt 12.5 12  1   -64.3   140.0  {psource psource  vdd      vdd}  up   c7
+mos XMC6     pfet_01v8_lvt 12.5 12  2   70.5    140.0  {cmfbtop psource  vdd      vdd}  up   c7   1
 
 # --- Output loads ----------------------------------------------------------------
 

@@ -185,3 +185,9 @@ def test_ota_offsets_from_both_decks(tmp_path):
         transient_record.ota_offsets(figures, data)
     with pytest.raises(records.RecordError):
         transient_record.ota_offsets(figures, tmp_path / "missing.data")
+
+
+def test_crossings_ratio_of_rows():
+    goal = {"value": "spec.gain_crossing / spec.gain_crossing_typical"}
+    assert crossings_record.ratio(goal, {"gain_crossing": 1.24, "gain_crossing_typical": 1.25}) == pytest.approx(0.992)
+    assert crossings_record.ratio(goal, {"gain_crossing": 1.24}) is None

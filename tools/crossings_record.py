@@ -9,7 +9,9 @@ from pathlib import Path
 
 import records
 
-COMMAND = "signoff sim crossings/crossings.toml mop_loop ota_loop startup offset"
+COMMAND = ("signoff sim crossings/crossings.toml mop_loop ota_loop startup offset mop_headroom, "
+           "and convert at tt_27C_1v80 and ff_125C_1v62")
+SIMULATIONS = ("sim", "convert")
 
 
 def judge(value, row):
@@ -36,11 +38,22 @@ def worst(found, row):
 
 def runs(folder, bench, corner):
     """The log of each run of a bench at a corner: one a sample for mismatch rows."""
-    spec = Path(folder) / "sim" / "spec" / bench
-    logs = sorted(spec.glob(f"{corner}_sample_*/command.log")) + sorted(spec.glob(f"{corner}_sample_*/post.log"))
-    if not logs:
-        logs = [path for path in (spec / corner / "post.log", spec / corner / "command.log") if path.is_file()]
+    logs = []
+    for simulation in SIMULATIONS:
+        spec = Path(folder) / simulation / "spec" / bench
+        logs += sorted(spec.glob(f"{corner}_sample_*/command.log")) + sorted(spec.glob(f"{corner}_sample_*/post.log"))
+        if not logs:
+            logs += [path for path in (spec / corner / "post.log", spec / corner / "command.log") if path.is_file()]
     return logs
+
+
+def ratio(goal, values):
+    """Value of a goal of the form spec.A / spec.B from the rows' values, or None."""
+    numerator, _, denominator = (part.strip() for part in goal["value"].partition("/"))
+    top, bottom = values.get(numerator.removeprefix("spec.")), values.get(denominator.removeprefix("spec."))
+    if top is None or not bottom:
+        return None
+    return top / bottom
 
 
 def build(folder, config, run):
@@ -49,15 +62,18 @@ def build(folder, config, run):
     corners = [corner["name"] for corner in setup["corner"]]
     rows = setup["spec"]
     _, netlists = records.values(folder / "sim" / "spec" / "values.csv")
-    wall, cpu = records.times([folder / "sim.time"])
+    wall, cpu = records.times([folder / f"{simulation}.time" for simulation in SIMULATIONS])
 
     # Values come from each run's own log, because signoff leaves a whole row out of
     # values.csv when one of its runs prints no value.
-    cells, failures, missing, notes = [], [], [], []
+    cells, failures, missing, notes, row_values = [], [], [], [], {}
     for row in rows:
         bench, name = row["figure"].split(".")
         line = [row["name"], limit(row)]
         for corner in corners:
+            if corner not in row.get("corners", corners):
+                line.append("")
+                continue
             found = []
             logs = runs(folder, bench, corner)
             for log in logs:
@@ -67,6 +83,8 @@ def build(folder, config, run):
                 else:
                     notes.append(f"{bench} at {corner} printed no {name}: " + (" ".join(messages)[:160] or "nothing"))
             value = worst(found, row) if len(found) == len(logs) else None
+            if len(row.get("corners", corners)) == 1:
+                row_values[row["name"]] = value
             verdict = judge(value, row)
             if verdict == "missing":
                 missing.append(f"{row['name']} at {corner}")
@@ -78,6 +96,17 @@ def build(folder, config, run):
                 text += " **fail**"
             line.append(text)
         cells.append(line)
+
+    goals = []
+    for goal in setup.get("goal", []):
+        value = ratio(goal, row_values)
+        verdict = judge(value, goal)
+        if verdict == "missing":
+            missing.append(goal["figure"])
+        elif verdict == "fail":
+            failures.append(goal["figure"])
+        text = "no value" if value is None else f"{value:.4f}"
+        goals.append([goal["figure"], goal["value"], limit(goal), text + ("" if verdict == "pass" else " **fail**")])
 
     samples = []
     for log in sorted((folder / "sim" / "spec" / "offset").glob("*/command.log")):
@@ -95,6 +124,9 @@ def build(folder, config, run):
     lines += records.facts(run, records.commit(folder), records.netlist_words(netlists, folder / "sim"), COMMAND, wall, cpu)
     lines += ["", "The rows at each crossing are given in the table below."]
     lines += [""] + records.table(["Row", "Limit", *corners], cells)
+    if goals:
+        lines += ["", "The ratios between rows are given in the table below."]
+        lines += [""] + records.table(["Goal", "Value", "Limit", "Found"], goals)
     if samples:
         lines += ["", "The offset samples are given in the table below, with the untrimmed offset at the modulator input."]
         lines += [""] + records.table(["Crossing", "Sample", "Untrimmed (mV)", "Trim code", "Residual (mT)", "Worst at"], samples)
@@ -106,7 +138,8 @@ def build(folder, config, run):
         lines += ["Not met: " + ", ".join(failures + missing) + "."]
     else:
         lines += ["Every row was met at every crossing."]
-    if records.exit_code(folder / "sim.exit") != 0 and not (failures or missing):
+    exits = [records.exit_code(folder / f"{simulation}.exit") for simulation in SIMULATIONS]
+    if any(exits) and not (failures or missing):
         raise records.RecordError("signoff failed although every row is in limits; read its output")
     return lines, not failures and not missing
 
