@@ -30,7 +30,7 @@ signoff:
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-convert: extract
+convert:
 	$(PYTHON) benches/convert.py --field $(FIELD)
 
 # --- Datasheet tables ---------------------------------------------------------------
@@ -120,37 +120,45 @@ offset-transient-record: run-name
 # --- Datasheet curves ------------------------------------------------------------------
 # The model's curves come from a model bench run at typical made here; the trim curve reads the
 # folder of the last make trim-sweep.
-.PHONY: plots-model plots-trim area
+.PHONY: plots-model plots-trim area matplotlib
 
-plots-model: run-name layout
+# matplotlib is installed before any simulation, so that a missing one stops nothing half-way
+matplotlib:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	@$(PYTHON) -c "import matplotlib" || { echo "matplotlib could not be installed"; exit 1; }
+
+plots-model: run-name matplotlib layout
 	rm -rf build/plots/$(RUN)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt_27C_1v80 --out build/plots/$(RUN)
 	$(PYTHON) tools/plots.py model build/plots/$(RUN)/spec/model/tt_27C_1v80 --run $(RUN)
 
-plots-trim: run-name
+plots-trim: run-name matplotlib
 	$(PYTHON) tools/plots.py trim build/trim-sweep --run $(RUN)
 
 area:
 	$(PYTHON) tools/area.py $(DRAWN_UM2)
 
 # --- Layout ----------------------------------------------------------------------
-MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Every leaf with a script in layout/ is drawn and extracted. A failed drawing keeps the last
+# good GDS and prints Magic's errors.
 PYTHON_EXE ?= python3
+DRAWN      := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 .PHONY: layout layout-png extract
 
-layout:
-	mkdir -p build/layout
-	rm -f build/layout/mop_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mop_core.tcl < /dev/null > build/layout/mop_core.log 2>&1 || (tail -20 build/layout/mop_core.log; false)
-	test -s build/layout/mop_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-# Extracted core for the main job and the sensor test
-extract: layout
-	$(SIGNOFF) extract signoff/mop_core.toml mop_core
+build/layout/%.gds: layout/%.tcl
+	tools/draw_layout.sh $*
+
+# Extracted leaves for the main job and the sensor test
+extract: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $*
 
 layout-png: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/mop_core.gds doc/mop_core_layout.png
+	for leaf in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$leaf.gds doc/$${leaf}_layout.png || exit 1; done
 
 clean:
 	rm -rf build

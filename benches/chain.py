@@ -5,6 +5,7 @@
 
 import os
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,15 +33,30 @@ class ChainError(Exception):
     pass
 
 
-# Written by `make extract` from the drawn core
-EXTRACTED_CORE = ROOT / "build" / "extracted" / "mop_core.spice"
+# Written by `make extract` from the drawn leaves
+EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED_CORE = EXTRACTED / "mop_core.spice"
+CONFIG = ROOT / "signoff" / "mdc.toml"
 
 
-def leaf_files(core=None):
-    """The leaves' netlists outside signoff: the schematics, with mop_core taken from `core` if given."""
-    if core is not None and not Path(core).is_file():
-        raise ChainError(f"{core} does not exist; run make extract")
-    return [Path(core) if leaf == "mop_core" and core is not None else ROOT / "cells" / f"{leaf}.spice" for leaf in LEAVES]
+def drawn_leaves():
+    """The leaves that the sign-off configuration simulates from their layout."""
+    try:
+        setup = tomllib.loads(CONFIG.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ChainError(f"cannot read {CONFIG}: {error}") from None
+    return [cell["name"] for cell in setup.get("cell", []) if "layout" in cell]
+
+
+def leaf_files(extracted=None):
+    """The leaves' netlists outside signoff: the schematics, with every drawn leaf taken from the
+    folder `extracted` if given."""
+    drawn = drawn_leaves() if extracted is not None else []
+    files = [Path(extracted) / f"{leaf}.spice" if leaf in drawn else ROOT / "cells" / f"{leaf}.spice" for leaf in LEAVES]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise ChainError(f"{', '.join(missing)} missing; make extract builds the extracted leaves")
+    return files
 
 
 def header_and_netlist(core=None):

@@ -13,8 +13,11 @@ decoded from bit.
 
 import argparse
 import dataclasses
+import math
 import os
 import resource
+import shutil
+import subprocess
 import sys
 import tempfile
 import time
@@ -43,6 +46,13 @@ TYPICAL_GAIN_MV_MT = 1.2518
 
 # Seed of the model's noise in the main job's conversion
 MODEL_SEED = 1
+
+# The modulator overloads where the field's signal reaches the reference, at full scale
+FULL_SCALE_MT = 129.0
+
+# Tools of the main job, and the kit that it simulates
+TOOLS = ("ngspice", "iverilog", "vvp", "make")
+BUILD_TOOLS = ("magic", "signoff")
 
 
 # The int_rst pin must fall this close to the instant that the logic's timing gives
@@ -206,7 +216,7 @@ def main_job(field_mt, code, folder, clocks, core):
     parameters, _ = model.parameters_at(folder, core)
     code_65536, field_read = model.conversion(parameters, field_mt, seed=MODEL_SEED)
 
-    print(f"Transistors, {clocks} clocks from a reset integrator, MOP core {'extracted' if core else 'schematic'}")
+    print(f"Transistors, {clocks} clocks from a reset integrator, {'drawn leaves extracted' if core else 'schematics'}")
     print(f"  field applied        {field_mt:10.3f} mT")
     print(f"  ones                 {results['reading']['ones']:10d}")
     print(f"  logic count          {results['reading']['logic_count']:10d}")
@@ -218,19 +228,60 @@ def main_job(field_mt, code, folder, clocks, core):
     print(f"  field read           {field_read:10.3f} mT")
 
 
+def check_arguments(arguments):
+    """Every argument of the main job, before anything is built or simulated."""
+    field = arguments.field
+    if not math.isfinite(field):
+        raise ConvertError(f"--field {field} is not a finite number")
+    if not -FULL_SCALE_MT < field < FULL_SCALE_MT:
+        raise ConvertError(f"--field {field:g} mT is outside the full scale, which is strictly between "
+                           f"-{FULL_SCALE_MT:g} and +{FULL_SCALE_MT:g} mT")
+    if not 0 <= arguments.code <= 255:
+        raise ConvertError(f"--code {arguments.code} is outside 0 to 255")
+    if arguments.clocks < logic_cosim.RESET_CLOCKS:
+        raise ConvertError(f"--clocks {arguments.clocks} is below the logic's reset length of {logic_cosim.RESET_CLOCKS} clocks")
+
+
+def check_setup(schematic):
+    """The tools and the kit, before anything is built or simulated."""
+    tools = TOOLS + (() if schematic else BUILD_TOOLS)
+    missing = [tool for tool in tools if shutil.which(tool) is None]
+    if missing:
+        raise ConvertError(f"{', '.join(missing)} not found on PATH; the README lists the tools that the main job needs")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    if not (kit / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
+        raise ConvertError(f"no sky130A kit at {kit}: set PDK_ROOT to the folder that holds sky130A")
+
+
+def build_extraction():
+    """Draws and extracts every drawn leaf that is missing or older than its script (make extract)."""
+    print("Building the drawn leaves' layouts and extractions (make extract)", flush=True)
+    done = subprocess.run(["make", "--no-print-directory", "-C", str(chain.ROOT), "extract"], stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    if done.returncode != 0:
+        print(done.stdout, end="")
+        raise ConvertError("make extract failed, see its output above")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--field", type=float, help="field in mT for one reading at typical")
-    parser.add_argument("--code", type=int, default=chain.MID_CODE, help="trim code")
-    parser.add_argument("--clocks", type=int, default=CLOCKS, help="clocks in the reading (default 256)")
+    parser.add_argument("--field", type=float, help="field in mT for one reading at typical, inside +-129 mT")
+    parser.add_argument("--code", type=int, default=chain.MID_CODE, help="trim code, 0 to 255 (default 128)")
+    parser.add_argument("--clocks", type=int, default=CLOCKS,
+                        help=f"clocks in the reading, at least {logic_cosim.RESET_CLOCKS} (default {CLOCKS})")
     parser.add_argument("--dir", help="run folder (default: a new temporary one)")
-    parser.add_argument("--schematic", action="store_true", help="simulate the MOP core's schematic, not its extracted layout")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics, not the drawn leaves' extractions")
     arguments = parser.parse_args(argv)
     try:
         if arguments.field is not None:
+            check_arguments(arguments)
+            check_setup(arguments.schematic)
+            if not arguments.schematic:
+                build_extraction()
             folder = Path(arguments.dir or tempfile.mkdtemp(prefix="coomag_"))
             folder.mkdir(parents=True, exist_ok=True)
-            main_job(arguments.field, arguments.code, folder, arguments.clocks, None if arguments.schematic else chain.EXTRACTED_CORE)
+            print(f"Run folder {folder}", flush=True)
+            main_job(arguments.field, arguments.code, folder, arguments.clocks, None if arguments.schematic else chain.EXTRACTED)
         else:
             folder = os.environ.get("SIGNOFF_DIR")
             if not folder:

@@ -45,7 +45,7 @@ let ib_ota = i(vibota)
 let i_mop = i(vsupmop)
 wrdata startup_op.data ib_mop ib_ota i_mop
 
-save v(vdd) v(outp) v(outn) v(vcm) i(vibmop) i(vibota) i(vsupmop)
+save v(vdd) v(outp) v(outn) v(vcm) i(vibmop) i(vibota) i(vsupmop) v(xmod.ota_outp) v(xmod.ota_outn)
 tran 20n 100u 0 50n uic
 let vdd = v(vdd)
 let outp = v(outp)
@@ -54,6 +54,8 @@ let vcm = v(vcm)
 let ib_mop = i(vibmop)
 let ib_ota = i(vibota)
 let i_mop = i(vsupmop)
-wrdata startup.data vdd outp outn vcm ib_mop ib_ota i_mop
+let ota_outp = v(xmod.ota_outp)
+let ota_outn = v(xmod.ota_outn)
+wrdata startup.data vdd outp outn vcm ib_mop ib_ota i_mop ota_outp ota_outn
 .endc
 .end

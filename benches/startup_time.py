@@ -2,8 +2,9 @@
 # =============================================================================
 # startup_time.py  bias and MOP start-up time from a supply ramp
 # =============================================================================
-"""Prints time_us: from the supply at 90% until the MOP output common mode is within 20 mV of
-vcm and the bias and MOP currents are within 10% of their operating-point values, for good.
+"""Prints time_us: from the supply at 90% until the output common modes of the MOP and of the
+integrator's OTA are within 20 mV of vcm and the bias and MOP currents are within 10% of their
+operating-point values, for good.
 Prints no value where that never happens before the end of the run."""
 
 import argparse
@@ -20,7 +21,8 @@ CURRENT_WINDOW = 0.10
 SUPPLY_SHARE = 0.90
 HOLD_S = 10e-6
 LEAST_CURRENT_A = 1e-6
-TRANSIENT = ("vdd", "outp", "outn", "vcm", "ib_mop", "ib_ota", "i_mop")
+TRANSIENT = ("vdd", "outp", "outn", "vcm", "ib_mop", "ib_ota", "i_mop", "ota_outp", "ota_outn")
+OUTPUT_PAIRS = (("outp", "outn"), ("ota_outp", "ota_outn"))
 OPERATING_POINT = ("ib_mop", "ib_ota", "i_mop")
 
 
@@ -56,8 +58,9 @@ def settle_time(time, supply, final_supply, settled):
 
 
 def settled_mask(waves, reference):
-    common = (waves["outp"] + waves["outn"]) / 2 - waves["vcm"]
-    settled = np.abs(common) <= CM_WINDOW_V
+    settled = np.ones(len(waves["vcm"]), dtype=bool)
+    for positive, negative in OUTPUT_PAIRS:
+        settled &= np.abs((waves[positive] + waves[negative]) / 2 - waves["vcm"]) <= CM_WINDOW_V
     for name in OPERATING_POINT:
         settled &= np.abs(waves[name] - reference[name]) <= CURRENT_WINDOW * abs(reference[name])
     return settled

@@ -35,7 +35,7 @@ GM_SUM_MIN = 1e-6
 MEASURED_PERIOD = 2
 
 # Instances of sc_int whose values the model takes, by name pattern
-PASSIVES = {"cin": r"xcinp", "cref": r"xcrefp", "ci": r"xcintp\d+", "cb": r"xcbp", "rf": r"xrfp"}
+PASSIVES = {"cin": r"xcinp", "cref": r"xcrefp", "ci": r"xcintp\d+", "cb": r"xcbp\d*", "rf": r"xrfp\d*"}
 # One end unit of the trim DAC's string, a res_high_po near 160 kOhm, for the noise check
 NOISE_RESISTOR = "xrtest  rt_a  0  0  sky130_fd_pr__res_high_po W=1.5 L=743.7 mult=1 m=1"
 
@@ -296,7 +296,8 @@ def run(folder, core=None):
     parameters and a dict of supporting figures (including the CPU seconds of the runs)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    clock_text, probes = clock_deck(chain.netlist_text(core), core)
+    # The passives are found by their schematic names, which an extraction renumbers
+    clock_text, probes = clock_deck((ROOT / "cells" / "sc_int.spice").read_text(), core)
     decks = {"mop_dc": mop_dc_deck(core), "mop_noise": mop_noise_deck(core), "clock": clock_text}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = {name: chain.start(text, folder, name) for name, text in decks.items()}

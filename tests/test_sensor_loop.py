@@ -46,7 +46,7 @@ def output(text):
 
 
 # The extracted core comes from `make extract`; without it the case fails.
-@pytest.mark.parametrize("core", [None, chain.EXTRACTED_CORE], ids=["schematic", "extracted"])
+@pytest.mark.parametrize("core", [None, chain.EXTRACTED], ids=["schematic", "extracted"])
 def test_sensor_at_80_mt_matches_gate_source(tmp_path, core):
     vectors = sensor.gm_vectors(sensor.main_pair(chain.netlist_text(core)), "xcore")
     probe = "op\nlet vout = v(outp) - v(outn)\nprint vout\n" + "\n".join(f"print {v}" for v in vectors)

@@ -10,13 +10,15 @@ TIME = np.linspace(0, 100e-6, 10001)
 REFERENCE = {"ib_mop": 10e-6, "ib_ota": 10e-6, "i_mop": 280e-6}
 
 
-def waves(cm_settle, bias_settle, supply_ramp=1e-6, vdd=1.62):
+def waves(cm_settle, bias_settle, supply_ramp=1e-6, vdd=1.62, ota_settle=0.0):
     supply = np.clip(TIME / supply_ramp, 0, 1) * vdd
     bias = np.where(TIME >= bias_settle, 1.0, 0.0)
     common = np.where(TIME >= cm_settle, 0.90, 0.0)
+    ota_common = np.where(TIME >= ota_settle, 0.90, 1.5)
     return {
         "vdd": supply, "outp": common + 0.05, "outn": common - 0.05, "vcm": np.full_like(TIME, 0.90),
         "ib_mop": bias * 10e-6, "ib_ota": bias * 10e-6, "i_mop": bias * 280e-6,
+        "ota_outp": ota_common + 0.2, "ota_outn": ota_common - 0.2,
     }
 
 
@@ -47,6 +49,18 @@ def test_slow_bias_sets_the_time_in_either_order(tmp_path):
     late_common = startup_time.measure(tmp_path, 1.62)
     assert late_bias == pytest.approx(39.1e-6, abs=0.02e-6)
     assert late_common == pytest.approx(39.1e-6, abs=0.02e-6)
+
+
+def test_late_ota_common_mode_sets_the_time(tmp_path):
+    write(tmp_path, waves(cm_settle=3e-6, bias_settle=3e-6, ota_settle=30e-6))
+    assert startup_time.measure(tmp_path, 1.62) == pytest.approx(29.1e-6, abs=0.02e-6)
+
+
+def test_ota_common_mode_off_by_more_than_20_mv_is_not_settled(tmp_path):
+    shape = waves(cm_settle=2e-6, bias_settle=2e-6)
+    shape["ota_outn"] = shape["ota_outn"] + 0.05
+    write(tmp_path, shape)
+    assert startup_time.measure(tmp_path, 1.62) is None
 
 
 def test_current_off_by_more_than_ten_percent_is_not_settled(tmp_path):
