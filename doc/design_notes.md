@@ -146,3 +146,17 @@ instead of 7.
 | With the logic in the deck, a 40-clock reading on the schematic took 2.62 CPU s a clock against 1.28 without it. | XSPICE sets the truncation tolerance to 1 whenever a code model is present. | The reading deck sets xtrtol back to ngspice's default of 7. D moved by 1.4e-4 between the two settings. |
 | The operating point found the trim pins at code 0 and int_rst low. | d_cosim holds its outputs at 0 until its first event, 1 ns into the transient. | None needed. The logic's reset values reach the pins at 1 ns, and the trim taps have 67 us to settle before int_rst falls. |
 | The transient record of run O4 stopped on a reading table of 6 columns where it expected 4. | The reading deck gained an int_rst column for the logic's reset, and the record tool still read the older layout. | The record tool reads the six columns, and its test writes them. |
+
+## 10. Headroom at fast, hot and low supply
+
+The margins below are the least VDS above VDSAT over the MOP core's devices, from the operating-point
+bench (benches/mop_headroom.sp) on the schematic with the bias, network and trim DAC at code 128, at
+the three corners and the four crossings.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The least margin was -147 mV at ff, 125 C and 1.62 V (XMC13), -83 mV at ff, 125 C and 1.98 V and -20 mV at typical (XMC6). | The folding sources and their copy (L = 20 um, W = 15 um lvt) needed 0.58 to 0.81 V of VDSAT, which left too little for the cascodes above them. | See the rows below. |
+| Folding sources at L = 12 um and W = 25 um (the same gate area), the source diode scaled with them, the pcas diode at W = 1.5 um and the sinks and CMFB diodes at L = 14 um and W = 5.6 um left 46 mV at ff, 125 C and 1.62 V. | The folding sources' VDSAT fell to 0.53 V, but the CMFB copy XMC6 sat 23 mV closer to triode than the sources, because its cascode XMC13 carries the whole copy current at W = 16 um. | XMC13 at W = 32 um lowers its VSG, so the copy's drain follows magp. The least margin is then 63 mV at ff, 125 C and 1.62 V (XMC13) and 68 to 90 mV at the other corners and crossings. |
+| Sinks at L = 10 um and W = 8 um instead of L = 14 um left 44 mV at ff, 125 C and 1.98 V. | The NMOS cascode XMC7 lost the margin that the sinks gained. | The sinks stay at L = 14 um. |
+| The output common mode moved to +7 mV at typical and +12 mV at ff, 125 C with the new sources. | The CMFB diode's feed changed with the copy's drain voltage. | The main-half pull XMC12 at W = 11.6 um brings the common mode within -2 to +4 mV of vcm at the corners and crossings. |
+| On the extracted core the least margin read -50 mV. | The eight dummies of the matched arrays have every terminal on vss, so VDS is zero. | The headroom script leaves out devices whose VDS and VGS are both zero, and counts them. |
