@@ -22,9 +22,16 @@ Rvcm     vcm_src  vcm      100
 Crefp    refp     0        10n
 Crefn    refn     0        10n
 Cvcm     vcm      0        10n
-Iib      vdd_ota  ib       10u
 Vmp      mp       0        0.90
 Vmn      mn       0        0.90
+
+* --- Bias block --------------------------------------------------------------
+* The OTA's ib comes from the bias block on the main supply, as in the converter,
+* so the loop sees the mirror's output impedance. ib_mop is loaded by a diode
+* equal to the MOP core's ib input.
+Xbias    vdd      0        ib_mop   ib_ota   bias
+Vib      ib_ota   ib       0
+XMmop    ib_mop   ib_mop   0        0        sky130_fd_pr__nfet_01v8 L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
 * --- Integrating phase held by DC levels -------------------------------------
 Vp1      p1       0        0
@@ -68,7 +75,8 @@ op
 let ota_current_ua = -i(vdd_ota) * 1e6
 let out_cm_mv = (v(ap) + v(an)) / 2 * 1000
 let out_dm_mv = (v(ap) - v(an)) * 1000
-print ota_current_ua out_cm_mv out_dm_mv
+let ib_ua = i(vib) * 1e6
+print ota_current_ua out_cm_mv out_dm_mv ib_ua
 
 * differential mode
 ac dec 20 1 1e9

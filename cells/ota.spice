@@ -23,10 +23,12 @@ XM7    outp   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=4   W=48  nf=1 a
 XM8    outn   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=4   W=48  nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 30 uA sink, L=4 for gain at ff
 
 * --- Miller compensation -----------------------------------------------------
-XRZ1   x1     z1     vss    sky130_fd_pr__res_high_po W=1 L=7 mult=1 m=1 $ about 2.5 kOhm, zero into the left half plane
-XRZ2   x2     z2     vss    sky130_fd_pr__res_high_po W=1 L=7 mult=1 m=1 $ about 2.5 kOhm, zero into the left half plane
-XCC1   z1     outp   sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1 $ about 2 pF, CM crossover below the CMFB mirror pole
-XCC2   z2     outn   sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1 $ about 2 pF, CM crossover below the CMFB mirror pole
+XRZ1   x1     z1     vss    sky130_fd_pr__res_high_po W=1.41 L=10.31 mult=1 m=1 $ about 2.65 kOhm at a generator width, zero into the left half plane
+XRZ2   x2     z2     vss    sky130_fd_pr__res_high_po W=1.41 L=10.31 mult=1 m=1 $ about 2.65 kOhm at a generator width, zero into the left half plane
+XCC1A  z1     outp   sky130_fd_pr__cap_mim_m3_1 W=21.88 L=21.88 MF=1 m=1 $ half of 1.94 pF, CM crossover below the CMFB mirror pole
+XCC1B  z1     outp   sky130_fd_pr__cap_mim_m3_1 W=21.88 L=21.88 MF=1 m=1 $ two units, since the generator stops at 30 um
+XCC2A  z2     outn   sky130_fd_pr__cap_mim_m3_1 W=21.88 L=21.88 MF=1 m=1 $ half of 1.94 pF, CM crossover below the CMFB mirror pole
+XCC2B  z2     outn   sky130_fd_pr__cap_mim_m3_1 W=21.88 L=21.88 MF=1 m=1 $ two units, since the generator stops at 30 um
 
 * --- Common-mode feedback ----------------------------------------------------
 * The pairs sense the outputs through sense ports that are tied to the outputs
@@ -40,15 +42,5 @@ XM10   x1     vcm    ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 a
 XM11   cmc    sensen ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, tail headroom at ss cold
 XM12   x2     vcm    ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, tail headroom at ss cold
 XM13   cmc    cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5 uA diode, mirrors into the loads
-
-* --- Wire loads --------------------------------------------------------------
-Cwire_outp   outp   vss  10f $ wire load estimate
-Cwire_outn   outn   vss  10f $ wire load estimate
-Cwire_inp    inp    vss  5f  $ wire load estimate
-Cwire_inn    inn    vss  5f  $ wire load estimate
-Cwire_x1     x1     vss  3f  $ wire load estimate
-Cwire_x2     x2     vss  3f  $ wire load estimate
-Cwire_cmc    cmc    vss  3f  $ wire load estimate
-Cwire_ib     ib     vss  10f $ wire load estimate
 
 .ends ota
