@@ -116,6 +116,32 @@ table below, from the same run.
 | Routing violations | detailed routing | 0 | 0 | OpenROAD, sky130hd |
 | Count against the chain | logic's count against the count decoded from bit, three readings a corner | 0 | 0 | transistors and RTL through d_cosim |
 
+## 5. Typical curves
+
+The transfer of one 65536-sample conversion and its deviation from the best straight line are
+shown below. They come from the behavioural model sized by block runs at tt (run P1, `make
+plots-model`), with no noise. The deviation stays within one code, so the MOP and the modulator add
+no visible bow over +-100 mT.
+
+![Transfer and INL](plots/transfer_inl.png)
+
+The MOP's input-referred noise with its resistor network and the trim DAC attached is shown below,
+from .noise in the same run P1, with the white and 1/f fit that the model uses. The trim DAC's
+taps, about 1.1 MOhm on each aux gate, set the white floor near 100 nV/rtHz, and the flicker of the
+long-L pairs rises to about 1.5 uV/rtHz at 1 Hz. One conversion averages this to 0.227 mT rms at tt.
+
+![Input noise](plots/input_noise.png)
+
+The trim transfer at the modulator input and the size of each code step against the mid-code
+step are shown below for the three corners (run T4, `make trim-sweep`, MOP core extracted).
+
+![Trim transfer](plots/trim_transfer.png)
+
+The MOP core's layout is shown below (layout/mop_core.tcl, `make layout-png`). The main and aux
+pairs are common centroids in two rows inside a guard ring.
+
+![MOP core layout](mop_core_layout.png)
+
 ## 6. Operation
 
 After rst_n is released, and after any change of the trim code that reaches the DAC, the logic
@@ -198,29 +224,3 @@ the die of its routed block from the flow. The areas are given in the table belo
 
 The trim DAC is the largest block, because its 256-tap string and the long end resistors that
 centre its span take about 45,000 um2 of poly. The total leaves out the wiring between the blocks.
-
-## 5. Typical curves
-
-The transfer of one 65536-sample conversion and its deviation from the best straight line are
-shown below. They come from the behavioural model sized by block runs at tt (run P1, `make
-plots-model`), with no noise. The deviation stays within one code, so the MOP and the modulator add
-no visible bow over +-100 mT.
-
-![Transfer and INL](plots/transfer_inl.png)
-
-The MOP's input-referred noise with its resistor network and the trim DAC attached is shown below,
-from .noise in the same run P1, with the white and 1/f fit that the model uses. The trim DAC's
-taps, about 1.1 MOhm on each aux gate, set the white floor near 100 nV/rtHz, and the flicker of the
-long-L pairs rises to about 1.5 uV/rtHz at 1 Hz. One conversion averages this to 0.227 mT rms at tt.
-
-![Input noise](plots/input_noise.png)
-
-The trim transfer at the modulator input and the size of each code step against the mid-code
-step are shown below for the three corners (run T4, `make trim-sweep`, MOP core extracted).
-
-![Trim transfer](plots/trim_transfer.png)
-
-The MOP core's layout is shown below (layout/mop_core.tcl, `make layout-png`). The main and aux
-pairs are common centroids in two rows inside a guard ring.
-
-![MOP core layout](mop_core_layout.png)
