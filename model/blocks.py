@@ -36,7 +36,7 @@ MEASURED_PERIOD = 2
 
 # Instances of sc_int whose values the model takes, by name pattern
 PASSIVES = {"cin": r"xcinp", "cref": r"xcrefp", "ci": r"xcintp\d+", "cb": r"xcbp\d*", "rf": r"xrfp\d*"}
-# One end unit of the trim DAC's string, a res_high_po near 160 kOhm, for the noise check
+# A res_high_po near 160 kOhm, for the noise check
 NOISE_RESISTOR = "xrtest  rt_a  0  0  sky130_fd_pr__res_high_po W=1.5 L=743.7 mult=1 m=1"
 
 SUPPLIES = """
