@@ -9,8 +9,6 @@ CORNER  ?= tt_27C_1v80
 BENCH   ?= mop_loop
 FIELD   ?= 50
 RUN     ?= latest
-# Area of the drawn MOP core (mop_core.area_um2 of the last sign-off run)
-DRAWN_UM2 ?= 49709
 
 .PHONY: test unit signoff bench convert tables records clean run-name crossings mismatch trim-sweep offset-transient \
 	mismatch-corners crossings-record mismatch-record trim-sweep-record offset-transient-record
@@ -136,7 +134,7 @@ plots-trim: run-name matplotlib
 	$(PYTHON) tools/plots.py trim build/trim-sweep --run $(RUN)
 
 area:
-	$(PYTHON) tools/area.py $(DRAWN_UM2)
+	$(PYTHON) tools/area.py $(DRAWN)
 
 # --- Layout ----------------------------------------------------------------------
 # Every leaf with a script in layout/ is drawn and extracted. A failed drawing keeps the last

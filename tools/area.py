@@ -2,14 +2,16 @@
 # =============================================================================
 # area.py  area estimate of the undrawn blocks
 # =============================================================================
-"""Device area of each leaf schematic, scaled to layout by the drawn MOP core.
+"""Area of each leaf: measured where the leaf is drawn, else estimated from its schematic.
 
-Passive arrays (poly resistors and MIM capacitors) are taken at PASSIVE_FACTOR times their outline.
-The drawn core's area less its passives, over its transistors' area, scales the transistors and
-cells of every other leaf, so each figure but the core's is an estimate.
+A drawn leaf's area is LEAF.area_um2 of its last sign-off run (build/signoff/LEAF/report.json).
+Passive arrays (poly resistors and MIM capacitors) of an undrawn leaf are taken at PASSIVE_FACTOR
+times their outline, and its transistors and cells are scaled by the drawn MOP core's area less its
+passives over its transistors' area.
 """
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -82,33 +84,48 @@ def leaf_area(text, cell_sizes):
     return active, passive
 
 
-def estimate(drawn_um2, cell_sizes, cells_dir=ROOT / "cells"):
-    """Device area and layout estimate of every leaf; the core's layout figure is the drawn one."""
-    areas = {leaf: leaf_area((Path(cells_dir) / f"{leaf}.spice").read_text(), cell_sizes) for leaf in LEAVES}
+def estimate(drawn, cell_sizes, cells_dir=ROOT / "cells"):
+    """Device area and layout area of every leaf. drawn maps each drawn leaf, the MOP core among
+    them, to its measured area; the other leaves' layout figures are estimates."""
+    if DRAWN not in drawn:
+        raise AreaError(f"the estimate scales by the drawn {DRAWN}, whose area is not given")
+    areas = {leaf: leaf_area((Path(cells_dir) / f"{leaf}.spice").read_text(), cell_sizes)
+             for leaf in LEAVES if leaf == DRAWN or leaf not in drawn}
     core_active, core_passive = areas[DRAWN]
-    factor = (drawn_um2 - PASSIVE_FACTOR * core_passive) / core_active
+    factor = (drawn[DRAWN] - PASSIVE_FACTOR * core_passive) / core_active
     if factor <= 1.0:
-        raise AreaError(f"the drawn core ({drawn_um2:.0f} um2) is not larger than its devices")
-    devices = {leaf: sum(areas[leaf]) for leaf in LEAVES}
-    layout = {leaf: drawn_um2 if leaf == DRAWN else areas[leaf][0] * factor + areas[leaf][1] * PASSIVE_FACTOR
+        raise AreaError(f"the drawn core ({drawn[DRAWN]:.0f} um2) is not larger than its devices")
+    devices = {leaf: sum(areas[leaf]) for leaf in areas}
+    layout = {leaf: drawn[leaf] if leaf in drawn else areas[leaf][0] * factor + areas[leaf][1] * PASSIVE_FACTOR
               for leaf in LEAVES}
     return devices, layout, factor
 
 
+def measured(leaf, signoff_dir=ROOT / "build" / "signoff"):
+    """LEAF.area_um2 of the leaf's last sign-off run."""
+    path = Path(signoff_dir) / leaf / "report.json"
+    try:
+        figures = json.loads(path.read_text())["figures"]
+        return float(figures[f"{leaf}.area_um2"])
+    except (OSError, ValueError, KeyError) as error:
+        raise AreaError(f"no {leaf}.area_um2 in {path}: run signoff run signoff/{leaf}.toml ({error})") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("drawn_um2", type=float, help="area of the drawn MOP core (mop_core.area_um2)")
+    parser.add_argument("drawn", nargs="+", help="the drawn leaves, whose sign-off runs give their areas")
     arguments = parser.parse_args(argv)
     lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
     try:
-        devices, layout, factor = estimate(arguments.drawn_um2, lef_sizes(lef.read_text()))
+        drawn = {leaf: measured(leaf) for leaf in arguments.drawn}
+        devices, layout, factor = estimate(drawn, lef_sizes(lef.read_text()))
     except (AreaError, OSError) as error:
         print(f"area: {error}")
         return 1
-    print(f"{'Block':<12s} {'devices (um2)':>14s} {'layout (um2)':>13s}")
+    print(f"{'Block':<12s} {'layout (um2)':>13s}")
     for leaf in LEAVES:
-        print(f"{leaf:<12s} {devices[leaf]:14.0f} {layout[leaf]:13.0f}{'  drawn' if leaf == DRAWN else '  estimate'}")
-    print(f"{'total':<12s} {sum(devices.values()):14.0f} {sum(layout.values()):13.0f}")
+        print(f"{leaf:<12s} {layout[leaf]:13.0f}{'  drawn' if leaf in drawn else '  estimate'}")
+    print(f"{'total':<12s} {sum(layout.values()):13.0f}")
     print(f"transistor layout factor from the drawn core: {factor:.2f}, passives: {PASSIVE_FACTOR:.1f}")
     return 0
 
