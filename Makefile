@@ -146,7 +146,8 @@ DRAWN      := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+# A script may read its sizes from the schematic, so both are prerequisites
+build/layout/%.gds: layout/%.tcl cells/%.spice
 	tools/draw_layout.sh $*
 
 # Extracted leaves for the main job and the sensor test

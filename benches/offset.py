@@ -25,18 +25,20 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.62, 1.8, 1.98)
 CREF_OVER_CIN = 1.0
 FIELD_MT = 80.0
-# The trim taps sit behind about 1.1 MOhm, and at the default reltol of 1e-3 an operating point may
-# stop up to 0.9 mV short on those nodes, which moved the aux gates by two codes in some samples.
+# The trim DAC's fine taps sit behind up to 600 kOhm and its idle selector branches float, so at
+# the default reltol of 1e-3 an operating point may stop hundreds of uV short on the aux gates.
+# At 1e-5 the error is about 9 uV, a seventh of a code.
 # The session solves with KLU, as the convert bench does.
 RELTOL = 1e-5
 # With the clock low at DC, phase 2 holds and the comparator's SR latch may rest at its undecided
 # operating point near 0.8 V, where both reference selectors conduct. Up to 174 uA then ran from
 # refp to refn through the 100 ohm board resistors, and the trim DAC's span, fed from the same
 # pins, shrank by up to 22%. The session holds the clock high (phase 1, selectors open) and
-# refuses an operating point that draws reference current.
+# refuses an operating point that draws more reference current than the trim string's own,
+# about 1 uA (1.25 uA with the resistors at their low corner).
 REF_SOURCES = (("vrefp", "refp_in", "refp"), ("vrefn", "refn_in", "refn"))
 REF_OHMS = 100.0
-REF_AMPS_MAX = 1e-6
+REF_AMPS_MAX = 2e-6
 
 
 class Bench:

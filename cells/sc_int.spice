@@ -6,10 +6,16 @@
 + bit bitb rst ota_inp ota_inn ota_outp ota_outn
 
 * --- Output filter -----------------------------------------------------------
-XRFP   mp    fp    vss   sky130_fd_pr__res_high_po   W=1   L=29  mult=1 m=1 $ about 10 kOhm, tau near 50 ns with Cb
-XRFN   mn    fn    vss   sky130_fd_pr__res_high_po   W=1   L=29  mult=1 m=1 $ about 10 kOhm, tau near 50 ns with Cb
-XCBP   fp    vss   sky130_fd_pr__cap_mim_m3_1 W=50  L=50  MF=1 m=1 $ about 5 pF, kick of Cin under 10%
-XCBN   fn    vss   sky130_fd_pr__cap_mim_m3_1 W=50  L=50  MF=1 m=1 $ about 5 pF, kick of Cin under 10%
+XRFP   mp    fp    vss   sky130_fd_pr__res_high_po   W=1.41  L=41.345  mult=1 m=1 $ about 10 kOhm at a generator width, tau near 50 ns with Cb
+XRFN   mn    fn    vss   sky130_fd_pr__res_high_po   W=1.41  L=41.345  mult=1 m=1 $ about 10 kOhm at a generator width, tau near 50 ns with Cb
+XCBP0  fp    vss   sky130_fd_pr__cap_mim_m3_1 W=24.93 L=24.93 MF=1 m=1 $ unit 1 of four, Cb about 5 pF keeps the kick of Cin under 10%
+XCBP1  fp    vss   sky130_fd_pr__cap_mim_m3_1 W=24.93 L=24.93 MF=1 m=1 $ unit 2 of four, Cb about 5 pF
+XCBP2  fp    vss   sky130_fd_pr__cap_mim_m3_1 W=24.93 L=24.93 MF=1 m=1 $ unit 3 of four, Cb about 5 pF
+XCBP3  fp    vss   sky130_fd_pr__cap_mim_m3_1 W=24.93 L=24.93 MF=1 m=1 $ unit 4 of four, Cb about 5 pF
+XCBN0  fn    vss   sky130_fd_pr__cap_mim_m3_1 W=24.93 L=24.93 MF=1 m=1 $ unit 1 of four, Cb about 5 pF keeps the kick of Cin under 10%
+XCBN1  fn    vss   sky130_fd_pr__cap_mim_m3_1 W=24.93 L=24.93 MF=1 m=1 $ unit 2 of four, Cb about 5 pF
+XCBN2  fn    vss   sky130_fd_pr__cap_mim_m3_1 W=24.93 L=24.93 MF=1 m=1 $ unit 3 of four, Cb about 5 pF
+XCBN3  fn    vss   sky130_fd_pr__cap_mim_m3_1 W=24.93 L=24.93 MF=1 m=1 $ unit 4 of four, Cb about 5 pF
 
 * --- Sampling and reference capacitors ---------------------------------------
 * Cin and Cref of one side share the plate that meets the OTA input, so the
@@ -77,24 +83,5 @@ XNRSP      ota_inn  rst    ota_outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 n
 XPRSP      ota_inn  rstb   ota_outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, clears Ci within a phase
 XNRSN      ota_inp  rst    ota_outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, clears Ci within a phase
 XPRSN      ota_inp  rstb   ota_outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, clears Ci within a phase
-
-* --- Wire loads --------------------------------------------------------------
-Cwire_fp        fp        vss  10f  $ wire load estimate
-Cwire_fn        fn        vss  10f  $ wire load estimate
-Cwire_sump      sump      vss  5f   $ wire load estimate
-Cwire_sumn      sumn      vss  5f   $ wire load estimate
-Cwire_inp_l     samp_p     vss  5f   $ wire load estimate
-Cwire_inn_l     samp_n     vss  5f   $ wire load estimate
-Cwire_refp_l    refs_p    vss  5f   $ wire load estimate
-Cwire_refn_l    refs_n    vss  5f   $ wire load estimate
-Cwire_ota_inp   ota_inp   vss  5f   $ wire load estimate
-Cwire_ota_inn   ota_inn   vss  5f   $ wire load estimate
-Cwire_ota_outp  ota_outp  vss  10f  $ wire load estimate
-Cwire_ota_outn  ota_outn  vss  10f  $ wire load estimate
-Cwire_hi        ref_hi        vss  5f   $ wire load estimate
-Cwire_hib       ref_hib       vss  5f   $ wire load estimate
-Cwire_lo        ref_lo        vss  5f   $ wire load estimate
-Cwire_lob       ref_lob       vss  5f   $ wire load estimate
-Cwire_rstb      rstb      vss  5f   $ wire load estimate
 
 .ends sc_int

@@ -2,6 +2,7 @@
 # test_model_blocks.py  reading the block runs, without ngspice
 # =============================================================================
 import math
+import re
 
 import numpy as np
 import pytest
@@ -112,14 +113,14 @@ def test_crossings_in_both_directions():
 
 def test_passives_found_in_the_schematic():
     found = blocks.passive_instances(chain.netlist_text())
-    assert [len(found[role]) for role in ("cin", "cref", "ci", "cb", "rf")] == [1, 1, 4, 1, 1]
+    assert [len(found[role]) for role in ("cin", "cref", "ci", "cb", "rf")] == [1, 1, 4, 4, 1]
     copy = blocks.probe_copy(found["rf"][0], "rf0")
     assert copy.split("\n")[0].split()[:5] == ["xrf0", "t_rf0", "0", "0", "sky130_fd_pr__res_high_po"]
     assert copy.split("\n")[1] == "vrf0 t_rf0 0 dc 1 ac 1"
 
 
 def test_missing_passive_fails():
-    text = chain.netlist_text().replace("XCBP ", "XCBX ")
+    text = re.sub(r"XCBP\d", "XCBX", chain.netlist_text())
     with pytest.raises(ModelError):
         blocks.passive_instances(text)
     with pytest.raises(ModelError):
