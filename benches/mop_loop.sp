@@ -39,13 +39,11 @@ vmbn     xn       yn       0
 vinjn    bn       yn       dc 0 ac 0
 iinjn    0        xn       dc 0 ac 0
 
-* --- Output loads -------------------------------------------------------------
-xrfp     bp       cbp      0 sky130_fd_pr__res_high_po W=1 L=30.2 mult=1 m=1
-xcbp     cbp      0        sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xcsp     cbp      0        sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
-xrfn     bn       cbn      0 sky130_fd_pr__res_high_po W=1 L=30.2 mult=1 m=1
-xcbn     cbn      0        sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xcsn     cbn      0        sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
+* --- Output loads ---------------------------------------------------------------
+* The integrator itself loads the outputs, held in its sampling phase: Rf into Cb
+* and Cin, as in phase 1 of every clock. Its OTA nodes rest at vcm.
+vhigh    high     0        {vdd}
+xload    vdd 0 bp bn refp refn vcm high 0 high 0 0 high 0 high 0 high 0 vcm vcm vcm vcm sc_int
 
 .control
 save v(ap) v(an) v(bp) v(bn) i(vmap) i(vman) i(vmbp) i(vmbn)
