@@ -89,5 +89,5 @@ below gives each failing case, its severity, the fix and the test or run that co
      - Serious
      - Any change of trim_out, from trim_in or tm_shift, restarts the conversion, resets the
        integrator and clears code_valid.
-     - Not built yet. The rule stands in the logic's description and on the pending list, with a
-       cocotb case that changes trim_in mid-conversion.
+     - The cocotb bench's trim_in and tm_shift changes mid-conversion (tests/logic/conversion.py,
+       row logic_bench).

@@ -160,3 +160,18 @@ the three corners and the four crossings.
 | Sinks at L = 10 um and W = 8 um instead of L = 14 um left 44 mV at ff, 125 C and 1.98 V. | The NMOS cascode XMC7 lost the margin that the sinks gained. | The sinks stay at L = 14 um. |
 | The output common mode moved to +7 mV at typical and +12 mV at ff, 125 C with the new sources. | The CMFB diode's feed changed with the copy's drain voltage. | The main-half pull XMC12 at W = 11.6 um brings the common mode within -2 to +4 mV of vcm at the corners and crossings. |
 | On the extracted core the least margin read -50 mV. | The eight dummies of the matched arrays have every terminal on vss, so VDS is zero. | The headroom script leaves out devices whose VDS and VGS are both zero, and counts them. |
+
+## 11. Trim DAC, feedback network, integrator and OTA drawn
+
+Each leaf was drawn with its own Magic script and signed off on its own configuration. The figures
+below come from development runs of `signoff run signoff/LEAF.toml` and of single benches of the
+converter's configuration at the corner named.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The trim DAC's DC sweep gave steps wrong by up to hundreds of uV at reltol 1e-3, and by about 0.5 uV at 1e-6. | The idle branches of the fine selector float behind off switches, so the operating point stops short on them. | The leaf's sweep deck sets reltol = 1e-8 and vntol = 1e-12. The chain's DC benches keep 1e-5, which leaves about 9 uV, a seventh of a code. |
+| An lvt nfet beside each span switch, as a transmission gate, added almost nothing at ss, -40 C and 1.62 V. | With its source near 0.9 V it conducts about 0.43 MOhm um against 16 kOhm um for the lvt pfet. | The span and group switches are lvt pfets alone (W = 36 and 72 um), 0.68 kOhm in the span path at that corner against the 1 kOhm allowed. |
+| With the fine selector's well at vdd, its junction leakage at ff and 125 C moved a tap by about 3.7% of a step. | About 1.3 pA a junction into 150 kOhm taps. | The coarse switches sit in a well tied to the top of the coarse string and the fine selector in one tied to the fine string's low end. The leakage falls to 0.08% of a step. |
+| The DC benches refused every operating point at ff, 125 C and 1.98 V with "1.0 uA flows into refp" (trim sweep T5, first try). | The refusal guarded against the comparator latch loading the references (section 7) with a bound of 1 uA, and the two-stage string itself draws about 1 uA. | The bound is 2 uA: the string's own current, 1.25 uA at the low resistor corner, passes, and the latch fault's 174 uA does not. |
+| The integrator's charge ratio Cref/Cin read 0.998 on the first extraction. | A bottom-plate strip ran beside the neighbouring unit's top plate on one side of the row only. | Every other MIM unit is mirrored, so each unit sees the same neighbours. The ratio reads 0.9993 to 1.0004 over the corners. |
+| Splitting Cb into four units broke the model's lookup of the integrator's passives, and an extracted integrator hides their names. | The model matched one instance name and read the netlist that it simulates. | The model reads the passives from the integrator's schematic and sums the units of each role. |
