@@ -56,7 +56,7 @@ run-name:
 	@test "$(origin RUN)" = "command line" || test "$(origin RUN)" = "environment" \
 		|| { echo "give the run a name: make $(MAKECMDGOALS) RUN=name"; exit 1; }
 
-crossings: run-name layout
+crossings: run-name extract
 	rm -rf build/crossings && mkdir -p build/crossings
 	$(COMMIT) > build/crossings/commit
 	$(TIMED) build/crossings/sim.time $(SIGNOFF) sim crossings/crossings.toml mop_loop ota_loop startup offset mop_headroom \
@@ -68,7 +68,7 @@ crossings: run-name layout
 crossings-record: run-name
 	$(PYTHON) tools/crossings_record.py build/crossings crossings/crossings.toml doc/records/crossings.md --run $(RUN)
 
-trim-sweep: run-name layout
+trim-sweep: run-name extract
 	rm -rf build/trim-sweep && mkdir -p build/trim-sweep
 	$(COMMIT) > build/trim-sweep/commit
 	$(TIMED) build/trim-sweep/sim.time $(SIGNOFF) sim sweeps/sweeps.toml trim_sweep \
@@ -86,7 +86,7 @@ mismatch: run-name
 
 # Runs the corners named, each into its own folder, so that the corners of one run can be
 # split between calls with the cores at hand
-mismatch-corners: layout
+mismatch-corners: extract
 	mkdir -p $(MISMATCH_DIR)
 	for corner in $(SWEEP_CORNERS); do \
 		rm -rf $(MISMATCH_DIR)/$$corner; \
@@ -125,7 +125,7 @@ matplotlib:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@$(PYTHON) -c "import matplotlib" || { echo "matplotlib could not be installed"; exit 1; }
 
-plots-model: run-name matplotlib layout
+plots-model: run-name matplotlib extract
 	rm -rf build/plots/$(RUN)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt_27C_1v80 --out build/plots/$(RUN)
 	$(PYTHON) tools/plots.py model build/plots/$(RUN)/spec/model/tt_27C_1v80 --run $(RUN)
@@ -150,11 +150,17 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl cells/%.spice
 	tools/draw_layout.sh $*
 
-# Extracted leaves for the main job and the sensor test
-extract: $(DRAWN:%=build/extracted/%.spice)
+# Extracted leaves for the converter's benches, the main job and the sensor test. The leaves whose
+# drawn switches are split into many fingers are simulated from a copy with the fingers merged.
+MERGED := trim_dac ota
+
+extract: $(DRAWN:%=build/extracted/%.spice) $(MERGED:%=build/merged/%.spice)
 
 build/extracted/%.spice: build/layout/%.gds signoff/%.toml
 	$(SIGNOFF) extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice tools/merge_extracted.py
+	$(PYTHON) tools/merge_extracted.py $*
 
 layout-png: layout
 	for leaf in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$leaf.gds doc/$${leaf}_layout.png || exit 1; done

@@ -40,19 +40,27 @@ CONFIG = ROOT / "signoff" / "mdc.toml"
 
 
 def drawn_leaves():
-    """The leaves that the sign-off configuration simulates from their layout."""
+    """The leaves that the sign-off configuration simulates from their layout, each with the
+    netlist that it names (extracted) or None for Magic's own extraction."""
     try:
         setup = tomllib.loads(CONFIG.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ChainError(f"cannot read {CONFIG}: {error}") from None
-    return [cell["name"] for cell in setup.get("cell", []) if "layout" in cell]
+    return {cell["name"]: cell.get("extracted") for cell in setup.get("cell", []) if "layout" in cell}
 
 
 def leaf_files(extracted=None):
     """The leaves' netlists outside signoff: the schematics, with every drawn leaf taken from the
-    folder `extracted` if given."""
-    drawn = drawn_leaves() if extracted is not None else []
-    files = [Path(extracted) / f"{leaf}.spice" if leaf in drawn else ROOT / "cells" / f"{leaf}.spice" for leaf in LEAVES]
+    folder `extracted` if given, or from the netlist that the configuration names for it."""
+    drawn = drawn_leaves() if extracted is not None else {}
+    files = []
+    for leaf in LEAVES:
+        if leaf not in drawn:
+            files.append(ROOT / "cells" / f"{leaf}.spice")
+        elif drawn[leaf]:
+            files.append(ROOT / drawn[leaf])
+        else:
+            files.append(Path(extracted) / f"{leaf}.spice")
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise ChainError(f"{', '.join(missing)} missing; make extract builds the extracted leaves")
