@@ -175,3 +175,5 @@ converter's configuration at the corner named.
 | The DC benches refused every operating point at ff, 125 C and 1.98 V with "1.0 uA flows into refp" (trim sweep T5, first try). | The refusal guarded against the comparator latch loading the references (section 7) with a bound of 1 uA, and the two-stage string itself draws about 1 uA. | The bound is 2 uA: the string's own current, 1.25 uA at the low resistor corner, passes, and the latch fault's 174 uA does not. |
 | The integrator's charge ratio Cref/Cin read 0.998 on the first extraction. | A bottom-plate strip ran beside the neighbouring unit's top plate on one side of the row only. | Every other MIM unit is mirrored, so each unit sees the same neighbours. The ratio reads 0.9993 to 1.0004 over the corners. |
 | Splitting Cb into four units broke the model's lookup of the integrator's passives, and an extracted integrator hides their names. | The model matched one instance name and read the netlist that it simulates. | The model reads the passives from the integrator's schematic and sums the units of each role. |
+| With the DAC, the OTA and the MOP core extracted, a 64-clock reading took 1.71 CPU s a clock against 0.68 with every leaf from its schematic (run C7, three readings at once beside a trim sweep). | The kit's generator draws the DAC's wide span switches as fingers of W = 6 um, and the extraction lists every finger as its own BSIM4 device: 340 lvt fingers where the schematic has 124 MOSFETs, each evaluated at every time step. The time steps were the same in every variant (20,547 load calls), and the 1,999 wiring capacitors added only 0.3 to 0.45 s a clock. | The converter's configuration simulates the DAC and the OTA from a copy of Magic's extraction with parallel fingers merged into one device each (tools/merge_extracted.py), every capacitor kept. A 132-clock reading then took 1.25 CPU s a clock against 1.91 unmerged, with D equal within 3e-6. A merged W = 36 um device falls in another model bin than its W = 6 um fingers, and carries +1.6% to -2.4% of their current in a one-device test, the same form that the schematic has. |
+| The resolution at tt moved from 0.227 to 0.269 mT once the two-stage DAC was in. | Not split by device yet. The fine string's 150 kOhm units and the pfet switches replace the old 1.1 MOhm taps in front of the aux gates. | None needed: the limit is 1 mT and the stretch 0.5 mT. The noise split by device group comes with the conversion-length work. |
