@@ -91,3 +91,88 @@ below gives each failing case, its severity, the fix and the test or run that co
        integrator and clears code_valid.
      - The cocotb bench's trim_in and tm_shift changes mid-conversion (tests/logic/conversion.py,
        row logic_bench).
+
+2. Findings on the work beyond the specification
+================================================
+
+The plan for drawing every leaf, the two-stage trim DAC, the conversion-length modes and the
+power-down was reviewed in the same way before that work began. The table below gives each
+failing case, its severity, the fix and the test or run that covers it. B4, B7 and B8 belong to
+the conversion-length and power-down work, which has not been built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ff, 125 C and 1.62 V the folding sources, their cascodes and the CMFB copy leave
+       saturation, and a reading on the extracted core gives 1.2211 mV/mT against 1.2521 at
+       typical, 2.5% low.
+     - Serious
+     - Folding sources at L = 12 um and W = 25 um (VDSAT 0.53 V there), a pcas diode and a
+       wider copy cascode that track them, and shorter sinks. Every core device keeps at least
+       61.9 mV above VDSAT.
+     - Row mop_headroom (at least 50 mV) at every corner and crossing, and the crossing reading of
+       run X5: 1.2487 mV/mT against 1.2530 at typical, 0.34% low (goal within 1%). Mismatch
+       repeated as run M6.
+   * - B2
+     - The OTA loop bench feeds the OTA from an ideal 10 uA source, while the bias block gives
+       8.4 uA at ss and 12.0 uA at ff.
+     - Moderate
+     - The bench takes ib_ota from the bias block.
+     - ota_pm_differential and ota_pm_common_mode, in the converter's configuration and in the
+       OTA's own on its extraction.
+   * - B3
+     - The start-up bench never looks at the OTA outputs, so a dead OTA would pass.
+     - Moderate
+     - The end condition adds the OTA output common mode within 20 mV of vcm.
+     - bias_startup, and its unit tests (tests/test_startup_time.py).
+   * - B4
+     - The datasheet's explanation of the noise floor is unproven.
+     - Moderate
+     - A .noise split by device group, with the conversion-length work.
+     - Not built yet.
+   * - B5
+     - A two-stage DAC at the old string current needs fine units near 5.3 MOhm, where leakage
+       moves a tap by a quarter of a step.
+     - Serious
+     - About 1 uA of string current, coarse segments of 1 kOhm, fine units of 150 kOhm, span
+       path of 0.68 kOhm at ss and -40 C, selector wells tied to the string.
+     - Rows trim_dac_step and trim_dac_span of the drawn DAC at every corner, and `make
+       trim-sweep` on the whole chain.
+   * - B6
+     - A span-only DAC row cannot see a doubled boundary step.
+     - Serious
+     - The DAC's row is the worst step against the mid-code step over all 256 codes, with the
+       span as a second row.
+     - Row trim_dac_step, and its planted fault (one fine unit 8 um short), which it catches at
+       every corner.
+   * - B7
+     - A power-down current measured with the clock stopped misses about 1.4 uA.
+     - Serious
+     - Clock gated, pull-up path opened and rows measured with the clock running.
+     - Not built yet.
+   * - B8
+     - A wake-up row on the output common mode alone is met at once.
+     - Moderate
+     - The full start-up end condition, timed to the last exit from its windows.
+     - Not built yet.
+   * - B9
+     - The feedback ratio is exact by count on a capacitance-only extraction, the clock
+       generator's gap is too tight as a row, and the locked start-up row needs the MOP.
+     - Moderate
+     - The feedback network is extracted with its wiring resistance. The clock generator and
+       the bias leaf get their own rows when they are drawn.
+     - Row mop_fb_ratio on the network extracted with parasitics = "rc" (100.962 to 100.968 at
+       the three corners); the clock generator's and bias leaf's rows are not built yet.
+   * - B10
+     - The CPU budget counted instances, while the time goes to MOSFETs, 458 of the chain's 695
+       in the old DAC.
+     - Moderate
+     - The DAC's selector is budgeted in MOSFETs (124), and CPU time is recorded by reading.
+     - The CPU figures of the README's CPU section and the time of the CI run.

@@ -150,6 +150,9 @@ def run_folder(tmp_path, core_file):
     (tmp_path / "netlists").mkdir()
     if core_file:
         (tmp_path / "netlists" / core_file).write_text("* netlist\n")
+        for leaf in records.LEAVES:
+            if leaf != "mop_core":
+                (tmp_path / "netlists" / f"{leaf}.schematic.spice").write_text("* netlist\n")
     values = tmp_path / "spec" / "values.csv"
     values.write_text("row,where,value,unit,netlist\nmop_pm_differential,tt_27C_1v80,89.7,deg,schematic\n")
     (tmp_path / "records").mkdir()
@@ -162,6 +165,15 @@ def test_results_name_the_extracted_core(tmp_path):
     assert tables.main([str(values), str(output), "--run", "E1", "--records", str(tmp_path / "records")]) == 0
     line = next(line for line in output.read_text().split("\n") if line.startswith("| mop_pm_differential"))
     assert line.endswith("| schematic, MOP core extracted |")
+
+
+def test_netlist_names_every_extracted_leaf(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    for leaf in records.LEAVES:
+        name = f"{leaf}.spice" if leaf in ("mop_core", "ota") else f"{leaf}.schematic.spice"
+        (folder / name).write_text("* netlist\n")
+    assert records.netlist_words({"schematic"}, tmp_path) == "schematic, mop_core, ota extracted"
 
 
 def test_results_without_a_core_netlist_fail(tmp_path):

@@ -67,7 +67,7 @@ def save(fig, name):
 # -----------------------------------------------------------------------------
 def trim(folder, run):
     fig, (transfer, steps) = plt.subplots(1, 2, figsize=(SIZE_IN[0] * 1.6, SIZE_IN[1]), dpi=DPI)
-    fig.suptitle(f"Trim transfer at the modulator input (run {run}, MOP core extracted)", fontsize=9)
+    fig.suptitle(f"Trim transfer at the modulator input (run {run}, drawn leaves extracted)", fontsize=9)
     for corner in CORNERS:
         table = read_columns(Path(folder) / "sim/spec/trim_sweep" / corner / "trim_sweep.csv",
                              ("code", "offset_uv", "step_ratio"))

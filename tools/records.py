@@ -137,22 +137,27 @@ def values(path):
     return found, netlists
 
 
+LEAVES = ("bias", "mop_core", "mop_fb", "trim_dac", "ota", "sc_int", "comparator", "clkgen")
+
+
 def netlist_words(netlists, out):
-    """The netlists of values.csv, and whether the MOP core came from its layout.
+    """The netlists of values.csv, and which leaves came from their layout.
 
     signoff names the netlist of a models configuration "schematic" when most cells are
-    schematics, so the MOP core's own file in the run's netlists folder is read too:
-    mop_core.spice is the extracted core, mop_core.schematic.spice the schematic."""
+    schematics, so each leaf's own file in the run's netlists folder is read too: LEAF.spice is
+    an extraction, LEAF.schematic.spice the schematic."""
     if not netlists:
         raise RecordError("signoff named no netlist")
     folder = Path(out) / "netlists"
-    if (folder / "mop_core.spice").is_file():
-        core = ", MOP core extracted"
-    elif (folder / "mop_core.schematic.spice").is_file():
-        core = ""
-    else:
-        raise RecordError(f"{folder} holds no MOP core netlist")
-    return " and ".join(sorted(netlists)) + core
+    extracted = [leaf for leaf in LEAVES if (folder / f"{leaf}.spice").is_file()]
+    missing = [leaf for leaf in LEAVES if leaf not in extracted and not (folder / f"{leaf}.schematic.spice").is_file()]
+    if missing:
+        raise RecordError(f"{folder} holds no netlist of {', '.join(missing)}")
+    if not extracted:
+        return " and ".join(sorted(netlists))
+    if extracted == ["mop_core"]:
+        return " and ".join(sorted(netlists)) + ", MOP core extracted"
+    return " and ".join(sorted(netlists)) + f", {', '.join(extracted)} extracted"
 
 
 # -----------------------------------------------------------------------------

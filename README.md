@@ -106,20 +106,27 @@ it, with the runs before and after the fix.
 
 ## 5. Commands
 
-On a fresh machine with the kit under $PDK_ROOT and ngspice installed, one reading of the converter
-at the typical corner, for a field given in mT, is made by
+On a fresh machine with the kit under $PDK_ROOT, one reading of the converter at the typical
+corner, for a field given in mT, is made by
 
 ```
 python3 benches/convert.py --field 50
 ```
 
-It simulates the whole chain at transistor level with the MOP core extracted from its layout
-(`--schematic` takes the core's schematic) and mdc_logic in the loop through d_cosim, and prints
-what it measured: the ones in 256 clocks from a reset integrator, the logic's count, the reading D
-and the field that D reads with the typical gain. It then sizes the behavioural model by block
-runs at the same corner and prints the code of one 65536-sample conversion at the same field,
-with seeded noise estimated from .noise, and the field that code reads. The tests of
-the project's measurement code run with
+It needs ngspice, Icarus Verilog (iverilog and vvp), make, Magic and the sign-off command
+`signoff`, and the sky130A kit. Before any simulation it checks its arguments (a field strictly
+inside the full scale of +-129 mT, a trim code from 0 to 255 with `--code`, at least 64 clocks with
+`--clocks`), the tools and the kit, and stops with a message and a non-zero exit where one is
+wrong. It then draws and extracts every drawn leaf that is missing or older than its script or
+schematic (`make extract`), prints its run folder, and simulates the whole chain at transistor
+level with the drawn leaves extracted from their layouts (`--schematic` takes every leaf's
+schematic) and mdc_logic in the loop through d_cosim. It prints what it measured: the ones in
+256 clocks from a reset integrator, the logic's count, the reading D and the field that D reads
+with the typical gain. It then sizes the behavioural model by block runs at the same corner and
+prints the code of one 65536-sample conversion at the same field, with seeded noise estimated
+from .noise, and the field that code reads. One reading takes about 324 clocks of simulation,
+about 7.6 minutes in all and 1.25 CPU s a clock on one core (run C8, section 6). The tests of the
+project's measurement code run with
 
 ```
 make test
@@ -136,17 +143,17 @@ and writes its record, and its -record target writes the record again from the s
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the MOP core with Magic into build/layout/mop_core.gds |
-| `make extract` | extracts the drawn core into build/extracted/mop_core.spice, for the main job and the tests |
-| `make layout-png` | renders doc/mop_core_layout.png from the GDS with KLayout |
+| `make layout` | draws every leaf that has a script in layout/ with Magic into build/layout/LEAF.gds; a failed drawing keeps the last good GDS and prints Magic's errors |
+| `make extract` | extracts the drawn leaves into build/extracted/, for the main job and the tests |
+| `make layout-png` | renders doc/LEAF_layout.png of every drawn leaf from its GDS with KLayout |
 | `make crossings` | the shortest benches at the four corner crossings (crossings/crossings.toml) |
 | `make mismatch` | the offset bench with 30 mismatch samples at each corner |
 | `make trim-sweep` | all 256 trim codes at each corner (sweeps/sweeps.toml) |
 | `make offset-transient` | the 0 mT transient reading of two samples of `make mismatch` at tt |
 | `make records` | copies the sweep records into doc/results.md and keeps its table |
-| `make plots-model` | runs the model bench at typical and draws the transfer, INL and noise curves into doc/plots |
+| `make plots-model` | installs matplotlib if it is missing, runs the model bench at typical and draws the transfer, INL and noise curves into doc/plots |
 | `make plots-trim` | draws the trim transfer of the last `make trim-sweep` into doc/plots |
-| `make area` | prints the area estimate of every analog block, scaled by the drawn MOP core |
+| `make area` | prints the area of every analog block, measured for the drawn leaves from their last sign-off runs and estimated for the others |
 
 ## 6. CPU time
 
@@ -170,17 +177,20 @@ on one later day.
 | The same with the MOP core extracted | 1.85 | C4, 256 clocks alone | yes |
 | The same, three readings at once, no logic | 1.28 | C6 | reference |
 | The same with the logic through d_cosim | 1.33 | C5 | yes |
+| Old DAC, every leaf from its schematic, 64-clock reading | 1.41 | C7, three readings at once beside a trim sweep | reference |
+| Two-stage DAC, every leaf from its schematic, 64-clock reading | 0.68 | C7, same load | yes |
+| Two-stage DAC, MOP core, OTA and DAC extracted, 64-clock reading | 1.71 | C7, same load | yes |
+| Two-stage DAC, all five drawn leaves extracted, DAC and OTA with merged fingers | 1.25 | C8, 256 clocks alone | yes |
 
-The final chain costs more than the first one because the trim path gained its decoder's XOR
-reflection, the aux pair its replica and the DAC its end resistors, and because device bypass was
-dropped. The extracted core adds 23%: the extraction splits the output stages' pmos into eight
-fingers each and adds 1,825 fF of wiring capacitance (design notes, section 6, from the layout's
-first sign-off run). C4 and C6 simulate the same netlist and differ by the machine's speed on
-their days. The logic adds 4% a clock once the deck sets the truncation tolerance back to its
-default, since XSPICE lowers it to 1 with a code model present (design notes, section 9), and its
-longer reset adds 47 to 50 clocks to each reading. The trim DAC's 324 switches and their decoder
-remain the largest share, so a cheaper selector would be the next step. The bound stands in
-signoff/pending as out of reach after those three attempts.
+The final chain of the specification cost more than the first one because the trim path gained its
+decoder's XOR reflection, the aux pair its replica and the DAC its end resistors, and because device
+bypass was dropped. The two-stage trim DAC (124 MOSFETs where the old selector had 458) halves the
+schematic chain's time, to 0.68 CPU s a clock, within the bound. The extractions take it back: Magic
+lists every finger of the DAC's wide span switches as a device of its own (340 where the schematic
+has 124 MOSFETs), and the converter's configuration therefore simulates the DAC and the OTA from a
+copy of their extractions with parallel fingers merged and every wiring capacitance kept (design
+notes, section 11). With all five drawn leaves extracted a reading takes 1.25 CPU s a clock alone
+(C8). The bound stands in signoff/pending as out of reach, with that figure.
 
 The CPU time of each bench in the CI run is given in the table below, from the listing that CI
 prints after the sign-off run (seconds a run folder, each ngspice on one thread).
@@ -229,6 +239,10 @@ development runs behind their own figures.
 | X4, M5, T4, O4 | `make crossings`, `make mismatch`, `make trim-sweep` and `make offset-transient` with RUN named, after the bias change; their records give commit, wall and CPU time | a7577c8, 5e4cfee |
 | R6 | `bash .ci/run` with an empty HOME in a clean clone: SIGNOFF PASS on the converter (20 of 20 rows, 2 of 2 goals, faults 4 of 4) and on the MOP core, 234 tests passed, 20.8 minutes, exit 0 | 2acdd62 |
 | R7 | the same as R6 after the sweeps M5, T4 and O4 and the record tool's fix: SIGNOFF PASS on both configurations, 234 tests passed, exit 0 | 3e9af6d |
+| X5, M6 | `make crossings` and `make mismatch` with RUN named, after the MOP's headroom change; their records give commit, wall and CPU time | e16ff84 |
+| C7 | `python3 benches/convert.py --field 80 --clocks 64`, three at once in clean clones (old DAC on its schematics, two-stage DAC on its schematics, two-stage DAC with the MOP core, OTA and DAC extracted) | a7d4525, 38891f2 |
+| C8 | `python3 benches/convert.py --field 80` in a fresh clone, alone on the machine, all five drawn leaves extracted: 208 ones in 256 clocks, 80.505 mT read, 7.6 minutes | 2d15c0d |
+| T6 | `make trim-sweep` with RUN named and the trim codes of M6, with every drawn leaf extracted; its record gives commit, wall and CPU time | 4839b12 |
 
 ## 8. Logic
 
