@@ -28,77 +28,93 @@ only connect leaves.
 
 ## 2. Results
 
-The table below gives the main figures of run R6, the CI run on a clean clone, at the three
-locked corners. Every transistor figure comes from a bench in which the MOP core is simulated from
-its drawn layout, extracted with its wiring capacitance, and the other blocks from their
-schematics (transistors with junction areas and estimated wire loads). The start-up row runs each
-process corner at -40 C and 1.62 V. Resolution and nonlinearity come from the behavioural model,
-sized at each corner by block runs of the same run, with its noise estimated from .noise.
-doc/results.md lists every row of the specification from the same run, and doc/datasheet.md gives
-the converter's data.
+The table below gives the main figures of run R8, the CI run on a clean clone, at the three
+locked corners. Every transistor figure comes from a bench in which the five drawn leaves (the MOP
+core, the trim DAC, the feedback network, the integrator and its OTA) are simulated from their
+layouts, extracted with their wiring capacitance (the feedback network with its wiring resistance
+too), and the bias, comparator and clock generator from their schematics (transistors with junction
+areas and estimated wire loads). The start-up row runs each process corner at -40 C and 1.62 V.
+Resolution and nonlinearity come from the behavioural model, sized at each corner by block runs of
+the same run, with its noise estimated from .noise. doc/results.md lists every row of the
+specification from the same run, and doc/datasheet.md gives the converter's data.
 
 | Row | Limit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V |
 |---|---|---|---|---|
-| Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2521 | 1.2524 | 1.2505 |
-| Test-mode gain error (%) | -3 to +3 | -0.01 | -0.26 | +0.01 |
-| Offset after trim, worst of 10 samples (mT) | at most 25 (stretch 10) | 7.3 | 6.6 | 7.6 |
-| Resolution, model (mT rms) | at most 1 (stretch 0.5) | 0.227 | 0.214 | 0.245 |
-| Nonlinearity over +-100 mT, model (% FS) | at most 1 | 0.0016 | 0.0019 | 0.0016 |
-| Model gain against transistors (%) | -2 to +2 | -0.11 | -0.11 | -0.10 |
-| Supply current (mA) | at most 0.7 at tt | 0.265 |  |  |
-| MOP phase margin, differential / common mode (deg) | at least 55 | 89.8 / 65.2 | 89.8 / 70.0 | 89.8 / 60.1 |
-| OTA phase margin, differential / common mode (deg) | at least 55 | 75.8 / 66.7 | 89.9 / 76.4 | 69.6 / 62.3 |
-| Bias and MOP start-up (us) | at most 50 | 2.73 | 2.89 | 2.55 |
+| Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2515 | 1.2521 | 1.2508 |
+| Test-mode gain error (%) | -3 to +3 | -0.19 | -0.39 | -0.05 |
+| Offset after trim, worst of 10 samples (mT) | at most 25 (stretch 10) | 4.5 | 7.8 | 5.6 |
+| Resolution, model (mT rms) | at most 1 (stretch 0.5) | 0.269 | 0.253 | 0.289 |
+| Nonlinearity over +-100 mT, model (% FS) | at most 1 | 0.0017 | 0.0017 | 0.0115 |
+| Model gain against transistors (%) | -2 to +2 | -0.03 | -0.08 | -0.03 |
+| Supply current (mA) | at most 0.7 at tt | 0.267 |  |  |
+| MOP phase margin, differential / common mode (deg) | at least 55 | 89.7 / 74.7 | 89.7 / 78.2 | 89.7 / 70.7 |
+| OTA phase margin, differential / common mode (deg) | at least 55 | 74.4 / 64.4 | 86.4 / 73.1 | 69.2 / 60.4 |
+| Bias, MOP and OTA start-up (us) | at most 50 | 2.60 | 2.75 | 2.49 |
+| MOP headroom, least VDS above VDSAT (mV) | at least 50 (project) | 82.4 | 83.9 | 70.7 |
 
 The logic's rows, run once, are met too: the cocotb bench finds 0 failures and the reset test 0
 unknown outputs, and the routed block has 499.9 ns of setup slack, 0.157 ns of hold slack and no
 routing violation at the slow and fast corners with a 5% derate. In every convert reading the
 logic's count equals the count decoded from bit (row logic_count_match, the project's own).
 
-The sign-off verdict of R6 on the converter is SIGNOFF PASS: 20 of 20 rows and goals, and the four
-planted faults of the converter's configuration are caught (ota_miller_decimal, bias_no_startup,
-mop_fb_r2_length on the model's nonlinearity, and logic_shift_away on the logic bench). The MOP
-core's own configuration also gives SIGNOFF PASS, with its layout fault caught by LVS (section 3).
-Both stretch rows are met. The one item left in signoff/pending is the CPU bound of a reading
-(section 6). The test-mode factor (-70.435 mT for 16 codes) and the typical gain that the main job
-uses come from run C2, on the schematic.
+The sign-off verdict of R8 on the converter is SIGNOFF PASS: 21 of 21 rows and 2 of 2 goals, and
+the four planted faults of the converter's configuration are caught (ota_miller_decimal,
+bias_no_startup, mop_fb_r2_length on the model's nonlinearity, and logic_shift_away on the logic
+bench). Each drawn leaf's own configuration also gives SIGNOFF PASS (section 3). Both stretch rows
+are met. The one item left in signoff/pending is the CPU bound of a reading (section 6). The
+test-mode factor (-70.435 mT for 16 codes) and the typical gain that the main job uses come from
+run C2, on the schematic; the two-stage DAC's shift reads -70.298 mT at tt in R8, 0.19% smaller.
 
-## 3. MOP core layout
+## 3. Drawn leaves
 
-![MOP core layout](doc/mop_core_layout.png)
+Five of the eight analog leaves are drawn, each by its own Magic script in layout/ that places the
+kit's device generators by coordinates with no router, and each is judged by its own
+configuration signoff/LEAF.toml of kind analog: DRC, LVS and one row on the leaf alone (two for
+the DAC). `make layout` draws every leaf into build/layout/, and `make extract` extracts them. The
+table below gives each leaf's matching, its row and the row's figures at tt, ss and ff in run R8,
+with its area (LEAF.area_um2 of R8). Every configuration gave SIGNOFF PASS.
 
-The MOP core is drawn by layout/mop_core.tcl, a Magic script that places the kit's device
-generators by coordinates: the main pair and the aux pair each in a two-row common centroid (ABBA
-over BAAB) with dummies at the row ends inside a guard ring, the folded cascode, CMFB and output
-stages mirrored about the vertical centre line, and the Miller capacitors (two MIM units a side)
-and nulling resistors at the top. `make layout` writes build/layout/mop_core.gds, and
-signoff/mop_core.toml judges it. In run R6 it gave zero DRC errors, an LVS match and the
-differential phase margin at gain 101 on the extracted core of 89.8, 89.8 and 89.8 degrees at
-tt, ss and ff (at least 55), with SIGNOFF PASS and its planted fault (layout_aux_replica_gate: one aux
-replica unit's gate on the auxn track instead of auxp) caught by LVS. The core covers 49,709 um2
-(mop_core.area_um2 of R6). The design notes give the figures of the schematic beside the
-extracted core, and each failure met while drawing it.
+| Leaf | Matching | Row on the leaf alone | tt / ss / ff | Area (um2) |
+|---|---|---|---|---|
+| mop_core | main and aux pairs in two-row common centroids with dummies inside a guard ring, halves mirrored | MOP differential phase margin at gain 101, at least 55 deg | 89.7 / 89.8 / 89.7 | 49,709 |
+| trim_dac | coarse and fine strings as arrays of res_high_po strips with end dummies, selector beside them | worst step against the mid-code step over 256 codes, within 3%; span 16 mV within 3% | -1.48 / -1.67 / -1.54 %; 15.980 / 15.981 / 15.978 mV | 24,889 |
+| mop_fb | R1 and R2 units interleaved, halves mirrored, dummies at the ends | 1 + R2/R1 with wiring resistance, 101 within 0.3% | 100.965 / 100.968 / 100.962 | 8,362 |
+| sc_int | Cin and Cref in a common centroid among Ci's units, switches mirrored | charge ratio Cref/Cin, 1 within 0.3% | 1.0002 / 1.0004 / 0.9993 | 25,525 |
+| ota | input and CMFB pairs in common centroids, outputs mirrored | OTA differential phase margin, at least 55 deg (specification) | 75.6 / 87.2 / 70.2 | 7,352 |
+
+The planted faults of the leaves are caught in R8: layout_aux_replica_gate (one aux replica gate
+on the wrong track) by LVS on the MOP core, trim_dac_fine_unit_short (one fine unit 8 um short) by
+the DAC's step row at every corner, mop_fb_r2_length (the last R2 unit of each half lengthened)
+by the network's ratio row, and ota_miller_decimal by the OTA's phase margin. Magic's resistance extraction worked on the
+feedback network, so its ratio row runs on the network extracted with parasitics = "rc" and no
+stand-in check was needed. The layouts are shown in the datasheet (section 9), and
+doc/LEAF_layout.png holds each picture.
 
 ## 4. Sweeps outside CI
 
 Four make targets run what is too long for CI, each into its own build folder with fixed seeds,
-and write their records into doc/results.md (section Sweeps outside CI), failures included. The
-records of the last runs, all with the MOP core extracted, say in brief:
+and write their records into doc/records/, failures included. The records of the last runs say in
+brief:
 
-- `make crossings RUN=X4`: the loop, start-up and offset benches at the four crossings that the
-  ranges allow (ss at -40 C and 1.62 V with res and cap high, ff at 125 C and 1.62 V, and ss or ff
-  at 27 C and 1.8 V with res and cap against the transistors). Every phase margin is at least
-  60.89 degrees, every start-up takes at most 16.5 us (ff, 125 C and 1.62 V) and every offset
-  sample is within 5.95 mT. In run X3, before the bias's degeneration resistor became n+ diffusion,
-  the MOP output common mode stayed 26.4 mV from vcm at ff, 125 C and 1.62 V and no start-up time
-  was printed (design notes, section 7).
-- `make mismatch RUN=M5`: the offset bench with 30 samples at each corner. The worst residuals
-  are 7.27, 7.72 and 8.01 mT at tt, ss and ff (at most 25, stretch 10), with trim codes 111 to 142.
-- `make trim-sweep RUN=T4`: all 256 codes at each corner. Every step lies within 1.9% of the
-  mid-code step, and every code is testable within the 3% test-mode limit at every corner, so the
-  codes that mismatch chose are testable.
+- `make crossings RUN=X5`: the loop, start-up, offset and headroom benches at the four crossings
+  that the ranges allow (ss at -40 C and 1.62 V with res and cap high, ff at 125 C and 1.62 V, and
+  ss or ff at 27 C and 1.8 V with res and cap against the transistors), and a convert reading at
+  typical and at ff, 125 C and 1.62 V, with the MOP core extracted. The reading at that crossing
+  gives 1.2487 mV/mT against 1.2530 at typical, 0.34% low (goal within 1%), every core device keeps
+  at least 61.9 mV of VDS above VDSAT, every phase margin is at least 62.35 degrees, every start-up
+  takes at most 2.9 us and every offset sample is within 3.52 mT. Before the headroom change the
+  same reading was 2.5% low.
+- `make mismatch RUN=M6`: the offset bench with 30 samples at each corner after the headroom
+  change, MOP core extracted. The worst residuals are 7.12, 8.58 and 6.59 mT at tt, ss and ff (at
+  most 25, stretch 10), with trim codes 103 to 155. The untrimmed offset's spread rose from 47 to
+  58 mV rms at the modulator input, as the shorter folding sources refer more of their mismatch to
+  the input.
+- `make trim-sweep RUN=T6`: all 256 codes at each corner with the two-stage DAC and every drawn
+  leaf extracted. Every step lies within 1.0% of the mid-code step, and every code is testable
+  within the 3% test-mode limit at every corner, so the codes that M6 chose are testable.
 - `make offset-transient RUN=O4`: a 0 mT transient reading of the worst sample and one near the
-  median at tt, against their DC residuals. They differ by +0.10 and +0.00 mT.
+  median at tt, against their DC residuals. They differ by +0.10 and +0.00 mT. This run predates
+  the headroom change and the drawn leaves, and was not repeated.
 
 Earlier runs of these targets found a fault in the DC benches: with the clock at rest low, the
 comparator latch could sit undecided and load the references. The design notes (section 7) give
@@ -195,28 +211,29 @@ notes, section 11). With all five drawn leaves extracted a reading takes 1.25 CP
 The CPU time of each bench in the CI run is given in the table below, from the listing that CI
 prints after the sign-off run (seconds a run folder, each ngspice on one thread).
 
-| Bench | Runs | Seconds in R6 | Note |
+| Bench | Runs | Seconds in R8 | Note |
 |---|---|---|---|
-| convert | 3 | 3050 | three readings and the model's block runs in each, 1.82 to 1.91 CPU s a clock under the run's load |
-| offset | 30 | 3268 | 10 mismatch samples at each corner |
-| model | 3 | 216 | |
-| logic | 1 | 177 | cocotb bench and reset test in Icarus |
-| flow | 1 | 156 | OpenROAD-flow-scripts, two threads |
-| mop_loop | 3 | 51 | |
-| ota_loop | 3 | 5 | |
-| startup | 3 | 118 | |
+| convert | 3 | 2877 | three readings and the model's block runs in each, 1.66 to 1.81 CPU s a clock under the run's load |
+| offset | 30 | 3300 | 10 mismatch samples at each corner |
+| model | 3 | 154 | |
+| logic | 1 | 209 | cocotb bench and reset test in Icarus |
+| flow | 1 | 208 | OpenROAD-flow-scripts, two threads |
+| mop_loop | 3 | 40 | |
+| ota_loop | 3 | 7 | |
+| startup | 3 | 116 | |
+| mop_headroom | 3 | 12 | |
 
-The whole of R6, with the MOP core's layout, both sign-off runs, the four planted faults of the
-converter and the tests, took 20.8 minutes of wall time and 139 minutes of CPU time on 8 cores,
-within the 30 minutes that CI aims at. On a machine of 2 cores it would take about four times as
-long.
+The whole of R8, with the layout and extraction of the five drawn leaves, the six sign-off runs,
+the eight planted faults and the tests, took 23.3 minutes of wall time and 140 minutes of CPU time
+on 8 cores, within the 30 minutes that CI aims at. On a machine of 2 cores it would take about four
+times as long.
 
 ## 7. Runs
 
 Every figure in this file names one of the runs below. Runs up to R2 simulate the schematic
-(transistors with junction areas and estimated wire loads); runs from X3 on simulate the MOP core
-extracted from its layout and the other blocks from their schematics. Runs from X4 on have the
-bias's diffusion degeneration resistor. The design notes name the
+(transistors with junction areas and estimated wire loads); runs from X3 to M6 simulate the MOP
+core extracted from its layout and the other blocks from their schematics, and T6, C8 and R8 all
+five drawn leaves extracted. Runs from X4 on have the bias's diffusion degeneration resistor. The design notes name the
 development runs behind their own figures.
 
 | Run | What was run | Commit |
@@ -243,6 +260,8 @@ development runs behind their own figures.
 | C7 | `python3 benches/convert.py --field 80 --clocks 64`, three at once in clean clones (old DAC on its schematics, two-stage DAC on its schematics, two-stage DAC with the MOP core, OTA and DAC extracted) | a7d4525, 38891f2 |
 | C8 | `python3 benches/convert.py --field 80` in a fresh clone, alone on the machine, all five drawn leaves extracted: 208 ones in 256 clocks, 80.505 mT read, 7.6 minutes | 2d15c0d |
 | T6 | `make trim-sweep` with RUN named and the trim codes of M6, with every drawn leaf extracted; its record gives commit, wall and CPU time | 4839b12 |
+| P4 | `make plots-model RUN=P4`, whose files drew the datasheet's model curves, drawn leaves extracted | 2784bb1 with the documents of this change |
+| R8 | `bash .ci/run` with an empty HOME in a clean clone: SIGNOFF PASS on the converter (21 of 21 rows, 2 of 2 goals, faults 4 of 4) and on each of the five drawn leaves, 272 tests passed, 23.3 minutes, exit 0 | 2784bb1 |
 
 ## 8. Logic
 

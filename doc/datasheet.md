@@ -13,8 +13,9 @@ modulator follow "CMOS Oversampling Delta-Sigma Magnetic to Digital Converters" 
 Liu, sections 2.2 and 3.1).
 
 The blocks are shown in the diagram below. Every analog block is a transistor-level SPICE
-subcircuit on the kit's devices. The MOP core is drawn and its extracted netlist is the one that
-every bench simulates. The logic is synthesisable SystemVerilog taken through the kit's standard
+subcircuit on the kit's devices. Five of the eight analog leaves are drawn (mop_core, trim_dac,
+mop_fb, sc_int and ota), and their extracted netlists are the ones that every bench simulates. The
+bias, the comparator and the clock generator are simulated from their schematics. The logic is synthesisable SystemVerilog taken through the kit's standard
 cells.
 
 ```
@@ -77,35 +78,35 @@ source with 2 ns edges.
 
 ## 4. Electrical characteristics
 
-The figures below come from run R6, the CI run on a clean clone, at the three locked corners (tt at
+The figures below come from run R8, the CI run on a clean clone, at the three locked corners (tt at
 27 C and 1.8 V, ss at -40 C and 1.62 V, ff at 125 C and 1.98 V, with the resistors and capacitors
 at their high and low corners at ss and ff). The source column says whether a figure comes from
-the transistors (the MOP core extracted from its layout, every other block from its schematic) or
-from the behavioural model, which is sized at each corner by block runs of the same run. The
-model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
-devices are silent in transient.
+the transistors (the five drawn leaves extracted from their layouts, the bias, comparator and
+clock generator from their schematics) or from the behavioural model, which is sized at each
+corner by block runs of the same run. The model's noise is an estimate from .noise, because ngspice
+has no periodic noise analysis and its devices are silent in transient.
 
 | Parameter | Conditions | tt | ss | ff | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain G | +-80 mT, 256 clocks each, from a reset integrator | 1.2521 | 1.2524 | 1.2505 | 1.203 to 1.277 at tt, 1.155 to 1.328 | mV/mT | transistors |
+| Conversion gain G | +-80 mT, 256 clocks each, from a reset integrator | 1.2515 | 1.2521 | 1.2508 | 1.203 to 1.277 at tt, 1.155 to 1.328 | mV/mT | transistors |
 | Full scale | 160 mV / G | 127.8 | 127.8 | 127.9 | | mT | transistors |
-| Sensitivity | 65536 G / 160 mV | 512.9 | 513.0 | 512.2 | | codes/mT | transistors |
-| Test-mode gain error | 16-code shift at 0 mT, factor 70.435 mT fixed at typical | -0.01 | -0.26 | +0.01 | -3 to +3 | % | transistors |
-| Offset after trim | worst of 10 mismatch samples trimmed at 27 C and 1.8 V, over -40, 27 and 125 C and 1.62, 1.8 and 1.98 V | 7.3 | 6.6 | 7.6 | at most 25 (stretch 10) | mT | transistors, DC |
-| Resolution | rms of one 65536-sample conversion at 0 mT, flicker from 0.1 Hz, 128 seeds | 0.227 | 0.214 | 0.245 | at most 1 (stretch 0.5) | mT rms | model |
-| Nonlinearity | largest deviation from the best line over +-100 mT, 81 fields, full scale 65536 codes | 0.0016 | 0.0019 | 0.0016 | at most 1 | % FS | model |
-| Model gain error | model against transistors, same readings | -0.11 | -0.11 | -0.10 | -2 to +2 | % | model |
-| Supply current | mean while converting | 0.265 | 0.224 | 0.318 | at most 0.7 at tt | mA | transistors |
-| MOP phase margin, differential | gain 101, network and sampling load | 89.8 | 89.8 | 89.8 | at least 55 | deg | transistors |
-| MOP phase margin, common mode | same loads | 65.2 | 70.0 | 60.1 | at least 55 | deg | transistors |
-| OTA phase margin, differential / common mode | integrating phase | 75.8 / 66.7 | 89.9 / 76.4 | 69.6 / 62.3 | at least 55 | deg | transistors |
-| Start-up | supply at 90% to the MOP output within 20 mV of vcm, from 0 V, at -40 C and 1.62 V for each process | 2.73 | 2.89 | 2.55 | at most 50 | us | transistors |
-| MOP input noise, white | .noise with the network and trim DAC | 97 | 96 | 108 | | nV/rtHz | transistors |
-| MOP input noise at 1 Hz | fitted white and 1/f | 1.46 | 1.37 | 1.57 | | uV/rtHz | transistors |
+| Sensitivity | 65536 G / 160 mV | 512.6 | 512.9 | 512.3 | | codes/mT | transistors |
+| Test-mode gain error | 16-code shift at 0 mT, factor 70.435 mT fixed at typical | -0.19 | -0.39 | -0.05 | -3 to +3 | % | transistors |
+| Offset after trim | worst of 10 mismatch samples trimmed at 27 C and 1.8 V, over -40, 27 and 125 C and 1.62, 1.8 and 1.98 V | 4.5 | 7.8 | 5.6 | at most 25 (stretch 10) | mT | transistors, DC |
+| Resolution | rms of one 65536-sample conversion at 0 mT, flicker from 0.1 Hz, 128 seeds | 0.269 | 0.253 | 0.289 | at most 1 (stretch 0.5) | mT rms | model |
+| Nonlinearity | largest deviation from the best line over +-100 mT, 81 fields, full scale 65536 codes | 0.0017 | 0.0017 | 0.0115 | at most 1 | % FS | model |
+| Model gain error | model against transistors, same readings | -0.03 | -0.08 | -0.03 | -2 to +2 | % | model |
+| Supply current | mean while converting | 0.267 | 0.226 | 0.322 | at most 0.7 at tt | mA | transistors |
+| MOP phase margin, differential | gain 101, network and integrator load | 89.7 | 89.7 | 89.7 | at least 55 | deg | transistors |
+| MOP phase margin, common mode | same loads | 74.7 | 78.2 | 70.7 | at least 55 | deg | transistors |
+| OTA phase margin, differential / common mode | integrating phase, ib from the bias block | 74.4 / 64.4 | 86.4 / 73.1 | 69.2 / 60.4 | at least 55 | deg | transistors |
+| Start-up | supply at 90% to the MOP and OTA output common modes within 20 mV of vcm and the bias and MOP currents within 10%, from 0 V, at -40 C and 1.62 V for each process | 2.60 | 2.75 | 2.49 | at most 50 | us | transistors |
+| MOP headroom | least VDS above VDSAT over the MOP core's devices | 82.4 | 83.9 | 70.7 | at least 50 (project) | mV | transistors |
+| MOP input noise, white | .noise with the network and trim DAC | 91 | 84 | 104 | | nV/rtHz | transistors |
+| MOP input noise at 1 Hz | fitted white and 1/f | 1.74 | 1.63 | 1.87 | | uV/rtHz | transistors |
 
 Note that the supply current at ss and ff and the noise densities are given for information and
-have no limit of their own. The logic's figures are given in the
-table below, from the same run.
+have no limit of their own. The logic's figures are given in the table below, from the same run.
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
@@ -119,28 +120,26 @@ table below, from the same run.
 ## 5. Typical curves
 
 The transfer of one 65536-sample conversion and its deviation from the best straight line are
-shown below. They come from the behavioural model sized by block runs at tt (run P1, `make
-plots-model`), with no noise. The deviation stays within one code, so the MOP and the modulator add
+shown below. They come from the behavioural model sized by block runs at tt (run P4, `make
+plots-model`, drawn leaves extracted), with no noise. The deviation stays within one code, so the MOP and the modulator add
 no visible bow over +-100 mT.
 
 ![Transfer and INL](plots/transfer_inl.png)
 
 The MOP's input-referred noise with its resistor network and the trim DAC attached is shown below,
-from .noise in the same run P1, with the white and 1/f fit that the model uses. The trim DAC's
-taps, about 1.1 MOhm on each aux gate, set the white floor near 100 nV/rtHz, and the flicker of the
-long-L pairs rises to about 1.5 uV/rtHz at 1 Hz. One conversion averages this to 0.227 mT rms at tt.
+from .noise in the same run P4, with the white and 1/f fit that the model uses. The white floor
+lies near 91 nV/rtHz and the flicker rises to about 1.7 uV/rtHz at 1 Hz. Which device group sets
+each term has not been split yet. One conversion averages this to 0.269 mT rms at tt.
 
 ![Input noise](plots/input_noise.png)
 
 The trim transfer at the modulator input and the size of each code step against the mid-code
-step are shown below for the three corners (run T4, `make trim-sweep`, MOP core extracted).
+step are shown below for the three corners (run T6, `make trim-sweep`, drawn leaves extracted).
+Every 16th step crosses a coarse segment of the trim DAC and is about 1.5% larger than the fine
+steps, because the span switches and the coarse segment add to the fine unit there. The mid-code
+step is such a step, so the fine steps lie about 0.8% below it.
 
 ![Trim transfer](plots/trim_transfer.png)
-
-The MOP core's layout is shown below (layout/mop_core.tcl, `make layout-png`). The main and aux
-pairs are common centroids in two rows inside a guard ring.
-
-![MOP core layout](mop_core_layout.png)
 
 ## 6. Operation
 
@@ -166,8 +165,8 @@ The timing of the logic is given in the table below.
 ## 7. Trim procedure
 
 The offset is trimmed once at 27 C and 1.8 V with no field on the part. The trim code sets an
-offset that rises with the code by about 4.4 mT a step, from about -565 mT at code 0 to +557 mT at
-code 255 (run T4 at tt, MOP core extracted).
+offset that rises with the code by about 4.4 mT a step, from about -562 mT at code 0 to +559 mT at
+code 255 (run T6 at tt, drawn leaves extracted).
 
 1. Apply trim_in = 128 with tm_shift and tm_bitstream low, and wait for code_valid.
 2. Search the code by bisection over trim_in, lowering it while the code is positive. Each change
@@ -186,16 +185,16 @@ a field of 70.4 mT at typical. The tester reads the code change and infers the g
 1. With the part trimmed to code k, at 27 C and 1.8 V and with no field, read a code C0.
 2. Assert tm_shift and read a code C1.
 3. The test-mode gain is G_test = 160 mV x |C1 - C0| / (65536 x 70.435 mT).
-4. Accept the part if G_test lies within 1.211 to 1.268 mV/mT, that is if |C1 - C0| lies within
-   34,940 to 36,596 codes.
+4. Accept the part if G_test lies within 1.206 to 1.274 mV/mT, that is if |C1 - C0| lies within
+   34,793 to 36,754 codes.
 
 The factor of 70.435 mT for 16 codes was fixed once from the typical corner's readings (run C2)
 and is the same for every part. The window is the conversion gain's limits at typical (1.203 to
 1.277 mV/mT) narrowed by the largest error of the test-mode gain at 27 C and 1.8 V over all 256
-trim codes, 0.67% (run T4), so that an accepted part has its gain within those limits. The error
-of the test-mode gain over the corners is given in section 4. Every trim code from 0 to 255 can be
-tested, since the test-mode error stays within 3% at every code and corner (run T4, with the DC
-factor of that run). The test does not cover the sensor's own sensitivity, which only a field can
+trim codes with that factor, 0.22% (run T6), so that an accepted part has its gain within those
+limits. The error of the test-mode gain over the corners is given in section 4. Every trim code
+from 0 to 255 can be tested, since the test-mode error stays within 3% at every code and corner
+(run T6, with the DC factor of that run and with the factor above). The test does not cover the sensor's own sensitivity, which only a field can
 check.
 
 tm_bitstream puts the comparator's decision of each clock on test_out, so the tester can also
@@ -203,24 +202,38 @@ check the modulator alone, for example its ones density at a known input.
 
 ## 9. Area
 
-The drawn MOP core is measured, and every other analog block is estimated from its schematic by
-tools/area.py. The estimate takes each block's device outlines, scales its transistors and cells
-by the ratio that the drawn core shows (about 6.4, with its guard rings, dummies and common
-centroids), and takes resistor and capacitor arrays at 1.5 times their outline. The logic's area is
-the die of its routed block from the flow. The areas are given in the table below.
+Five analog leaves are drawn, each by its own Magic script, and their areas are the bounding boxes
+that their sign-off runs measure (LEAF.area_um2). The bias, the comparator and the clock generator
+are not drawn yet, and tools/area.py estimates them from their schematics: it scales their
+transistors and cells by the ratio that the drawn MOP core shows (6.29, with its guard rings,
+dummies and common centroids) and takes resistor and capacitor arrays at 1.5 times their outline.
+The logic's area is the die of its routed block from the flow. The areas are given in the table
+below.
 
 | Block | Area (um2) | Basis |
 |---|---|---|
-| mop_core | 49,709 | drawn (mop_core.area_um2, run R6) |
-| trim_dac | 69,582 | estimate |
-| sc_int | 13,955 | estimate |
-| ota | 11,111 | estimate |
-| mop_fb | 6,955 | estimate |
-| bias | 2,803 | estimate |
-| clkgen | 541 | estimate |
-| comparator | 123 | estimate |
-| mdc_logic | 14,090 | routed die (die_area_um2, run R6) |
-| Total | 168,869 | 63,799 of it drawn or routed |
+| mop_core | 49,709 | drawn (mop_core.area_um2, run R8) |
+| sc_int | 25,525 | drawn (sc_int.area_um2, run R8) |
+| trim_dac | 24,889 | drawn (trim_dac.area_um2, run R8) |
+| mop_fb | 8,362 | drawn (mop_fb.area_um2, run R8) |
+| ota | 7,352 | drawn (ota.area_um2, run R8) |
+| bias | 3,012 | estimate |
+| clkgen | 535 | estimate |
+| comparator | 121 | estimate |
+| mdc_logic | 14,090 | routed die (die_area_um2, run R8) |
+| Total | 133,596 | 129,927 of it drawn or routed |
 
-The trim DAC is the largest block, because its 256-tap string and the long end resistors that
-centre its span take about 45,000 um2 of poly. The total leaves out the wiring between the blocks.
+The drawn leaves are shown below, at scales of their own. The MOP core holds its main and aux
+pairs as common centroids in two rows inside a guard ring. The trim DAC's coarse and fine strings
+are arrays of res_high_po strips with a dummy at each end, and its selector sits beside them. The
+feedback network interleaves the units of R1 and R2 with both halves mirrored, the integrator
+holds Cin and Cref in a common centroid among the units of Ci, and the OTA holds its input and
+CMFB pairs as common centroids.
+
+![MOP core layout](mop_core_layout.png)
+![Trim DAC layout](trim_dac_layout.png)
+![Feedback network layout](mop_fb_layout.png)
+![Integrator layout](sc_int_layout.png)
+![OTA layout](ota_layout.png)
+
+The total leaves out the wiring between the blocks.

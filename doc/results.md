@@ -2,27 +2,27 @@
 
 # Coomag results
 
-The table below gives every row of the specification as measured in run R6. A blank cell
+The table below gives every row of the specification as measured in run R8. A blank cell
 was not measured in that run, and signoff/pending gives the reason.
 
 | Row | Limit | Unit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V | Source |
 |---|---|---|---|---|---|---|
-| gain_typical | at least 1.203, at most 1.277 | mV/mT | 1.252 |  |  | schematic, MOP core extracted |
-| gain_low | at least 1.155 | mV/mT | 1.252 | 1.252 | 1.25 | schematic, MOP core extracted |
-| gain_high | at most 1.328 | mV/mT | 1.252 | 1.252 | 1.25 | schematic, MOP core extracted |
-| testmode_gain | at least -3, at most 3 | % | -0.0146 | -0.2596 | 0.0114 | schematic, MOP core extracted |
-| offset_trimmed | at most 25 | mT | 7.269 (worst of 10) | 6.593 (worst of 10) | 7.589 (worst of 10) | schematic, MOP core extracted |
-| offset_trimmed_stretch | at most 10 | mT | 7.269 (worst of 10) | 6.593 (worst of 10) | 7.589 (worst of 10) | schematic, MOP core extracted |
-| resolution | at most 1 | mT | 0.2274 | 0.2137 | 0.2445 | model from block runs on the schematic, MOP core extracted |
-| resolution_stretch | at most 0.5 | mT | 0.2274 | 0.2137 | 0.2445 | model from block runs on the schematic, MOP core extracted |
-| nonlinearity | at most 1 | % | 0.0016 | 0.0019 | 0.0016 | model from block runs on the schematic, MOP core extracted |
-| model_agreement | at least -2, at most 2 | % | -0.1112 | -0.1098 | -0.1022 | model against the transistors, schematic, MOP core extracted |
-| supply_current | at most 0.7 | mA | 0.2648 |  |  | schematic, MOP core extracted |
-| mop_pm_differential | at least 55 | deg | 89.76 | 89.76 | 89.78 | schematic, MOP core extracted |
-| mop_pm_common_mode | at least 55 | deg | 65.23 | 70.02 | 60.11 | schematic, MOP core extracted |
-| ota_pm_differential | at least 55 | deg | 75.75 | 89.88 | 69.55 | schematic, MOP core extracted |
-| ota_pm_common_mode | at least 55 | deg | 66.7 | 76.38 | 62.33 | schematic, MOP core extracted |
-| bias_startup | at most 50 (each process at temp -40, vdd 1.62) | us | 2.733 | 2.894 | 2.547 | schematic, MOP core extracted |
+| gain_typical | at least 1.203, at most 1.277 | mV/mT | 1.251 |  |  | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| gain_low | at least 1.155 | mV/mT | 1.251 | 1.252 | 1.251 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| gain_high | at most 1.328 | mV/mT | 1.251 | 1.252 | 1.251 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| testmode_gain | at least -3, at most 3 | % | -0.1944 | -0.3941 | -0.0531 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| offset_trimmed | at most 25 | mT | 4.452 (worst of 10) | 7.787 (worst of 10) | 5.597 (worst of 10) | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| offset_trimmed_stretch | at most 10 | mT | 4.452 (worst of 10) | 7.787 (worst of 10) | 5.597 (worst of 10) | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| resolution | at most 1 | mT | 0.2694 | 0.2525 | 0.2894 | model from block runs on the schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| resolution_stretch | at most 0.5 | mT | 0.2694 | 0.2525 | 0.2894 | model from block runs on the schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| nonlinearity | at most 1 | % | 0.0017 | 0.0017 | 0.0115 | model from block runs on the schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| model_agreement | at least -2, at most 2 | % | -0.0329 | -0.0792 | -0.0251 | model against the transistors, schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| supply_current | at most 0.7 | mA | 0.2667 |  |  | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| mop_pm_differential | at least 55 | deg | 89.71 | 89.75 | 89.68 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| mop_pm_common_mode | at least 55 | deg | 74.69 | 78.16 | 70.67 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| ota_pm_differential | at least 55 | deg | 74.43 | 86.41 | 69.2 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| ota_pm_common_mode | at least 55 | deg | 64.41 | 73.09 | 60.41 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| bias_startup | at most 50 (each process at temp -40, vdd 1.62) | us | 2.595 | 2.749 | 2.491 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
 | logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus |
 | flow_setup_slack | at least 0 | ns | 499.9 |  |  | routed logic, OpenROAD on sky130hd |
@@ -34,7 +34,7 @@ was not measured in that run, and signoff/pending gives the reason.
 The sweeps below are too long for CI. Each is a make target that writes its own record, and
 the records are copied here as they stand.
 
-### Corner crossings, run X4
+### Corner crossings, run X5
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow,
 outside CI, and judged against the specification's limits. The start-up bench runs at each
@@ -43,40 +43,49 @@ that signoff draws, and each sample is trimmed at 27 C and 1.8 V.
 
 | Item | Value |
 |---|---|
-| Run | X4 |
-| Commit | a7577c8 |
+| Run | X5 |
+| Commit | e16ff84 |
 | Netlist | schematic, MOP core extracted |
-| Command | `signoff sim crossings/crossings.toml mop_loop ota_loop startup offset` |
-| Wall time | 1.7 min |
-| CPU time | 7.2 min |
+| Command | `signoff sim crossings/crossings.toml mop_loop ota_loop startup offset mop_headroom, and convert at tt_27C_1v80 and ff_125C_1v62` |
+| Wall time | 14.8 min |
+| CPU time | 66.9 min |
 
 The rows at each crossing are given in the table below.
 
-| Row | Limit | ss_m40C_1v62 | ff_125C_1v62 | ss_27C_1v80_rclow | ff_27C_1v80_rchigh |
-|---|---|---|---|---|---|
-| mop_pm_differential | at least 55 deg | 89.76 | 91.06 | 89.66 | 89.83 |
-| mop_pm_common_mode | at least 55 deg | 70.02 | 66.05 | 60.89 | 68.96 |
-| ota_pm_differential | at least 55 deg | 89.88 | 70.51 | 74.81 | 76.75 |
-| ota_pm_common_mode | at least 55 deg | 76.38 | 62.35 | 63.48 | 69.46 |
-| bias_startup | at most 50 us | 2.894 | 16.52 | 3.333 | 2.685 |
-| offset_trimmed | at most 25 mT | 4.937 (worst of 2) | 5.536 (worst of 2) | 4.013 (worst of 2) | 5.947 (worst of 2) |
+| Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_125C_1v62 | ss_27C_1v80_rclow | ff_27C_1v80_rchigh |
+|---|---|---|---|---|---|---|
+| mop_pm_differential | at least 55 deg |  | 89.74 | 89.82 | 89.61 | 89.8 |
+| mop_pm_common_mode | at least 55 deg |  | 78.31 | 69.98 | 71 | 77.98 |
+| ota_pm_differential | at least 55 deg |  | 89.88 | 70.51 | 74.81 | 76.75 |
+| ota_pm_common_mode | at least 55 deg |  | 76.38 | 62.35 | 63.48 | 69.46 |
+| bias_startup | at most 50 us |  | 2.783 | 2.454 | 2.873 | 2.584 |
+| offset_trimmed | at most 25 mT |  | 3.523 (worst of 2) | 2.139 (worst of 2) | 2.858 (worst of 2) | 2.359 (worst of 2) |
+| mop_headroom | at least 50 mV | 82.4 | 83.9 | 61.9 | 96.5 | 71.4 |
+| gain_crossing_typical | at least 1.203, at most 1.277 mV/mT | 1.253 |  |  |  |  |
+| gain_crossing | at least 1.155, at most 1.328 mV/mT |  |  | 1.249 |  |  |
+
+The ratios between rows are given in the table below.
+
+| Goal | Value | Limit | Found |
+|---|---|---|---|
+| gain_crossing_ratio | spec.gain_crossing / spec.gain_crossing_typical | at least 0.99, at most 1.01 | 0.9966 |
 
 The offset samples are given in the table below, with the untrimmed offset at the modulator input.
 
 | Crossing | Sample | Untrimmed (mV) | Trim code | Residual (mT) | Worst at |
 |---|---|---|---|---|---|
-| ff_125C_1v62 | 1 | 54.42 | 118 | 5.15 | 125 C, 1.98 V |
-| ff_125C_1v62 | 2 | -55.54 | 138 | 5.54 | 125 C, 1.98 V |
-| ff_27C_1v80_rchigh | 1 | 55.01 | 118 | 5.32 | 125 C, 1.98 V |
-| ff_27C_1v80_rchigh | 2 | -56.39 | 138 | 5.95 | 125 C, 1.98 V |
-| ss_27C_1v80_rclow | 1 | 48.89 | 119 | 4.01 | 125 C, 1.98 V |
-| ss_27C_1v80_rclow | 2 | -53.40 | 138 | 4.01 | 125 C, 1.62 V |
-| ss_m40C_1v62 | 1 | 50.31 | 119 | 4.94 | 125 C, 1.98 V |
-| ss_m40C_1v62 | 2 | -54.44 | 138 | 2.88 | 125 C, 1.98 V |
+| ff_125C_1v62 | 1 | -48.24 | 137 | 2.14 | -40 C, 1.98 V |
+| ff_125C_1v62 | 2 | 22.87 | 124 | 1.72 | 125 C, 1.98 V |
+| ff_27C_1v80_rchigh | 1 | -48.93 | 137 | 1.06 | 125 C, 1.98 V |
+| ff_27C_1v80_rchigh | 2 | 23.66 | 124 | 2.36 | -40 C, 1.98 V |
+| ss_27C_1v80_rclow | 1 | -62.79 | 139 | 2.86 | -40 C, 1.98 V |
+| ss_27C_1v80_rclow | 2 | 27.25 | 123 | 1.32 | -40 C, 1.98 V |
+| ss_m40C_1v62 | 1 | -62.77 | 139 | 3.52 | -40 C, 1.62 V |
+| ss_m40C_1v62 | 2 | 28.09 | 123 | 2.66 | -40 C, 1.98 V |
 
 Every row was met at every crossing.
 
-### Offset after trim with 30 mismatch samples, run M5
+### Offset after trim with 30 mismatch samples, run M6
 
 The offset bench ran 30 fixed-seed mismatch samples at each of the three corners, one signoff
 call and one output folder a corner. Each sample is trimmed at 27 C and 1.8 V and its residual is
@@ -86,24 +95,24 @@ The wall time is the sum of the three corners' calls, which may have overlapped.
 
 | Item | Value |
 |---|---|
-| Run | M5 |
-| Commit | 5e4cfee (tt_27C_1v80), 5e4cfee (ss_m40C_1v62), 5e4cfee with uncommitted changes (ff_125C_1v98) |
+| Run | M6 |
+| Commit | e16ff84 with uncommitted changes |
 | Netlist | schematic, MOP core extracted |
 | Command | `signoff sim signoff/mdc.toml offset --corner C --samples 30` |
-| Wall time | 15.1 min |
-| CPU time | 57.0 min |
+| Wall time | 26.3 min |
+| CPU time | 76.7 min |
 
 The spread at each corner is given in the table below (mean / sample standard deviation).
 
 | Corner | Samples | Worst residual (mT) | Worst sample (at) | Residual mean / sigma (mT) | Untrimmed mean / sigma (mV) | Untrimmed mean / sigma (mT) | Trim codes |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 30 | 7.27 | 10 (125 C, 1.98 V) | 3.60 / 1.46 | 3.3 / 47.0 | 2.6 / 37.6 | 112 to 140 |
-| ss_m40C_1v62 | 30 | 7.72 | 27 (125 C, 1.98 V) | 3.53 / 1.82 | 3.6 / 48.9 | 2.9 / 39.1 | 111 to 142 |
-| ff_125C_1v98 | 30 | 8.01 | 12 (125 C, 1.98 V) | 4.15 / 1.74 | 3.1 / 45.7 | 2.5 / 36.5 | 112 to 139 |
+| tt_27C_1v80 | 30 | 7.12 | 30 (-40 C, 1.98 V) | 3.21 / 1.92 | 8.0 / 57.7 | 6.4 / 46.1 | 104 to 154 |
+| ss_m40C_1v62 | 30 | 8.58 | 13 (-40 C, 1.98 V) | 3.28 / 1.94 | 8.3 / 60.7 | 6.6 / 48.4 | 103 to 155 |
+| ff_125C_1v98 | 30 | 6.59 | 15 (-40 C, 1.98 V) | 2.70 / 1.48 | 7.7 / 55.2 | 6.2 / 44.1 | 106 to 153 |
 
 Every sample meets the specification's 25 mT at every corner.
 
-### Trim sweep over all 256 codes, run T4
+### Trim sweep over all 256 codes, run T6
 
 Every trim code was stepped on the DC offset bench (integrator in reset, one loaded ngspice
 session, no mismatch) at each corner's own temperature and supply. The offset is read at the
@@ -111,8 +120,8 @@ modulator input. A part trimmed at code k is shifted 16 codes toward mid-scale i
 k - 16 from code 128 up, else to k + 16), and that shift is referred to the field with the DC
 magnetic gain of the same corner (+-80 mT on the same bench).
 
-The test-mode error is scaled by the DC shift at code 128 at tt, -70.427 mT, which lies
--0.012% from the transient factor of -70.435 mT that the convert bench uses.
+The test-mode error is scaled by the DC shift at code 128 at tt, -70.302 mT, which lies
+-0.188% from the transient factor of -70.435 mT that the convert bench uses.
 The DC factor is the one applied, because the sweep measures DC shifts, and a factor from the same
 bench leaves only the trim's non-linearity and its corner dependence in the error. Any difference
 between DC and clocked readings at typical is common to every code. The range with the transient
@@ -120,12 +129,12 @@ factor is given beside it.
 
 | Item | Value |
 |---|---|
-| Run | T4 |
-| Commit | 5e4cfee |
-| Netlist | schematic, MOP core extracted |
+| Run | T6 |
+| Commit | 4839b12 |
+| Netlist | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
 | Command | `signoff sim sweeps/sweeps.toml trim_sweep --corner tt_27C_1v80,ss_m40C_1v62,ff_125C_1v98` |
-| Wall time | 9.2 min |
-| CPU time | 21.7 min |
+| Wall time | 12.5 min |
+| CPU time | 31.6 min |
 
 The figures of each corner are given in the table below. Step ratios are each code's step over
 the mid-code step (code 127 to 128), and the testable range holds code 128 and every code whose
@@ -133,19 +142,19 @@ test-mode error is within the specification's 3%.
 
 | Corner | DC gain (mV/mT) | Mid step (mV) | Span (mV) | Shift at 128 (mT) | Step ratios | Worst step | Testable codes (DC factor) | Testable codes (transient factor) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1.2508 | 5.504 | 1403.4 | -70.427 | 0.993 to 1.006 | 0.993 (254 to 255) | 0 to 255 | 0 to 255 |
-| ss_m40C_1v62 | 1.2512 | 5.493 | 1400.7 | -70.256 | 0.995 to 1.005 | 1.005 (6 to 7) | 0 to 255 | 0 to 255 |
-| ff_125C_1v98 | 1.2496 | 5.497 | 1401.1 | -70.443 | 0.981 to 1.017 | 0.981 (254 to 255) | 0 to 255 | 0 to 255 |
+| tt_27C_1v80 | 1.2512 | 5.535 | 1402.7 | -70.302 | 0.992 to 1.009 | 1.009 (239 to 240) | 0 to 255 | 0 to 255 |
+| ss_m40C_1v62 | 1.2513 | 5.534 | 1400.2 | -70.163 | 0.990 to 1.009 | 0.990 (0 to 1) | 0 to 255 | 0 to 255 |
+| ff_125C_1v98 | 1.2508 | 5.548 | 1403.9 | -70.404 | 0.990 to 1.008 | 0.990 (1 to 2) | 0 to 255 | 0 to 255 |
 
 The test-mode error in % at selected trim codes, with the DC factor, is given in the table below.
 
 | Corner | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 107 | 112 | 128 | 141 | 144 | 160 | 176 | 192 | 208 | 224 | 240 | 255 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | +0.58 | +0.51 | +0.43 | +0.34 | +0.25 | +0.16 | +0.08 | +0.03 | +0.00 | +0.00 | -0.08 | -0.09 | -0.18 | -0.26 | -0.34 | -0.42 | -0.49 | -0.58 | -0.67 |
-| ss_m40C_1v62 | +0.24 | +0.19 | +0.12 | +0.05 | -0.03 | -0.11 | -0.18 | -0.22 | -0.24 | -0.24 | -0.30 | -0.32 | -0.38 | -0.44 | -0.50 | -0.55 | -0.61 | -0.68 | -0.75 |
-| ff_125C_1v98 | +1.55 | +1.35 | +1.13 | +0.91 | +0.69 | +0.47 | +0.25 | +0.09 | +0.02 | +0.02 | -0.18 | -0.23 | -0.45 | -0.68 | -0.90 | -1.13 | -1.35 | -1.58 | -1.81 |
+| tt_27C_1v80 | -0.03 | -0.01 | -0.00 | -0.00 | +0.00 | +0.02 | +0.03 | +0.04 | +0.00 | +0.00 | +0.01 | +0.06 | +0.08 | +0.09 | +0.10 | +0.12 | +0.15 | +0.17 | +0.18 |
+| ss_m40C_1v62 | -0.25 | -0.22 | -0.21 | -0.19 | -0.18 | -0.18 | -0.17 | -0.16 | -0.20 | -0.20 | -0.18 | -0.13 | -0.11 | -0.09 | -0.05 | -0.02 | +0.00 | +0.02 | +0.03 |
+| ff_125C_1v98 | +0.08 | +0.09 | +0.11 | +0.13 | +0.15 | +0.16 | +0.18 | +0.19 | +0.14 | +0.14 | +0.15 | +0.20 | +0.21 | +0.22 | +0.24 | +0.24 | +0.24 | +0.25 | +0.26 |
 
-The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1.
+The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1, 103 to 155 in run M6.
 They are testable at every corner.
 
 ### Transient offset at 0 mT against the DC offset, run O4
