@@ -137,17 +137,17 @@ area:
 	$(PYTHON) tools/area.py $(DRAWN)
 
 # --- Layout ----------------------------------------------------------------------
-# Every leaf with a script in layout/ is drawn and extracted. A failed drawing keeps the last
-# good GDS and prints Magic's errors.
+# Every leaf with a script in layout/ is drawn and extracted, and geometry.tcl holds the scripts'
+# shared helpers. A failed drawing keeps the last good GDS and prints Magic's errors.
 PYTHON_EXE ?= python3
-DRAWN      := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN      := $(filter-out geometry,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: layout layout-png extract
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # A script may read its sizes from the schematic, so both are prerequisites
-build/layout/%.gds: layout/%.tcl cells/%.spice
+build/layout/%.gds: layout/%.tcl cells/%.spice layout/geometry.tcl
 	tools/draw_layout.sh $*
 
 # Extracted leaves for the converter's benches, the main job and the sensor test. The leaves whose

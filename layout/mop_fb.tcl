@@ -8,13 +8,7 @@ cellname rename (UNNAMED) mop_fb
 
 # --- Helpers -----------------------------------------------------------------
 
-proc grid {v} { return [format %.3f [expr {round($v * 200) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
+source layout/geometry.tcl
 
 # A via1 field of width 0.26 from y1 to y2, with its metal1 and metal2 pads
 proc via1 {x y1 y2} {

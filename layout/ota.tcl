@@ -8,45 +8,7 @@ cellname rename (UNNAMED) ota
 
 # --- Helpers -----------------------------------------------------------------
 
-proc grid {v} { return [format %.3f [expr {round($v * 200) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Minimum cuts inside larger metal pads, which meet the directional enclosure
-# rules that a bare Magic contact misses
-array set cut {
-    via1 {metal1 metal2 0.26 0.34}
-    via2 {metal2 metal3 0.28 0.40}
-    via3 {metal3 metal4 0.32 0.44}
-}
-
-proc via {layer x y} {
-    global cut
-    lassign $cut($layer) lower upper size pad
-    square $lower $x $y $pad
-    square $upper $x $y $pad
-    square $layer $x $y $size
-}
-
-proc centre {name x y {mirror 0}} {
-    select cell $name
-    if {$mirror} { sideways }
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {round($x * 200) - ($x1 + $x2) / 2}]
-    set dy [expr {round($y * 200) - ($y1 + $y2) / 2}]
-    if {$dx != 0} { move e ${dx}i }
-    if {$dy != 0} { move n ${dy}i }
-    select clear
-}
+source layout/geometry.tcl
 
 # --- Channels and spines -----------------------------------------------------
 # Every terminal rises on a metal2 stub to its net's metal3 track in the channel
@@ -65,36 +27,6 @@ array set tracks {
     load {vdd outp x1 cmc x2 outn vss}
 }
 
-proc track {chan net} {
-    global channel capacity tracks pitch
-    if {![info exists tracks($chan)]} { set tracks($chan) {} }
-    set k [lsearch -exact $tracks($chan) $net]
-    if {$k < 0} {
-        lappend tracks($chan) $net
-        set k [expr {[llength $tracks($chan)] - 1}]
-        if {$k >= $capacity($chan)} { error "channel $chan is full at $net" }
-    }
-    return [expr {$channel($chan) + $k * $pitch}]
-}
-
-proc reach {chan net x} {
-    global extent
-    if {[info exists extent($chan,$net)]} {
-        lassign $extent($chan,$net) lo hi
-        set extent($chan,$net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    } else {
-        set extent($chan,$net) [list $x $x]
-    }
-}
-
-proc stub {x y net chan} {
-    set ty [track $chan $net]
-    via via1 $x $y
-    rect metal2 [expr {$x - 0.16}] [expr {min($y, $ty)}] [expr {$x + 0.16}] [expr {max($y, $ty)}]
-    via via2 $x $ty
-    reach $chan $net $x
-}
-
 proc spine {net x {top ""}} {
     global extent
     set ys {}
@@ -108,17 +40,6 @@ proc spine {net x {top ""}} {
     if {$top ne ""} { lappend ys $top }
     if {[llength $ys] < 2} { error "spine $net joins fewer than two places" }
     rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
-}
-
-proc buses {} {
-    global extent
-    foreach key [array names extent] {
-        lassign [split $key ,] chan net
-        lassign $extent($key) lo hi
-        if {$hi - $lo < 2.0} { set hi [expr {$lo + 2.0}] }
-        set y [track $chan $net]
-        rect metal3 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
-    }
 }
 
 # --- Devices -----------------------------------------------------------------

@@ -9,36 +9,10 @@ addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 # --- Helpers -----------------------------------------------------------------
 
-proc grid {v} { return [format %.3f [expr {round($v * 200) / 200.0}]] }
+source layout/geometry.tcl
 
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Minimum cuts inside larger metal pads, which meet the directional enclosure
-# rules that a bare Magic contact misses
-array set cut {
-    via1  {metal1 metal2 0.26 0.34}
-    via2  {metal2 metal3 0.28 0.40}
-    via3  {metal3 metal4 0.32 0.44}
-}
-
-proc via {layer x y} {
-    global cut
-    lassign $cut($layer) lower upper size pad
-    square $lower $x $y $pad
-    square $upper $x $y $pad
-    square $layer $x $y $size
-}
-
-# Moves the instance just made so that its bounding box is centred on (x, y)
+# Replaces the shared centre: it turns instead of mirroring, and returns the new
+# bounding box, centred on (x, y)
 proc centre {name x y {turn 0}} {
     select cell $name
     if {$turn} { clockwise 90 }
@@ -75,6 +49,8 @@ array set tracks {
     caps   {samp_p/samp_n refs_p/refs_n ota_outp ota_outn ota_inn ota_inp sump/sumn}
 }
 
+# Replaces the shared track, since every track here is assigned above and a pair
+# of nets may share one
 proc track {chan net} {
     global channel tracks pitch
     set k 0
@@ -85,24 +61,6 @@ proc track {chan net} {
         incr k
     }
     error "channel $chan has no track for $net"
-}
-
-proc reach {chan net x} {
-    global extent
-    if {[info exists extent($chan,$net)]} {
-        lassign $extent($chan,$net) lo hi
-        set extent($chan,$net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    } else {
-        set extent($chan,$net) [list $x $x]
-    }
-}
-
-proc stub {x y net chan} {
-    set ty [track $chan $net]
-    via via1 $x $y
-    rect metal2 [expr {$x - 0.16}] [expr {min($y, $ty)}] [expr {$x + 0.16}] [expr {max($y, $ty)}]
-    via via2 $x $ty
-    reach $chan $net $x
 }
 
 # A capacitor terminal already on metal4 drops straight to its track
@@ -128,6 +86,7 @@ proc spine {net x} {
     rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
 }
 
+# Replaces the shared buses: a short bus is centred on its stubs
 proc buses {} {
     global extent
     foreach key [array names extent] {

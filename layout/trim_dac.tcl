@@ -8,20 +8,10 @@ cellname rename (UNNAMED) trim_dac
 
 # --- Helpers -----------------------------------------------------------------
 
-proc grid {v} { return [format %.3f [expr {round($v * 200) / 200.0}]] }
+source layout/geometry.tcl
 
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Contact sizes include Magic's own enclosure. The pads are stretched along the
+# The contacts, centre and stub below replace the shared ones. Contact sizes
+# include Magic's own enclosure. The pads are stretched along the
 # stub or the track for the directional enclosure rules, and stay narrow across
 # it, so that stubs fit the 0.44 um stripe pitch of the short devices.
 array set cut {
@@ -60,28 +50,6 @@ array set channel {
 array set capacity {k0 30 k1 24 k2 24 k3 18 kf 46 kt 10 kp 26 kn 34}
 array set tracks {}
 array set extent {}
-
-proc track {chan net} {
-    global channel capacity tracks pitch
-    if {![info exists tracks($chan)]} { set tracks($chan) {} }
-    set k [lsearch -exact $tracks($chan) $net]
-    if {$k < 0} {
-        lappend tracks($chan) $net
-        set k [expr {[llength $tracks($chan)] - 1}]
-        if {$k >= $capacity($chan)} { error "channel $chan is full at $net" }
-    }
-    return [expr {$channel($chan) + $k * $pitch}]
-}
-
-proc reach {chan net x} {
-    global extent
-    if {[info exists extent($chan,$net)]} {
-        lassign $extent($chan,$net) lo hi
-        set extent($chan,$net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    } else {
-        set extent($chan,$net) [list $x $x]
-    }
-}
 
 proc stub {x y net chan} {
     set ty [track $chan $net]
@@ -127,17 +95,6 @@ proc spines {} {
             via via3 $x $y
         }
         rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
-    }
-}
-
-proc buses {} {
-    global extent
-    foreach key [array names extent] {
-        lassign [split $key ,] chan net
-        lassign $extent($key) lo hi
-        if {$hi - $lo < 2.0} { set hi [expr {$lo + 2.0}] }
-        set y [track $chan $net]
-        rect metal3 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
     }
 }
 
