@@ -151,8 +151,9 @@ build/layout/%.gds: layout/%.tcl cells/%.spice layout/geometry.tcl
 	tools/draw_layout.sh $*
 
 # Extracted leaves for the converter's benches, the main job and the sensor test. The leaves whose
-# drawn switches are split into many fingers are simulated from a copy with the fingers merged.
-MERGED := trim_dac ota
+# drawn switches are split into many fingers are simulated from a copy with the fingers merged,
+# as layout/drawn.toml names them.
+MERGED := $(shell sed -n 's|^extracted *= *"build/merged/\(.*\)\.spice"|\1|p' layout/drawn.toml)
 
 extract: $(DRAWN:%=build/extracted/%.spice) $(MERGED:%=build/merged/%.spice)
 

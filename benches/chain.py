@@ -36,12 +36,12 @@ class ChainError(Exception):
 # Written by `make extract` from the drawn leaves
 EXTRACTED = ROOT / "build" / "extracted"
 EXTRACTED_CORE = EXTRACTED / "mop_core.spice"
-CONFIG = ROOT / "signoff" / "mdc.toml"
+CONFIG = ROOT / "layout" / "drawn.toml"
 
 
 def drawn_leaves():
-    """The leaves that the sign-off configuration simulates from their layout, each with the
-    netlist that it names (extracted) or None for Magic's own extraction."""
+    """The leaves that the converter's configurations simulate from their layout, each with the
+    netlist that they name (extracted) or None for Magic's own extraction."""
     try:
         setup = tomllib.loads(CONFIG.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
