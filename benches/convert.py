@@ -33,6 +33,7 @@ import wrdata
 
 sys.path.append(str(chain.ROOT))
 import model  # noqa: E402
+from model import blocks  # noqa: E402
 
 CLOCKS = 256
 FIELD_MT = 80.0
@@ -48,7 +49,7 @@ TYPICAL_GAIN_MV_MT = 1.2518
 MODEL_SEED = 1
 
 # The modulator overloads where the field's signal reaches the reference, at full scale
-FULL_SCALE_MT = 129.0
+FULL_SCALE_MT = blocks.FIELD_SPAN_MT
 
 # Tools of the main job, and the kit that it simulates
 TOOLS = ("ngspice", "iverilog", "vvp", "make")
@@ -265,7 +266,7 @@ def build_extraction():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--field", type=float, help="field in mT for one reading at typical, inside +-129 mT")
+    parser.add_argument("--field", type=float, help=f"field in mT for one reading at typical, inside +-{FULL_SCALE_MT:g} mT")
     parser.add_argument("--code", type=int, default=chain.MID_CODE, help="trim code, 0 to 255 (default 128)")
     parser.add_argument("--clocks", type=int, default=CLOCKS,
                         help=f"clocks in the reading, at least {logic_cosim.RESET_CLOCKS} (default {CLOCKS})")
