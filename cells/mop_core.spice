@@ -90,8 +90,8 @@ XMC10    cmref    ncas     cmrefc   vss  sky130_fd_pr__nfet_01v8 L=1    W=4     
 XMC11    cmrefc   cmref    vss      vss  sky130_fd_pr__nfet_01v8 L=14   W=5.6   nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica diode matches the drain voltages
 
 * Aux replica
-* The trim DAC takes about 40 us at ss to lift the aux gates, and until then the
-* aux pair is off and its share of the source current lands in the sinks. The
+* At power-up the trim DAC's string lifts the aux gates only slowly, and until then
+* the aux pair is off and its share of the source current lands in the sinks. The
 * replica sits on the same gates at the aux unit density, so its pull from the
 * diode follows the aux pair and the sinks take up that share at once.
 XAR0     cmfb     auxp     auxcopy  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica unit on auxp at the aux unit density

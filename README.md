@@ -285,10 +285,11 @@ SystemVerilog.
 With tm_shift, trim_out is trim_in - 16 when trim_in[7] is 1 and trim_in + 16 otherwise. The trim
 and test-mode pins pass through two-stage synchronisers. Any change of trim_out, whether from
 trim_in or from tm_shift, restarts the conversion, holds int_rst for 64 clocks and clears
-code_valid, so that no code mixes two trims. The 64 clocks cover the trim DAC's taps (about
-1.1 MOhm), which take 20 to 30 us to move the aux gates, and the MOP output's settling with its
-31 kHz loop. These two times come from development runs on the schematic of the trim path and the
-MOP loop bench. The decision made just after the edge on which int_rst falls is the first one
+code_valid, so that no code mixes two trims. The 64 clocks were sized for the first trim DAC,
+whose taps (about 1.1 MOhm) took 20 to 30 us to move the aux gates, and for the MOP output's
+settling with its 31 kHz loop (development runs on the schematic of the trim path and the MOP loop
+bench). The two-stage DAC's taps sit behind at most about 600 kOhm, and the readings of run R8,
+whose shifted reading restarts on a trim change, meet the test-mode row with them. The decision made just after the edge on which int_rst falls is the first one
 counted, and conversions follow back to back without a new reset, so the integrator's residual
 carries into the next code. rst_n clears every register at once and must be released in step with
 clk, because its release is timed at the pin (recovery and removal) and the block has no reset

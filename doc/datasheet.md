@@ -144,10 +144,11 @@ step is such a step, so the fine steps lie about 0.8% below it.
 ## 6. Operation
 
 After rst_n is released, and after any change of the trim code that reaches the DAC, the logic
-holds the integrator in reset for 64 clocks and clears code_valid. The trim DAC's taps (about
-1.1 MOhm) take 20 to 30 us to move the aux gates (development runs on the schematic of the trim
-path), and the MOP output then settles with its loop
-of about 31 kHz, so the 64 clocks cover both. The trim and test-mode pins pass through two-stage
+holds the integrator in reset for 64 clocks and clears code_valid. The 64 clocks cover the trim
+DAC's taps moving the aux gates and the MOP output settling with its loop of about 31 kHz. They
+were sized on the first trim DAC, whose taps took 20 to 30 us (development runs on its schematic).
+With the two-stage DAC the readings of run R8, whose shifted reading restarts on a trim change,
+meet the test-mode row. The trim and test-mode pins pass through two-stage
 synchronisers, so a pin change reaches trim_out after three clocks. Conversions then follow back
 to back. Each takes 65536 clocks (65.5 ms at 1 MHz), and code_valid stays asserted from the end of
 the first one. The integrator is not reset between conversions, so its residual carries into the
@@ -188,8 +189,8 @@ a field of 70.4 mT at typical. The tester reads the code change and infers the g
 4. Accept the part if G_test lies within 1.206 to 1.274 mV/mT, that is if |C1 - C0| lies within
    34,793 to 36,754 codes.
 
-The factor of 70.435 mT for 16 codes was fixed once from the typical corner's readings (run C2)
-and is the same for every part. The window is the conversion gain's limits at typical (1.203 to
+The factor of 70.435 mT for 16 codes was fixed once from the typical corner's readings (run C2,
+on the schematic) and is the same for every part. The window is the conversion gain's limits at typical (1.203 to
 1.277 mV/mT) narrowed by the largest error of the test-mode gain at 27 C and 1.8 V over all 256
 trim codes with that factor, 0.22% (run T6), so that an accepted part has its gain within those
 limits. The error of the test-mode gain over the corners is given in section 4. Every trim code
