@@ -10,7 +10,7 @@ gds=build/layout/$leaf.gds
 log=build/layout/$leaf.log
 mkdir -p build/layout
 
-# Magic exits 0 after a Tcl error, so success is judged by the GDS alone
+# Magic exits 0 after a Tcl error, so success is judged by the GDS and the log
 if ! command -v magic >/dev/null; then
     echo "draw_layout: magic is not installed" >&2
     exit 1
@@ -20,7 +20,7 @@ if [ ! -f "$magicrc" ]; then
     exit 1
 fi
 
-# The new GDS is written beside the last good one, which is moved aside until the new one exists.
+# The last good GDS is moved aside until the new one is drawn without an error.
 if [ -f "$gds" ]; then mv -f "$gds" "$gds.last"; fi
 magic -dnull -noconsole -rcfile "$magicrc" "layout/$leaf.tcl" < /dev/null > "$log" 2>&1
 if [ -s "$gds" ] && ! grep -qiE '^(error|.*: error)|invalid command|can.t read' "$log"; then
