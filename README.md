@@ -262,6 +262,7 @@ development runs behind their own figures.
 | T6 | `make trim-sweep` with RUN named and the trim codes of M6, with every drawn leaf extracted; its record gives commit, wall and CPU time | 4839b12 |
 | P4 | `make plots-model RUN=P4`, whose files drew the datasheet's model curves, drawn leaves extracted | 2784bb1 with the documents of this change |
 | R8 | `bash .ci/run` with an empty HOME in a clean clone: SIGNOFF PASS on the converter (21 of 21 rows, 2 of 2 goals, faults 4 of 4) and on each of the five drawn leaves, 272 tests passed, 23.3 minutes, exit 0 | 2784bb1 |
+| R9 | the same as R8, repeated after the layout scripts came to share their helpers and the drawn leaves came to be listed once (every GDS unchanged); every figure of the results table and every leaf's row equal to R8's, 23.4 minutes, 272 tests passed, exit 0 | b78390a |
 
 ## 8. Logic
 
