@@ -29,16 +29,16 @@ bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 convert:
-	$(PYTHON) benches/convert.py --field $(FIELD)
+	$(PYTHON) -m benches.convert --field $(FIELD)
 
 # --- Datasheet tables ---------------------------------------------------------------
 tables:
-	$(PYTHON) tools/tables.py build/signoff/mdc/spec/values.csv doc/results.md --run $(RUN)
+	$(PYTHON) -m tools.tables build/signoff/mdc/spec/values.csv doc/results.md --run $(RUN)
 
 # Renews the sweep records in doc/results.md and keeps its table, for when the values of
 # the sign-off run are not at hand
 records:
-	$(PYTHON) tools/tables.py doc/results.md --records-only
+	$(PYTHON) -m tools.tables doc/results.md --records-only
 
 # --- Sweeps outside CI ---------------------------------------------------------------
 # Each target runs its sweep, then writes doc/records/<target>.md through its -record
@@ -66,7 +66,7 @@ crossings: run-name extract
 	$(MAKE) --no-print-directory crossings-record
 
 crossings-record: run-name
-	$(PYTHON) tools/crossings_record.py build/crossings crossings/crossings.toml doc/records/crossings.md --run $(RUN)
+	$(PYTHON) -m tools.crossings_record build/crossings crossings/crossings.toml doc/records/crossings.md --run $(RUN)
 
 trim-sweep: run-name extract
 	rm -rf build/trim-sweep && mkdir -p build/trim-sweep
@@ -77,7 +77,7 @@ trim-sweep: run-name extract
 	$(MAKE) --no-print-directory trim-sweep-record
 
 trim-sweep-record: run-name
-	$(PYTHON) tools/trim_record.py build/trim-sweep doc/records/trim-sweep.md --run $(RUN) $(MISMATCH_CODES)
+	$(PYTHON) -m tools.trim_record build/trim-sweep doc/records/trim-sweep.md --run $(RUN) $(MISMATCH_CODES)
 
 mismatch: run-name
 	rm -rf $(MISMATCH_DIR)
@@ -97,22 +97,22 @@ mismatch-corners: extract
 	done
 
 mismatch-record: run-name
-	$(PYTHON) tools/mismatch_record.py $(MISMATCH_DIR) doc/records/mismatch.md --run $(RUN)
+	$(PYTHON) -m tools.mismatch_record $(MISMATCH_DIR) doc/records/mismatch.md --run $(RUN)
 
 offset-transient: run-name
 	@test -d $(MISMATCH_DIR)/tt_27C_1v80/spec/offset || { echo "offset-transient reads the samples of make mismatch"; exit 1; }
 	rm -rf build/offset-transient && mkdir -p build/offset-transient
 	$(COMMIT) > build/offset-transient/commit
-	$(PYTHON) tools/transient_record.py pick $(MISMATCH_DIR)/tt_27C_1v80 > build/offset-transient/samples
+	$(PYTHON) -m tools.transient_record pick $(MISMATCH_DIR)/tt_27C_1v80 > build/offset-transient/samples
 	for n in $$(cat build/offset-transient/samples); do \
-		( $(TIMED) build/offset-transient/sample_$$n.time $(PYTHON) benches/offset_transient.py \
+		( $(TIMED) build/offset-transient/sample_$$n.time $(PYTHON) -m benches.offset_transient \
 			$(MISMATCH_DIR)/tt_27C_1v80/spec/offset/tt_27C_1v80_sample_$$n build/offset-transient/sample_$$n \
 			> build/offset-transient/sample_$$n.log 2>&1; echo $$? > build/offset-transient/sample_$$n.exit ) & \
 	done; wait
 	$(MAKE) --no-print-directory offset-transient-record
 
 offset-transient-record: run-name
-	$(PYTHON) tools/transient_record.py record build/offset-transient $(MISMATCH_DIR)/tt_27C_1v80 \
+	$(PYTHON) -m tools.transient_record record build/offset-transient $(MISMATCH_DIR)/tt_27C_1v80 \
 		doc/records/offset-transient.md --run $(RUN)
 
 # --- Datasheet curves ------------------------------------------------------------------
@@ -128,13 +128,13 @@ matplotlib:
 plots-model: run-name matplotlib extract
 	rm -rf build/plots/$(RUN)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt_27C_1v80 --out build/plots/$(RUN)
-	$(PYTHON) tools/plots.py model build/plots/$(RUN)/spec/model/tt_27C_1v80 --run $(RUN)
+	$(PYTHON) -m tools.plots model build/plots/$(RUN)/spec/model/tt_27C_1v80 --run $(RUN)
 
 plots-trim: run-name matplotlib
-	$(PYTHON) tools/plots.py trim build/trim-sweep --run $(RUN)
+	$(PYTHON) -m tools.plots trim build/trim-sweep --run $(RUN)
 
 area:
-	$(PYTHON) tools/area.py $(DRAWN)
+	$(PYTHON) -m tools.area $(DRAWN)
 
 # --- Layout ----------------------------------------------------------------------
 # Every leaf with a script in layout/ is drawn and extracted, and geometry.tcl holds the scripts'
@@ -161,7 +161,7 @@ build/extracted/%.spice: build/layout/%.gds signoff/%.toml
 	$(SIGNOFF) extract signoff/$*.toml $*
 
 build/merged/%.spice: build/extracted/%.spice tools/merge_extracted.py
-	$(PYTHON) tools/merge_extracted.py $*
+	$(PYTHON) -m tools.merge_extracted $*
 
 layout-png: layout
 	for leaf in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$leaf.gds doc/$${leaf}_layout.png || exit 1; done

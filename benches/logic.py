@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "mdc_logic.sv"
 CASES = ROOT / "tests" / "logic"
-CASE_MODULE = "conversion"
+CASE_MODULE = "tests.logic.conversion"
 RESET_BENCH = CASES / "reset_tb.sv"
 OUTPUT_NAMES = ["test_out"] + [f"trim_out[{i}]" for i in range(8)] + ["int_rst", "code_valid"] + [f"code[{i}]" for i in range(18)]
 
@@ -29,7 +29,7 @@ class BenchError(Exception):
 # -----------------------------------------------------------------------------
 # Results
 # -----------------------------------------------------------------------------
-def case_names(path=CASES / f"{CASE_MODULE}.py"):
+def case_names(path=CASES / "conversion.py"):
     """The cases of the cocotb module, each a function under @case."""
     names = re.findall(r"^@case\(.*\)\nasync def (\w+)\(", Path(path).read_text(), flags=re.M)
     if not names:
@@ -101,10 +101,9 @@ def run_cases(folder, rtl=RTL, cases=None):
         raise BenchError(f"the cocotb build failed, see {folder / 'cocotb_build.log'}") from error
 
     # The simulator's exit status alone says little, so the results below decide.
-    sys.path.insert(0, str(CASES))
     try:
         runner.test(test_module=CASE_MODULE, hdl_toplevel="mdc_logic", test_dir=folder, build_dir=build, results_xml=str(results),
-                    testcase=cases, seed=20261223, extra_env={"LOGIC_CHECKS": str(checks), "COOMAG_ROOT": str(ROOT)}, log_file=folder / "cocotb.log")
+                    testcase=cases, seed=20261223, extra_env={"LOGIC_CHECKS": str(checks)}, log_file=folder / "cocotb.log")
     except (RuntimeError, SystemExit) as error:
         print(f"logic: the cocotb run ended with {error!r}", file=sys.stderr)
     return failed_checks(checks, results, cases or case_names())

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-import wrdata
+from coomag import wrdata
 
 
 class MeasurementError(Exception):

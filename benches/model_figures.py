@@ -9,18 +9,15 @@ because ngspice has no periodic noise analysis and its devices are silent in tra
 """
 
 import csv
-import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-import model  # noqa: E402
-from model import blocks, measure, noise  # noqa: E402
+import model
+from coomag import chain, corner, sensor, wrdata
+from model import measure, noise
 
 CONVERSIONS = 128
 SEED = 2026
@@ -109,17 +106,13 @@ def figures(parameters, support, folder=None):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("model: SIGNOFF_DIR is not set; run under signoff", flush=True)
-        return 1
     try:
-        parameters, support = model.parameters_at(folder)
+        parameters, support = model.parameters_at(corner.run_folder("model"))
         print("Figures of the behavioural model, sized by this run's block runs. Its noise is estimated from")
         print(".noise of the MOP, because ngspice has no periodic noise analysis and its devices make no noise in transient.")
         for line in figures(parameters, support, folder):
             print(line, flush=True)
-    except (model.ModelError, blocks.chain.ChainError, blocks.sensor.SensorError, blocks.wrdata.TableError,
+    except (corner.CornerError, model.ModelError, chain.ChainError, sensor.SensorError, wrdata.TableError,
             OSError, ValueError) as error:
         print(f"model: {error}", flush=True)
         return 1

@@ -16,17 +16,9 @@ import sys
 import time
 from pathlib import Path
 
-import chain
-import convert
-import offset
-import reading
-import sensor
-import session
-import trim
-import wrdata
+from coomag import chain, converter, dc_bench, reading, sensor, session, trim, wrdata
+from coomag.corner import TYPICAL
 
-TEMP = 27.0
-VDD = 1.8
 NAME = "reading"
 MOP_PROBE = "mop_start"
 
@@ -56,8 +48,8 @@ def printed(log_text, name):
 
 
 def dc_part(folder):
-    bench = offset.Bench(folder)
-    bench.set(code=chain.MID_CODE, vdd=VDD, temp=TEMP, amps=0.0)
+    bench = dc_bench.Bench(folder)
+    bench.set(code=chain.MID_CODE, vdd=TYPICAL.vdd, temp=TYPICAL.temp, amps=0.0)
     amps_per_mt = bench.sensor_scale()
     untrimmed = bench.offset()
     code, _, _ = bench.trim_search()
@@ -71,7 +63,7 @@ def dc_part(folder):
 
 
 def transient_part(folder, code, amps_per_mt):
-    text, reset = convert.reading_deck(NAME, 0.0, code, amps_per_mt)
+    text, reset = converter.reading_deck(NAME, 0.0, code, amps_per_mt)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
     process, log = chain.start(with_probe(text), folder, NAME)
@@ -80,8 +72,8 @@ def transient_part(folder, code, amps_per_mt):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log_text = (Path(folder) / f"{NAME}.log").read_text(errors="replace")
     chain.check(log_text, status, Path(folder) / f"{NAME}.log")
-    d, signs, residual = convert.decode(folder, NAME, reset, VDD)
-    clocks = convert.CLOCKS + chain.RESET_CLOCKS + 1
+    d, signs, residual = converter.decode(folder, NAME, reset, TYPICAL.vdd)
+    clocks = converter.CLOCKS + chain.RESET_CLOCKS + 1
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return {"reading_d": d, "ones": int((signs > 0).sum()), "integrator_mv": residual * 1e3,
             "mop_transient_mv": printed(log_text, MOP_PROBE) * 1e3, "cpu_s_per_clock": cpu / clocks,
@@ -101,7 +93,7 @@ def measure(sample_folder, folder):
     figures = {"seed": seed((folder / "header.spice").read_text())}
     figures |= dc_part(folder)
     figures |= transient_part(folder, figures["trim_code"], figures["amps_per_mt"])
-    typical = convert.TYPICAL_GAIN_MV_MT
+    typical = converter.TYPICAL_GAIN_MV_MT
     figures["dc_mt"] = figures["dc_residual_mv"] / typical
     figures["transient_mt"] = figures["reading_d"] * reading.VREF_MV / typical
     figures["difference_mt"] = figures["transient_mt"] - figures["dc_mt"]
@@ -116,7 +108,7 @@ def main(argv=None):
     try:
         figures = measure(arguments.sample, arguments.folder)
     except (session.SpiceError, trim.TrimError, sensor.SensorError, chain.ChainError, reading.ReadingError,
-            wrdata.TableError, convert.ConvertError, OSError, ValueError) as error:
+            wrdata.TableError, converter.ConvertError, OSError, ValueError) as error:
         print(f"offset_transient: {error}", flush=True)
         return 1
     for name, value in figures.items():

@@ -11,7 +11,7 @@ import os
 import sys
 from pathlib import Path
 
-import wrdata
+from coomag import wrdata
 
 SAMPLES = ("before_null", "after_null", "before_cin", "after_cin", "before_cref", "after_cref")
 LEAST_STEP_V = 1e-3

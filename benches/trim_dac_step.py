@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-import wrdata
+from coomag import wrdata
 
 CODES = 256
 MID_CODE = 128

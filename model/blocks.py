@@ -6,24 +6,18 @@ corner, through the same header and leaf netlist as the chain's benches. The thr
 once, one ngspice thread each."""
 
 import math
-import os
 import re
 import resource
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from coomag import board, chain, corner, netlist, sensor, wrdata
+
 from .measure import white_and_flicker
 from .parameters import SENSOR_V_MT, ModelError, Parameters
 
-ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT / "benches") not in sys.path:
-    sys.path.append(str(ROOT / "benches"))
-
-import chain  # noqa: E402
-import sensor  # noqa: E402
-import wrdata  # noqa: E402
+ROOT = chain.ROOT
 
 BOLTZMANN = 1.380649e-23
 FIELD_SPAN_MT = 129.0
@@ -39,18 +33,10 @@ PASSIVES = {"cin": r"xcinp", "cref": r"xcrefp", "ci": r"xcintp\d+", "cb": r"xcbp
 # A res_high_po near 160 kOhm, for the noise check
 NOISE_RESISTOR = "xrtest  rt_a  0  0  sky130_fd_pr__res_high_po W=1.5 L=743.7 mult=1 m=1"
 
-SUPPLIES = """
+SUPPLIES = f"""
 * --- Supply, references and sensor ---------------------------------------------
-vvdd     vdd      0        {vdd}
-vrefp    refp_in  0        0.98
-rrefp    refp_in  refp     100
-crefp    refp     0        10n
-vrefn    refn_in  0        0.82
-rrefn    refn_in  refn     100
-crefn    refn     0        10n
-vvcm     vcm_in   0        0.90
-rvcm     vcm_in   vcm      100
-cvcm     vcm      0        10n
+vvdd     vdd      0        {{vdd}}
+{board.references()}
 xbias    vdd 0 ib_mop ib_ota bias
 
 * --- MOP with its network and the trim DAC at code 128 ------------------------------
@@ -76,39 +62,12 @@ class BlockError(ModelError):
 
 # --- Netlist reading --------------------------------------------------------------
 
-def logical_lines(text):
-    lines = []
-    for raw in text.split("\n"):
-        line = re.sub(r"\s\$.*$|;.*$", "", raw).rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuit(text, cell):
-    """The instance lines inside .subckt `cell`."""
-    inside, found, body = False, False, []
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-            found |= inside
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            body.append(line)
-    if not found:
-        raise BlockError(f"the netlist has no .subckt {cell}")
-    return body
-
-
 def passive_instances(text, cell="sc_int", patterns=PASSIVES):
     """The instance lines of each passive the model needs, by role. Every role must be found."""
-    body = subcircuit(text, cell)
+    try:
+        body = netlist.subcircuit(text, cell)
+    except netlist.NetlistError as error:
+        raise BlockError(str(error)) from None
     chosen = {}
     for role, pattern in patterns.items():
         chosen[role] = [line for line in body if re.fullmatch(pattern, line.split()[0], re.I)]
@@ -314,8 +273,8 @@ def run(folder, core=None):
 
 def parameters_from(folder, logs, probes, cpu_s=float("nan")):
     folder = Path(folder)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    here = corner.current()
+    vdd, kelvin = here.vdd, here.kelvin
 
     # MOP transfer
     dc = printed(logs["mop_dc"], ["gm_sum", "amps_per_mt", "mop_offset"])

@@ -3,7 +3,7 @@
 # =============================================================================
 import pytest
 
-import area
+from tools import area
 
 SIZES = {"sky130_fd_sc_hd__inv_1": 1.38 * 2.72}
 

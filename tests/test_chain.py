@@ -3,7 +3,7 @@
 # =============================================================================
 import pytest
 
-import chain
+from coomag import chain
 
 
 def test_bits_of_a_code_lsb_first():

@@ -4,9 +4,8 @@
 import numpy as np
 import pytest
 
-import chain
-import convert
-import reading
+from coomag import chain, converter, reading
+from benches import convert
 
 VDD = 1.8
 STEP_S = 10e-9
@@ -35,7 +34,7 @@ def pattern_table(fall_s, first_clock=67):
 
 
 def test_decisions_start_in_the_clock_where_int_rst_falls():
-    d, signs, residual, fall = convert.decode_table(pattern_table(67.0045e-6), 67.005e-6, VDD, len(PATTERN))
+    d, signs, residual, fall = converter.decode_table(pattern_table(67.0045e-6), 67.005e-6, VDD, len(PATTERN))
     assert signs.tolist() == PATTERN
     assert fall == pytest.approx(67.0045e-6, abs=STEP_S)
     assert residual == pytest.approx(0.01)
@@ -43,31 +42,31 @@ def test_decisions_start_in_the_clock_where_int_rst_falls():
 
 
 def test_fall_a_clock_from_the_logic_timing_fails():
-    with pytest.raises(convert.ConvertError, match="int_rst falls"):
-        convert.decode_table(pattern_table(66.0045e-6, first_clock=66), 67.005e-6, VDD, len(PATTERN))
-    with pytest.raises(convert.ConvertError, match="int_rst falls"):
-        convert.decode_table(pattern_table(68.0045e-6, first_clock=68), 67.005e-6, VDD, len(PATTERN))
+    with pytest.raises(converter.ConvertError, match="int_rst falls"):
+        converter.decode_table(pattern_table(66.0045e-6, first_clock=66), 67.005e-6, VDD, len(PATTERN))
+    with pytest.raises(converter.ConvertError, match="int_rst falls"):
+        converter.decode_table(pattern_table(68.0045e-6, first_clock=68), 67.005e-6, VDD, len(PATTERN))
 
 
 def test_reading_without_int_rst_fall_fails():
     table = pattern_table(67.0045e-6)
     table[:, 5] = VDD
     with pytest.raises(reading.ReadingError, match="0 times"):
-        convert.decode_table(table, 67.005e-6, VDD, len(PATTERN))
+        converter.decode_table(table, 67.005e-6, VDD, len(PATTERN))
 
 
 def test_count_mismatch_sums_both_signs():
     results = {"plus": {"logic_count": 10, "bench_count": 8}, "minus": {"logic_count": 3, "bench_count": 5}}
     swapped = {name: {"logic_count": r["bench_count"], "bench_count": r["logic_count"]} for name, r in results.items()}
-    assert convert.count_mismatch(results) == 4
-    assert convert.count_mismatch(swapped) == 4
-    assert convert.count_mismatch({"plus": {"logic_count": -24, "bench_count": -24}}) == 0
+    assert converter.count_mismatch(results) == 4
+    assert converter.count_mismatch(swapped) == 4
+    assert converter.count_mismatch({"plus": {"logic_count": -24, "bench_count": -24}}) == 0
 
 
 def test_supply_current_missing_fails():
-    assert convert.supply_current("idd_avg             =  -2.65e-04 from= 6.7e-05 to= 3.2e-04\n") == pytest.approx(2.65e-4)
-    with pytest.raises(convert.ConvertError):
-        convert.supply_current("no measure here\n")
+    assert converter.supply_current("idd_avg             =  -2.65e-04 from= 6.7e-05 to= 3.2e-04\n") == pytest.approx(2.65e-4)
+    with pytest.raises(converter.ConvertError):
+        converter.supply_current("no measure here\n")
 
 
 def test_model_error_has_the_sign_of_the_model():
@@ -77,5 +76,5 @@ def test_model_error_has_the_sign_of_the_model():
 
 @pytest.mark.parametrize("gains", [(1.25, 0.0), (0.0, 1.25), (float("nan"), 1.25), (1.25, -1.25)])
 def test_model_error_refuses_gains_that_cannot_be_compared(gains):
-    with pytest.raises(convert.ConvertError):
+    with pytest.raises(converter.ConvertError):
         convert.model_error_pct(*gains)

@@ -8,14 +8,14 @@ import time
 
 import pytest
 
-import chain
+from coomag import chain
 
-CONVERT = chain.ROOT / "benches" / "convert.py"
 
 
 def main_job(*arguments, env=None):
     start = time.time()
-    done = subprocess.run([sys.executable, str(CONVERT), *arguments], capture_output=True, text=True, timeout=60, env=env)
+    done = subprocess.run([sys.executable, "-m", "benches.convert", *arguments], cwd=chain.ROOT, capture_output=True, text=True,
+                          timeout=60, env=env)
     return done, time.time() - start
 
 

@@ -4,7 +4,7 @@
 import os
 import subprocess
 
-import chain
+from coomag import chain
 
 DRAW = chain.ROOT / "tools" / "draw_layout.sh"
 GOOD = b"last good GDS"

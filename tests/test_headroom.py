@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-import headroom
+from benches import headroom
 
 CASES = Path(__file__).parent / "cases"
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-import logic
+from benches import logic
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "logic_shift_away.patch"

@@ -6,8 +6,7 @@ import subprocess
 
 import pytest
 
-import chain
-import logic_cosim
+from coomag import chain, logic_cosim
 
 
 def eprint_log(rows, nodes=None):

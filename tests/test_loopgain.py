@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import loopgain
+from benches import loopgain
 
 FREQUENCY = np.logspace(0, 9, 181)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-import merge_extracted
+from tools import merge_extracted
 
 CASE = Path(__file__).parent / "cases" / "merge_fingers.spice"
 

@@ -7,9 +7,7 @@ import re
 import numpy as np
 import pytest
 
-import chain
-import sensor
-import wrdata
+from coomag import chain, sensor, wrdata
 from model import ModelError, blocks
 
 

@@ -3,11 +3,9 @@
 # =============================================================================
 import pytest
 
-import chain
-import convert
-import offset_transient
-import records
-import trim_record
+from coomag import chain, converter
+from benches import offset_transient
+from tools import records, trim_record
 
 
 def test_seed_is_read_once():
@@ -19,7 +17,7 @@ def test_seed_is_read_once():
 
 
 def test_probe_saves_and_prints_the_mop_output():
-    text, _ = convert.reading_deck("reading", 0.0, 128, 1e-9)
+    text, _ = converter.reading_deck("reading", 0.0, 128, 1e-9)
     probed = offset_transient.with_probe(text)
     assert f"save v({chain.MOP_OUT[0]}) v({chain.MOP_OUT[1]}) v(bit)" in probed
     assert f"print {offset_transient.MOP_PROBE}\n.endc" in probed

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-import reading
+from coomag import reading
 
 
 def ideal_modulator(vin, clocks, vref=0.160, ratio=0.25):

@@ -6,11 +6,7 @@ from pathlib import Path
 
 import pytest
 
-import crossings_record
-import mismatch_record
-import records
-import tables
-import transient_record
+from tools import crossings_record, mismatch_record, records, tables, transient_record
 
 CASES = Path(__file__).parent / "cases" / "records"
 
@@ -82,7 +78,7 @@ def test_mismatch_summary_known_spread(tmp_path):
     for sample, (residual, untrimmed, code) in enumerate([(2.0, 50.0, 120), (6.0, -50.0, 136), (4.0, 150.0, 110)], 1):
         offset_log(tmp_path, corner, sample, untrimmed_mv=untrimmed, trim_code=code, gain_mv_mt=1.25,
                    residual_mt=residual, worst_temp=-40 if sample == 2 else 125, worst_vdd=1.98)
-    figures = mismatch_record.summary(mismatch_record.samples(tmp_path, corner))
+    figures = mismatch_record.summary(records.samples(tmp_path, corner))
     assert figures["worst"] == 2 and figures["worst_mt"] == 6.0 and figures["worst_temp"] == -40
     assert figures["residual_mean"] == pytest.approx(4.0)
     assert figures["residual_sigma"] == pytest.approx(2.0)
@@ -97,7 +93,7 @@ def test_mismatch_worst_in_both_orders(tmp_path, first, second, worst):
     for sample, residual in ((1, first), (2, second)):
         offset_log(tmp_path, "ss_m40C_1v62", sample, untrimmed_mv=1, trim_code=128, gain_mv_mt=1.25,
                    residual_mt=residual, worst_temp=27, worst_vdd=1.8)
-    figures = mismatch_record.summary(mismatch_record.samples(tmp_path, "ss_m40C_1v62"))
+    figures = mismatch_record.summary(records.samples(tmp_path, "ss_m40C_1v62"))
     assert figures["worst"] == worst
     assert figures["over"] == [worst]
 
@@ -106,7 +102,7 @@ def test_mismatch_needs_two_samples(tmp_path):
     offset_log(tmp_path, "tt_27C_1v80", 1, untrimmed_mv=1, trim_code=128, gain_mv_mt=1.25, residual_mt=1,
                worst_temp=27, worst_vdd=1.8)
     with pytest.raises(records.RecordError):
-        mismatch_record.summary(mismatch_record.samples(tmp_path, "tt_27C_1v80"))
+        mismatch_record.summary(records.samples(tmp_path, "tt_27C_1v80"))
 
 
 # --- Transient sample choice --------------------------------------------------------------

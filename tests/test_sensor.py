@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-import sensor
+from coomag import sensor
 
 ROOT = Path(__file__).resolve().parents[1]
 PAIR = """

@@ -2,12 +2,11 @@
 # test_sensor_loop.py  sensor source against a gate source in the MOP
 # =============================================================================
 import subprocess
-from pathlib import Path
 
 import pytest
 
-import chain
-import sensor
+from coomag import board, chain, sensor
+from coomag.corner import TYPICAL
 
 FIELD_MT = 80.0
 GATE_VOLTS = 0.992e-3
@@ -16,10 +15,8 @@ GATE_VOLTS = 0.992e-3
 def deck(sensor_amps, gate_volts, control, core):
     kit_lines = chain.header_and_netlist(core)
     return "\n".join(["Sensor scale against a gate source", *kit_lines, f"""
-vvdd   vdd     0   1.8
-vrefp  refp    0   0.98
-vrefn  refn    0   0.82
-vvcm   vcm     0   0.90
+vvdd   vdd     0   {TYPICAL.vdd:g}
+{board.references()}
 xbias  vdd 0 ib_mop ib_ota bias
 xload  ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac   vdd 0 refp refn 0 0 0 0 0 0 0 vdd dac mid trim_dac

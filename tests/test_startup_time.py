@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-import startup_time
+from benches import startup_time
 
 TIME = np.linspace(0, 100e-6, 10001)
 REFERENCE = {"ib_mop": 10e-6, "ib_ota": 10e-6, "i_mop": 280e-6}

@@ -1,7 +1,7 @@
 # =============================================================================
 # test_tables.py  sources named in the results table
 # =============================================================================
-import tables
+from tools import tables
 
 NETLIST = "schematic, MOP core extracted"
 

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-import trim
+from coomag import trim
 
 STEP = 54.7e-6
 

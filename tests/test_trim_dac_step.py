@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-import trim_dac_step
+from benches import trim_dac_step
 
 STEP = 62.5e-6      # V a code
 CODES = np.arange(256)

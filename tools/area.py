@@ -17,8 +17,9 @@ import re
 import sys
 from pathlib import Path
 
+from coomag.chain import LEAVES
+
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ("bias", "mop_core", "mop_fb", "trim_dac", "ota", "sc_int", "comparator", "clkgen")
 DRAWN = "mop_core"
 
 # Device outlines beyond the drawn W and L, in um: diffusion ends of a MOSFET, the contact heads of

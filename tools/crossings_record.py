@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-import records
+from tools import records
 
 COMMAND = ("signoff sim crossings/crossings.toml mop_loop ota_loop startup offset mop_headroom, "
            "and convert at tt_27C_1v80 and ff_125C_1v62")

@@ -7,21 +7,12 @@ import statistics
 import sys
 from pathlib import Path
 
-import records
+from coomag.corner import CORNERS
+from tools import records
 
-CORNERS = ("tt_27C_1v80", "ss_m40C_1v62", "ff_125C_1v98")
 SAMPLES = 30
 LIMIT_MT = 25.0
 COMMAND = "signoff sim signoff/mdc.toml offset --corner C --samples 30"
-
-
-def samples(folder, corner):
-    """The offset bench's figures of each sample, by sample number."""
-    found = {}
-    for log in (Path(folder) / corner / "spec" / "offset").glob(f"{corner}_sample_*/command.log"):
-        number = int(log.parent.name.rpartition("_sample_")[2])
-        found[number] = records.figures(log)
-    return found
 
 
 def summary(found):
@@ -73,7 +64,7 @@ def build(folder, run):
     time_files = []
     for corner in CORNERS:
         time_files.append(folder / f"{corner}.time")
-        found = samples(folder, corner)
+        found = records.samples(folder, corner)
         _, named = records.values(folder / corner / "spec" / "values.csv")
         netlists |= named
         words.add(records.netlist_words(named, folder / corner))

@@ -18,9 +18,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from coomag.corner import CORNERS  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc" / "plots"
-CORNERS = ("tt_27C_1v80", "ss_m40C_1v62", "ff_125C_1v98")
 SIZE_IN = (5.0, 3.2)
 DPI = 100
 

@@ -7,6 +7,8 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
+from coomag.chain import LEAVES
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -137,9 +139,6 @@ def values(path):
     return found, netlists
 
 
-LEAVES = ("bias", "mop_core", "mop_fb", "trim_dac", "ota", "sc_int", "comparator", "clkgen")
-
-
 def netlist_words(netlists, out):
     """The netlists of values.csv, and which leaves came from their layout.
 
@@ -185,3 +184,12 @@ def write(path, lines):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def samples(folder, corner):
+    """The offset bench's figures of each sample, by sample number."""
+    found = {}
+    for log in (Path(folder) / corner / "spec" / "offset").glob(f"{corner}_sample_*/command.log"):
+        number = int(log.parent.name.rpartition("_sample_")[2])
+        found[number] = figures(log)
+    return found

@@ -7,14 +7,13 @@ import statistics
 import sys
 from pathlib import Path
 
-import records
+from coomag import wrdata
+from coomag.corner import TYPICAL
+from tools import records
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import wrdata  # noqa: E402
-
-CORNER = "tt_27C_1v80"
+CORNER = TYPICAL.name
 AGREEMENT_MT = 2.0
-COMMAND = "python3 benches/offset_transient.py SAMPLE_FOLDER OUT, both samples at once"
+COMMAND = "python3 -m benches.offset_transient SAMPLE_FOLDER OUT, both samples at once"
 
 
 def offset_samples(folder):

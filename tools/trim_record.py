@@ -7,14 +7,10 @@ import csv
 import sys
 from pathlib import Path
 
-import mismatch_record
-import records
+from coomag import converter, trim
+from coomag.corner import CORNERS
+from tools import records
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import convert  # noqa: E402
-import trim_sweep  # noqa: E402
-
-CORNERS = ("tt_27C_1v80", "ss_m40C_1v62", "ff_125C_1v98")
 TYPICAL = CORNERS[0]
 REQUIRED = (107, 141)
 SHOWN_CODES = (0, 16, 32, 48, 64, 80, 96, 107, 112, 128, 141, 144, 160, 176, 192, 208, 224, 240, 255)
@@ -22,7 +18,7 @@ COMMAND = "signoff sim sweeps/sweeps.toml trim_sweep --corner tt_27C_1v80,ss_m40
 
 
 def sweep_table(path):
-    """Offsets (V) by code from a trim_sweep.csv, all 256 codes in order."""
+    """Offsets (V) by code from a trim.csv, all 256 codes in order."""
     path = Path(path)
     if not path.is_file():
         raise records.RecordError(f"{path} is missing")
@@ -33,17 +29,17 @@ def sweep_table(path):
             offsets = [float(line["offset_uv"]) * 1e-6 for line in lines]
         except (KeyError, TypeError, ValueError):
             raise records.RecordError(f"{path} holds a line that cannot be read") from None
-    if codes != list(trim_sweep.CODES):
+    if codes != list(trim.SWEEP_CODES):
         raise records.RecordError(f"{path} does not hold codes 0 to 255 in order")
-    return trim_sweep.checked(offsets)
+    return trim.checked(offsets)
 
 
 def corner_figures(offsets, gain_mv_mt, factor_mt):
-    shifts = trim_sweep.shift_mt(offsets, gain_mv_mt)
-    errors = trim_sweep.testmode_error_pct(shifts, factor_mt)
-    ratios = trim_sweep.step_ratios(offsets)
-    return {"shifts": shifts, "errors": errors, "ratios": ratios, "range": trim_sweep.testable_range(errors),
-            "worst": trim_sweep.worst_ratio(ratios)}
+    shifts = trim.shift_mt(offsets, gain_mv_mt)
+    errors = trim.testmode_error_pct(shifts, factor_mt)
+    ratios = trim.step_ratios(offsets)
+    return {"shifts": shifts, "errors": errors, "ratios": ratios, "range": trim.testable_range(errors),
+            "worst": trim.worst_ratio(ratios)}
 
 
 def range_text(span):
@@ -56,8 +52,8 @@ def holds(span, required=REQUIRED):
 
 def mismatch_codes(folder):
     """The lowest and highest trim code that the offset samples of a mismatch run chose, over its corners."""
-    codes = [figures["trim_code"] for corner in mismatch_record.CORNERS
-             for figures in mismatch_record.samples(folder, corner).values()]
+    codes = [figures["trim_code"] for corner in CORNERS
+             for figures in records.samples(folder, corner).values()]
     if not codes:
         raise records.RecordError(f"{folder} holds no offset samples")
     return int(min(codes)), int(max(codes))
@@ -75,9 +71,9 @@ def build(folder, run, mismatch=None, mismatch_run=None):
     sweeps = {}
     for corner in CORNERS:
         printed = records.figures(spec / corner / "command.log")
-        sweeps[corner] = (sweep_table(spec / corner / "trim_sweep.csv"), printed)
-    factor_dc = trim_sweep.shift_mt(sweeps[TYPICAL][0], sweeps[TYPICAL][1]["gain_mv_mt"])[128]
-    factor_transient = convert.TESTMODE_FACTOR_MT
+        sweeps[corner] = (sweep_table(spec / corner / "trim.csv"), printed)
+    factor_dc = trim.shift_mt(sweeps[TYPICAL][0], sweeps[TYPICAL][1]["gain_mv_mt"])[128]
+    factor_transient = converter.TESTMODE_FACTOR_MT
 
     rows, shown, unmet = [], [], []
     for corner in CORNERS:
@@ -139,7 +135,7 @@ def main(argv=None):
         parser.error("--mismatch and --mismatch-run go together")
     try:
         lines, met = build(arguments.folder, arguments.run, arguments.mismatch, arguments.mismatch_run)
-    except (records.RecordError, trim_sweep.SweepError, OSError, KeyError) as error:
+    except (records.RecordError, trim.SweepError, OSError, KeyError) as error:
         print(f"trim_record: {error}", file=sys.stderr)
         return 1
     records.write(arguments.output, lines)

@@ -9,16 +9,13 @@ import functools
 import json
 import os
 import random
-import sys
 from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
-ROOT = Path(os.environ.get("COOMAG_ROOT", Path(__file__).resolve().parents[2]))
-sys.path.insert(0, str(ROOT))
-import model  # noqa: E402
+import model
 
 SAMPLES = 65536
 RESET_CLOCKS = 64

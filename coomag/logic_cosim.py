@@ -11,10 +11,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-import chain
+from . import chain
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = (ROOT / "benches" / "mdc_logic_cosim.sv", ROOT / "rtl" / "mdc_logic.sv")
+SOURCES = (Path(__file__).resolve().with_name("mdc_logic_cosim.sv"), ROOT / "rtl" / "mdc_logic.sv")
 TOP = "mdc_logic_cosim"
 VVP = "mdc_logic.vvp"
 

@@ -10,6 +10,8 @@ I = (gm_sum/4) x 12.4 uV/mT x B gives 12.4 uV/mT.
 
 import re
 
+from . import netlist
+
 SENSITIVITY_V_PER_MT = 12.4e-6
 GATES = ("inp", "inn")
 DRAINS = ("magp", "magn")
@@ -20,34 +22,17 @@ class SensorError(Exception):
     pass
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.split("\n"):
-        line = re.sub(r"\s\$\s.*$|;.*$", "", raw).rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def main_pair(netlist_text, cell=CELL):
     """Names of the devices in `cell` whose gate is inp or inn and whose drain or source is magp or magn."""
-    inside, found, seen_cell = False, [], False
+    found = []
     halves = {gate: 0 for gate in GATES}
-    for line in _logical_lines(netlist_text):
+    try:
+        body = netlist.subcircuit(netlist_text, cell)
+    except netlist.NetlistError as error:
+        raise SensorError(str(error)) from None
+    for line in body:
         words = line.split()
-        first = words[0].lower()
-        if first == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-            seen_cell |= inside
-            continue
-        if first == ".ends":
-            inside = False
-            continue
-        if not inside or first[0] not in "xm":
+        if words[0][0].lower() not in "xm":
             continue
         nodes = [word.lower() for word in words[1:] if "=" not in word]
         if len(nodes) < 5 or not re.search(r"[np]fet", nodes[4]):
@@ -56,8 +41,6 @@ def main_pair(netlist_text, cell=CELL):
         if gate in GATES and (drain in DRAINS or source in DRAINS):
             found.append(words[0].lower())
             halves[gate] += 1
-    if not seen_cell:
-        raise SensorError(f"the netlist has no .subckt {cell}")
     if not found or halves[GATES[0]] != halves[GATES[1]]:
         raise SensorError(f"{cell} has no balanced pair with gates {GATES} and drains {DRAINS}: {halves}")
     return found

@@ -8,6 +8,9 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from . import board
+from .corner import TYPICAL
+
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ("bias", "mop_core", "mop_fb", "trim_dac", "ota", "sc_int", "comparator", "clkgen")
 PARENTS = ("mop", "modulator", "mdc")
@@ -73,7 +76,7 @@ def header_and_netlist(core=None):
     if header and netlist:
         return [f'.include "{header}"', f'.include "{netlist}"']
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    return [f".lib {kit}/libs.tech/combined/sky130.lib.spice tt", ".temp 27", ".param vdd=1.8",
+    return [f".lib {kit}/libs.tech/combined/sky130.lib.spice {TYPICAL.process}", f".temp {TYPICAL.temp:g}", f".param vdd={TYPICAL.vdd:g}",
             f'.include "{kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"',
             *(f'.include "{path}"' for path in leaf_files(core))]
 
@@ -125,15 +128,7 @@ vbench   vbench   0        {{vdd}}
 rclk     clk_in   clk      50
 
 * --- References through 100 ohm with board decoupling ----------------------------
-vrefp    refp_in  0        0.98
-rrefp    refp_in  refp     100
-crefp    refp     0        10n
-vrefn    refn_in  0        0.82
-rrefn    refn_in  refn     100
-crefn    refn     0        10n
-vvcm     vcm_in   0        0.90
-rvcm     vcm_in   vcm      100
-cvcm     vcm      0        10n
+{board.references()}
 
 * --- Trim pins and reset through kit buffers ------------------------------------------
 {pins}

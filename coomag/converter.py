@@ -1,0 +1,129 @@
+# =============================================================================
+# converter.py  readings of the whole converter with its logic
+# =============================================================================
+"""A reading runs the transistor-level chain with mdc_logic through d_cosim for a number of clocks
+from a reset integrator, and decodes bit, the final residual and the logic's count."""
+
+import dataclasses
+import resource
+import time
+from pathlib import Path
+
+
+from . import chain, logic_cosim, reading, sensor, wrdata
+
+CLOCKS = 256
+FIELD_MT = 80.0
+
+# Field equivalent of the 16-code trim shift, fixed once from the typical corner's readings
+# (run C2 in the README: signoff sim of the convert bench at tt_27C_1v80, schematic).
+TESTMODE_FACTOR_MT = -70.435
+
+# Typical conversion gain of run C2, for turning a reading into a field in the main job.
+TYPICAL_GAIN_MV_MT = 1.2518
+
+# The int_rst pin must fall this close to the instant that the logic's timing gives
+FALL_TOLERANCE_S = 0.05 * chain.CLOCK_S
+
+
+class ConvertError(Exception):
+    pass
+
+
+def sensor_scale(folder, core=None):
+    """Amperes of sensor current per mT at this corner, from the main pair's gm at the operating point."""
+    devices = sensor.main_pair(chain.netlist_text(core))
+    vectors = sensor.gm_vectors(devices, chain.PAIR_PATH)
+    control = "op\n" + "\n".join(f"print {vector}" for vector in vectors)
+    text = chain.run(chain.deck("Converter operating point for the sensor scale", chain.MID_CODE, 0.0, 1e-6, control, core), folder, "sensor_op")
+    gm_sum = sum(sensor.read_values(text, vectors))
+    return sensor.current(gm_sum, 1.0), gm_sum
+
+
+def reading_deck(name, field_mt, code, amps_per_mt, clocks=CLOCKS, core=None, logic=None):
+    """Deck of one reading and the instant at which int_rst is due to fall. Without logic, bench
+    sources hold the trim code and release the reset after chain.RESET_CLOCKS."""
+    if logic is None:
+        reset, trim, digital = chain.RESET_FALL_S, code, ""
+    else:
+        reset = logic.fall_edge() * chain.CLOCK_S + logic_cosim.PIN_DELAY_S
+        trim = logic_cosim.trim_out(logic.trim_in, logic.tm_shift)
+        # XSPICE cuts the truncation tolerance to 1 once an A device is present. It is set back
+        # to ngspice's default of 7, so the analog steps match the chain's runs without logic.
+        digital = "set xtrtol=7"
+    stop = chain.decision_instants(reset, clocks)[-1] + chain.RESIDUAL_AFTER_S + 0.05 * chain.CLOCK_S
+    vint_p, vint_n = chain.VINT
+    # KLU cuts the CPU time a clock by a third. Device bypass would halve it again, but it lets the
+    # initial operating point converge falsely (aux gates at vdd), so it stays off.
+    control = f"""
+option klu
+{digital}
+save v(bit) v({vint_p}) v({vint_n}) v(int_rst) i(vvdd)
+tran 10n {stop:.6g} 0 20n
+meas tran idd_avg avg i(vvdd) from={reset:.6g} to={stop - 0.05 * chain.CLOCK_S:.6g}
+let vint = v({vint_p}) - v({vint_n})
+let vbit = v(bit)
+let vrst = v(int_rst)
+wrdata {name}.data vbit vint vrst
+{logic_cosim.eprint_line() if logic is not None else ""}
+"""
+    title = f"Converter reading {name} at {field_mt:g} mT, trim {trim}"
+    return chain.deck(title, code, amps_per_mt * field_mt, reset, control, core, logic=logic), reset
+
+
+def decode_table(table, reset, vdd, clocks=CLOCKS):
+    """D, decisions, residual and the int_rst fall from the reading's table (time, bit, vint, int_rst).
+    The decisions are read from the measured fall, which must lie near the expected one."""
+    times, bit, vint, vrst = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    fall = reading.falling_edge(times, vrst, vdd / 2)
+    if abs(fall - reset) > FALL_TOLERANCE_S:
+        raise ConvertError(f"int_rst falls at {fall * 1e6:.4f} us, not at {reset * 1e6:.4f} us")
+    instants = chain.decision_instants(fall, clocks)
+    signs = reading.decisions(reading.sample(times, bit, instants), vdd)
+    residual = float(reading.sample(times, vint, [instants[-1] + chain.RESIDUAL_AFTER_S])[0])
+    return reading.value(signs, residual), signs, residual, fall
+
+
+def decode(folder, name, reset, vdd, clocks=CLOCKS):
+    d, signs, residual, _ = decode_table(wrdata.read(Path(folder) / f"{name}.data", 6), reset, vdd, clocks)
+    return d, signs, residual
+
+
+def supply_current(log_text):
+    for line in log_text.split("\n"):
+        if line.strip().lower().startswith("idd_avg"):
+            return -float(line.split("=")[1].split()[0])
+    raise ConvertError("the log has no idd_avg")
+
+
+def run_readings(folder, plan, amps_per_mt, vdd, clocks=CLOCKS, core=None):
+    """Build the logic, start every reading at once (one ngspice thread each) and decode them. The
+    plan lists (name, field in mT, logic_cosim.Pins)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.time()
+    vvp = logic_cosim.build(folder, clocks)
+    started = []
+    for name, field_mt, pins in plan:
+        pins = dataclasses.replace(pins, vvp=vvp)
+        text, reset = reading_deck(name, field_mt, pins.trim_in, amps_per_mt, clocks, core, logic=pins)
+        process, log = chain.start(text, folder, name)
+        started.append((name, process, log, reset, pins.fall_edge()))
+    results = {}
+    for name, process, log, reset, edge in started:
+        status = process.wait()
+        log.close()
+        text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+        chain.check(text, status, Path(folder) / f"{name}.log")
+        table = wrdata.read(Path(folder) / f"{name}.data", 6)
+        d, signs, residual, fall = decode_table(table, reset, vdd, clocks)
+        _, count = logic_cosim.logic_count(text)
+        results[name] = {"d": d, "ones": int((signs > 0).sum()), "residual": residual, "idd": supply_current(text),
+                         "bench_count": int(signs.sum()), "logic_count": count, "fall": fall, "clocks": edge + clocks + 1}
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return results, cpu / sum(result["clocks"] for result in results.values()), time.time() - wall
+
+
+def count_mismatch(results):
+    """Sum over the readings of |logic count - bench count|."""
+    return sum(abs(result["logic_count"] - result["bench_count"]) for result in results.values())

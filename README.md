@@ -126,7 +126,7 @@ On a fresh machine with the kit under $PDK_ROOT, one reading of the converter at
 corner, for a field given in mT, is made by
 
 ```
-python3 benches/convert.py --field 50
+python3 -m benches.convert --field 50
 ```
 
 It needs ngspice, Icarus Verilog (iverilog and vvp), make, Magic and the sign-off command
@@ -309,8 +309,8 @@ Three benches check the logic:
   slow and fast Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V) and a 5% derate, then times
   the routed block with its parasitics at both corners. It prints setup_slack_ns, hold_slack_ns,
   route_violations and die_area_um2.
-- `convert` runs the logic inside ngspice through d_cosim with Icarus (benches/logic_cosim.py and
-  the harness benches/mdc_logic_cosim.sv, which gathers the ports into one input and one output
+- `convert` runs the logic inside ngspice through d_cosim with Icarus (coomag/logic_cosim.py and
+  the harness coomag/mdc_logic_cosim.sv, which gathers the ports into one input and one output
   vector). int_rst and the trim code, the test-mode shift included, come from the logic, and the
   logic's count must equal the count decoded from bit (row logic_count_match, a row of the
   project's own).
