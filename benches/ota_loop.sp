@@ -29,7 +29,7 @@ Vmn      mn       0        0.90
 * The OTA's ib comes from the bias block on the main supply, as in the converter,
 * so the loop sees the mirror's output impedance. ib_mop is loaded by a diode
 * equal to the MOP core's ib input.
-Xbias    vdd      0        ib_mop   ib_ota   bias
+Xbias    vdd      0        ib_mop   ib_ota   0        bias
 Vib      ib_ota   ib       0
 XMmop    ib_mop   ib_mop   0        0        sky130_fd_pr__nfet_01v8 L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 

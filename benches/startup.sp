@@ -34,9 +34,9 @@ xbufrst  vbench   0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
 rclk     clk      0        50
 
 * --- Circuit -----------------------------------------------------------------------------
-xbias    vdd 0 ib_mop_b ib_ota_b bias
-xmop     vdd_mop 0 ib_mop refp refn b0 b0 b0 b0 b0 b0 b0 b7 vcm magp magn outp outn mop
-xmod     vdd 0 clk rst ib_ota outp outn refp refn vcm bit bitb modulator
+xbias    vdd 0 ib_mop_b ib_ota_b 0 bias
+xmop     vdd_mop 0 ib_mop refp refn b0 b0 b0 b0 b0 b0 b0 b7 vcm magp magn outp outn 0 mop
+xmod     vdd 0 clk rst ib_ota outp outn refp refn vcm bit bitb 0 modulator
 
 .control
 op

@@ -2,7 +2,7 @@
 * mop_core.spice  MAGFET-input folded-cascode amplifier core
 * =============================================================================
 
-.subckt mop_core vdd vss inp inn magp magn auxp auxn outp outn vcm ib sensep sensen
+.subckt mop_core vdd vss inp inn magp magn auxp auxn outp outn vcm ib sensep sensen pd
 
 * --- Bias --------------------------------------------------------------------
 XMB0     ib       ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=40    nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ ib diode, wide for low-VDSAT sinks
@@ -100,6 +100,12 @@ XAR2     cmfb     auxn     auxcopy  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  
 XAR3     cmfb     auxn     auxcopy  vss  sky130_fd_pr__nfet_01v8 L=20   W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica unit
 XAR4     auxcopy  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica tail, same unit as the aux tail
 XAR5     auxcopy  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ replica tail unit
+
+* --- Power-down --------------------------------------------------------------
+* With ib gone the first stage floats. Tying it low turns the output devices off,
+* so they cannot pull outp and outn away from vcm, where the network holds them.
+XMPDP    firstp   pd       vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=0.42  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pulls no current in pd, L=1 keeps leakage off the gain node
+XMPDN    firstn   pd       vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=0.42  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pulls no current in pd, L=1 keeps leakage off the gain node
 
 * --- Output stages -----------------------------------------------------------
 XMOP0    outp     firstp   vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=12    nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA common source

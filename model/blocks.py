@@ -51,10 +51,10 @@ crefn    refn     0        10n
 vvcm     vcm_in   0        0.90
 rvcm     vcm_in   vcm      100
 cvcm     vcm      0        10n
-xbias    vdd 0 ib_mop ib_ota bias
+xbias    vdd 0 ib_mop ib_ota 0 bias
 
 * --- MOP with its network and the trim DAC at code 128 ------------------------------
-xmop     vdd 0 ib_mop refp refn 0 0 0 0 0 0 0 vdd vcm magp magn outp outn mop
+xmop     vdd 0 ib_mop refp refn 0 0 0 0 0 0 0 vdd vcm magp magn outp outn 0 mop
 isens    magp     magn     dc 0 ac 1
 """
 
@@ -191,7 +191,7 @@ def clock_deck(netlist_text, core=None):
 vvdd     vdd      0        {{vdd}}
 vclk     clk_in   0        pulse(0 {{vdd}} 0 2n 2n {chain.CLOCK_S / 2 - 2e-9:.6g} {chain.CLOCK_S:.6g})
 rclk     clk_in   clk      50
-xclk     vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db cmp_clk clkgen
+xclk     vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db cmp_clk 0 clkgen
 
 * --- Copies of the integrator's passives ---------------------------------------------
 {chr(10).join(copies)}

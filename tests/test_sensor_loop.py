@@ -20,10 +20,10 @@ vvdd   vdd     0   1.8
 vrefp  refp    0   0.98
 vrefn  refn    0   0.82
 vvcm   vcm     0   0.90
-xbias  vdd 0 ib_mop ib_ota bias
+xbias  vdd 0 ib_mop ib_ota 0 bias
 xload  ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac   vdd 0 refp refn 0 0 0 0 0 0 0 vdd dac mid trim_dac
-xcore  vdd 0 gate inn magp magn dac mid outp outn vcm ib_mop outp outn mop_core
+xcore  vdd 0 gate inn magp magn dac mid outp outn vcm ib_mop outp outn 0 mop_core
 xfb    outp outn inp inn vcm 0 mop_fb
 vgate  gate inp {gate_volts:.9g}
 isens  magp magn {sensor_amps:.9g}

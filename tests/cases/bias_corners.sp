@@ -15,7 +15,7 @@ bias corners: currents, output resistance and start-up
 Vdd     vdd     0  PWL(0 0 1u {vdd})
 
 * --- Bias into diode loads ---------------------------------------------------
-Xload   vdd 0 ib_mop ib_ota bias
+Xload   vdd 0 ib_mop ib_ota 0 bias
 Vmop    ib_mop  load_mop 0
 Vota    ib_ota  load_ota 0
 XMdmop  load_mop load_mop 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
@@ -23,7 +23,7 @@ XMdota  load_ota load_ota 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.
 
 * --- Bias into fixed sinks --------------------------------------------------
 Vdd2    vdd2    0  PWL(0 0 1u {vdd})
-Xsink   vdd2 0 sink_low sink_high bias
+Xsink   vdd2 0 sink_low sink_high 0 bias
 Vlow    sink_low  0 0.6
 Vhigh   sink_high 0 1.2
 

@@ -38,7 +38,7 @@ Xrstbuf  rst_src  0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 Vmp      mp       0        {0.9 + vin/2}
 Vmn      mn       0        {0.9 - vin/2}
 
-Xmodulator vdd 0 clk rst ib mp mn refp refn vcm bit bitb modulator
+Xmodulator vdd 0 clk rst ib mp mn refp refn vcm bit bitb 0 modulator
 
 .control
 set num_threads=1
