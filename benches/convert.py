@@ -115,8 +115,9 @@ def check_arguments(arguments):
                            f"-{FULL_SCALE_MT:g} and +{FULL_SCALE_MT:g} mT")
     if not 0 <= arguments.code <= 255:
         raise ConvertError(f"--code {arguments.code} is outside 0 to 255")
-    if arguments.clocks < logic_cosim.RESET_CLOCKS:
-        raise ConvertError(f"--clocks {arguments.clocks} is below the logic's reset length of {logic_cosim.RESET_CLOCKS} clocks")
+    if not logic_cosim.RESET_CLOCKS <= arguments.clocks <= CLOCKS:
+        raise ConvertError(f"--clocks {arguments.clocks} is outside {logic_cosim.RESET_CLOCKS} (the logic's reset length) "
+                           f"to {CLOCKS} (its shortest conversion)")
 
 
 def check_setup(schematic):
@@ -145,7 +146,7 @@ def main(argv=None):
     parser.add_argument("--field", type=float, help=f"field in mT for one reading at typical, inside +-{FULL_SCALE_MT:g} mT")
     parser.add_argument("--code", type=int, default=chain.MID_CODE, help="trim code, 0 to 255 (default 128)")
     parser.add_argument("--clocks", type=int, default=CLOCKS,
-                        help=f"clocks in the reading, at least {logic_cosim.RESET_CLOCKS} (default {CLOCKS})")
+                        help=f"clocks in the reading, {logic_cosim.RESET_CLOCKS} to {CLOCKS} (default {CLOCKS})")
     parser.add_argument("--dir", help="run folder (default: a new temporary one)")
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics, not the drawn leaves' extractions")
     arguments = parser.parse_args(argv)

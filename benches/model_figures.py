@@ -21,6 +21,11 @@ from model import measure, noise
 
 CONVERSIONS = 128
 SEED = 2026
+# Short modes by their samples, each read from back-to-back codes after the first one, at fields
+# drawn across +-100 mT, so that the counter's quantization falls anywhere within its step
+SHORT_MODES = {"4096": 4096, "1024": 1024, "256": 256}
+MODE_CODES = 4
+MODE_SPAN_MT = 100.0
 INL_FIELDS_MT = np.linspace(-100.0, 100.0, 81)
 # Full scale is the code at +129 mT, 65536 codes, the stricter of the two readings (the other
 # being the 131072-code span from -129 to +129 mT).
@@ -43,6 +48,14 @@ def write_curves(folder, parameters, support, fields_mt, codes):
             table.writerow([f"{f:.6g}", f"{density * 1e9:.6g}", f"{fitted * 1e9:.6g}"])
 
 
+def mode_resolution(parameters, samples, codes_per_mt, seed):
+    """rms noise of the codes of a short mode about the best line through them, in mT: the
+    counter's quantization with the seeded noise."""
+    fields = np.random.default_rng(seed).uniform(-MODE_SPAN_MT, MODE_SPAN_MT, CONVERSIONS)
+    codes = model.running_codes(parameters, fields, samples, MODE_CODES, seed=seed + 1)[:, 1:]
+    return measure.line_residual(np.repeat(fields, MODE_CODES - 1), codes.ravel()) / codes_per_mt
+
+
 def figures(parameters, support, folder=None):
     p = parameters
     lines = []
@@ -56,6 +69,7 @@ def figures(parameters, support, folder=None):
     started = time.process_time()
     quiet = model.codes(p, np.zeros(CONVERSIONS), seed=SEED)
     resolution = measure.spread(quiet) / codes_per_mt
+    modes = {name: mode_resolution(p, samples, codes_per_mt, SEED + samples) for name, samples in SHORT_MODES.items()}
     inl_codes = model.codes(p, INL_FIELDS_MT)
     inl = measure.inl_pct_fs(INL_FIELDS_MT, inl_codes, FULL_SCALE_CODES)
     deviation, where = measure.worst_deviation(INL_FIELDS_MT, inl_codes)
@@ -74,6 +88,8 @@ def figures(parameters, support, folder=None):
     mop_slope, _ = measure.best_line(mop_fields, p.mop_output_v[inside])
 
     show("resolution_mt", resolution)
+    for name, value in modes.items():
+        show(f"resolution_{name}_mt", value)
     show("inl_pct_fs", inl)
     show("inl_worst_codes", deviation, 1)
     show("inl_worst_at_mt", where, 1)

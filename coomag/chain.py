@@ -108,14 +108,16 @@ def bench(code, sensor_amps, reset_until_s, clock_high=False, logic=None):
     trim and reset buffers from its tester pins, and reset_until_s is not used."""
     buffer = "xbuftrim{0} trim{0}_in 0 0 vbench vbench trim{0} sky130_fd_sc_hd__buf_2"
     reset_buffer = "xbufrst  rst_in   0 0 vbench vbench int_rst sky130_fd_sc_hd__buf_2"
+    pd_buffer = "xbufpd   pd_in    0 0 vbench vbench pd sky130_fd_sc_hd__buf_2"
     if logic is None:
         fall = reset_until_s
         pins = "\n".join(f"vtrim{k}  trim{k}_in 0 {{vdd*{bit}}}\n" + buffer.format(k) for k, bit in enumerate(bits(code)))
         pins += f"\nvrst     rst_in   0        pwl(0 {{vdd}} {fall:.12g} {{vdd}} {fall + 2e-9:.12g} 0)\n" + reset_buffer
+        pins += "\nvpd      pd_in    0        0\n" + pd_buffer
     elif clock_high or logic.trim_in != code:
         raise ChainError("the logic runs on a clocked bench, with its trim_in as the bench's code")
     else:
-        pins = logic.text().strip() + "\n\n" + "\n".join(buffer.format(k) for k in range(8)) + "\n" + reset_buffer
+        pins = logic.text().strip() + "\n\n" + "\n".join(buffer.format(k) for k in range(8)) + "\n" + reset_buffer + "\n" + pd_buffer
     clock = ("vclk     clk_in   0        {vdd}" if clock_high
              else f"vclk     clk_in   0        pulse(0 {{vdd}} 0 2n 2n {CLOCK_S / 2 - 2e-9:.6g} {CLOCK_S:.6g})")
     return f"""
@@ -130,14 +132,14 @@ rclk     clk_in   clk      50
 * --- References through 100 ohm with board decoupling ----------------------------
 {board.references()}
 
-* --- Trim pins and reset through kit buffers ------------------------------------------
+* --- Trim, reset and power-down pins through kit buffers ------------------------------
 {pins}
 
 * --- Sensor and bit load --------------------------------------------------------------
 isens    magp     magn     {sensor_amps:.9g}
 xbitload bit      0 0 vbench vbench bit_out sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 clk int_rst refp refn vcm {" ".join(f"trim{k}" for k in range(8))} bit magp magn mdc
+xdut vdd 0 clk int_rst refp refn vcm {" ".join(f"trim{k}" for k in range(8))} bit magp magn pd mdc
 """
 
 

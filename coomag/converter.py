@@ -116,7 +116,7 @@ def run_readings(folder, plan, amps_per_mt, vdd, clocks=CLOCKS, core=None):
         chain.check(text, status, Path(folder) / f"{name}.log")
         table = wrdata.read(Path(folder) / f"{name}.data", 6)
         d, signs, residual, fall = decode_table(table, reset, vdd, clocks)
-        _, count = logic_cosim.logic_count(text)
+        _, count = logic_cosim.logic_count(text, pins.osr)
         results[name] = {"d": d, "ones": int((signs > 0).sum()), "residual": residual, "idd": supply_current(text),
                          "bench_count": int(signs.sum()), "logic_count": count, "fall": fall, "clocks": edge + clocks + 1}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,8 +1,9 @@
 # =============================================================================
 # logic_cosim.py  mdc_logic in the chain deck through d_cosim
 # =============================================================================
-"""The logic is compiled with Icarus into each run folder, with SAMPLES set to the reading's
-clocks so that its code is the count of one reading, and loaded by d_cosim (simulation="ivlng")."""
+"""The logic is compiled with Icarus into each run folder and loaded by d_cosim (simulation="ivlng").
+A reading runs it in its shortest mode (osr 11, 256 samples), and SAMPLES is set to 256 times the
+reading's clocks, so that one code is the count of one reading whatever its length."""
 
 import math
 import re
@@ -24,6 +25,9 @@ SYNC_STAGES = 2
 MID_CODE = 128
 SHIFT_CODES = 16
 CODE_BITS = 18
+# Samples of each osr mode, and the shift that scales its sum to the 65536-sample weight
+MODE_WEIGHTS = {0: 0, 1: 4, 2: 6, 3: 8}
+READING_MODE = 3
 
 # --- Bench timing ----------------------------------------------------------------
 # The comparator's SR latch starts undecided in the operating point and resolves in the first
@@ -55,15 +59,17 @@ def trim_out(trim_in, tm_shift):
     return trim_in - SHIFT_CODES if trim_in >= MID_CODE else trim_in + SHIFT_CODES
 
 
-def int_rst_fall_edge(release_s, trim_in, tm_shift, clock_s=chain.CLOCK_S):
+def int_rst_fall_edge(release_s, trim_in, tm_shift, osr=READING_MODE, clock_s=chain.CLOCK_S):
     """Index of the clock edge on which int_rst falls. The count runs from the first edge after
-    rst_n rises. A trim other than mid-scale reaches trim_out through the synchronisers on the
-    third edge, and restarts the reset count there."""
+    rst_n rises. A trim other than mid-scale, or a length other than the reset value's, reaches
+    the logic through the synchronisers on the third edge, and restarts the reset count there."""
     phase = release_s / clock_s - math.floor(release_s / clock_s)
     if not 0.1 <= phase <= 0.9:
         raise CosimError(f"rst_n rises at {release_s:.4g} s, within a tenth of a clock of an edge")
+    if osr not in MODE_WEIGHTS:
+        raise CosimError(f"osr {osr!r} is not one of 0 to 3")
     first = math.ceil(release_s / clock_s)
-    if trim_out(trim_in, tm_shift) == MID_CODE:
+    if trim_out(trim_in, tm_shift) == MID_CODE and osr == 0:
         return first + RESET_CLOCKS - 1
     return first + SYNC_STAGES + RESET_CLOCKS
 
@@ -72,8 +78,10 @@ def int_rst_fall_edge(release_s, trim_in, tm_shift, clock_s=chain.CLOCK_S):
 # Build
 # -----------------------------------------------------------------------------
 
-def build(folder, samples, reset_clocks=RESET_CLOCKS):
-    """Compile the logic with Icarus into the run folder; returns the file name that the deck loads."""
+def build(folder, clocks, reset_clocks=RESET_CLOCKS):
+    """Compile the logic with Icarus into the run folder, its reading mode counting `clocks`
+    decisions; returns the file name that the deck loads."""
+    samples = clocks << MODE_WEIGHTS[READING_MODE]
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not installed")
     for source in SOURCES:
@@ -100,20 +108,25 @@ class Pins:
     trim_in: int
     tm_shift: int = 0
     tm_bitstream: int = 0
+    osr: int = READING_MODE
     release_s: float = RELEASE_S
     vvp: str = VVP
 
     def fall_edge(self):
-        return int_rst_fall_edge(self.release_s, self.trim_in, self.tm_shift)
+        return int_rst_fall_edge(self.release_s, self.trim_in, self.tm_shift, self.osr)
 
     def text(self):
-        """Deck lines from the tester pins to the buffer inputs rst_in and trim0_in ... trim7_in."""
+        """Deck lines from the tester pins to the buffer inputs rst_in and trim0_in ... trim7_in. The
+        tester's pd pin, pd_in, goes to the logic and to mdc's buffer."""
         trim_out(self.trim_in, self.tm_shift)
+        if self.osr not in MODE_WEIGHTS:
+            raise CosimError(f"osr {self.osr!r} is not one of 0 to 3")
         rise = self.release_s + 2e-9
         trim = "\n".join(f"vtrimin{k} trim_in{k} 0        {{vdd*{(self.trim_in >> k) & 1}}}" for k in range(8))
-        pins_in = " ".join(["clk", "rstn_pin", *(f"trim_in{k}" for k in range(7, -1, -1)), "tm_bitstream_pin", "tm_shift_pin"])
-        logic_in = " ".join(["d_clk", "d_rstn", *TRIM_IN_NODES, "d_tm_bitstream", "d_tm_shift"])
-        vector_in = " ".join(["d_clk", "d_rstn", "d_bit", *TRIM_IN_NODES, "d_tm_bitstream", "d_tm_shift"])
+        pins_in = " ".join(["clk", "rstn_pin", *(f"trim_in{k}" for k in range(7, -1, -1)), "tm_bitstream_pin", "tm_shift_pin",
+                            "osr1_pin", "osr0_pin", "pd_in"])
+        logic_in = " ".join(["d_clk", "d_rstn", *TRIM_IN_NODES, "d_tm_bitstream", "d_tm_shift", "d_osr1", "d_osr0", "d_pd"])
+        vector_in = " ".join(["d_clk", "d_rstn", "d_bit", *TRIM_IN_NODES, "d_tm_bitstream", "d_tm_shift", "d_osr1", "d_osr0", "d_pd"])
         vector_out = " ".join([*CODE_NODES, "d_code_valid", "d_int_rst", *TRIM_OUT_NODES, "d_test_out"])
         driven = " ".join(["d_int_rst", *(f"d_trim_out{k}" for k in range(8))])
         buffered = " ".join(["rst_in", *(f"trim{k}_in" for k in range(8))])
@@ -123,6 +136,9 @@ vrstn    rstn_pin 0        pwl(0 0 {self.release_s:.12g} 0 {rise:.12g} {{vdd}})
 {trim}
 vtmshift tm_shift_pin 0    {{vdd*{int(bool(self.tm_shift))}}}
 vtmbits  tm_bitstream_pin 0 {{vdd*{int(bool(self.tm_bitstream))}}}
+vosr1    osr1_pin 0        {{vdd*{self.osr >> 1}}}
+vosr0    osr0_pin 0        {{vdd*{self.osr & 1}}}
+vpd      pd_in    0        0
 
 * --- mdc_logic through d_cosim -------------------------------------------------------
 * One threshold on clk and the tester pins, since an unknown level between two thresholds
@@ -190,8 +206,9 @@ def level(state):
     return int(found.group(1))
 
 
-def logic_count(log_text):
-    """The signed code (time, count) at the first rise of code_valid."""
+def logic_count(log_text, osr=READING_MODE):
+    """The time of the first rise of code_valid and the count of its code, the signed code less the
+    mode's weight, whose low bits must be zero."""
     rows = event_table(log_text, ["d_code_valid", *CODE_NODES])
     for time, states in rows:
         if states[0][0] == "1":
@@ -200,5 +217,8 @@ def logic_count(log_text):
                 value = 2 * value + level(state)
             if value >= 1 << (CODE_BITS - 1):
                 value -= 1 << CODE_BITS
-            return time, value
+            count, rest = divmod(value, 1 << MODE_WEIGHTS[osr])
+            if rest:
+                raise CosimError(f"the logic's code {value} is not a whole count of osr mode {osr}")
+            return time, count
     raise CosimError("code_valid never rises in the log")

@@ -10,7 +10,7 @@ module mdc_logic_cosim #(
     parameter int SAMPLES      = 65536,
     parameter int RESET_CLOCKS = 64
 ) (
-    input  logic [12:0] pins,
+    input  logic [15:0] pins,
     output logic [28:0] outs
 );
 
@@ -18,12 +18,14 @@ module mdc_logic_cosim #(
         .SAMPLES      (SAMPLES),
         .RESET_CLOCKS (RESET_CLOCKS)
     ) core (
-        .clk          (pins[12]),
-        .rst_n        (pins[11]),
-        .bit_in       (pins[10]),
-        .trim_in      (pins[9:2]),
-        .tm_bitstream (pins[1]),
-        .tm_shift     (pins[0]),
+        .clk          (pins[15]),
+        .rst_n        (pins[14]),
+        .bit_in       (pins[13]),
+        .trim_in      (pins[12:5]),
+        .tm_bitstream (pins[4]),
+        .tm_shift     (pins[3]),
+        .osr          (pins[2:1]),
+        .pd           (pins[0]),
         .code         (outs[28:11]),
         .code_valid   (outs[10]),
         .int_rst      (outs[9]),

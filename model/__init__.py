@@ -1,7 +1,7 @@
 # =============================================================================
 # __init__.py  behavioural model of the Coomag converter
 # =============================================================================
-from .loop import bitstream, codes, conversion, count, gain_mv_mt, reading, run
+from .loop import bitstream, codes, conversion, count, gain_mv_mt, reading, run, running_codes
 from .parameters import SAMPLES, ModelError, Parameters, ideal_parameters
 
 

@@ -90,6 +90,20 @@ def codes(parameters, fields_mt, samples=SAMPLES, seed=None):
     return decisions.sum(axis=1, dtype=np.int64)
 
 
+def running_codes(parameters, fields_mt, samples, conversions, seed=None):
+    """Back-to-back conversions of `samples` decisions each from one reset integrator, as the logic
+    makes them in its short modes: each code is the sum of y over its own block, scaled to the
+    65536-sample weight, and the integrator runs on across the blocks. One row of codes a field."""
+    fields = np.atleast_1d(np.asarray(fields_mt, dtype=float))
+    if samples < 1 or SAMPLES % samples or conversions < 1:
+        raise ModelError(f"{conversions} conversions of {samples} samples do not divide {SAMPLES}")
+    total = samples * conversions
+    noise_v = None if seed is None else noise_records.record(parameters, len(fields), total, seed)
+    decisions, _ = run(parameters, fields, total, noise_v)
+    sums = decisions.reshape(len(fields), conversions, samples).sum(axis=2, dtype=np.int64)
+    return sums * (SAMPLES // samples)
+
+
 def conversion(parameters, field_mt, seed=None):
     """One 65536-sample code at `field_mt` and the field it reads with the model's own gain."""
     code = int(codes(parameters, [field_mt], SAMPLES, seed)[0])

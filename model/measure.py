@@ -47,6 +47,14 @@ def spread(values):
     return float(values.std(ddof=1))
 
 
+def line_residual(x, y):
+    """rms of the deviations from the best straight line, with n - 2 in the denominator."""
+    x, y = _columns(x, y, 3)
+    slope, intercept = best_line(x, y)
+    deviation = y - (slope * x + intercept)
+    return float(np.sqrt(np.sum(deviation ** 2) / (len(x) - 2)))
+
+
 def white_and_flicker(f_hz, density):
     """Fit S(f) = W + K/f to a noise density (units/rtHz), weighting each point by its own size so
     that every decade counts alike. Returns sqrt(W) and K."""

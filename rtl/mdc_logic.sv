@@ -12,6 +12,8 @@ module mdc_logic #(
     input  logic [7:0]  trim_in,
     input  logic        tm_bitstream,
     input  logic        tm_shift,
+    input  logic [1:0]  osr,
+    input  logic        pd,
     output logic [17:0] code,
     output logic        code_valid,
     output logic        int_rst,
@@ -27,23 +29,27 @@ module mdc_logic #(
     // ---------------------------------------------------------------------------
     // Pin synchronisers
     // ---------------------------------------------------------------------------
-    // Trim and test-mode pins come from the tester or fuses with no relation to clk.
-    logic [9:0] pins_meta, pins_sync;
+    // Trim, test-mode, length and power-down pins come from the tester, fuses or the motor
+    // controller with no relation to clk.
+    localparam int PIN_BITS = 13;
+
+    logic [PIN_BITS-1:0] pins_meta, pins_sync;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pins_meta <= {2'b00, MID_CODE};
-            pins_sync <= {2'b00, MID_CODE};
+            pins_meta <= {5'b00000, MID_CODE};
+            pins_sync <= {5'b00000, MID_CODE};
         end else begin
-            pins_meta <= {tm_bitstream, tm_shift, trim_in};
+            pins_meta <= {pd, osr, tm_bitstream, tm_shift, trim_in};
             pins_sync <= pins_meta;
         end
     end
 
     logic [7:0] trim_pin;
-    logic       shift_pin, bitstream_pin;
+    logic [1:0] osr_pin;
+    logic       shift_pin, bitstream_pin, pd_pin;
 
-    assign {bitstream_pin, shift_pin, trim_pin} = pins_sync;
+    assign {pd_pin, osr_pin, bitstream_pin, shift_pin, trim_pin} = pins_sync;
 
     // ---------------------------------------------------------------------------
     // Trim code
@@ -60,32 +66,54 @@ module mdc_logic #(
             trim_next = trim_pin + SHIFT;
     end
 
-    wire restart = (trim_next != trim_out);
+    // ---------------------------------------------------------------------------
+    // Conversion length
+    // ---------------------------------------------------------------------------
+    // A short conversion counts SAMPLES >> 4, 6 or 8 decisions, and its sum is shifted back to
+    // the full length's weight, so that one code step is the same field in every mode.
+    logic [1:0] osr_run;
+    logic [3:0] weight;
+
+    always_comb begin
+        case (osr_run)
+            2'b01:   weight = 4'd4;
+            2'b10:   weight = 4'd6;
+            2'b11:   weight = 4'd8;
+            default: weight = 4'd0;
+        endcase
+    end
+
+    wire restart = (trim_next != trim_out) || (osr_pin != osr_run);
 
     // ---------------------------------------------------------------------------
     // Integrator reset and conversion
     // ---------------------------------------------------------------------------
-    // Any new trim code restarts: the trim DAC and the MOP settle under int_rst, and no code
-    // spans two trims. Back-to-back conversions keep the integrator running, so its residual
-    // carries into the next count.
+    // A new trim code or length restarts: the trim DAC and the MOP settle under int_rst, and no
+    // code spans two trims or mixes two lengths. Power-down holds the same state, so int_rst
+    // stays high for RESET_CLOCKS after pd falls while the bias and the MOP wake up.
+    // Back-to-back conversions keep the integrator running, so its residual carries into the
+    // next count.
     logic [RESET_BITS-1:0]  reset_count;
     logic [SAMPLE_BITS-1:0] sample_count;
     logic signed [17:0]     sum;
 
-    wire signed [17:0] step = bit_in ? 18'sd1 : -18'sd1;
-    wire               last = (sample_count == SAMPLE_BITS'(SAMPLES - 1));
+    wire signed [17:0]      step = bit_in ? 18'sd1 : -18'sd1;
+    wire [SAMPLE_BITS-1:0]  last_count = SAMPLE_BITS'((SAMPLES >> weight) - 1);
+    wire                    last = (sample_count == last_count);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             trim_out     <= MID_CODE;
+            osr_run      <= 2'b00;
             int_rst      <= 1'b1;
             reset_count  <= '0;
             sample_count <= '0;
             sum          <= '0;
             code         <= '0;
             code_valid   <= 1'b0;
-        end else if (restart) begin
+        end else if (restart || pd_pin) begin
             trim_out     <= trim_next;
+            osr_run      <= osr_pin;
             int_rst      <= 1'b1;
             reset_count  <= '0;
             sample_count <= '0;
@@ -98,7 +126,7 @@ module mdc_logic #(
         end else begin
             // bit_in holds the decision made on the edge that released or last clocked the count
             if (last) begin
-                code         <= sum + step;
+                code         <= (sum + step) <<< weight;
                 code_valid   <= 1'b1;
                 sum          <= '0;
                 sample_count <= '0;

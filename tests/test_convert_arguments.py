@@ -28,10 +28,11 @@ def main_job(*arguments, env=None):
     (["--field=-inf"], "not a finite number"),
     (["--field", "50", "--code", "300"], "outside 0 to 255"),
     (["--field", "50", "--code", "-1"], "outside 0 to 255"),
-    (["--field", "50", "--clocks", "0"], "below the logic's reset length"),
-    (["--field", "50", "--clocks", "63"], "below the logic's reset length"),
+    (["--field", "50", "--clocks", "0"], "the logic's reset length"),
+    (["--field", "50", "--clocks", "63"], "the logic's reset length"),
+    (["--field", "50", "--clocks", "257"], "its shortest conversion"),
 ], ids=["field_1000", "field_minus_129", "field_129", "nan", "inf", "minus_inf", "code_300", "code_minus_1",
-        "clocks_0", "clocks_63"])
+        "clocks_0", "clocks_63", "clocks_257"])
 def test_bad_argument_stops_before_any_simulation(tmp_path, arguments, message):
     done, seconds = main_job(*arguments, "--dir", str(tmp_path / "run"))
     assert done.returncode != 0

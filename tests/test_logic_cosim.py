@@ -38,14 +38,19 @@ def test_shift_moves_toward_mid_scale():
 
 def test_int_rst_falls_after_the_reset_count():
     # rst_n rises at 3.75 us, so the count starts on the edge at 4 us
-    assert logic_cosim.int_rst_fall_edge(3.75e-6, 128, 0) == 67
-    assert logic_cosim.int_rst_fall_edge(10.5e-6, 128, 0) == 74
+    assert logic_cosim.int_rst_fall_edge(3.75e-6, 128, 0, osr=0) == 67
+    assert logic_cosim.int_rst_fall_edge(10.5e-6, 128, 0, osr=0) == 74
 
 
-def test_a_new_trim_restarts_the_reset_after_the_synchronisers():
-    assert logic_cosim.int_rst_fall_edge(3.75e-6, 128, 1) == 70
-    assert logic_cosim.int_rst_fall_edge(3.75e-6, 97, 0) == 70
-    assert logic_cosim.int_rst_fall_edge(3.75e-6, 112, 0) == 70
+def test_a_new_trim_or_length_restarts_the_reset_after_the_synchronisers():
+    assert logic_cosim.int_rst_fall_edge(3.75e-6, 128, 1, osr=0) == 70
+    assert logic_cosim.int_rst_fall_edge(3.75e-6, 97, 0, osr=0) == 70
+    assert logic_cosim.int_rst_fall_edge(3.75e-6, 112, 0, osr=0) == 70
+    for osr in (1, 2, 3):
+        assert logic_cosim.int_rst_fall_edge(3.75e-6, 128, 0, osr=osr) == 70
+    assert logic_cosim.int_rst_fall_edge(3.75e-6, 128, 0) == 70
+    with pytest.raises(logic_cosim.CosimError, match="osr"):
+        logic_cosim.int_rst_fall_edge(3.75e-6, 128, 0, osr=4)
 
 
 @pytest.mark.parametrize("release", [4e-6, 3.98e-6, 4.05e-6])
@@ -61,7 +66,8 @@ def test_pins_deck_has_one_vector_each_way():
     logic_line = text[text.index("alogic"):text.index("mdc_logic\n")]
     vectors = [part.split("]")[0].split() for part in logic_line.replace("\n+", " ").split("[")[1:]]
     assert len(vectors) == 2
-    assert vectors[0][:3] == ["d_clk", "d_rstn", "d_bit"] and len(vectors[0]) == 13
+    assert vectors[0][:3] == ["d_clk", "d_rstn", "d_bit"] and len(vectors[0]) == 16
+    assert vectors[0][-3:] == ["d_osr1", "d_osr0", "d_pd"]
     assert vectors[1][0] == "d_code17" and vectors[1][18:20] == ["d_code_valid", "d_int_rst"] and len(vectors[1]) == 29
     assert 'simulation="ivlng" sim_args=["mdc_logic.vvp"]' in text
 
@@ -72,6 +78,10 @@ def test_pins_deck_drives_the_tester_pins():
     assert [levels[f"vtrimin{k}"] for k in range(8)] == ["{vdd*1}", "{vdd*0}", "{vdd*0}", "{vdd*0}",
                                                           "{vdd*0}", "{vdd*1}", "{vdd*1}", "{vdd*0}"]
     assert "vtmshift tm_shift_pin 0    {vdd*1}" in text
+    assert "vosr1    osr1_pin 0        {vdd*1}" in text and "vosr0    osr0_pin 0        {vdd*1}" in text
+    assert "vpd      pd_in    0        0" in text
+    mode_01 = logic_cosim.Pins(97, osr=1).text()
+    assert "vosr1    osr1_pin 0        {vdd*0}" in mode_01 and "vosr0    osr0_pin 0        {vdd*1}" in mode_01
     assert "pwl(0 0 3.75e-06 0 3.752e-06 {vdd})" in text
 
 
@@ -90,12 +100,25 @@ def test_chain_bench_takes_the_pins_from_the_logic():
 @pytest.mark.parametrize("count", [24, -24, 0, 256, -256, 131071, -131072])
 def test_code_at_code_valid(count):
     log = eprint_log([(0.0, states(0, 0)), (1.07e-4, states(1, count)), (1.5e-4, states(1, 5))])
-    assert logic_cosim.logic_count(log) == (pytest.approx(1.07e-4), count)
+    assert logic_cosim.logic_count(log, osr=0) == (pytest.approx(1.07e-4), count)
+
+
+@pytest.mark.parametrize("osr, count", [(3, 24), (3, -256), (2, -5), (1, 100)])
+def test_short_mode_code_is_the_count_scaled(osr, count):
+    code = count << logic_cosim.MODE_WEIGHTS[osr]
+    log = eprint_log([(0.0, states(0, 0)), (1.07e-4, states(1, code))])
+    assert logic_cosim.logic_count(log, osr=osr) == (pytest.approx(1.07e-4), count)
+
+
+def test_short_mode_code_with_low_bits_fails():
+    log = eprint_log([(0.0, states(0, 0)), (1.07e-4, states(1, (24 << 8) + 1))])
+    with pytest.raises(logic_cosim.CosimError, match="whole count"):
+        logic_cosim.logic_count(log, osr=3)
 
 
 def test_code_valid_never_rising_fails():
     with pytest.raises(logic_cosim.CosimError, match="never"):
-        logic_cosim.logic_count(eprint_log([(0.0, states(0, 0)), (1e-6, states(0, 24))]))
+        logic_cosim.logic_count(eprint_log([(0.0, states(0, 0)), (1e-6, states(0, 24 << 8))]))
 
 
 def test_log_without_the_event_table_fails():

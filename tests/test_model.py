@@ -138,3 +138,31 @@ def test_model_noise_through_the_loop():
 def test_flicker_corner_above_the_first_bin_is_refused():
     with pytest.raises(model.ModelError):
         noise.flicker(np.random.default_rng(0), 1, 65536, 1e-12, 5.0, 1e-6)
+
+
+# --- Short modes ---------------------------------------------------------------------
+
+def test_running_codes_carry_the_integrator_across_blocks():
+    # 31.25 mT gives D = 0.25 at 1.240 mV/mT, so each 256-sample sum is 64 within 2 counts
+    p = chain_at(1.240)
+    field = 0.25 * 160.0 / 1.240
+    codes = model.running_codes(p, [field, -field], 256, 8)
+    assert codes.shape == (2, 8)
+    assert np.all(np.abs(codes[0] - 64 * 256) <= 2 * 256)
+    assert np.all(np.abs(codes[1] + 64 * 256) <= 2 * 256)
+    # The running sum is exact, so the mean over the blocks is within 2 counts of the whole run
+    assert abs(codes[0].sum() / 256 - 0.25 * 256 * 8) <= 2
+
+
+def test_running_codes_are_scaled_to_the_full_length():
+    p = chain_at(1.240)
+    short = model.running_codes(p, [50.0], 1024, 4)[0]
+    full = model.codes(p, [50.0])[0]
+    assert np.all(np.abs(short - full) <= 2 * 64 + 2)
+
+
+def test_running_codes_refuse_a_length_that_does_not_divide():
+    with pytest.raises(model.ModelError):
+        model.running_codes(model.ideal_parameters(), [0.0], 1000, 4)
+    with pytest.raises(model.ModelError):
+        model.running_codes(model.ideal_parameters(), [0.0], 256, 0)

@@ -88,3 +88,14 @@ def test_tabulated_spectrum_matches_the_formula():
     assert table == pytest.approx(formula, rel=0.03)
     with pytest.raises(ModelError):
         noise.spectrum_variance(f[::-1], density, 65536, 1e-6)
+
+
+def test_line_residual_of_a_line_with_alternating_error():
+    x = np.arange(10.0)
+    y = 3 * x + 1 + np.where(np.arange(10) % 2, 0.5, -0.5)
+    assert measure.line_residual(x, y) == pytest.approx(np.sqrt(10 * 0.25 / 8), rel=0.05)
+    assert measure.line_residual(x, 3 * x + 1) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(ModelError):
+        measure.line_residual([1.0, 2.0], [1.0, 2.0])
+    with pytest.raises(ModelError):
+        measure.line_residual([1.0, 2.0, np.nan], [1.0, 2.0, 3.0])

@@ -18,6 +18,8 @@ from cocotb.triggers import RisingEdge, Timer
 import model
 
 SAMPLES = 65536
+# Decisions of a conversion in each osr mode, and the shift that scales its count to SAMPLES
+WEIGHTS = {0: 0, 1: 4, 2: 6, 3: 8}
 RESET_CLOCKS = 64
 MID_CODE = 128
 SHIFT = 16
@@ -94,13 +96,15 @@ class Logic:
         self.int_rst = None
         self.code_valid = None
 
-    async def start(self, trim=MID_CODE, shift=0, bitstream=0):
+    async def start(self, trim=MID_CODE, shift=0, bitstream=0, osr=0):
         dut = self.dut
         dut.rst_n.value = 0
         dut.bit_in.value = 0
         dut.trim_in.value = trim
         dut.tm_shift.value = shift
         dut.tm_bitstream.value = bitstream
+        dut.osr.value = osr
+        dut.pd.value = 0
         cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start())
         await self.tick()
         await self.tick()
@@ -144,12 +148,13 @@ class Logic:
         record.check(high >= RESET_CLOCKS, f"{what}: int_rst high {high} clocks, fewer than {RESET_CLOCKS}")
         return high
 
-    async def convert(self, bits, what, valid=0, stop=None, pins_at=None, watch=None):
+    async def convert(self, bits, what, valid=0, stop=None, pins_at=None, watch=None, osr=0):
         """Drives bits from the edge where int_rst fell and checks each whole conversion's code
-        against the model's count. With `stop` it returns after that many decisions. `pins_at`
-        maps a decision index to pin changes made with that decision, and `watch` is called
-        after each edge."""
+        against the model's count, scaled to the full length's weight in a short mode. With
+        `stop` it returns after that many decisions. `pins_at` maps a decision index to pin
+        changes made with that decision, and `watch` is called after each edge."""
         record = self.record
+        samples = SAMPLES >> WEIGHTS[osr]
         previous = self.code() if valid else None
         total = len(bits) if stop is None else stop
         pins_at = pins_at or {}
@@ -162,15 +167,15 @@ class Logic:
             if self.int_rst != 0:
                 record.check(False, f"{what}: int_rst {self.int_rst} at decision {done}")
                 return False
-            if done % SAMPLES:
+            if done % samples:
                 if self.code_valid != valid:
                     record.check(False, f"{what}: code_valid {self.code_valid} at decision {done}")
                     return False
-                if done % SAMPLES == SAMPLES - 1 and valid:
+                if done % samples == samples - 1 and valid:
                     record.equal(self.code(), previous, f"{what}: code one clock before conversion end")
                 continue
-            first = done - SAMPLES
-            expected = model.count(bits[first:done])
+            first = done - samples
+            expected = model.count(bits[first:done]) << WEIGHTS[osr]
             record.equal(self.code_valid, 1, f"{what}: code_valid after decision {done}")
             record.equal(self.code(), expected, f"{what}: code of decisions {first} to {done - 1}")
             valid, previous = 1, expected
@@ -357,3 +362,78 @@ async def test_output(dut, logic):
     record.check(len(seen) == SAMPLES, f"test_out read {len(seen)} times")
     record.check(misses == 0, f"test_out wrong after {misses} decisions")
     record.check(sum(value or 0 for value in seen) > SAMPLES // 8, "test_out seldom high under tm_bitstream")
+
+
+@case(seed=8)
+async def short_modes(dut, logic):
+    """Back-to-back conversions in each short mode from one integrator reset. Each code is the
+    count shifted to the full length's weight, so its low bits are zero."""
+    await logic.start(trim=MID_CODE, osr=1)
+    for osr, field, seed in ((1, 41.0, 21), (2, -77.0, 22), (3, 119.0, 23)):
+        dut.osr.value = osr
+        what = f"osr {osr}, four conversions at {field} mT"
+        if await reset_and_release(logic, what) is None:
+            continue
+        await logic.convert(stream(field, 4 * (SAMPLES >> WEIGHTS[osr]), seed=seed), what, osr=osr)
+
+
+@case(seed=9)
+async def length_restart(dut, logic):
+    """A new osr halfway through a conversion restarts it with the trim kept, and the next codes
+    have the new length."""
+    await logic.start(trim=150)
+    await reset_and_release(logic, "osr 0")
+    if not await logic.convert(stream(30.0, SAMPLES), "osr 0, 30 mT", stop=SAMPLES // 2):
+        return
+    valid = 0
+    for osr, field, codes in ((3, -44.0, 2), (2, 95.0, 2), (1, 12.0, 2), (0, -3.0, 1)):
+        samples = SAMPLES >> WEIGHTS[osr]
+        dut.osr.value = osr
+        what = f"osr to {osr}"
+        if await restart_check(logic, what, 150, valid=valid) is None:
+            return
+        stop = codes * samples + samples // 2 if osr else None
+        if not await logic.convert(stream(field, (codes + 1) * samples), f"{what}, {field} mT", stop=stop, osr=osr):
+            return
+        valid = 1
+
+
+@case(seed=10)
+async def power_down(dut, logic):
+    """pd raised mid-conversion holds int_rst high and clears code_valid after the synchronisers,
+    and when it falls int_rst stays high for the reset length before the next conversion."""
+    record = logic.record
+    await logic.start(trim=77, osr=3)
+    for osr, trim, field, codes in ((3, 77, 55.0, 1), (0, 201, -18.0, 0)):
+        samples = SAMPLES >> WEIGHTS[osr]
+        dut.osr.value = osr
+        dut.trim_in.value = trim
+        what = f"osr {osr}, power-down"
+        if await reset_and_release(logic, what) is None:
+            continue
+        if not await logic.convert(stream(field, 2 * samples), f"{what}, {field} mT", stop=codes * samples + samples // 3, osr=osr):
+            continue
+
+        # pd rises
+        dut.pd.value = 1
+        for clock in range(1, PIN_LATENCY + 1):
+            logic.drive()
+            await logic.tick()
+            if clock < PIN_LATENCY:
+                record.equal((logic.int_rst, logic.code_valid), (0, codes), f"{what}: int_rst, code_valid {clock} clocks after pd rose")
+        record.equal((logic.int_rst, logic.code_valid), (1, 0), f"{what}: int_rst and code_valid after pd rose")
+        for clock in range(200):
+            logic.drive()
+            await logic.tick()
+            if logic.int_rst != 1 or logic.code_valid != 0:
+                record.check(False, f"{what}: int_rst {logic.int_rst}, code_valid {logic.code_valid} {clock} clocks into pd")
+                break
+        record.equal(logic.trim_out(), trim, f"{what}: trim_out kept in pd")
+
+        # pd falls, and the reset length runs from the synchronisers
+        dut.pd.value = 0
+        for _ in range(PIN_LATENCY - 1):
+            logic.drive()
+            await logic.tick()
+        if await logic.released(f"{what}: wake-up") is not None:
+            await logic.convert(stream(-field, samples, seed=31), f"{what}, after wake-up", osr=osr)

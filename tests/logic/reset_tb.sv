@@ -15,6 +15,8 @@ module reset_tb;
     logic [7:0]  trim_in;
     logic        tm_bitstream;
     logic        tm_shift;
+    logic [1:0]  osr;
+    logic        pd;
     logic [17:0] code;
     logic        code_valid;
     logic        int_rst;
@@ -46,6 +48,8 @@ module reset_tb;
         trim_in      = $urandom_range(255);
         tm_bitstream = $urandom_range(1);
         tm_shift     = $urandom_range(1);
+        osr          = $urandom_range(3);
+        pd           = 1'b0;
     endtask
 
     task automatic unknown_pins();
@@ -53,6 +57,8 @@ module reset_tb;
         trim_in      = 8'bx;
         tm_bitstream = 1'bx;
         tm_shift     = 1'bx;
+        osr          = 2'bx;
+        pd           = 1'bx;
     endtask
 
     // ---------------------------------------------------------------------------
@@ -71,8 +77,8 @@ module reset_tb;
             @(posedge clk) #5 look();
         end
 
-        // Release under known pins, then two conversions with random decisions, new trims in the
-        // integrator reset and after the conversions
+        // Release under known pins, then conversions with random decisions, new trims in the
+        // integrator reset and after the conversions, new lengths and a power-down between them
         random_pins();
         #200 rst_n = 1'b1;
         for (int clock = 0; clock < RUN_CLOCKS; clock++) begin
@@ -84,6 +90,12 @@ module reset_tb;
             end
             if (clock % 3000 == 2999)
                 tm_bitstream = $urandom_range(1);
+            if (clock == 60000 || clock == 90000)
+                osr = $urandom_range(3);
+            if (clock == 70000)
+                pd = 1'b1;
+            if (clock == 70500)
+                pd = 1'b0;
         end
 
         // A second reset in the middle of a conversion, again under unknown pins

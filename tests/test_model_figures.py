@@ -1,0 +1,32 @@
+# =============================================================================
+# test_model_figures.py  short-mode resolution of the model bench
+# =============================================================================
+import pytest
+
+import model
+from benches import model_figures
+
+
+def codes_per_mt(parameters):
+    return model.gain_mv_mt(parameters) * 1e-3 * model.SAMPLES / parameters.vref_v
+
+
+def test_quantization_alone_in_each_short_mode():
+    # A running first-order count is off by the difference of two integrator states, about
+    # 0.82 counts rms, and one count of a 256-sample sum is 129/256 mT
+    p = model.ideal_parameters()
+    per_mt = codes_per_mt(p)
+    at_256 = model_figures.mode_resolution(p, 256, per_mt, 7)
+    at_1024 = model_figures.mode_resolution(p, 1024, per_mt, 7)
+    assert at_256 == pytest.approx(0.82 * 129 / 256, rel=0.2)
+    assert at_256 / at_1024 == pytest.approx(4.0, rel=0.25)
+
+
+def test_white_noise_adds_in_quadrature():
+    p = model.ideal_parameters()
+    noisy = p.with_changes(white_v_rthz=100e-9)
+    per_mt = codes_per_mt(p)
+    quiet = model_figures.mode_resolution(p, 4096, per_mt, 7)
+    loud = model_figures.mode_resolution(noisy, 4096, per_mt, 7)
+    # 100 nV/rtHz over 4.1 ms is 1.1 uV rms, 0.089 mT at 12.4 uV/mT
+    assert (loud ** 2 - quiet ** 2) ** 0.5 == pytest.approx(0.089, rel=0.2)
