@@ -176,6 +176,10 @@ mos XMFN2    nfet_01v8   4     1   1   75.74   102.0  {firstn  ncas     sinkn   
 mos XMOP0    nfet_01v8   12    1   1   -80.7   102.0  {outp    firstp   vss      vss}  up   c6
 mos XMON0    nfet_01v8   12    1   1   80.7    102.0  {outn    firstn   vss      vss}  up   c6   1
 
+# Power-down pulls, one at each end of the row
+mos XMPDP    nfet_01v8   0.42  1   1   -85.66  102.0  {firstp  pd       vss      vss}  up   c6
+mos XMPDN    nfet_01v8   0.42  1   1   85.66   102.0  {firstn  pd       vss      vss}  up   c6   1
+
 # --- PMOS row --------------------------------------------------------------------
 
 mos XMC13    pfet_01v8_lvt 16  1   2   0.0     140.0  {cmfb    pcas     cmfbtop  vdd}  up   c7
@@ -270,7 +274,7 @@ buses
 
 foreach {net chan} {
     vdd c7  vss c6  inp c0  inn c0  magp c1  magn c1  auxp c5  auxn c5
-    outp c8  outn c8  vcm c6  ib c6  sensep c6  sensen c6
+    outp c8  outn c8  vcm c6  ib c6  sensep c6  sensen c6  pd c6
 } {
     lassign $extent($chan,$net) lo hi
     set y [track $chan $net]
