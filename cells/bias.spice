@@ -50,14 +50,4 @@ XMpdgp    gate_p pdb    vdd    vdd sky130_fd_pr__pfet_01v8     L=1  W=0.42 nf=1 
 XMpdkick  kick   pd     vss    vss sky130_fd_pr__nfet_01v8     L=1  W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeps the injector off while gate_n is low
 XMpdpull  pullsrc pd    vdd    vdd sky130_fd_pr__pfet_01v8     L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ series switch, drops microvolts at the pull-up's 0.06 uA
 
-* --- Wire loads --------------------------------------------------------------
-Cwire_gate_p gate_p vss 20f $ wire load estimate
-Cwire_gate_n gate_n vss 10f $ wire load estimate
-Cwire_degen  degen  vss 5f  $ wire load estimate
-Cwire_kick   kick   vss 5f  $ wire load estimate
-Cwire_pdb    pdb    vss 2f  $ wire load estimate
-Cwire_pullsrc pullsrc vss 2f $ wire load estimate
-Cwire_ib_mop ib_mop vss 50f $ wire load estimate
-Cwire_ib_ota ib_ota vss 50f $ wire load estimate
-
 .ends bias
