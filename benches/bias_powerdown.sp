@@ -6,7 +6,7 @@ Bias alone: own supply current with power-down asserted
 .param vdd=1.8
 
 * --- Supply and power-down ramp together from 0 V -----------------------------------
-* The outputs sink into diodes of the loads' size, fed from their own source.
+* The outputs sink into copies of the MOP's and the OTA's ib diodes.
 vvdd     vdd      0        dc {vdd}  pwl(0 0 1u {vdd})
 vpd      pd       0        dc {vdd}  pwl(0 0 1u {vdd})
 
