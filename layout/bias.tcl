@@ -72,6 +72,8 @@ proc mos {name type w l x y nets gate {mirror 0} {guard 1} {tie 0}} {
     if {$gate eq "upper"} {
         stub $x [expr {$y + $rise}] $g $gate
     } else {
+        # The via drops 0.2 um below the contact to clear the source and drain metal1 of a
+        # short device, and the unused upper contact is padded to the minimum metal1 area.
         set drop [expr {$y - $rise - 0.2}]
         rect metal1 [expr {$x - 0.115}] $drop [expr {$x + 0.115}] [expr {$y - $rise}]
         stub $x $drop $g $gate
@@ -192,6 +194,7 @@ magic::gencell sky130::sky130_fd_pr__res_generic_nd XRdegen {*}$params
 select cell XRdegen
 clockwise 270
 centre XRdegen 0.0 $resistor_y
+# Ends 69.27 um from the centre, guard metal1 1.025 um below it
 stub 69.27 $resistor_y degen upper
 stub -69.27 $resistor_y vss upper
 stub -60.0 [expr {$resistor_y - 1.025}] vss upper
