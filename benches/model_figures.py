@@ -123,7 +123,8 @@ def figures(parameters, support, folder=None):
 
 def main():
     try:
-        parameters, support = model.parameters_at(corner.run_folder("model"))
+        folder = corner.run_folder("model")
+        parameters, support = model.parameters_at(folder)
         print("Figures of the behavioural model, sized by this run's block runs. Its noise is estimated from")
         print(".noise of the MOP, because ngspice has no periodic noise analysis and its devices make no noise in transient.")
         for line in figures(parameters, support, folder):

@@ -30,3 +30,9 @@ def test_white_noise_adds_in_quadrature():
     loud = model_figures.mode_resolution(noisy, 4096, per_mt, 7)
     # 100 nV/rtHz over 4.1 ms is 1.1 uV rms, 0.089 mT at 12.4 uV/mT
     assert (loud ** 2 - quiet ** 2) ** 0.5 == pytest.approx(0.089, rel=0.2)
+
+
+def test_outside_signoff_the_bench_refuses(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_figures.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().out
