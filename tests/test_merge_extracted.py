@@ -25,21 +25,33 @@ def parameters(line):
 
 # --- MOSFETs ---------------------------------------------------------------------
 
-def test_parallel_fingers_become_one_device():
+def test_parallel_fingers_become_one_instance_of_the_finger_width():
     _, counts, devices = merged_case()
-    assert (counts["mosfets_before"], counts["mosfets_after"]) == (5, 3)
+    assert (counts["mosfets_before"], counts["mosfets_after"]) == (7, 5)
     assert "X1" not in devices and "X2" not in devices
     assert devices["X0"].split()[1:6] == ["out", "gate", "in", "vdd", "sky130_fd_pr__pfet_01v8_lvt"]
-    assert parameters(devices["X0"])["w"] == pytest.approx(18.0)
+    assert (parameters(devices["X0"])["w"], parameters(devices["X0"])["m"]) == (pytest.approx(6.0), 3)
+
+
+def test_fingers_of_two_widths_stay_two_devices():
+    _, _, devices = merged_case()
+    assert (parameters(devices["X7"])["w"], parameters(devices["X7"])["m"]) == (pytest.approx(3.0), 1)
+    assert (parameters(devices["X8"])["w"], parameters(devices["X8"])["m"]) == (pytest.approx(2.0), 1)
 
 
 def test_swapped_finger_keeps_its_junctions_on_their_nets():
     _, _, devices = merged_case()
     values = parameters(devices["X0"])
-    assert values["ad"] == pytest.approx(0.87 + 0.87 + 0.87)
-    assert values["as"] == pytest.approx(1.74 + 0.87 + 0.87)
-    assert values["pd"] == pytest.approx(6.29 * 3)
-    assert values["ps"] == pytest.approx(12.58 + 6.29 * 2)
+    assert values["ad"] == pytest.approx((0.87 + 0.87 + 0.87) / 3)
+    assert values["as"] == pytest.approx((1.74 + 0.87 + 0.87) / 3)
+    assert values["pd"] == pytest.approx(6.29)
+    assert values["ps"] == pytest.approx((12.58 + 6.29 * 2) / 3)
+
+
+def test_a_finger_with_a_multiplier_is_refused():
+    text = ".subckt a x y\nX0 x y x x sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=0.15 m=2\n.ends a\n"
+    with pytest.raises(merge_extracted.MergeError, match="multiplier"):
+        merge_extracted.merge(text)
 
 
 def test_other_length_stays_apart():
@@ -78,5 +90,5 @@ def test_command_line(tmp_path, capsys):
     target = tmp_path / "merged" / "switch_pair.spice"
     assert merge_extracted.main(["switch_pair", "--input", str(CASE), "--output", str(target)]) == 0
     printed = capsys.readouterr().out
-    assert "5 ->      3" in printed and "4 ->      3" in printed
+    assert "7 ->      5" in printed and "4 ->      3" in printed
     assert target.read_text().count("sky130_fd_pr__pfet_01v8_lvt") == 1

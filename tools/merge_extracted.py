@@ -3,11 +3,13 @@
 # merge_extracted.py  parallel fingers and capacitors of an extraction merged
 # =============================================================================
 """Writes build/merged/LEAF.spice from build/extracted/LEAF.spice with every set of parallel MOSFET
-fingers as one device and every set of parallel capacitors as one.
+fingers as one instance and every set of parallel capacitors as one.
 
-Fingers are parallel when they share model, L, gate, bulk, every other parameter and the pair of
-drain and source nets in either order. W and the junction areas and perimeters add up, each junction
-on the net where it sits. Resistors, subcircuit calls and the .subckt line are copied unchanged.
+Fingers are parallel when they share model, W, L, gate, bulk, every other parameter and the pair of
+drain and source nets in either order. The kit's models are binned by each instance's own W, so a
+set of n fingers keeps W per finger and becomes m=n, with the junction areas and perimeters added up
+on the net where each sits and divided by n. Fingers of two widths stay two instances. Resistors,
+subcircuit calls and the .subckt line are copied unchanged.
 """
 
 import argparse
@@ -17,7 +19,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-SUMMED = ("w", "ad", "as", "pd", "ps")
+SUMMED = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
@@ -74,28 +76,35 @@ def is_mosfet(model):
 
 class Mosfet:
     def __init__(self, name, nets, model, parameters):
-        missing = [key for key in SUMMED + ("l",) if key not in parameters]
+        missing = [key for key in SUMMED + ("w", "l") if key not in parameters]
         if missing:
             raise MergeError(f"{name} lacks {', '.join(missing)}")
+        if number(parameters.get("m", "1")) != 1 or number(parameters.get("mult", "1")) != 1:
+            raise MergeError(f"{name} already carries a multiplier")
         self.name = name
         self.drain, self.gate, self.source, self.bulk = nets
         self.model = model
+        self.width = number(parameters["w"])
+        self.fingers = 1
         self.sums = {key: number(parameters[key]) for key in SUMMED}
-        self.others = {key: value for key, value in parameters.items() if key not in SUMMED}
+        self.others = {key: value for key, value in parameters.items() if key not in SUMMED + ("w", "m", "mult")}
 
     def key(self):
-        return (self.model, self.gate, self.bulk, frozenset((self.drain, self.source)),
+        return (self.model, self.width, self.gate, self.bulk, frozenset((self.drain, self.source)),
                 tuple(sorted(self.others.items())))
 
     def absorb(self, other):
         """Adds a parallel finger. A finger drawn the other way round brings its drain junction to our source."""
         swapped = other.drain != self.drain
+        self.fingers += 1
         for key in SUMMED:
             self.sums[key] += other.sums[SWAPPED.get(key, key) if swapped else key]
 
     def line(self):
         parameters = [f"{key}={value}" for key, value in self.others.items()]
-        parameters += [f"{key}={self.sums[key]:.6g}" for key in SUMMED]
+        parameters += [f"w={self.width:.6g}"]
+        parameters += [f"{key}={self.sums[key] / self.fingers:.6g}" for key in SUMMED]
+        parameters += [f"m={self.fingers}"]
         return " ".join([self.name, self.drain, self.gate, self.source, self.bulk, self.model, *parameters])
 
 
