@@ -11,7 +11,8 @@ FIELD   ?= 50
 RUN     ?= latest
 
 .PHONY: test unit signoff bench convert tables records clean run-name crossings mismatch trim-sweep offset-transient \
-	mismatch-corners crossings-record mismatch-record trim-sweep-record offset-transient-record
+	mismatch-corners crossings-record mismatch-record trim-sweep-record offset-transient-record noise-split \
+	noise-split-record
 
 # --- Tests -------------------------------------------------------------------
 test: unit
@@ -114,6 +115,16 @@ offset-transient: run-name
 offset-transient-record: run-name
 	$(PYTHON) -m tools.transient_record record build/offset-transient $(MISMATCH_DIR)/tt_27C_1v80 \
 		doc/records/offset-transient.md --run $(RUN)
+
+# One .noise run of the MOP at tt on the extracted leaves, each device's contribution grouped by
+# the nets that it touches
+noise-split: run-name extract
+	rm -rf build/noise-split && mkdir -p build/noise-split
+	$(COMMIT) > build/noise-split/commit
+	$(PYTHON) -m tools.noise_split build/noise-split doc/records/noise-split.md --run $(RUN)
+
+noise-split-record: run-name
+	$(PYTHON) -m tools.noise_split build/noise-split doc/records/noise-split.md --run $(RUN) --record-only
 
 # --- Datasheet curves ------------------------------------------------------------------
 # The model's curves come from a model bench run at typical made here; the trim curve reads the
