@@ -326,8 +326,10 @@ def record(rows, whole, run, commit_text, netlist, wall_s, cpu_s):
     lines += records.facts(run, commit_text, netlist, COMMAND, wall_s, cpu_s)
     lines += ["", "Each group's input-referred density and share at 1 Hz and 10 kHz, its share of the variance of",
               "one 65536-sample conversion (the average of 65536 samples at 1 MHz, 0.1 Hz to 10 kHz) and its",
-              "rms over that conversion in field terms (12.4 uV/mT) are given in the table below.", ""]
-    lines += records.table(["Group", "Devices", "1 Hz (nV/rtHz)", "1 Hz share (%)", "10 kHz (nV/rtHz)",
+              "rms over that conversion in field terms (12.4 uV/mT) are given in the table below. Elements",
+              "counts the noise sources of the netlist, so every finger of a drawn device and every wiring",
+              "resistance of a resistance extraction counts once.", ""]
+    lines += records.table(["Group", "Elements", "1 Hz (nV/rtHz)", "1 Hz share (%)", "10 kHz (nV/rtHz)",
                             "10 kHz share (%)", "Conversion share (%)", "Conversion rms (mT)"], table)
     lines += ["", f"The largest share of the white floor at 10 kHz comes from the {white} ({share(rows[white]['white'], whole['white'])}%),",
               f"the largest share of the flicker at 1 Hz from the {flicker} ({share(rows[flicker]['flicker'], whole['flicker'])}%),",
