@@ -98,7 +98,7 @@ below gives each failing case, its severity, the fix and the test or run that co
 The plan for drawing every leaf, the two-stage trim DAC, the conversion-length modes and the
 power-down was reviewed in the same way before that work began. The table below gives each
 failing case, its severity, the fix and the test or run that covers it. B4, B7 and B8 belong to
-the conversion-length and power-down work, which has not been built yet.
+the conversion-length and power-down work.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,9 @@ the conversion-length and power-down work, which has not been built yet.
      - The datasheet's explanation of the noise floor is unproven.
      - Moderate
      - A .noise split by device group, with the conversion-length work.
-     - Not built yet.
+     - `make noise-split`, record N1 on the drawn leaves: the fold sinks give 45.4% of the flicker
+       power at 1 Hz and the trim DAC's selector pfets the largest share (35.5%) of the white floor,
+       while the string cancels at code 128.
    * - B5
      - A two-stage DAC at the old string current needs fine units near 5.3 MOhm, where leakage
        moves a tap by a quarter of a step.
@@ -156,12 +158,14 @@ the conversion-length and power-down work, which has not been built yet.
      - A power-down current measured with the clock stopped misses about 1.4 uA.
      - Serious
      - Clock gated, pull-up path opened and rows measured with the clock running.
-     - Not built yet.
+     - Rows pd_supply_current and pd_supply_current_hot, and the planted fault that ties the
+       clock gates' pd inputs low, which the row catches at tt (1.52 uA).
    * - B8
      - A wake-up row on the output common mode alone is met at once.
      - Moderate
      - The full start-up end condition, timed to the last exit from its windows.
-     - Not built yet.
+     - Row wake_up, each window judged on its clock's mean; pending at ff, 125 C and 1.98 V,
+       where the OTA's output common mode rests 24.5 mV above vcm in reset.
    * - B9
      - The feedback ratio is exact by count on a capacitance-only extraction, the clock
        generator's gap is too tight as a row, and the locked start-up row needs the MOP.

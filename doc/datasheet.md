@@ -128,8 +128,12 @@ no visible bow over +-100 mT.
 
 The MOP's input-referred noise with its resistor network and the trim DAC attached is shown below,
 from .noise in the same run P4, with the white and 1/f fit that the model uses. The white floor
-lies near 91 nV/rtHz and the flicker rises to about 1.7 uV/rtHz at 1 Hz. Which device group sets
-each term has not been split yet. One conversion averages this to 0.269 mT rms at tt.
+lies near 91 nV/rtHz and the flicker rises to about 1.7 uV/rtHz at 1 Hz. One conversion averages
+this to 0.269 mT rms at tt. Split by device group (record N1 of `make noise-split`, drawn leaves
+extracted), the two sinks of the folded cascode give 45.4% of the flicker power at 1 Hz, the main
+pair 25.8% and the aux pair 22.5%. The largest share of the white floor (35.5%) comes from the trim
+DAC's selector, a chain of four minimum pfets in series with each aux gate. At code 128 both aux gates read the same tap, so the
+string's own noise is common to them and cancels.
 
 ![Input noise](plots/input_noise.png)
 
