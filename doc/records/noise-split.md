@@ -21,11 +21,11 @@ bench's reference resistors.
 | Item | Value |
 |---|---|
 | Run | N1 |
-| Commit | cea3e0c with uncommitted changes |
+| Commit | a6bc46f |
 | Netlist | schematic, bias, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
 | Command | `make noise-split RUN=name` |
-| Wall time | 7 s |
-| CPU time | 7 s |
+| Wall time | 9 s |
+| CPU time | 9 s |
 
 Each group's input-referred density and share at 1 Hz and 10 kHz, its share of the variance of
 one 65536-sample conversion (the average of 65536 samples at 1 MHz, 0.1 Hz to 10 kHz) and its
