@@ -65,6 +65,21 @@ are met. The one item left in signoff/pending is the CPU bound of a reading (sec
 test-mode factor (-70.435 mT for 16 codes) and the typical gain that the main job uses come from
 run C2, on the schematic; the two-stage DAC's shift reads -70.298 mT at tt in R8, 0.19% smaller.
 
+The power-down rows, the project's own, came after R8 and have not been
+through a whole run yet. The powerdown bench holds pd high for 30 us with the bench clock running
+and the integrator in reset, then releases it. Run alone with the bias, MOP core, network, DAC,
+integrator and OTA extracted, it gives the figures in the table below.
+
+| Row | Limit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V |
+|---|---|---|---|---|
+| Supply current in power-down (uA) | at most 1 at tt and ss, 10 at ff | 0.0026 | 0.0005 | 1.48 |
+| Wake-up from pd's fall (us) | at most 50 | 2.75 | 2.75 | none, pending |
+
+At ff, 125 C and 1.98 V the OTA's output common mode rests 24.5 mV above vcm with the integrator
+in reset, outside the 20 mV window of the start-up end condition, so the wake-up row stands in
+signoff/pending. The planted fault clkgen_pd_ungated, which ties the clock gates' pd inputs low,
+raises the current in power-down to 1.52 uA at tt and is caught there.
+
 ## 3. Drawn leaves
 
 Five of the eight analog leaves are drawn, each by its own Magic script in layout/ that places the
@@ -92,7 +107,7 @@ doc/LEAF_layout.png holds each picture.
 
 ## 4. Sweeps outside CI
 
-Four make targets run what is too long for CI, each into its own build folder with fixed seeds,
+Five make targets run what is too long for CI or is needed only now and then, each into its own build folder with fixed seeds,
 and write their records into doc/records/, failures included. The records of the last runs say in
 brief:
 
@@ -115,6 +130,12 @@ brief:
 - `make offset-transient RUN=O4`: a 0 mT transient reading of the worst sample and one near the
   median at tt, against their DC residuals. They differ by +0.10 and +0.00 mT. This run predates
   the headroom change and the drawn leaves, and was not repeated.
+
+- `make noise-split RUN=N1`: one .noise run of the MOP at tt with every drawn leaf extracted,
+  each device's contribution grouped by the nets that it touches. The two sinks of the folded
+  cascode give 45.4% of the flicker power at 1 Hz, the main pair 25.8% and the aux pair 22.5%,
+  and the DAC's selector pfets the largest share of the white floor (35.5%). The string's noise
+  cancels at code 128.
 
 Earlier runs of these targets found a fault in the DC benches: with the clock at rest low, the
 comparator latch could sit undecided and load the references. The design notes (section 7) give
@@ -166,6 +187,7 @@ and writes its record, and its -record target writes the record again from the s
 | `make mismatch` | the offset bench with 30 mismatch samples at each corner |
 | `make trim-sweep` | all 256 trim codes at each corner (sweeps/sweeps.toml) |
 | `make offset-transient` | the 0 mT transient reading of two samples of `make mismatch` at tt |
+| `make noise-split` | the MOP's .noise contributions at tt by device group (doc/records/noise-split.md) |
 | `make records` | copies the sweep records into doc/results.md and keeps its table |
 | `make plots-model` | installs matplotlib if it is missing, runs the model bench at typical and draws the transfer, INL and noise curves into doc/plots |
 | `make plots-trim` | draws the trim transfer of the last `make trim-sweep` into doc/plots |
