@@ -65,10 +65,10 @@ are met. The one item left in signoff/pending is the CPU bound of a reading (sec
 test-mode factor (-70.435 mT for 16 codes) and the typical gain that the main job uses come from
 run C2, on the schematic; the two-stage DAC's shift reads -70.298 mT at tt in R8, 0.19% smaller.
 
-The power-down rows, the project's own, came after R8 and have not been
-through a whole run yet. The powerdown bench holds pd high for 30 us with the bench clock running
-and the integrator in reset, then releases it. Run alone with the bias, MOP core, network, DAC,
-integrator and OTA extracted, it gives the figures in the table below.
+The power-down rows, the project's own, came after R8 and have not been through a whole run yet.
+The powerdown bench holds pd high for 30 us with the bench clock running and the integrator in
+reset, then releases it. Run alone with the bias, MOP core, network, DAC, integrator and OTA
+extracted, it gives the figures in the table below.
 
 | Row | Limit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V |
 |---|---|---|---|---|
