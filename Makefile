@@ -153,7 +153,7 @@ area:
 PYTHON_EXE ?= python3
 DRAWN      := $(filter-out geometry,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-.PHONY: layout layout-png extract
+.PHONY: layout layout-png extract floorplan
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -176,6 +176,16 @@ build/merged/%.spice: build/extracted/%.spice tools/merge_extracted.py
 
 layout-png: layout
 	for leaf in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$leaf.gds doc/$${leaf}_layout.png || exit 1; done
+
+# The floorplan places every leaf beside the logic's routed block, which the flow bench writes
+LOGIC_GDS := build/flow/spec/flow/$(CORNER)/orfs/results/sky130hd/mdc_logic/base/6_final.gds
+
+$(LOGIC_GDS): rtl/mdc_logic.sv flow/config.mk flow/mdc_logic.sdc flow/flow.py
+	$(SIGNOFF) sim $(CONFIG) flow --out build/flow
+	@test -s $@ || { echo "the flow wrote no $@; see build/flow"; exit 1; }
+
+floorplan: layout $(LOGIC_GDS)
+	$(PYTHON_EXE) -m layout.floorplan $(LOGIC_GDS) doc/floorplan.png
 
 clean:
 	rm -rf build
