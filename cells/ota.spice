@@ -11,8 +11,8 @@ XMB    ib     ib     vss    vss  sky130_fd_pr__nfet_01v8      L=2   W=8   nf=1 a
 XMT    tail   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=2   W=16  nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 20 uA tail, Vdsat near 0.13 V under the pair
 XM1    x1     inp    tail   vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=12  nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt for headroom, 24 um2 for about 1 mV rms
 XM2    x2     inn    tail   vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=12  nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt for headroom, 24 um2 for about 1 mV rms
-XM3    x1     cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=5   nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 12.5 uA, 2.5 CMFB diodes
-XM4    x2     cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=5   nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 12.5 uA, 2.5 CMFB diodes
+XM3    x1     cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=5 $ 12.5 uA, 5 unit fingers of the diode's width, so 5:2 holds in every model bin
+XM4    x2     cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=5 $ 12.5 uA, 5 unit fingers of the diode's width, so 5:2 holds in every model bin
 
 * --- Output stage ------------------------------------------------------------
 * The output devices are wide lvt pfets because their source-gate voltage sets
@@ -41,6 +41,6 @@ XM9    cmc    sensep ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 a
 XM10   x1     vcm    ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, tail headroom at ss cold
 XM11   cmc    sensen ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, tail headroom at ss cold
 XM12   x2     vcm    ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, tail headroom at ss cold
-XM13   cmc    cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5 uA diode, mirrors into the loads
+XM13   cmc    cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ 5 uA diode, 2 unit fingers of the loads' width, so 5:2 holds in every model bin
 
 .ends ota

@@ -148,12 +148,14 @@ mos XMC  nfet_01v8     8    2   1   5.96      31.0  {ctail ib    vss     vss}  s
 mos XM8  nfet_01v8     12   4   4   21.645    31.0  {outn  ib    vss     vss}  sink  1
 
 # --- Loads and output devices ------------------------------------------------
+# The loads and the CMFB diode are unit fingers of one width, so that their 5:2
+# ratio holds in whichever model bin the width falls.
 
-mos XM5  pfet_01v8_lvt 10   2   8   -18.435   51.5  {outp  x1    vdd     vdd}  load
-mos XM3  pfet_01v8_lvt 5    1   1   -4.96     51.5  {x1    cmc   vdd     vdd}  load
-mos XM13 pfet_01v8_lvt 2    1   1   0.0       51.5  {cmc   cmc   vdd     vdd}  load
-mos XM4  pfet_01v8_lvt 5    1   1   4.96      51.5  {x2    cmc   vdd     vdd}  load  1
-mos XM6  pfet_01v8_lvt 10   2   8   18.435    51.5  {outn  x2    vdd     vdd}  load  1
+mos XM5  pfet_01v8_lvt 10   2   8   -24.24    51.5  {outp  x1    vdd     vdd}  load
+mos XM3  pfet_01v8_lvt 1    1   5   -8.185    51.5  {x1    cmc   vdd     vdd}  load
+mos XM13 pfet_01v8_lvt 1    1   2   0.0       51.5  {cmc   cmc   vdd     vdd}  load
+mos XM4  pfet_01v8_lvt 1    1   5   8.185     51.5  {x2    cmc   vdd     vdd}  load  1
+mos XM6  pfet_01v8_lvt 10   2   8   24.24     51.5  {outn  x2    vdd     vdd}  load  1
 
 # --- Miller compensation -----------------------------------------------------
 # The bottom-plate straps of each stacked pair face the centre line, so the
