@@ -46,14 +46,15 @@ proc spine {net x {top ""}} {
 
 # A transistor from the kit's generator, w per finger. Source and drain stripes
 # alternate from a source at the left end (right end when mirrored). The gate is
-# tapped on its upper contact, the guard on its left side (right when mirrored).
+# tapped on its upper contact. The guard is joined in metal1 on both sides, so
+# no diffusion of a wide device lies far from a tap that reaches its net.
 proc mos {name type w l nf x y nets chan {mirror 0} {guard 1}} {
     lassign $nets d g s b
     set params [sky130::sky130_fd_pr__${type}_defaults]
     set params [dict replace $params w $w l $l nf $nf guard $guard]
     set sign [expr {$mirror ? -1 : 1}]
     if {$guard} {
-        dict set params [expr {$mirror ? "viagr" : "viagl"}] 100
+        set params [dict replace $params viagl 100 viagr 100]
     }
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
@@ -74,11 +75,15 @@ proc mos {name type w l nf x y nets chan {mirror 0} {guard 1}} {
     stub [expr {$x + $sign * (0.5 - $nf / 2.0) * $step}] $gy $g $chan
 
     if {$guard} {
-        stub [expr {$x - $sign * ($nf * $step / 2.0 + 0.57)}] $y $b $chan
+        foreach side {-1 1} {
+            stub [expr {$x + $side * ($nf * $step / 2.0 + 0.57)}] $y $b $chan
+        }
     }
 }
 
-# Substrate ring around a matched row, contacted in metal1 on its left side
+# Substrate ring around a matched row, contacted in metal1 all round. The row
+# is longer than a tap may lie from a diffusion, so the long sides carry metal1
+# too and every unit has a joined tap within 2 um.
 proc ring {x1 y1 x2 y2 chan} {
     set h 0.085
     set c 0.395
@@ -97,10 +102,16 @@ proc ring {x1 y1 x2 y2 chan} {
             rect locali [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y + $sy * $c}]
         }
     }
-    rect viali [expr {$x1 - $h}] [expr {$y1 + $h}] [expr {$x1 + $h}] [expr {$y2 - $h}]
-    rect metal1 [expr {$x1 - 0.115}] [expr {$y1 + 0.025}] [expr {$x1 + 0.115}] [expr {$y2 - 0.025}]
+    foreach x [list $x1 $x2] {
+        rect viali [expr {$x - $h}] [expr {$y1 + $h}] [expr {$x + $h}] [expr {$y2 - $h}]
+        rect metal1 [expr {$x - 0.115}] [expr {$y1 - 0.115}] [expr {$x + 0.115}] [expr {$y2 + 0.115}]
+        stub $x [expr {($y1 + $y2) / 2.0}] vss $chan
+    }
+    foreach y [list $y1 $y2] {
+        rect viali [expr {$x1 + $c}] [expr {$y - $h}] [expr {$x2 - $c}] [expr {$y + $h}]
+        rect metal1 [expr {$x1 - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.115}] [expr {$y + 0.115}]
+    }
     rect pwell [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
-    stub $x1 [expr {($y1 + $y2) / 2.0}] vss $chan
 }
 
 # One row of unguarded lvt units at a 4 um pitch, centred on x = 0, inside a
