@@ -35,16 +35,4 @@ XINP2D   p2db     vss vss vdd vdd p2d      sky130_fd_sc_hd__inv_1        $ minim
 * The comparator fires with p1d, after every integrating switch has opened.
 XINCMP   p1db     vss vss vdd vdd cmp_clk  sky130_fd_sc_hd__inv_1        $ minimum size, five gate loads
 
-* --- Wire loads --------------------------------------------------------------
-Cwire_p1       p1       vss  20f $ wire load estimate
-Cwire_p1b      p1b      vss  20f $ wire load estimate
-Cwire_p1d      p1d      vss  20f $ wire load estimate
-Cwire_p1db     p1db     vss  20f $ wire load estimate
-Cwire_p2       p2       vss  20f $ wire load estimate
-Cwire_p2b      p2b      vss  20f $ wire load estimate
-Cwire_p2d      p2d      vss  20f $ wire load estimate
-Cwire_p2db     p2db     vss  20f $ wire load estimate
-Cwire_cmp_clk  cmp_clk  vss  10f $ wire load estimate
-Cwire_clkb     clkb     vss  2f  $ wire load estimate
-
 .ends clkgen
