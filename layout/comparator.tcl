@@ -38,19 +38,27 @@ proc via {layer x y} {
 # of the two, and each pair is flanked by quiet tracks (vdd or vss, named
 # net:k), so that both nets see the same wiring. A net and its partner on one
 # track (p/n) lie left and right of the centre line.
+#
+# The lower track still couples a little more to vss, so di_n lies below di_p,
+# and lat_n below lat_p in the latch channel only. With this order the extracted
+# capacitances of each pair agree within 0.02 fF, and the extracted offset at
+# tt fell from -0.95 mV to -0.03 mV.
 
 set pitch 0.8
 array set channel {pair 2.6  latch 13.2  load 23.4  logic 34.6}
 array set extent {}
 
 array set tracks {
-    pair   {clk inp inn tail vss di_p di_n vss:2}
-    latch  {vss di_p/di_n vss:2 lat_p lat_n vss:3}
+    pair   {clk inp inn tail vss di_n di_p vss:2}
+    latch  {vss di_p/di_n vss:2 lat_n lat_p vss:3}
     load   {vdd clk di_p/di_n vdd:2 lat_p lat_n vdd:3 bit bitb}
     logic  {bitb/bit vss lat_p lat_n vdd}
 }
 
-array set partner {di_p di_n  di_n di_p  lat_p lat_n  lat_n lat_p  bit bitb  bitb bit}
+array set partner {
+    inp  inn    inn  inp    di_p di_n   di_n di_p
+    lat_p lat_n  lat_n lat_p  bit bitb   bitb bit
+}
 
 proc track {chan net} {
     global channel tracks pitch
@@ -182,7 +190,7 @@ proc transistor {name type w x y nets chan {mirror 0}} {
 
 proc dummy {name x y chan} { transistor $name nfet_01v8 0.5 $x $y {vss vss vss} $chan }
 
-# Tap ring around a row, contacted in metal1 on its left side. kind is psub
+# Tap ring around a row, contacted in metal1 on both sides. kind is psub
 # (substrate, for NMOS) or nsub (in the row's n-well, for PMOS).
 proc ring {kind x1 y1 x2 y2 net chan} {
     set h 0.085
@@ -202,12 +210,14 @@ proc ring {kind x1 y1 x2 y2 net chan} {
             rect locali [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y + $sy * $c}]
         }
     }
-    rect viali [expr {$x1 - $h}] [expr {$y1 + $h}] [expr {$x1 + $h}] [expr {$y2 - $h}]
-    rect metal1 [expr {$x1 - 0.115}] [expr {$y1 + 0.025}] [expr {$x1 + 0.115}] [expr {$y2 - 0.025}]
+    foreach x [list $x1 $x2] {
+        rect viali [expr {$x - $h}] [expr {$y1 + $h}] [expr {$x + $h}] [expr {$y2 - $h}]
+        rect metal1 [expr {$x - 0.115}] [expr {$y1 + 0.025}] [expr {$x + 0.115}] [expr {$y2 - 0.025}]
+        stub $x [expr {($y1 + $y2) / 2.0}] $net $chan
+    }
     if {$kind eq "nsub"} {
         rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
     }
-    stub $x1 [expr {($y1 + $y2) / 2.0}] $net $chan
 }
 
 # --- Input pair and tail -----------------------------------------------------
