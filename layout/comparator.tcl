@@ -41,8 +41,8 @@ proc via {layer x y} {
 #
 # The lower track still couples a little more to vss, so di_n lies below di_p,
 # and lat_n below lat_p in the latch channel only. With this order the extracted
-# capacitances of each pair agree within 0.02 fF, and the extracted offset at
-# tt fell from -0.95 mV to -0.03 mV.
+# capacitances of each pair agree within 0.02 fF and the extracted offset at tt
+# is -0.03 mV, against -0.95 mV with every p net on the lower track.
 
 set pitch 0.8
 array set channel {pair 2.6  latch 13.2  load 23.4  logic 34.6}
