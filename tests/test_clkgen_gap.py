@@ -4,13 +4,14 @@
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import clkgen_gap
 
-ROOT = clkgen_gap.Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 EDGE = 0.1e-9
 PD_AT = 8.3e-6

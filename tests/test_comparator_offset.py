@@ -4,13 +4,14 @@
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import comparator_offset
 
-ROOT = comparator_offset.Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 
 
