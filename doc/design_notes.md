@@ -177,3 +177,41 @@ converter's configuration at the corner named.
 | Splitting Cb into four units broke the model's lookup of the integrator's passives, and an extracted integrator hides their names. | The model matched one instance name and read the netlist that it simulates. | The model reads the passives from the integrator's schematic and sums the units of each role. |
 | With the DAC, the OTA and the MOP core extracted, a 64-clock reading took 1.71 CPU s a clock against 0.68 with every leaf from its schematic (run C7, three readings at once beside a trim sweep). | The kit's generator draws the DAC's wide span switches as fingers of W = 6 um, and the extraction lists every finger as its own BSIM4 device: 340 lvt fingers where the schematic has 124 MOSFETs, each evaluated at every time step. The time steps were the same in every variant (20,547 load calls), and the 1,999 wiring capacitors added only 0.3 to 0.45 s a clock. | The converter's configuration simulates the DAC and the OTA from a copy of Magic's extraction with parallel fingers merged into one device each (tools/merge_extracted.py), every capacitor kept. A 132-clock reading then took 1.25 CPU s a clock against 1.91 unmerged, with D equal within 3e-6. A merged W = 36 um device falls in another model bin than its W = 6 um fingers, and carries +1.6% to -2.4% of their current in a one-device test, the same form that the schematic has. |
 | The resolution at tt moved from 0.227 to 0.269 mT once the two-stage DAC was in. | Not split by device yet. The fine string's 150 kOhm units and the pfet switches replace the old 1.1 MOhm taps in front of the aux gates. | None needed: the limit is 1 mT and the stretch 0.5 mT. The noise split by device group comes with the conversion-length work. |
+
+## 12. Conversion lengths, power-down, and the bias, comparator and clock generator drawn
+
+The figures below come from development runs of single benches (`signoff sim`) and of the leaves'
+own configurations (`signoff run signoff/LEAF.toml`) at the corner named, on the schematic or with
+the drawn leaves extracted as stated. Run R10 is the CI run of the shared-package change.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| In run R10 the model bench stopped with a NameError at every corner, so resolution and nonlinearity had no figure. Every other figure of R10 equalled R8's. | When the benches moved into the shared package, the model bench's main() lost the name of its run folder, which the curves need. No test ran main() under signoff. | main() keeps the folder. The bench then gave 0.2694, 0.2525 and 0.2894 mT and 0.0017, 0.0017 and 0.0115 % FS at the package change's commit, equal to R8, and a test now runs main() outside signoff. |
+| The wake-up row gave no figure at ff, 125 C and 1.98 V: with the integrator held in reset the OTA's output common mode rested 24.5 mV above vcm (15 mV at tt), outside the 20 mV window. | The first-stage loads (pfet_01v8_lvt W = 5 um) copied their CMFB diode (W = 2 um) with a ratio of 2.5 by width, but the kit bins its models by each instance's W, so the two sat in different bins and the copy ratio was about 2.1. Lengthening loads and diode to L = 2 um took the error to 1.4 mV but the common-mode margin to 46 deg at ff. | Loads of 5 and a diode of 2 unit fingers of W = 1 um and L = 1 um, one bin for all: 1.4, 0.8 and 6.4 mV on the extracted OTA at tt, ss and ff, with the common-mode margin at 61.5, 71.2 and 57.6 deg. |
+| The merged extractions of the DAC and the OTA simulated the wrong model bins, and a dummy of W = 3 um merged with one of W = 2 um into one device of W = 5 um. | The merge summed W over parallel fingers and left W out of the key. | The merge keeps W per finger, writes m = count with the junctions divided by it, and never joins two widths. |
+| The start-up injector left out of the drawn bias (schematic and layout) is no longer caught by the converter's start-up row: 7.8, 19.0 and 3.5 us at tt, ss and ff. | The 1 us supply ramp couples the drawn bias out of its zero-current state. On the schematic the same fault had been caught at ss. | The injector stays, the fault stays as a listed miss in signoff/pending, and a second bias fault (the gate_n pull on pdb instead of pd, in schematic and layout) is caught by the start-up row at every corner. |
+| The bias's LVS refused the schematic, then DRC found p+ implants 0.6 um apart between guard rings (psdm.1), a metal1 island below minimum area on the unused gate contact of the L = 0.15 um inverter devices (met1.6), and the lower gate via too close to their source and drain metal1 (met1.2). | The wire-load capacitors were still in the schematic, the rings sat too close, and the generator's second gate contact was left unpadded. | The drawn bias loses its wire loads, the rings are 1.0 um apart, the unused contact is padded and the lower gate via sits 0.2 um lower. |
+| The wake-up window on the OTA's output common mode was missed every clock although the mean had settled. | Each clock edge kicks the common mode by 7 to 10 mV for about 1 ns (peaks of 22.7 mV at tt and 34 mV at ff). | Each window is judged on each clock's mean, so the wake-up figure has a resolution of one clock. |
+| From the operating point with pd high, the modulator drew 9.5 uA on average over the first 2 to 10 us at ff (schematic). | The transient leaves the pd-high operating point with the clock starting. | The power-down current is the mean over the 16 whole clocks before pd falls, and a drift of more than 10% between the two halves of that stretch gives no figure. |
+| The comparator's extracted offset read -0.95 mV with every p net on the lower track. | di_n and lat_n carried 0.06 to 0.09 fF more to vss than their partners. | The input tracks are balanced and the track order was chosen from the extraction; the pairs agree within 0.02 fF and the offset reads -0.025 to -0.05 mV. |
+| The comparator's decisions were erratic in its offset bench at the default reltol. | The latch resolves from a few uV, which reltol = 1e-3 does not hold. | The offset bench sets reltol = 1e-5 (1e-6 gives the same thresholds). |
+| A one-way staircase read the SR latch's hysteresis as offset: 13 to 23 mV on the schematic and 2 to 5 mV extracted. | The NAND latch's input capacitance on lat_p and lat_n depends on the last decision. | The offset row takes the centre of a rising and a falling staircase. The hysteresis is printed and left in the circuit, since a first-order loop only shifts the integrator's level by it; an inverter between each latch node and the SR latch would remove it. |
+| Drawing the comparator's tail as one device of two fingers shorted clk to vss. | The generator's nf = 2 device alternates its gate contacts top and bottom. | The tail is two single-finger units, written so in the schematic. |
+| LVS of the drawn comparator and clock generator lost kit-cell pins, and metal2 spacing failed between pins 0.48 um apart. | A contact partly over a cell's own licon reads from GDS as two unjoined pieces, and the standard via pads were too wide for the kit cells' pin pitch. | Each pin contact sits exactly on a licon or clear of it, and the pins take narrow pads and 0.26 um stubs. |
+| The clock generator's gap bench read 50% crossings up to 0.6 ns off, and its first post script read overlapping phases as a gap of about 1 us. | tran 1n with the default trtol places the kit cells' edges coarsely, and the script took the next edge rather than the nearest. | The gap bench sets reltol = 1e-4 and trtol = 1 (within 5 ps of a 5 ps fixed-step run), and the script measures the signed gap to the nearest edge, with a test of overlap. |
+| The OTA's guard rings were joined in metal1 on one side only, and each matched row's substrate ring on its left side only, so parts of each ring reached their net through up to 26 um of local interconnect. | The rings were contacted where their first stub landed. | Both sides of every guard ring and the whole substrate rings carry metal1, so every diffusion lies within 1.5 um of a tap joined by metal. |
+
+The noise split of record N1 (`make noise-split`, tt, drawn leaves extracted) shows that the two
+fold sinks XMFP3 and XMFN3 (L = 14 um, W = 5.6 um) set 45.4% of the flicker at 1 Hz, and so of a
+conversion's noise, ahead of the main pair (25.8%) and the aux pair (22.5%). A larger gate area
+there would lower it at little cost. The MOP was left as it is, and the figures below come from
+.noise on the extracted core with only the sinks and their CMFB partners XMC8 and XMC11 replaced.
+
+| Sinks and their CMFB partners | Flicker at 1 Hz (uV/rtHz) | One conversion (mT rms) |
+|---|---|---|
+| As drawn, L = 14 um, W = 5.6 um | 1.691 | 0.275 |
+| L = 20 um, W = 8 um (the same W/L) | 1.484 | 0.242 |
+| Two of L = 14 um, W = 11.2 um in series (effective L = 28 um) | 1.366 | 0.2225 |
+
+The series pair costs about 900 um2, and the headroom row and both phase margins would have to
+be run again.
