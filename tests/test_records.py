@@ -199,3 +199,14 @@ def test_crossings_ratio_of_rows():
     goal = {"value": "spec.gain_crossing / spec.gain_crossing_typical"}
     assert crossings_record.ratio(goal, {"gain_crossing": 1.24, "gain_crossing_typical": 1.25}) == pytest.approx(0.992)
     assert crossings_record.ratio(goal, {"gain_crossing": 1.24}) is None
+
+
+def test_netlist_with_every_leaf_extracted(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    for leaf in records.LEAVES:
+        (folder / f"{leaf}.spice").write_text("* netlist\n")
+    assert records.netlist_words({"schematic", "configured"}, tmp_path) == "every analog leaf extracted"
+    (folder / "clkgen.spice").unlink()
+    with pytest.raises(records.RecordError, match="clkgen"):
+        records.netlist_words({"schematic"}, tmp_path)

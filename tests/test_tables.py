@@ -11,7 +11,7 @@ def test_transistor_row_names_its_netlist():
 
 
 def test_model_rows_name_the_model():
-    assert tables.source({"figure": "model.resolution_mt"}, NETLIST) == f"model from block runs on the {NETLIST}"
+    assert tables.source({"figure": "model.resolution_mt"}, NETLIST) == f"model from block runs, {NETLIST}"
     assert tables.source({"figure": "convert.model_error_pct"}, NETLIST).startswith("model against the transistors")
 
 

@@ -154,6 +154,8 @@ def netlist_words(netlists, out):
         raise RecordError(f"{folder} holds no netlist of {', '.join(missing)}")
     if not extracted:
         return " and ".join(sorted(netlists))
+    if len(extracted) == len(LEAVES):
+        return "every analog leaf extracted"
     if extracted == ["mop_core"]:
         return " and ".join(sorted(netlists)) + ", MOP core extracted"
     return " and ".join(sorted(netlists)) + f", {', '.join(extracted)} extracted"

@@ -2,32 +2,45 @@
 
 # Coomag results
 
-The table below gives every row of the specification as measured in run R8. A blank cell
+The table below gives every row of the specification as measured in run R11. A blank cell
 was not measured in that run, and signoff/pending gives the reason.
 
 | Row | Limit | Unit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V | Source |
 |---|---|---|---|---|---|---|
-| gain_typical | at least 1.203, at most 1.277 | mV/mT | 1.251 |  |  | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| gain_low | at least 1.155 | mV/mT | 1.251 | 1.252 | 1.251 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| gain_high | at most 1.328 | mV/mT | 1.251 | 1.252 | 1.251 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| testmode_gain | at least -3, at most 3 | % | -0.1944 | -0.3941 | -0.0531 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| offset_trimmed | at most 25 | mT | 4.452 (worst of 10) | 7.787 (worst of 10) | 5.597 (worst of 10) | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| offset_trimmed_stretch | at most 10 | mT | 4.452 (worst of 10) | 7.787 (worst of 10) | 5.597 (worst of 10) | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| resolution | at most 1 | mT | 0.2694 | 0.2525 | 0.2894 | model from block runs on the schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| resolution_stretch | at most 0.5 | mT | 0.2694 | 0.2525 | 0.2894 | model from block runs on the schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| nonlinearity | at most 1 | % | 0.0017 | 0.0017 | 0.0115 | model from block runs on the schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| model_agreement | at least -2, at most 2 | % | -0.0329 | -0.0792 | -0.0251 | model against the transistors, schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| supply_current | at most 0.7 | mA | 0.2667 |  |  | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| mop_pm_differential | at least 55 | deg | 89.71 | 89.75 | 89.68 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| mop_pm_common_mode | at least 55 | deg | 74.69 | 78.16 | 70.67 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| ota_pm_differential | at least 55 | deg | 74.43 | 86.41 | 69.2 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| ota_pm_common_mode | at least 55 | deg | 64.41 | 73.09 | 60.41 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
-| bias_startup | at most 50 (each process at temp -40, vdd 1.62) | us | 2.595 | 2.749 | 2.491 | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| gain_typical | at least 1.203, at most 1.277 | mV/mT | 1.251 |  |  | every analog leaf extracted |
+| gain_low | at least 1.155 | mV/mT | 1.251 | 1.252 | 1.25 | every analog leaf extracted |
+| gain_high | at most 1.328 | mV/mT | 1.251 | 1.252 | 1.25 | every analog leaf extracted |
+| testmode_gain | at least -3, at most 3 | % | -0.2138 | -0.3966 | -0.0455 | every analog leaf extracted |
+| offset_trimmed | at most 25 | mT | 5.157 (worst of 10) | 5.996 (worst of 10) | 4.346 (worst of 10) | every analog leaf extracted |
+| offset_trimmed_stretch | at most 10 | mT | 5.157 (worst of 10) | 5.996 (worst of 10) | 4.346 (worst of 10) | every analog leaf extracted |
+| resolution | at most 1 | mT | 0.2694 | 0.2526 | 0.2894 | model from block runs, every analog leaf extracted |
+| resolution_stretch | at most 0.5 | mT | 0.2694 | 0.2526 | 0.2894 | model from block runs, every analog leaf extracted |
+| nonlinearity | at most 1 | % | 0.0017 | 0.0019 | 0.0116 | model from block runs, every analog leaf extracted |
+| model_agreement | at least -2, at most 2 | % | 0.0259 | -0.0818 | 0.0204 | model against the transistors, every analog leaf extracted |
+| supply_current | at most 0.7 | mA | 0.2659 |  |  | every analog leaf extracted |
+| mop_pm_differential | at least 55 | deg | 89.71 | 89.75 | 89.68 | every analog leaf extracted |
+| mop_pm_common_mode | at least 55 | deg | 74.68 | 78.15 | 70.66 | every analog leaf extracted |
+| ota_pm_differential | at least 55 | deg | 74.48 | 86.43 | 69.38 | every analog leaf extracted |
+| ota_pm_common_mode | at least 55 | deg | 61.43 | 71.22 | 57.57 | every analog leaf extracted |
+| bias_startup | at most 50 (each process at temp -40, vdd 1.62) | us | 2.276 | 2.423 | 2.142 | every analog leaf extracted |
 | logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus |
 | flow_setup_slack | at least 0 | ns | 499.9 |  |  | routed logic, OpenROAD on sky130hd |
-| flow_hold_slack | at least 0 | ns | 0.1566 |  |  | routed logic, OpenROAD on sky130hd |
+| flow_hold_slack | at least 0 | ns | 0.1509 |  |  | routed logic, OpenROAD on sky130hd |
 | flow_route_violations | at most 0 |  | 0 |  |  | routed logic, OpenROAD on sky130hd |
+
+The project's own rows, from the same run, are given in the table below.
+
+| Row | Limit | Unit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V | Source |
+|---|---|---|---|---|---|---|
+| logic_count_match | at least 0, at most 0 |  | 0 | 0 | 0 | every analog leaf extracted |
+| resolution_4096 | at most 0.5 | mT | 0.3578 | 0.3362 | 0.3847 | model from block runs, every analog leaf extracted |
+| resolution_1024 | at most 0.6 | mT | 0.4415 | 0.417 | 0.475 | model from block runs, every analog leaf extracted |
+| resolution_256 | at most 1 | mT | 0.6865 | 0.647 | 0.7455 | model from block runs, every analog leaf extracted |
+| mop_headroom | at least 50 | mV | 82.4 | 83.9 | 70.7 | every analog leaf extracted |
+| pd_supply_current | at most 1 | uA | 0.0025 | 0.00056 |  | every analog leaf extracted |
+| pd_supply_current_hot | at most 10 | uA |  |  | 1.437 | every analog leaf extracted |
+| wake_up | at most 50 | us | 2.748 | 2.748 | 2.748 | every analog leaf extracted |
 
 ## Sweeps outside CI
 
@@ -186,3 +199,56 @@ The two samples are given in the table below (first offset run / this run where 
 | 26 | near the median | 26 | 140 / 140 | -66.056 / -66.056 | -4.2958 / -4.2958 | 8.577 / 8.577 | -0.01 | -0.01 | +0.00 |
 
 Both readings agree with their DC residuals within 2 mT.
+
+### MOP noise by device group, run N1
+
+The MOP was run in .noise at tt with its feedback network, the bias block and the trim DAC at
+code 128, and every device's own contribution to the output noise was kept. Each contribution
+is referred to the MOP input through the sensor's scale (the input current over gm_sum/4), so
+the shares below are shares of the input-referred noise power. The noise of a clocked circuit
+is an estimate from .noise.
+
+Devices are grouped by the nets that they touch, since an extraction renumbers them. The main
+and aux pairs have their gates on inp/inn or auxp/auxn and a drain on magp/magn. The folded
+cascode is split into the folding sources (magp/magn to a rail), the cascodes (the p-cascodes
+from magp/magn to the first-stage outputs and the n-cascodes below those) and the sinks under
+the n-cascodes. The CMFB is the sense pairs (gates on vcm or the sensed outputs) and every
+device that shares a channel net with them, the aux replica included. The trim string is the
+DAC's resistors, the DAC switches are its MOSFETs (decoder included), and the rest holds the
+core's bias and tails, the output stages, the nulling resistors, the bias block and the
+bench's reference resistors.
+
+| Item | Value |
+|---|---|
+| Run | N1 |
+| Commit | a6bc46f |
+| Netlist | schematic, bias, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| Command | `make noise-split RUN=name` |
+| Wall time | 9 s |
+| CPU time | 9 s |
+
+Each group's input-referred density and share at 1 Hz and 10 kHz, its share of the variance of
+one 65536-sample conversion (the average of 65536 samples at 1 MHz, 0.1 Hz to 10 kHz) and its
+rms over that conversion in field terms (12.4 uV/mT) are given in the table below. Elements
+counts the noise sources of the netlist, so every finger of a drawn device and every wiring
+resistance of a resistance extraction counts once.
+
+| Group | Elements | 1 Hz (nV/rtHz) | 1 Hz share (%) | 10 kHz (nV/rtHz) | 10 kHz share (%) | Conversion share (%) | Conversion rms (mT) |
+|---|---|---|---|---|---|---|---|
+| main pair | 8 | 859.2 | 25.8 | 38.3 | 22.2 | 25.8 | 0.140 |
+| aux pair | 8 | 802.4 | 22.5 | 35.7 | 19.4 | 22.5 | 0.131 |
+| folding sources | 4 | 404.8 | 5.7 | 20.6 | 6.4 | 5.7 | 0.066 |
+| cascodes | 4 | 109.1 | 0.4 | 2.0 | 0.1 | 0.4 | 0.018 |
+| sinks | 2 | 1140.0 | 45.4 | 31.9 | 15.5 | 45.4 | 0.186 |
+| CMFB | 22 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.000 |
+| trim string | 232 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.000 |
+| DAC switches | 124 | 48.4 | 0.1 | 48.4 | 35.5 | 0.2 | 0.011 |
+| feedback network | 886 | 8.1 | 0.0 | 8.1 | 1.0 | 0.0 | 0.002 |
+| rest | 88 | 3.0 | 0.0 | 0.5 | 0.0 | 0.0 | 0.000 |
+| all | 1378 | 1691.1 | 100 | 81.2 | 100 | 100 | 0.275 |
+
+The largest share of the white floor at 10 kHz comes from the DAC switches (35.5%),
+the largest share of the flicker at 1 Hz from the sinks (45.4%),
+and the largest share of a conversion's variance from the sinks (45.4%).
+The folded cascode as a whole holds 51.6% at 1 Hz,
+21.9% at 10 kHz and 51.5% of a conversion's variance.
