@@ -6,17 +6,17 @@ Coomag converts a magnetic field of up to +-100 mT to an 18-bit code on the SKY1
 meant for the rotor-position sensing of a brushless-motor controller. A split-drain MAGFET is the
 input pair of a fully differential magnetic operational amplifier (MOP) with a closed-loop gain of
 101. A first-order switched-capacitor delta-sigma modulator clocked at 1 MHz converts the MOP
-output, and a digital up-down counter averages its bitstream over 65536 clocks into one code. An
-auxiliary input pair, driven by an 8-bit resistor-string DAC, trims the offset once at 27 C. A
-test mode lets a production tester check the electronic gain without a magnet. The MOP and the
-modulator follow "CMOS Oversampling Delta-Sigma Magnetic to Digital Converters" (Ho, Chen, Kuo and
-Liu, sections 2.2 and 3.1).
+output, and a digital up-down counter averages its bitstream into one code over 65536, 4096, 1024
+or 256 clocks, as the osr pins select. An auxiliary input pair, driven by an 8-bit resistor-string
+DAC, trims the offset once at 27 C. A test mode lets a production tester check the electronic gain
+without a magnet, and a power-down pin stops every analog current. The MOP and the modulator follow
+"CMOS Oversampling Delta-Sigma Magnetic to Digital Converters" (Ho, Chen, Kuo and Liu, sections 2.2
+and 3.1).
 
 The blocks are shown in the diagram below. Every analog block is a transistor-level SPICE
-subcircuit on the kit's devices. Five of the eight analog leaves are drawn (mop_core, trim_dac,
-mop_fb, sc_int and ota), and their extracted netlists are the ones that every bench simulates. The
-bias, the comparator and the clock generator are simulated from their schematics. The logic is synthesisable SystemVerilog taken through the kit's standard
-cells.
+subcircuit on the kit's devices, and all eight analog leaves are drawn, so every figure of a
+transistor bench comes from their extracted netlists. The logic is synthesisable SystemVerilog
+taken through the kit's standard cells.
 
 ```
             B --> [MAGFET pair] ------------------------------+
@@ -25,27 +25,30 @@ cells.
                     ^                         folded cascode, Miller outputs,
                     | trim_out[7:0]           CT CMFB] <--> [mop_fb: R1, R2]
                     |                                  | outp, outn
- vdd --> [bias] ----+---> ib_mop, ib_ota     [sc_int: Rf, Cb, Cin, Cref, Ci] <--> [ota]
+ vdd, pd --> [bias] +---> ib_mop, ib_ota     [sc_int: Rf, Cb, Cin, Cref, Ci] <--> [ota]
                                                        | integrator output
- clk --> [clkgen] -- phases                  [comparator: StrongARM, SR latch]
+ clk, pd --> [clkgen] -- phases              [comparator: StrongARM, SR latch]
                                                        | bit
- trim_in, tm_shift, tm_bitstream, rst_n --> [mdc_logic] --> code[17:0], code_valid, test_out
-                                                 | int_rst, trim_out
+ trim_in, tm_shift, tm_bitstream,
+ osr[1:0], pd, rst_n --> [mdc_logic] --> code[17:0], code_valid, test_out
+                              | int_rst, trim_out
 ```
 
 A conversion starts from a reset integrator. Each clock the comparator decides on the integrator
 output, and the decision selects the reference charge of the next integration. The code is the sum
-of 2 bit - 1 over 65536 clocks, so a field B reads
+of 2 bit - 1 over the N clocks of one conversion, scaled to the weight of 65536 clocks, so a field
+B reads
 
     code = 65536 x G x B / 160 mV
 
-where G is the conversion gain at the modulator input in mV/mT (about 1.25). One code is about
-2 uT, and one mT is about 512 codes.
+in every mode, where G is the conversion gain at the modulator input in mV/mT (about 1.25). One
+mT is about 512 codes. One code step is about 2 uT at N = 65536 and 256 codes (about 0.5 mT) at
+N = 256.
 
 ## 2. Pins
 
 The IP's pins are given in the table below. The nets between mdc_logic and the analog part (bit,
-int_rst and trim_out) are internal.
+int_rst and trim_out) are internal, and pd goes to both.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -57,7 +60,9 @@ int_rst and trim_out) are internal.
 | trim_in[7:0] | in | offset trim code |
 | tm_shift | in | test mode, trim shifted 16 codes toward mid-scale |
 | tm_bitstream | in | test mode, bitstream on test_out |
-| code[17:0] | out | two's-complement sum of 2 bit - 1 over 65536 clocks |
+| osr[1:0] | in | conversion length (section 6), 00 after reset |
+| pd | in | power-down, high to stop every analog current (section 7) |
+| code[17:0] | out | two's-complement sum of 2 bit - 1 over one conversion, scaled to 65536 clocks |
 | code_valid | out | code holds a whole conversion |
 | test_out | out | comparator decision of each clock under tm_bitstream, else 0 |
 
@@ -78,29 +83,32 @@ source with 2 ns edges.
 
 ## 4. Electrical characteristics
 
-The figures below come from run R8, the CI run on a clean clone, at the three locked corners (tt at
-27 C and 1.8 V, ss at -40 C and 1.62 V, ff at 125 C and 1.98 V, with the resistors and capacitors
-at their high and low corners at ss and ff). The source column says whether a figure comes from
-the transistors (the five drawn leaves extracted from their layouts, the bias, comparator and
-clock generator from their schematics) or from the behavioural model, which is sized at each
-corner by block runs of the same run. The model's noise is an estimate from .noise, because ngspice
-has no periodic noise analysis and its devices are silent in transient.
+The figures below come from run R11, the CI run on a clean clone, at the three locked corners (tt
+at 27 C and 1.8 V, ss at -40 C and 1.62 V, ff at 125 C and 1.98 V, with the resistors and
+capacitors at their high and low corners at ss and ff). The source column says whether a figure
+comes from the transistors (every analog leaf extracted from its layout) or from the behavioural
+model, which is sized at each corner by block runs of the same run. The model's noise is an
+estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in
+transient. Every figure is in the 65536-sample mode unless its row names another.
 
 | Parameter | Conditions | tt | ss | ff | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain G | +-80 mT, 256 clocks each, from a reset integrator | 1.2515 | 1.2521 | 1.2508 | 1.203 to 1.277 at tt, 1.155 to 1.328 | mV/mT | transistors |
-| Full scale | 160 mV / G | 127.8 | 127.8 | 127.9 | | mT | transistors |
-| Sensitivity | 65536 G / 160 mV | 512.6 | 512.9 | 512.3 | | codes/mT | transistors |
-| Test-mode gain error | 16-code shift at 0 mT, factor 70.435 mT fixed at typical | -0.19 | -0.39 | -0.05 | -3 to +3 | % | transistors |
-| Offset after trim | worst of 10 mismatch samples trimmed at 27 C and 1.8 V, over -40, 27 and 125 C and 1.62, 1.8 and 1.98 V | 4.5 | 7.8 | 5.6 | at most 25 (stretch 10) | mT | transistors, DC |
+| Conversion gain G | +-80 mT, 256 clocks each, from a reset integrator | 1.2508 | 1.2522 | 1.2501 | 1.203 to 1.277 at tt, 1.155 to 1.328 | mV/mT | transistors |
+| Full scale | 160 mV / G | 127.9 | 127.8 | 128.0 | | mT | transistors |
+| Sensitivity | 65536 G / 160 mV | 512.3 | 512.9 | 512.0 | | codes/mT | transistors |
+| Test-mode gain error | 16-code shift at 0 mT, factor 70.435 mT fixed at typical | -0.21 | -0.40 | -0.05 | -3 to +3 | % | transistors |
+| Offset after trim | worst of 10 mismatch samples trimmed at 27 C and 1.8 V, over -40, 27 and 125 C and 1.62, 1.8 and 1.98 V | 5.2 | 6.0 | 4.3 | at most 25 (stretch 10) | mT | transistors, DC |
 | Resolution | rms of one 65536-sample conversion at 0 mT, flicker from 0.1 Hz, 128 seeds | 0.269 | 0.253 | 0.289 | at most 1 (stretch 0.5) | mT rms | model |
-| Nonlinearity | largest deviation from the best line over +-100 mT, 81 fields, full scale 65536 codes | 0.0017 | 0.0017 | 0.0115 | at most 1 | % FS | model |
-| Model gain error | model against transistors, same readings | -0.03 | -0.08 | -0.03 | -2 to +2 | % | model |
-| Supply current | mean while converting | 0.267 | 0.226 | 0.322 | at most 0.7 at tt | mA | transistors |
+| Resolution, short modes | 4096 / 1024 / 256 samples (section 6) | 0.358 / 0.442 / 0.687 | 0.336 / 0.417 / 0.647 | 0.385 / 0.475 / 0.746 | 0.5 / 0.6 / 1 (project) | mT rms | model |
+| Nonlinearity | largest deviation from the best line over +-100 mT, 81 fields, full scale 65536 codes | 0.0017 | 0.0019 | 0.0116 | at most 1 | % FS | model |
+| Model gain error | model against transistors, same readings | +0.03 | -0.08 | +0.02 | -2 to +2 | % | model |
+| Supply current | mean while converting | 0.266 | 0.224 | 0.321 | at most 0.7 at tt | mA | transistors |
+| Supply current in power-down | pd high, clock running, after the state has settled | 0.0025 | 0.0006 | 1.44 | at most 1 at tt and ss, 10 at ff (project) | uA | transistors |
+| Wake-up | pd's fall to the start-up end condition below, integrator in reset | 2.75 | 2.75 | 2.75 | at most 50 (project) | us | transistors |
 | MOP phase margin, differential | gain 101, network and integrator load | 89.7 | 89.7 | 89.7 | at least 55 | deg | transistors |
 | MOP phase margin, common mode | same loads | 74.7 | 78.2 | 70.7 | at least 55 | deg | transistors |
-| OTA phase margin, differential / common mode | integrating phase, ib from the bias block | 74.4 / 64.4 | 86.4 / 73.1 | 69.2 / 60.4 | at least 55 | deg | transistors |
-| Start-up | supply at 90% to the MOP and OTA output common modes within 20 mV of vcm and the bias and MOP currents within 10%, from 0 V, at -40 C and 1.62 V for each process | 2.60 | 2.75 | 2.49 | at most 50 | us | transistors |
+| OTA phase margin, differential / common mode | integrating phase, ib from the bias block | 74.5 / 61.4 | 86.4 / 71.2 | 69.4 / 57.6 | at least 55 | deg | transistors |
+| Start-up | supply at 90% to the MOP and OTA output common modes within 20 mV of vcm and the bias and MOP currents within 10%, from 0 V, at -40 C and 1.62 V for each process | 2.28 | 2.42 | 2.14 | at most 50 | us | transistors |
 | MOP headroom | least VDS above VDSAT over the MOP core's devices | 82.4 | 83.9 | 70.7 | at least 50 (project) | mV | transistors |
 | MOP input noise, white | .noise with the network and trim DAC | 91 | 84 | 104 | | nV/rtHz | transistors |
 | MOP input noise at 1 Hz | fitted white and 1/f | 1.74 | 1.63 | 1.87 | | uV/rtHz | transistors |
@@ -110,70 +118,105 @@ have no limit of their own. The logic's figures are given in the table below, fr
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Failed checks | cocotb bench around the model's bitstreams, 7 cases | 0 | 0 | RTL in Icarus |
+| Failed checks | cocotb bench around the model's bitstreams, 10 cases | 0 | 0 | RTL in Icarus |
 | Unknown outputs after reset | reset test with unknown inputs | 0 | 0 | RTL in Icarus |
 | Setup slack | routed, ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 499.9 ns | at least 0 | OpenROAD, sky130hd |
-| Hold slack | same corners and derate | 0.157 ns | at least 0 | OpenROAD, sky130hd |
+| Hold slack | same corners and derate | 0.151 ns | at least 0 | OpenROAD, sky130hd |
 | Routing violations | detailed routing | 0 | 0 | OpenROAD, sky130hd |
-| Count against the chain | logic's count against the count decoded from bit, three readings a corner | 0 | 0 | transistors and RTL through d_cosim |
+| Count against the chain | logic's mode-11 count against the count decoded from bit, three readings a corner | 0 | 0 | transistors and RTL through d_cosim |
 
 ## 5. Typical curves
 
 The transfer of one 65536-sample conversion and its deviation from the best straight line are
-shown below. They come from the behavioural model sized by block runs at tt (run P4, `make
-plots-model`, drawn leaves extracted), with no noise. The deviation stays within one code, so the MOP and the modulator add
-no visible bow over +-100 mT.
+shown below. They come from the behavioural model sized by block runs at tt (run P5, `make
+plots-model`, every leaf extracted), with no noise. The deviation stays within one code, so the MOP
+and the modulator add no visible bow over +-100 mT.
 
 ![Transfer and INL](plots/transfer_inl.png)
 
 The MOP's input-referred noise with its resistor network and the trim DAC attached is shown below,
-from .noise in the same run P4, with the white and 1/f fit that the model uses. The white floor
+from .noise in the same run P5, with the white and 1/f fit that the model uses. The white floor
 lies near 91 nV/rtHz and the flicker rises to about 1.7 uV/rtHz at 1 Hz. One conversion averages
-this to 0.269 mT rms at tt. Split by device group (record N1 of `make noise-split`, drawn leaves
-extracted), the two sinks of the folded cascode give 45.4% of the flicker power at 1 Hz, the main
-pair 25.8% and the aux pair 22.5%. The largest share of the white floor (35.5%) comes from the trim
-DAC's selector, a chain of four minimum pfets in series with each aux gate. At code 128 both aux gates read the same tap, so the
-string's own noise is common to them and cancels.
+this to 0.269 mT rms at tt. Split by device group (record N1 of `make noise-split`, every leaf in
+the MOP's path extracted), the two sinks of the folded cascode give 45.4% of the flicker power at
+1 Hz, the main pair 25.8% and the aux pair 22.5%, so the sinks set the resolution. The largest
+share of the white floor (35.5%) comes from the trim DAC's selector, a chain of four minimum pfets
+in series with each aux gate. At code 128 both aux gates read the same tap, so the string's own
+noise is common to them and cancels.
 
 ![Input noise](plots/input_noise.png)
 
 The trim transfer at the modulator input and the size of each code step against the mid-code
-step are shown below for the three corners (run T6, `make trim-sweep`, drawn leaves extracted).
+step are shown below for the three corners (run T6, `make trim-sweep`, with the MOP core, DAC,
+network, integrator and OTA extracted, before the bias, comparator and clock generator were drawn).
 Every 16th step crosses a coarse segment of the trim DAC and is about 1.5% larger than the fine
 steps, because the span switches and the coarse segment add to the fine unit there. The mid-code
 step is such a step, so the fine steps lie about 0.8% below it.
 
 ![Trim transfer](plots/trim_transfer.png)
 
-## 6. Operation
+## 6. Operation and conversion modes
 
-After rst_n is released, and after any change of the trim code that reaches the DAC, the logic
-holds the integrator in reset for 64 clocks and clears code_valid. The 64 clocks cover the trim
-DAC's taps moving the aux gates and the MOP output settling with its loop of about 31 kHz. They
-were sized on the first trim DAC, whose taps took 20 to 30 us (development runs on its schematic).
-With the two-stage DAC the readings of run R8, whose shifted reading restarts on a trim change,
-meet the test-mode row. The trim and test-mode pins pass through two-stage
-synchronisers, so a pin change reaches trim_out after three clocks. Conversions then follow back
-to back. Each takes 65536 clocks (65.5 ms at 1 MHz), and code_valid stays asserted from the end of
-the first one. The integrator is not reset between conversions, so its residual carries into the
-next code and no charge is lost.
+After rst_n is released, and after any change of the trim code or of osr that reaches the logic,
+the logic holds the integrator in reset for 64 clocks and clears code_valid. The 64 clocks cover
+the trim DAC's taps moving the aux gates and the MOP output settling with its loop of about
+31 kHz. Every pin but clk, rst_n and bit passes through a two-stage synchroniser, so a pin change
+acts on the third clock. Conversions then follow back to back, and code_valid stays asserted from
+the end of the first one. The integrator is not reset between conversions, so its residual carries
+into the next code and no charge is lost.
 
-The timing of the logic is given in the table below.
+The osr pins select the number of clocks of a conversion, as given in the table below. 00 is the
+reset value and the mode in which every figure of section 4 holds. In a short mode the counter
+alone sets the code, so its error is the counter's own quantization (the difference of two
+integrator states, shaped from code to code) together with the noise over a shorter average. The
+resolutions come from the model of run R11, from back-to-back codes after the first one at 128
+fields across +-100 mT, with seeded noise estimated from .noise.
+
+| osr | Clocks N | Conversion time at 1 MHz | Code step | Resolution tt / ss / ff (mT rms) | Limit (mT rms) |
+|---|---|---|---|---|---|
+| 00 | 65536 | 65.5 ms | 1 code, about 2 uT | 0.269 / 0.253 / 0.289 | 1 (specification) |
+| 01 | 4096 | 4.1 ms | 16 codes, 0.03 mT | 0.358 / 0.336 / 0.385 | 0.5 (project) |
+| 10 | 1024 | 1.0 ms | 64 codes, 0.13 mT | 0.442 / 0.417 / 0.475 | 0.6 (project) |
+| 11 | 256 | 0.26 ms | 256 codes, 0.50 mT | 0.687 / 0.647 / 0.746 | 1 (project) |
+
+Note that one count of the sum moves the code by two steps, since each decision adds +1 or -1. The
+timing of the logic is given in the table below.
 
 | Event | Clocks |
 |---|---|
-| Trim or test-mode pin change to trim_out | 3 |
-| int_rst asserted after a restart | 64 |
-| First code after int_rst falls | 65536 |
-| Each further code | 65536 |
+| Trim, test-mode, osr or pd pin change to the logic | 3 |
+| int_rst asserted after a restart, or after pd's fall reaches the logic | 64 |
+| First code after int_rst falls | N |
+| Each further code | N |
 
-## 7. Trim procedure
+## 7. Power-down
+
+pd is wired to the analog part and to the logic. When it rises, the bias pulls its mirrors' gates
+to the rails and opens the start-up pull-up's path, the clock generator holds every phase low so
+that every switch rests open and the comparator rests in precharge, and the MOP's first-stage
+outputs are tied low. The logic then holds int_rst and clears code_valid. The trim DAC's string is
+fed from refp and refn, not from vdd, so it keeps drawing about 1 uA from the references; the
+supply current in power-down below leaves the references out. The clock and the logic's inputs may
+keep running.
+
+When pd falls, the start-up injector restarts the bias and the MOP and OTA settle within 2.75 us at
+every corner (run R11), well inside the 64 clocks that the logic keeps int_rst high after pd's fall
+reaches it. The first code after a wake-up is ready 3 + 64 + N clocks after pd falls, 65.6 ms in
+the 65536-sample mode and 0.32 ms in the 256-sample mode.
+
+| Parameter | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| Supply current in power-down, clock running | 0.0025 | 0.0006 | 1.44 | uA |
+| Wake-up to the start-up end condition | 2.75 | 2.75 | 2.75 | us |
+
+## 8. Trim procedure
 
 The offset is trimmed once at 27 C and 1.8 V with no field on the part. The trim code sets an
 offset that rises with the code by about 4.4 mT a step, from about -562 mT at code 0 to +559 mT at
 code 255 (run T6 at tt, drawn leaves extracted).
 
-1. Apply trim_in = 128 with tm_shift and tm_bitstream low, and wait for code_valid.
+1. Apply trim_in = 128 with tm_shift, tm_bitstream and pd low and osr at 00, and wait for
+   code_valid.
 2. Search the code by bisection over trim_in, lowering it while the code is positive. Each change
    restarts the conversion, so each step takes one conversion and the reset (about 65.7 ms).
 3. Of the two trim codes around the zero, keep the one whose conversion lies nearer to 0.
@@ -181,7 +224,7 @@ code 255 (run T6 at tt, drawn leaves extracted).
 
 Eight steps and the final comparison take about 0.7 s a part.
 
-## 8. Production test
+## 9. Production test
 
 The test mode checks the electronic gain (MOP and modulator) without a magnet. Under tm_shift the
 logic moves the trim code 16 codes toward mid-scale, which steps the offset by an amount equal to
@@ -205,40 +248,45 @@ check.
 tm_bitstream puts the comparator's decision of each clock on test_out, so the tester can also
 check the modulator alone, for example its ones density at a known input.
 
-## 9. Area
+## 10. Area
 
-Five analog leaves are drawn, each by its own Magic script, and their areas are the bounding boxes
-that their sign-off runs measure (LEAF.area_um2). The bias, the comparator and the clock generator
-are not drawn yet, and tools/area.py estimates them from their schematics: it scales their
-transistors and cells by the ratio that the drawn MOP core shows (6.29, with its guard rings,
-dummies and common centroids) and takes resistor and capacitor arrays at 1.5 times their outline.
-The logic's area is the die of its routed block from the flow. The areas are given in the table
-below.
+Every analog leaf is drawn by its own Magic script, and its area is the bounding box that its
+sign-off run measures (LEAF.area_um2). The logic's area is the die of its routed block from the
+flow. The areas are given in the table below.
 
 | Block | Area (um2) | Basis |
 |---|---|---|
-| mop_core | 49,709 | drawn (mop_core.area_um2, run R8) |
-| sc_int | 25,525 | drawn (sc_int.area_um2, run R8) |
-| trim_dac | 24,889 | drawn (trim_dac.area_um2, run R8) |
-| mop_fb | 8,362 | drawn (mop_fb.area_um2, run R8) |
-| ota | 7,352 | drawn (ota.area_um2, run R8) |
-| bias | 3,012 | estimate |
-| clkgen | 535 | estimate |
-| comparator | 121 | estimate |
-| mdc_logic | 14,090 | routed die (die_area_um2, run R8) |
-| Total | 133,596 | 129,927 of it drawn or routed |
+| mop_core | 49,709 | drawn (mop_core.area_um2, run R11) |
+| sc_int | 25,525 | drawn (sc_int.area_um2, run R11) |
+| trim_dac | 24,889 | drawn (trim_dac.area_um2, run R11) |
+| mop_fb | 8,362 | drawn (mop_fb.area_um2, run R11) |
+| ota | 7,995 | drawn (ota.area_um2, run R11) |
+| bias | 3,742 | drawn (bias.area_um2, run R11) |
+| comparator | 1,068 | drawn (comparator.area_um2, run R11) |
+| clkgen | 315 | drawn (clkgen.area_um2, run R11) |
+| mdc_logic | 16,204 | routed die (die_area_um2, run R11) |
+| Total | 137,809 | every block drawn or routed |
+
+The total leaves out the wiring between the blocks. The floorplan below places the eight leaves
+and the routed logic side by side at one scale, bottom-aligned, with no routing between them
+(`make floorplan`, from the GDS of run R11's flow).
+
+![Floorplan](floorplan.png)
 
 The drawn leaves are shown below, at scales of their own. The MOP core holds its main and aux
 pairs as common centroids in two rows inside a guard ring. The trim DAC's coarse and fine strings
 are arrays of res_high_po strips with a dummy at each end, and its selector sits beside them. The
 feedback network interleaves the units of R1 and R2 with both halves mirrored, the integrator
 holds Cin and Cref in a common centroid among the units of Ci, and the OTA holds its input and
-CMFB pairs as common centroids.
+CMFB pairs as common centroids with its loads and CMFB diode as unit fingers. The bias places its
+eight wide units four on each side of the reference unit, the comparator its input pair as ABBA
+about the tail with the latch mirrored, and the clock generator its kit cells in one row.
 
 ![MOP core layout](mop_core_layout.png)
 ![Trim DAC layout](trim_dac_layout.png)
 ![Feedback network layout](mop_fb_layout.png)
 ![Integrator layout](sc_int_layout.png)
 ![OTA layout](ota_layout.png)
-
-The total leaves out the wiring between the blocks.
+![Bias layout](bias_layout.png)
+![Comparator layout](comparator_layout.png)
+![Clock generator layout](clkgen_layout.png)
