@@ -135,7 +135,7 @@ the conversion-length and power-down work.
    * - B4
      - The datasheet's explanation of the noise floor is unproven.
      - Moderate
-     - A .noise split by device group, with the conversion-length work.
+     - A .noise split by device group, recorded, and the datasheet's text taken from it.
      - `make noise-split`, record N1 on the drawn leaves: the fold sinks give 45.4% of the flicker
        power at 1 Hz and the trim DAC's selector pfets the largest share (35.5%) of the white floor,
        while the string cancels at code 128.
@@ -158,14 +158,17 @@ the conversion-length and power-down work.
      - A power-down current measured with the clock stopped misses about 1.4 uA.
      - Serious
      - Clock gated, pull-up path opened and rows measured with the clock running.
-     - Rows pd_supply_current and pd_supply_current_hot, and the planted fault that ties the
-       clock gates' pd inputs low, which the row catches at tt (1.52 uA).
+     - Rows pd_supply_current and pd_supply_current_hot (0.0025, 0.0006 and 1.44 uA at tt, ss
+       and ff in run R11), and the planted fault that ties the clock gates' pd inputs low in
+       schematic and layout, which the row catches at tt (1.53 uA).
    * - B8
      - A wake-up row on the output common mode alone is met at once.
      - Moderate
      - The full start-up end condition, timed to the last exit from its windows.
-     - Row wake_up, each window judged on its clock's mean; pending at ff, 125 C and 1.98 V,
-       where the OTA's output common mode rests 24.5 mV above vcm in reset.
+     - Row wake_up, each window judged on its clock's mean: 2.75 us at every corner in run R11,
+       once the OTA's loads and CMFB diode became unit fingers of one model bin (before, its
+       output common mode rested 24.5 mV above vcm at ff, 125 C and 1.98 V and the row gave no
+       figure there).
    * - B9
      - The feedback ratio is exact by count on a capacitance-only extraction, the clock
        generator's gap is too tight as a row, and the locked start-up row needs the MOP.
@@ -173,7 +176,8 @@ the conversion-length and power-down work.
      - The feedback network is extracted with its wiring resistance. The clock generator and
        the bias leaf get their own rows when they are drawn.
      - Row mop_fb_ratio on the network extracted with parasitics = "rc" (100.962 to 100.968 at
-       the three corners); the clock generator's and bias leaf's rows are not built yet.
+       the three corners); row clkgen_gap (0.458, 0.863 and 0.321 ns, above 0.3) and row
+       bias_startup_alone (0.82, 0.87 and 0.77 us) in run R11.
    * - B10
      - The CPU budget counted instances, while the time goes to MOSFETs, 458 of the chain's 695
        in the old DAC.
