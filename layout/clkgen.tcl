@@ -11,21 +11,9 @@ addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 source layout/geometry.tcl
 
-# The contacts and stub below replace the shared ones, as in the DAC's script.
-# Pads are narrow across a stub, so that the stubs of an inverter's input and
-# output, 0.48 um apart, clear each other.
-array set cut {
-    via1 {metal1 0.26 0.32 metal2 0.26 0.32 0.26}
-    via2 {metal2 0.28 0.37 metal3 0.33 0.33 0.28}
-}
-
-proc via {layer x y} {
-    global cut
-    lassign $cut($layer) lower lw lh upper uw uh size
-    rect $lower [expr {$x - $lw / 2}] [expr {$y - $lh / 2}] [expr {$x + $lw / 2}] [expr {$y + $lh / 2}]
-    rect $upper [expr {$x - $uw / 2}] [expr {$y - $uh / 2}] [expr {$x + $uw / 2}] [expr {$y + $uh / 2}]
-    square $layer $x $y $size
-}
+# Narrow contacts, so that the stubs of an inverter's input and output, 0.48 um
+# apart, clear each other; the stub below replaces the shared one
+narrow_contacts
 
 proc stub {x y net chan} {
     set ty [track $chan $net]

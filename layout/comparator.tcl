@@ -11,21 +11,8 @@ addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 source layout/geometry.tcl
 
-# Narrow contacts, as in the DAC's script, so that stubs fit beside the short
-# devices' stripes
-array set cut {
-    via1 {metal1 0.26 0.32 metal2 0.26 0.32 0.26}
-    via2 {metal2 0.28 0.37 metal3 0.33 0.33 0.28}
-    via3 {metal3 0.38 0.32 metal4 0.33 0.33 0.32}
-}
-
-proc via {layer x y} {
-    global cut
-    lassign $cut($layer) lower lw lh upper uw uh size
-    rect $lower [expr {$x - $lw / 2}] [expr {$y - $lh / 2}] [expr {$x + $lw / 2}] [expr {$y + $lh / 2}]
-    rect $upper [expr {$x - $uw / 2}] [expr {$y - $uh / 2}] [expr {$x + $uw / 2}] [expr {$y + $uh / 2}]
-    square $layer $x $y $size
-}
+# Narrow contacts, so that stubs fit beside the short devices' stripes
+narrow_contacts
 
 # --- Channels ----------------------------------------------------------------
 # Every terminal rises on a metal2 stub to its net's metal3 track in the channel

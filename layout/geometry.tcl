@@ -33,6 +33,24 @@ proc via {layer x y} {
     square $layer $x $y $size
 }
 
+# Narrow contacts for rows of short devices and kit cells: the pads stretch along the stub or
+# the track for the directional enclosure rules and stay narrow across it, so that stubs fit a
+# 0.44 um stripe pitch. A script that calls this replaces the contacts above.
+proc narrow_contacts {} {
+    array set ::cut {
+        via1 {metal1 0.26 0.32 metal2 0.26 0.32 0.26}
+        via2 {metal2 0.28 0.37 metal3 0.33 0.33 0.28}
+        via3 {metal3 0.38 0.32 metal4 0.33 0.33 0.32}
+    }
+    proc ::via {layer x y} {
+        global cut
+        lassign $cut($layer) lower lw lh upper uw uh size
+        rect $lower [expr {$x - $lw / 2}] [expr {$y - $lh / 2}] [expr {$x + $lw / 2}] [expr {$y + $lh / 2}]
+        rect $upper [expr {$x - $uw / 2}] [expr {$y - $uh / 2}] [expr {$x + $uw / 2}] [expr {$y + $uh / 2}]
+        square $layer $x $y $size
+    }
+}
+
 # Moves the instance just made so that its centre lies at (x, y). The kit's
 # cells are drawn symmetric about their own origin.
 proc centre {name x y {mirror 0}} {

@@ -10,23 +10,9 @@ cellname rename (UNNAMED) trim_dac
 
 source layout/geometry.tcl
 
-# The contacts, centre and stub below replace the shared ones. Contact sizes
-# include Magic's own enclosure. The pads are stretched along the
-# stub or the track for the directional enclosure rules, and stay narrow across
-# it, so that stubs fit the 0.44 um stripe pitch of the short devices.
-array set cut {
-    via1 {metal1 0.26 0.32 metal2 0.26 0.32 0.26}
-    via2 {metal2 0.28 0.37 metal3 0.33 0.33 0.28}
-    via3 {metal3 0.38 0.32 metal4 0.33 0.33 0.32}
-}
-
-proc via {layer x y} {
-    global cut
-    lassign $cut($layer) lower lw lh upper uw uh size
-    rect $lower [expr {$x - $lw / 2}] [expr {$y - $lh / 2}] [expr {$x + $lw / 2}] [expr {$y + $lh / 2}]
-    rect $upper [expr {$x - $uw / 2}] [expr {$y - $uh / 2}] [expr {$x + $uw / 2}] [expr {$y + $uh / 2}]
-    square $layer $x $y $size
-}
+# Narrow contacts for the short devices' 0.44 um stripe pitch; the centre and
+# stub below replace the shared ones
+narrow_contacts
 
 proc centre {name x y} {
     select cell $name
