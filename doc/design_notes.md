@@ -189,7 +189,7 @@ the drawn leaves extracted as stated. Run R10 is the CI run of the shared-packag
 | In run R10 the model bench stopped with a NameError at every corner, so resolution and nonlinearity had no figure. Every other figure of R10 equalled R8's. | When the benches moved into the shared package, the model bench's main() lost the name of its run folder, which the curves need. No test ran main() under signoff. | main() keeps the folder. The bench then gave 0.2694, 0.2525 and 0.2894 mT and 0.0017, 0.0017 and 0.0115 % FS at the package change's commit, equal to R8, and a test now runs main() outside signoff. |
 | The wake-up row gave no figure at ff, 125 C and 1.98 V: with the integrator held in reset the OTA's output common mode rested 24.5 mV above vcm (15 mV at tt), outside the 20 mV window. | The first-stage loads (pfet_01v8_lvt W = 5 um) copied their CMFB diode (W = 2 um) with a ratio of 2.5 by width, but the kit bins its models by each instance's W, so the two sat in different bins and the copy ratio was about 2.1. Lengthening loads and diode to L = 2 um took the error to 1.4 mV but the common-mode margin to 46 deg at ff. | Loads of 5 and a diode of 2 unit fingers of W = 1 um and L = 1 um, one bin for all: 1.4, 0.8 and 6.4 mV on the extracted OTA at tt, ss and ff, with the common-mode margin at 61.5, 71.2 and 57.6 deg. |
 | The merged extractions of the DAC and the OTA simulated the wrong model bins, and a dummy of W = 3 um merged with one of W = 2 um into one device of W = 5 um. | The merge summed W over parallel fingers and left W out of the key. | The merge keeps W per finger, writes m = count with the junctions divided by it, and never joins two widths. |
-| The start-up injector left out of the drawn bias (schematic and layout) is no longer caught by the converter's start-up row: 7.8, 19.0 and 3.5 us at tt, ss and ff. | The 1 us supply ramp couples the drawn bias out of its zero-current state. On the schematic the same fault had been caught at ss. | The injector stays, the fault stays as a listed miss in signoff/pending, and a second bias fault (the gate_n pull on pdb instead of pd, in schematic and layout) is caught by the start-up row at every corner. |
+| The start-up injector left out of the drawn bias (schematic and layout) is no longer caught by the converter's start-up row: 8.9, 20.0 and 4.5 us at tt, ss and ff. | The drawn bias leaves its zero-current state without the injector, only more slowly: alone it starts in 7.8, 19.0 and 3.5 us against 0.82, 0.87 and 0.77 us with the injector, and supply ramps of 10 and 50 us start it too. On the schematic the same fault had been caught at ss. | The injector stays, the fault stays as a listed miss in signoff/pending, and a second bias fault (the gate_n pull on pdb instead of pd, in schematic and layout) is caught by the start-up row at every corner. |
 | The bias's LVS refused the schematic, then DRC found p+ implants 0.6 um apart between guard rings (psdm.1), a metal1 island below minimum area on the unused gate contact of the L = 0.15 um inverter devices (met1.6), and the lower gate via too close to their source and drain metal1 (met1.2). | The wire-load capacitors were still in the schematic, the rings sat too close, and the generator's second gate contact was left unpadded. | The drawn bias loses its wire loads, the rings are 1.0 um apart, the unused contact is padded and the lower gate via sits 0.2 um lower. |
 | The wake-up window on the OTA's output common mode was missed every clock although the mean had settled. | Each clock edge kicks the common mode by 7 to 10 mV for about 1 ns (peaks of 22.7 mV at tt and 34 mV at ff). | Each window is judged on each clock's mean, so the wake-up figure has a resolution of one clock. |
 | From the operating point with pd high, the modulator drew 9.5 uA on average over the first 2 to 10 us at ff (schematic). | The transient leaves the pd-high operating point with the clock starting. | The power-down current is the mean over the 16 whole clocks before pd falls, and a drift of more than 10% between the two halves of that stretch gives no figure. |
