@@ -11,10 +11,9 @@ import os
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
 
 from coomag.chain import LEAVES
-from layout.picture import LAYERS, describe
+from layout.picture import LAYERS, describe, view_of
 
 GAP_UM = 20.0
 OUTLINE = (235, 0)
@@ -66,26 +65,9 @@ def place(blocks, target):
 
 
 def render(layout_path, png):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view = view_of(layout_path, text=True, layers=LAYERS + [(OUTLINE, 0x000000, "outline"), (LABEL, 0x000000, "label")])
     view.set_config("default-text-size", str(LABEL_UM))
     view.set_config("text-color", "#000000")
-    index = view.load_layout(layout_path, True)
-    layout = view.cellview(index).layout()
-    view.clear_layers()
-    for (layer, datatype), colour, name in LAYERS + [(OUTLINE, 0x000000, "outline"), (LABEL, 0x000000, "label")]:
-        if layout.find_layer(layer, datatype) is None:
-            continue
-        props = lay.LayerPropertiesNode()
-        props.source = f"{layer}/{datatype}@{index + 1}"
-        props.name = name
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = 1 if layer < 69 else 5
-        props.transparent = True
-        view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, 1600, 420)

@@ -38,21 +38,16 @@ def describe(png, text):
         handle.write(data[:header] + chunk + data[header:])
 
 
-def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: picture.py GDS PNG")
-    gds, png = argv[1], argv[2]
-    if not os.path.isfile(gds):
-        sys.exit(f"picture.py: {gds} not found, run make layout first")
-
+def view_of(gds, text, layers=LAYERS):
+    """A white layout view of the GDS with the given layers shown in their colours."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view.set_config("text-visible", "true" if text else "false")
     index = view.load_layout(gds, True)
     layout = view.cellview(index).layout()
     view.clear_layers()
-    for (layer, datatype), colour, name in LAYERS:
+    for (layer, datatype), colour, name in layers:
         if layout.find_layer(layer, datatype) is None:
             continue
         props = lay.LayerPropertiesNode()
@@ -63,6 +58,17 @@ def main(argv):
         props.dither_pattern = 1 if layer < 69 else 5
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
+    return view
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: picture.py GDS PNG")
+    gds, png = argv[1], argv[2]
+    if not os.path.isfile(gds):
+        sys.exit(f"picture.py: {gds} not found, run make layout first")
+
+    view = view_of(gds, text=False)
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, 900, 900)
