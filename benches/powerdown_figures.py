@@ -23,7 +23,6 @@ DRIFT_FLOOR_A = 5e-9
 LEAST_PD_SWING_V = 1.0
 CM_WINDOW_V = 0.020
 CURRENT_WINDOW = 0.10
-LEAST_CURRENT_A = 1e-6
 BRANCHES = ("i_bias", "i_mop", "i_mod")
 TRANSIENT = ("pd", "outp", "outn", "vcm", "ota_outp", "ota_outn", "ib_mop", "ib_ota", *BRANCHES)
 OUTPUT_PAIRS = {"MOP output": ("outp", "outn"), "OTA output": ("ota_outp", "ota_outn")}
@@ -123,7 +122,7 @@ def measure(folder):
         raise PowerdownError("the transient is empty or runs backwards in time")
     fall = pd_fall(time, waves["pd"])
     current, shares = powerdown_current(time, waves, fall)
-    dead = [name for name in OPERATING_POINT if abs(reference[name]) < LEAST_CURRENT_A]
+    dead = [name for name in OPERATING_POINT if abs(reference[name]) < settling.LEAST_CURRENT_A]
     if dead:
         return current, shares, None, [f"the operating point has no current in {', '.join(dead)}, so it is the dead state"]
     seconds, missed = wake_time(time, waves, reference, fall)

@@ -7,18 +7,15 @@ integrator's OTA are within 20 mV of vcm and the bias and MOP currents are withi
 operating-point values, for good.
 Prints no value where that never happens before the end of the run."""
 
-import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from coomag import corner, settling
+from coomag import settling
 
 CM_WINDOW_V = 0.020
 CURRENT_WINDOW = 0.10
-SUPPLY_SHARE = 0.90
-LEAST_CURRENT_A = 1e-6
 TRANSIENT = ("vdd", "outp", "outn", "vcm", "ib_mop", "ib_ota", "i_mop", "ota_outp", "ota_outn")
 OUTPUT_PAIRS = (("outp", "outn"), ("ota_outp", "ota_outn"))
 OPERATING_POINT = ("ib_mop", "ib_ota", "i_mop")
@@ -36,39 +33,15 @@ def settled_mask(waves, reference):
 
 
 def measure(folder, final_supply):
-    _, operating = settling.read_pairs(Path(folder) / "startup_op.data", OPERATING_POINT)
-    reference = {name: float(values[0]) for name, values in operating.items()}
-    dead = [name for name in OPERATING_POINT if abs(reference[name]) < LEAST_CURRENT_A]
-    if dead:
-        print(f"startup_time: the operating point has no current in {', '.join(dead)}, so it is the dead state", flush=True)
+    reference = settling.reference(Path(folder) / "startup_op.data", OPERATING_POINT, "startup_time")
+    if reference is None:
         return None
     time, waves = settling.read_pairs(Path(folder) / "startup.data", TRANSIENT)
-    settled = settled_mask(waves, reference)
-    start = settling.first_crossing(time, waves["vdd"], SUPPLY_SHARE * final_supply)
-    return settling.settle_time(time, start, settled)
+    return settling.from_supply(time, waves["vdd"], final_supply, settled_mask(waves, reference))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir")
-    parser.add_argument("--vdd", type=float)
-    arguments = parser.parse_args(argv)
-    try:
-        folder = arguments.dir or corner.run_folder("startup_time")
-        vdd = arguments.vdd if arguments.vdd is not None else corner.current(outside=None).vdd
-    except corner.CornerError as error:
-        print(f"startup_time: {error}", flush=True)
-        return 1
-    try:
-        seconds = measure(folder, vdd)
-    except StartupError as exc:
-        print(f"startup_time: {exc}", flush=True)
-        return 1
-    if seconds is None:
-        print("startup_time: the MOP and bias never settle for good within the run, so there is no time_us", flush=True)
-        return 0
-    print(f"time_us = {seconds * 1e6:.3f}", flush=True)
-    return 0
+    return settling.start_up_main("startup_time", __doc__, measure, "the MOP and bias", argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,15 @@
 # =============================================================================
 # settling.py  time until waveforms stay inside their windows
 # =============================================================================
+import argparse
+
 import numpy as np
 
-from . import wrdata
+from . import corner, wrdata
 
 HOLD_S = 10e-6
+SUPPLY_SHARE = 0.90
+LEAST_CURRENT_A = 1e-6
 
 
 class SettlingError(Exception):
@@ -48,3 +52,40 @@ def settle_time(time, start, settled, hold_s=HOLD_S):
 def within(values, target, window):
     """Samples inside target +- window (window an absolute value or an array of them)."""
     return np.abs(np.asarray(values) - target) <= window
+
+
+def reference(path, names, tool):
+    """Operating-point values of `names` from a wrdata file, or None where a current is below
+    LEAST_CURRENT_A, which is the dead state."""
+    _, operating = read_pairs(path, names)
+    values = {name: float(column[0]) for name, column in operating.items()}
+    dead = [name for name in names if abs(values[name]) < LEAST_CURRENT_A]
+    if dead:
+        print(f"{tool}: the operating point has no current in {', '.join(dead)}, so it is the dead state", flush=True)
+        return None
+    return values
+
+
+def from_supply(time, supply, final_supply, settled):
+    """settle_time from the supply's first crossing of SUPPLY_SHARE of its final value."""
+    return settle_time(time, first_crossing(time, supply, SUPPLY_SHARE * final_supply), settled)
+
+
+def start_up_main(tool, description, measure, what, argv=None):
+    """Post step of a start-up bench: measure(folder, vdd) in seconds or None, printed as time_us."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir")
+    parser.add_argument("--vdd", type=float)
+    arguments = parser.parse_args(argv)
+    try:
+        folder = arguments.dir or corner.run_folder(tool)
+        vdd = arguments.vdd if arguments.vdd is not None else corner.current(outside=None).vdd
+        seconds = measure(folder, vdd)
+    except (corner.CornerError, SettlingError) as error:
+        print(f"{tool}: {error}", flush=True)
+        return 1
+    if seconds is None:
+        print(f"{tool}: {what} never settle for good within the run, so there is no time_us", flush=True)
+        return 0
+    print(f"time_us = {seconds * 1e6:.3f}", flush=True)
+    return 0
