@@ -5,8 +5,8 @@
 .subckt mop_core vdd vss inp inn magp magn auxp auxn outp outn vcm ib sensep sensen pd
 
 * --- Bias --------------------------------------------------------------------
-XMB0     ib       ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=40    nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ ib diode, wide for low-VDSAT sinks
-XMB1     pbias    ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=20    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5 uA into the pmos diode
+XMB0     ib       ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4 $ ib diode, wide for low-VDSAT sinks
+XMB1     pbias    ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ 5 uA into the pmos diode
 XMB2     pbias    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pmos reference diode, 5 uA, L=4 for ro
 XMB3     pcas     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=10    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.5 uA for the pmos cascode bias
 XMB4     pcas     pcas     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=8    W=1.5   nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt diode, holds magp about 70 mV below the sources' edge of saturation
@@ -14,7 +14,7 @@ XMB5     ncas     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=4     
 XMB6     ncas     ncas     vss      vss  sky130_fd_pr__nfet_01v8 L=12   W=1     nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ long diode lifts the sinks to 0.3 V at ss for strong inversion
 
 * Folding source bias
-XMB7     psource  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=23.4  nf=1 ad=6.786 as=6.786 pd=47.38 ps=47.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 5.85 uA into the source diode
+XMB7     psource  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=11.7  nf=1 ad=3.393 as=3.393 pd=23.98 ps=23.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ 5.85 uA into the source diode
 XMB8     psource  psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=12.5  nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ half a folding source, so the sources copy it 2:1
 
 * --- MAGFET main pair --------------------------------------------------------
@@ -53,11 +53,11 @@ XAT2     auxtail  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  
 XAT3     auxtail  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=8.75  nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ aux tail unit
 
 * --- Folded cascode ----------------------------------------------------------
-XMFP0    magp     psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=25    nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 11.7 uA, VDSAT 0.53 V at ff 125 C leaves 50 mV at 1.62 V
+XMFP0    magp     psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=12.5  nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ 11.7 uA, VDSAT 0.53 V at ff 125 C leaves 50 mV at 1.62 V
 XMFP1    firstp   pcas     magp     vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt cascode leaves headroom at 1.62 V
 XMFP2    firstp   ncas     sinkp    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 3 uA fold
 XMFP3    sinkp    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=14   W=5.6   nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 3 uA fold sink, shorter for VDSAT at ff, gm a quarter of the half pair
-XMFN0    magn     psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=25    nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 11.7 uA, VDSAT 0.53 V at ff 125 C leaves 50 mV at 1.62 V
+XMFN0    magn     psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=12.5  nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ 11.7 uA, VDSAT 0.53 V at ff 125 C leaves 50 mV at 1.62 V
 XMFN1    firstn   pcas     magn     vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt cascode leaves headroom at 1.62 V
 XMFN2    firstn   ncas     sinkn    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nmos cascode, 3 uA fold
 XMFN3    sinkn    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=14   W=5.6   nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 3 uA fold sink, shorter for VDSAT at ff, gm a quarter of the half pair
@@ -78,8 +78,8 @@ XMC4     cmtaila  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=7.5   
 XMC5     cmtailb  ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=7.5   nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 1.75 uA pair tail keeps the cm loop gain low
 
 * Diode feed
-XMC6     cmfbtop  psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=25    nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy of a folding source
-XMC13    cmfb     pcas     cmfbtop  vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=32    nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ wide, so the copy keeps its VSD at ff 125 C and 1.62 V
+XMC6     cmfbtop  psource  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt L=12   W=12.5  nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ copy of a folding source
+XMC13    cmfb     pcas     cmfbtop  vdd  sky130_fd_pr__pfet_01v8_lvt L=1    W=16    nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ wide, so the copy keeps its VSD at ff 125 C and 1.62 V
 XMC7     cmfb     ncas     cmfbc    vss  sky130_fd_pr__nfet_01v8 L=1    W=4     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cascode copies the sink drain voltage
 XMC8     cmfbc    cmfb     vss      vss  sky130_fd_pr__nfet_01v8 L=14   W=5.6   nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cmfb diode, sink geometry 1:1
 XMC12    cmfb     ib       vss      vss  sky130_fd_pr__nfet_01v8 L=2    W=11.6  nf=1 ad=3.364 as=3.364 pd=23.78 ps=23.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ main half less the sense pull, W set for zero CM error
@@ -109,12 +109,12 @@ XMPDN    firstn   pd       vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=0.42  
 
 * --- Output stages -----------------------------------------------------------
 XMOP0    outp     firstp   vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=12    nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA common source
-XMOP1    outp     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=64    nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA load, L=4 for gain
+XMOP1    outp     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=8 $ 38 uA load, L=4 for gain
 XRZP     outp     millp    vss sky130_fd_pr__res_high_po W=1.41 L=43.04 mult=1 m=1 $ 10 kOhm nulling resistor at a generator width
 XCCP0    millp    firstp   sky130_fd_pr__cap_mim_m3_1 W=27.32 L=27.32 MF=1 m=1 $ half of the 3 pF Miller, 31 kHz crossover at gain 101
 XCCP1    millp    firstp   sky130_fd_pr__cap_mim_m3_1 W=27.32 L=27.32 MF=1 m=1 $ two units, since the generator stops at 30 um
 XMON0    outn     firstn   vss      vss  sky130_fd_pr__nfet_01v8 L=1    W=12    nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA common source
-XMON1    outn     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=64    nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 38 uA load, L=4 for gain
+XMON1    outn     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8 L=4    W=8     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=8 $ 38 uA load, L=4 for gain
 XRZN     outn     milln    vss sky130_fd_pr__res_high_po W=1.41 L=43.04 mult=1 m=1 $ 10 kOhm nulling resistor at a generator width
 XCCN0    milln    firstn   sky130_fd_pr__cap_mim_m3_1 W=27.32 L=27.32 MF=1 m=1 $ half of the 3 pF Miller, 31 kHz crossover at gain 101
 XCCN1    milln    firstn   sky130_fd_pr__cap_mim_m3_1 W=27.32 L=27.32 MF=1 m=1 $ two units, since the generator stops at 30 um

@@ -8,19 +8,19 @@
 XMB    ib     ib     vss    vss  sky130_fd_pr__nfet_01v8      L=2   W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 10 uA diode, unit of every sink
 
 * --- First stage -------------------------------------------------------------
-XMT    tail   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=2   W=16  nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 20 uA tail, Vdsat near 0.13 V under the pair
-XM1    x1     inp    tail   vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=12  nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt for headroom, 24 um2 for about 1 mV rms
-XM2    x2     inn    tail   vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=12  nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt for headroom, 24 um2 for about 1 mV rms
+XMT    tail   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=2   W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ 20 uA tail, Vdsat near 0.13 V under the pair
+XM1    x1     inp    tail   vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=3   nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4 $ lvt for headroom, 24 um2 for about 1 mV rms
+XM2    x2     inn    tail   vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=3   nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4 $ lvt for headroom, 24 um2 for about 1 mV rms
 XM3    x1     cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=5 $ 12.5 uA, 5 unit fingers of the diode's width, so 5:2 holds in every model bin
 XM4    x2     cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=5 $ 12.5 uA, 5 unit fingers of the diode's width, so 5:2 holds in every model bin
 
 * --- Output stage ------------------------------------------------------------
 * The output devices are wide lvt pfets because their source-gate voltage sets
 * the drain voltage of the input pair, which has little room at ss and 1.62 V.
-XM5    outp   x1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=2   W=80  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ wide lvt, low VSG, L=2 for gain at ff
-XM6    outn   x2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=2   W=80  nf=1 ad=11.6  as=11.6  pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ wide lvt, low VSG, L=2 for gain at ff
-XM7    outp   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=4   W=48  nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 30 uA sink, L=4 for gain at ff
-XM8    outn   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=4   W=48  nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 30 uA sink, L=4 for gain at ff
+XM5    outp   x1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=2   W=10  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=8 $ wide lvt, low VSG, L=2 for gain at ff
+XM6    outn   x2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=2   W=10  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=8 $ wide lvt, low VSG, L=2 for gain at ff
+XM7    outp   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=4   W=12  nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4 $ 30 uA sink, L=4 for gain at ff
+XM8    outn   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=4   W=12  nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4 $ 30 uA sink, L=4 for gain at ff
 
 * --- Miller compensation -----------------------------------------------------
 XRZ1   x1     z1     vss    sky130_fd_pr__res_high_po W=1.41 L=10.31 mult=1 m=1 $ about 2.65 kOhm at a generator width, zero into the left half plane
@@ -37,10 +37,10 @@ XCC2B  z2     outn   sky130_fd_pr__cap_mim_m3_1 W=21.88 L=21.88 MF=1 m=1 $ two u
 * outputs resting at 0 V turn the loads off and pull the first stage down, and
 * the OTA cannot hold that state.
 XMC    ctail  ib     vss    vss  sky130_fd_pr__nfet_01v8      L=2   W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 10 uA CMFB tail
-XM9    cmc    sensep ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, tail headroom at ss cold
-XM10   x1     vcm    ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, tail headroom at ss cold
-XM11   cmc    sensen ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, tail headroom at ss cold
-XM12   x2     vcm    ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, tail headroom at ss cold
+XM9    cmc    sensep ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ lvt, tail headroom at ss cold
+XM10   x1     vcm    ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ lvt, tail headroom at ss cold
+XM11   cmc    sensen ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ lvt, tail headroom at ss cold
+XM12   x2     vcm    ctail  vss  sky130_fd_pr__nfet_01v8_lvt  L=2   W=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ lvt, tail headroom at ss cold
 XM13   cmc    cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ 5 uA diode, 2 unit fingers of the loads' width, so 5:2 holds in every model bin
 
 .ends ota

@@ -67,14 +67,14 @@ Xsegment15 coarse15    coarse16    low_group3  high_group3 segment_n3  coarse8 v
 Xlower     coarse0     refn        vss trim_dac_end $ 72 kOhm
 
 * --- Group switches -----------------------------------------------------------
-XMglow0    fine_low    group_n0    low_group0  coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 0.23 kOhm at ss and -40 C, a third of the span path
-XMglow1    fine_low    group_n1    low_group1  coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ group switch
-XMglow2    fine_low    group_n2    low_group2  coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ group switch
-XMglow3    fine_low    group_n3    low_group3  coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ group switch
-XMghigh0   fine_high   group_n0    high_group0 coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ group switch
-XMghigh1   fine_high   group_n1    high_group1 coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ group switch
-XMghigh2   fine_high   group_n2    high_group2 coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ group switch
-XMghigh3   fine_high   group_n3    high_group3 coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ group switch
+XMglow0    fine_low    group_n0    low_group0  coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=12 $ 0.23 kOhm at ss and -40 C, a third of the span path
+XMglow1    fine_low    group_n1    low_group1  coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=12 $ group switch
+XMglow2    fine_low    group_n2    low_group2  coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=12 $ group switch
+XMglow3    fine_low    group_n3    low_group3  coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=12 $ group switch
+XMghigh0   fine_high   group_n0    high_group0 coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=12 $ group switch
+XMghigh1   fine_high   group_n1    high_group1 coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=12 $ group switch
+XMghigh2   fine_high   group_n2    high_group2 coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=12 $ group switch
+XMghigh3   fine_high   group_n3    high_group3 coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=12 $ group switch
 
 * --- Fine string --------------------------------------------------------------
 XRfine0    fine1       fine_low    vss sky130_fd_pr__res_high_po_0p35 L=135   mult=1 m=1 $ 150 kOhm R_u, 0.4 nA through the string
@@ -133,8 +133,8 @@ XMt3_0     dac         b3          tree3_0     fine_low  sky130_fd_pr__pfet_01v8
 XMt3_1     dac         b3_n        tree3_1     fine_low  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ selector switch
 
 * --- Mid-scale path -----------------------------------------------------------
-XMmid0     mid_group   vss         coarse8     coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36    nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ as a span switch
-XMmid1     mid_low     vss         mid_group   coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ as a group switch
+XMmid0     mid_group   vss         coarse8     coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=6 $ as a span switch
+XMmid1     mid_low     vss         mid_group   coarse8   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=12 $ as a group switch
 XMmid2     mid1        vss         mid_low     mid_low   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ as a selector switch
 XMmid3     mid2        vss         mid1        mid_low   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ as a selector switch
 XMmid4     mid3        vss         mid2        mid_low   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ as a selector switch

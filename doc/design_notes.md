@@ -199,6 +199,8 @@ the drawn leaves extracted as stated. Run R10 is the CI run of the shared-packag
 | Drawing the comparator's tail as one device of two fingers shorted clk to vss. | The generator's nf = 2 device alternates its gate contacts top and bottom. | The tail is two single-finger units, written so in the schematic. |
 | LVS of the drawn comparator and clock generator lost kit-cell pins, and metal2 spacing failed between pins 0.48 um apart. | A contact partly over a cell's own licon reads from GDS as two unjoined pieces, and the standard via pads were too wide for the kit cells' pin pitch. | Each pin contact sits exactly on a licon or clear of it, and the pins take narrow pads and 0.26 um stubs. |
 | The clock generator's gap bench read 50% crossings up to 0.6 ns off, and its first post script read overlapping phases as a gap of about 1 us. | tran 1n with the default trtol places the kit cells' edges coarsely, and the script took the next edge rather than the nearest. | The gap bench sets reltol = 1e-4 and trtol = 1 (within 5 ps of a 5 ps fixed-step run), and the script measures the signed gap to the nearest edge, with a test of overlap. |
+| In run R11 the start-up injector fault's build stopped with "spine kick joins fewer than two places", which signoff counts as no catch. | With XMstart gone, kick meets no device in the bias script's upper channel, so its metal4 spine has one end. | The fault's patch drops kick's spine with the device. |
+| The schematics of the MOP core, the trim DAC and the OTA wrote 30 drawn devices as one device of the summed width (the folding sources as W = 25 um for two fingers of 12.5 um, the OTA's input pair as W = 12 um for four of 3 um, the DAC's group switches as W = 72 um for twelve of 6 um). Their schematic runs therefore used other model bins than the layout: the OTA's schematic drew 100.5 uA against 99.7 uA with its drawn fingers at tt. | The schematics predate the drawings, and LVS merges parallel fingers, so it did not object. | Each is written as its drawn finger width with m = count, which a comparison of every leaf's schematic widths with its extraction's now finds complete. The converter's benches simulate the extractions, so none of their figures moved (run R13 equal to R12). |
 | The OTA's guard rings were joined in metal1 on one side only, and each matched row's substrate ring on its left side only, so parts of each ring reached their net through up to 26 um of local interconnect. | The rings were contacted where their first stub landed. | Both sides of every guard ring and the whole substrate rings carry metal1, so every diffusion lies within 1.5 um of a tap joined by metal. |
 
 The noise split of record N1 (`make noise-split`, tt, drawn leaves extracted) shows that the two
