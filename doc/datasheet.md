@@ -213,7 +213,7 @@ the 65536-sample mode and 0.32 ms in the 256-sample mode.
 
 The offset is trimmed once at 27 C and 1.8 V with no field on the part. The trim code sets an
 offset that rises with the code by about 4.4 mT a step, from about -562 mT at code 0 to +559 mT at
-code 255 (run T6 at tt, drawn leaves extracted).
+code 255 (run T6 at tt, with the five leaves then drawn extracted).
 
 1. Apply trim_in = 128 with tm_shift, tm_bitstream and pd low and osr at 00, and wait for
    code_valid.
