@@ -38,7 +38,7 @@ SystemVerilog.
 ## 2. Results
 
 The table below gives the main figures of run R11, the CI run on a clean clone, with every analog
-leaf extracted from its layout (run R12, the last CI run, gave every figure equal). Resolution comes from the behavioural model, sized at each corner
+leaf extracted from its layout (runs R12 and R13, the last CI runs, gave every figure equal). Resolution comes from the behavioural model, sized at each corner
 by block runs of the same run, with its noise estimated from .noise. Every row is met, and the
 verdict on the converter is SIGNOFF OPEN only because one planted fault is a listed miss
 (section 5). doc/results.md lists every row, and doc/datasheet.md gives the converter's data.
@@ -98,7 +98,7 @@ Every configuration gave SIGNOFF PASS.
 | comparator | input pair in ABBA about the tail, latch mirrored, kit NAND cells for the SR latch | input offset by a rising and a falling staircase of 0.05 mV steps, at most 5 mV | 0.025 / 0.025 / 0.05 mV | 1,068 |
 | clkgen | kit cells in one row with taps at both ends and the middle | least gap between one phase's fall and the other's rise, and between a phase and its delayed phase, above 0.3 ns | 0.458 / 0.863 / 0.321 ns | 315 |
 
-The leaves' planted faults are caught in R12: layout_aux_replica_gate (one aux replica gate on the
+The leaves' planted faults are caught in R13: layout_aux_replica_gate (one aux replica gate on the
 wrong track) by LVS on the MOP core, bias_wide_unit_source (one wide unit's source on vss) by LVS
 on the bias, trim_dac_fine_unit_short (one fine unit 8 um short) by the DAC's step row,
 mop_fb_r2_length (the last R2 unit of each half lengthened) by the network's ratio row, and
@@ -106,7 +106,7 @@ ota_miller_decimal by the OTA's phase margin. The layouts are shown in the datas
 doc/LEAF_layout.png holds each picture, and doc/floorplan.png places the eight leaves beside the
 routed logic.
 
-The converter's own faults are given in the table below with the row that each one fails in R12.
+The converter's own faults are given in the table below with the row that each one fails in R13.
 The start-up injector left out of the drawn bias is not caught, because the drawn bias leaves its
 zero-current state without it, and it stands in signoff/pending as a listed miss.
 
@@ -258,7 +258,7 @@ times as long.
 Every figure in this file names one of the runs below. Runs up to R2 simulate the schematic
 (transistors with junction areas and estimated wire loads); runs from X3 to M6 simulate the MOP
 core extracted from its layout and the other blocks from their schematics, T6, C8, R8 to R10 and
-N1 the five (N1 six) leaves drawn then extracted, and P5, R11, C9 and R12 all eight. Runs from X4
+N1 the five (N1 six) leaves drawn then extracted, and P5, R11, C9, R12 and R13 all eight. Runs from X4
 on have the bias's diffusion degeneration resistor. The design notes name the development runs
 behind their own figures.
 
@@ -297,6 +297,7 @@ behind their own figures.
 | P5 | `make plots-model RUN=P5`, whose files drew the datasheet's model curves, every leaf extracted | d401aef |
 | C9 | `python3 -m benches.convert --field 80` in a fresh clone, alone on the machine, every leaf extracted: 208 ones in 256 clocks, 80.435 mT read, 7.2 minutes | 05e1bfc |
 | R12 | the same as R11 after the start-up injector fault was made to build, the layout scripts came to share their narrow contacts (every GDS unchanged) and the documents were written: every figure of the converter and of every leaf equal to R11's, the start-up injector fault not caught and listed as a miss, 357 tests passed, 26.2 minutes, exit 0 | 6b6da8d |
+| R13 | the same as R12 after the MOP core's, trim DAC's and OTA's schematics were written finger by finger and the start-up post scripts came to share their main step: every figure of the converter and of every leaf equal to R12's, the start-up injector fault a listed miss, 357 tests passed, 25.8 minutes, exit 0 | 5f6af06 |
 
 ## 9. Logic
 
