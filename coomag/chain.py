@@ -8,8 +8,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from . import board
-from .corner import TYPICAL
+from . import board, corner
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ("bias", "mop_core", "mop_fb", "trim_dac", "ota", "sc_int", "comparator", "clkgen")
@@ -70,13 +69,26 @@ def leaf_files(extracted=None):
     return files
 
 
+def kit_folder():
+    """The sky130A kit under PDK_ROOT, which must be set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ChainError("PDK_ROOT is not set: set it to the folder that holds sky130A")
+    kit = Path(root) / "sky130A"
+    if not (kit / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
+        raise ChainError(f"no sky130A kit at {kit}: set PDK_ROOT to the folder that holds sky130A")
+    return kit
+
+
 def header_and_netlist(core=None):
-    """signoff's header and leaf netlist where it runs us, or the typical corner's from the kit."""
+    """signoff's header and leaf netlist where it runs us, or the chosen corner's (typical unless the
+    main job chose another) from the kit."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
         return [f'.include "{header}"', f'.include "{netlist}"']
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    return [f".lib {kit}/libs.tech/combined/sky130.lib.spice {TYPICAL.process}", f".temp {TYPICAL.temp:g}", f".param vdd={TYPICAL.vdd:g}",
+    kit = kit_folder()
+    here = corner.current()
+    return [*corner.model_lines(here, kit), f".temp {here.temp:g}", f".param vdd={here.vdd:g}",
             f'.include "{kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"',
             *(f'.include "{path}"' for path in leaf_files(core))]
 
@@ -88,11 +100,31 @@ def netlist_text(core=None):
     return "\n".join(path.read_text() for path in leaf_files(core))
 
 
+# The bench's clock period, CLOCK_S unless the main job chose another
+_period_s = CLOCK_S
+
+
+def set_clock(period_s):
+    global _period_s
+    if not 0.5 * CLOCK_S <= period_s <= 2 * CLOCK_S:
+        raise ChainError(f"a clock period of {period_s * 1e6:.4g} us is outside 0.5 to 2 us")
+    _period_s = period_s
+
+
+def clock_s():
+    return _period_s
+
+
+def residual_after_s():
+    """From the last decision to the residual's sample, in clk's next high half."""
+    return RESIDUAL_AFTER_S * _period_s / CLOCK_S
+
+
 def decision_instants(reset_fall_s, clocks):
     """Where bit holds the decision applied in each integration after the reset falls: mid-way
     through the low half of each clock from the first full one."""
-    first = (int(reset_fall_s / CLOCK_S) + DECISION_PHASE) * CLOCK_S
-    return [first + k * CLOCK_S for k in range(clocks)]
+    first = (int(reset_fall_s / _period_s) + DECISION_PHASE) * _period_s
+    return [first + k * _period_s for k in range(clocks)]
 
 
 def bits(code):
@@ -119,7 +151,7 @@ def bench(code, sensor_amps, reset_until_s, clock_high=False, logic=None):
     else:
         pins = logic.text().strip() + "\n\n" + "\n".join(buffer.format(k) for k in range(8)) + "\n" + reset_buffer + "\n" + pd_buffer
     clock = ("vclk     clk_in   0        {vdd}" if clock_high
-             else f"vclk     clk_in   0        pulse(0 {{vdd}} 0 2n 2n {CLOCK_S / 2 - 2e-9:.6g} {CLOCK_S:.6g})")
+             else f"vclk     clk_in   0        pulse(0 {{vdd}} 0 2n 2n {_period_s / 2 - 2e-9:.6g} {_period_s:.6g})")
     return f"""
 * --- Supplies -----------------------------------------------------------------
 vvdd     vdd      0        {{vdd}}

@@ -5,7 +5,10 @@
 from a reset integrator, and decodes bit, the final residual and the logic's count."""
 
 import dataclasses
+import os
+import re
 import resource
+import subprocess
 import time
 from pathlib import Path
 
@@ -22,8 +25,11 @@ TESTMODE_FACTOR_MT = -70.435
 # Typical conversion gain of run C2, for turning a reading into a field in the main job.
 TYPICAL_GAIN_MV_MT = 1.2518
 
-# The int_rst pin must fall this close to the instant that the logic's timing gives
-FALL_TOLERANCE_S = 0.05 * chain.CLOCK_S
+# A reading in progress is reported at least this often
+PROGRESS_S = 60.0
+
+# The int_rst pin must fall within this share of a clock of the instant that the logic's timing gives
+FALL_TOLERANCE = 0.05
 
 
 class ConvertError(Exception):
@@ -40,18 +46,22 @@ def sensor_scale(folder, core=None):
     return sensor.current(gm_sum, 1.0), gm_sum
 
 
+def stop_s(reset, clocks):
+    return chain.decision_instants(reset, clocks)[-1] + chain.residual_after_s() + 0.05 * chain.clock_s()
+
+
 def reading_deck(name, field_mt, code, amps_per_mt, clocks=CLOCKS, core=None, logic=None):
     """Deck of one reading and the instant at which int_rst is due to fall. Without logic, bench
     sources hold the trim code and release the reset after chain.RESET_CLOCKS."""
     if logic is None:
         reset, trim, digital = chain.RESET_FALL_S, code, ""
     else:
-        reset = logic.fall_edge() * chain.CLOCK_S + logic_cosim.PIN_DELAY_S
+        reset = logic.fall_edge() * chain.clock_s() + logic_cosim.PIN_DELAY_S
         trim = logic_cosim.trim_out(logic.trim_in, logic.tm_shift)
         # XSPICE cuts the truncation tolerance to 1 once an A device is present. It is set back
         # to ngspice's default of 7, so the analog steps match the chain's runs without logic.
         digital = "set xtrtol=7"
-    stop = chain.decision_instants(reset, clocks)[-1] + chain.RESIDUAL_AFTER_S + 0.05 * chain.CLOCK_S
+    stop = stop_s(reset, clocks)
     vint_p, vint_n = chain.VINT
     # KLU cuts the CPU time a clock by a third. Device bypass would halve it again, but it lets the
     # initial operating point converge falsely (aux gates at vdd), so it stays off.
@@ -60,7 +70,7 @@ option klu
 {digital}
 save v(bit) v({vint_p}) v({vint_n}) v(int_rst) i(vvdd)
 tran 10n {stop:.6g} 0 20n
-meas tran idd_avg avg i(vvdd) from={reset:.6g} to={stop - 0.05 * chain.CLOCK_S:.6g}
+meas tran idd_avg avg i(vvdd) from={reset:.6g} to={stop - 0.05 * chain.clock_s():.6g}
 let vint = v({vint_p}) - v({vint_n})
 let vbit = v(bit)
 let vrst = v(int_rst)
@@ -76,11 +86,11 @@ def decode_table(table, reset, vdd, clocks=CLOCKS):
     The decisions are read from the measured fall, which must lie near the expected one."""
     times, bit, vint, vrst = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
     fall = reading.falling_edge(times, vrst, vdd / 2)
-    if abs(fall - reset) > FALL_TOLERANCE_S:
+    if abs(fall - reset) > FALL_TOLERANCE * chain.clock_s():
         raise ConvertError(f"int_rst falls at {fall * 1e6:.4f} us, not at {reset * 1e6:.4f} us")
     instants = chain.decision_instants(fall, clocks)
     signs = reading.decisions(reading.sample(times, bit, instants), vdd)
-    residual = float(reading.sample(times, vint, [instants[-1] + chain.RESIDUAL_AFTER_S])[0])
+    residual = float(reading.sample(times, vint, [instants[-1] + chain.residual_after_s()])[0])
     return reading.value(signs, residual), signs, residual, fall
 
 
@@ -96,9 +106,41 @@ def supply_current(log_text):
     raise ConvertError("the log has no idd_avg")
 
 
-def run_readings(folder, plan, amps_per_mt, vdd, clocks=CLOCKS, core=None):
+def process_cpu_s(pid):
+    """CPU seconds of a running process from /proc, or None where it cannot be read."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return None
+
+
+def simulated_s(log_path):
+    """The last transient time that ngspice's batch log reports ("Reference value"), or None."""
+    try:
+        with open(log_path, "rb") as log:
+            log.seek(0, os.SEEK_END)
+            log.seek(max(0, log.tell() - 4096))
+            found = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", log.read().decode(errors="replace"))
+        return float(found[-1]) if found else None
+    except (OSError, ValueError):
+        return None
+
+
+def wait(process, report=None, every_s=PROGRESS_S, log_path=None, stop_s=None):
+    """Wait for a reading, calling report(wall s, CPU s or None, share simulated or None) every every_s."""
+    start = time.time()
+    while True:
+        try:
+            return process.wait(timeout=every_s if report else None)
+        except subprocess.TimeoutExpired:
+            simulated = simulated_s(log_path) if log_path and stop_s else None
+            report(time.time() - start, process_cpu_s(process.pid), simulated / stop_s if simulated is not None else None)
+
+
+def run_readings(folder, plan, amps_per_mt, vdd, clocks=CLOCKS, core=None, report=None):
     """Build the logic, start every reading at once (one ngspice thread each) and decode them. The
-    plan lists (name, field in mT, logic_cosim.Pins)."""
+    plan lists (name, field in mT, logic_cosim.Pins); report, if given, is called while they run."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
     vvp = logic_cosim.build(folder, clocks)
@@ -107,10 +149,10 @@ def run_readings(folder, plan, amps_per_mt, vdd, clocks=CLOCKS, core=None):
         pins = dataclasses.replace(pins, vvp=vvp)
         text, reset = reading_deck(name, field_mt, pins.trim_in, amps_per_mt, clocks, core, logic=pins)
         process, log = chain.start(text, folder, name)
-        started.append((name, process, log, reset, pins.fall_edge()))
+        started.append((name, process, log, reset, pins.fall_edge(), stop_s(reset, clocks)))
     results = {}
-    for name, process, log, reset, edge in started:
-        status = process.wait()
+    for name, process, log, reset, edge, stop in started:
+        status = wait(process, report, log_path=Path(folder) / f"{name}.log", stop_s=stop)
         log.close()
         text = (Path(folder) / f"{name}.log").read_text(errors="replace")
         chain.check(text, status, Path(folder) / f"{name}.log")

@@ -32,7 +32,8 @@ READING_MODE = 3
 # --- Bench timing ----------------------------------------------------------------
 # The comparator's SR latch starts undecided in the operating point and resolves in the first
 # clocks, so rst_n is held low over four clocks. It rises in the middle of the clock's low half.
-RELEASE_S = 3.75e-6
+RELEASE_CLOCKS = 3.75
+RELEASE_S = RELEASE_CLOCKS * chain.CLOCK_S
 # Logic edge to int_rst pin: clk crossing, bridge delays of 1 ns each way, the 2 ns output ramp
 # and the kit buffer
 PIN_DELAY_S = 5e-9
@@ -59,10 +60,11 @@ def trim_out(trim_in, tm_shift):
     return trim_in - SHIFT_CODES if trim_in >= MID_CODE else trim_in + SHIFT_CODES
 
 
-def int_rst_fall_edge(release_s, trim_in, tm_shift, osr=READING_MODE, clock_s=chain.CLOCK_S):
+def int_rst_fall_edge(release_s, trim_in, tm_shift, osr=READING_MODE, clock_s=None):
     """Index of the clock edge on which int_rst falls. The count runs from the first edge after
     rst_n rises. A trim other than mid-scale, or a length other than the reset value's, reaches
     the logic through the synchronisers on the third edge, and restarts the reset count there."""
+    clock_s = clock_s or chain.clock_s()
     phase = release_s / clock_s - math.floor(release_s / clock_s)
     if not 0.1 <= phase <= 0.9:
         raise CosimError(f"rst_n rises at {release_s:.4g} s, within a tenth of a clock of an edge")
@@ -109,8 +111,12 @@ class Pins:
     tm_shift: int = 0
     tm_bitstream: int = 0
     osr: int = READING_MODE
-    release_s: float = RELEASE_S
+    release_s: float = None
     vvp: str = VVP
+
+    def __post_init__(self):
+        if self.release_s is None:
+            object.__setattr__(self, "release_s", RELEASE_CLOCKS * chain.clock_s())
 
     def fall_edge(self):
         return int_rst_fall_edge(self.release_s, self.trim_in, self.tm_shift, self.osr)

@@ -30,3 +30,11 @@ def test_script_error_keeps_the_last_gds_and_prints_it(tmp_path):
     assert done.returncode != 0
     assert "no_such_command" in done.stderr
     assert (tmp_path / "build" / "layout" / "leaf.gds").read_bytes() == GOOD
+
+
+def test_unset_kit_root_keeps_the_last_gds(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key not in ("PDK_ROOT", "MAGICRC")}
+    done = draw(tmp_path, "quit -noprompt\n", env)
+    assert done.returncode != 0
+    assert "PDK_ROOT is not set" in done.stderr
+    assert (tmp_path / "build" / "layout" / "leaf.gds").read_bytes() == GOOD

@@ -5,7 +5,11 @@
 set -uo pipefail
 
 leaf=${1:?usage: draw_layout.sh LEAF}
-magicrc=${MAGICRC:-${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc}
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "draw_layout: PDK_ROOT is not set: set it to the folder that holds sky130A" >&2
+    exit 1
+fi
+magicrc=${MAGICRC:-$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
 gds=build/layout/$leaf.gds
 log=build/layout/$leaf.log
 mkdir -p build/layout

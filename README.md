@@ -60,22 +60,44 @@ The logic's rows are met as well: 0 failed checks in the cocotb bench, 0 unknown
 reset, 499.9 ns of setup slack and 0.151 ns of hold slack at the slow and fast corners with a 5%
 derate, and no routing violation.
 
-## 3. Commands
+## 3. Set-up and commands
 
-On a fresh machine with the kit under $PDK_ROOT, one reading of the converter at the typical
-corner for a field given in mT is made, and the tests of the project's measurement code are run,
-by
+The project needs the tools in the table below on PATH, the sky130A kit under $PDK_ROOT, and
+Python 3.11 with the packages named. CI runs on a machine image that holds the tools and the kit
+already; its script (.ci/run) installs make and patch from Debian's packages and the Python
+packages from PyPI, and stops with the tool's name if any other is missing. The versions are
+those of that image, on which every run of section 8 was made.
+
+| Tool | Version in CI | Used for | Installed by |
+|---|---|---|---|
+| ngspice | 45, with XSPICE, KLU and d_cosim's ivlng | every bench | the image (/usr/local); elsewhere built from source with --enable-xspice and --enable-klu |
+| Icarus Verilog (iverilog, vvp) | 13.0 with libvvp | the logic in the loop and its cocotb bench | the image (/opt/sim); elsewhere built from source |
+| Magic | 8.3.629 | layout and extraction of every leaf | the image; elsewhere built from source |
+| Netgen | 1.5.321 | LVS, through signoff | the image; elsewhere built from source |
+| KLayout | 0.30.8, with its Python module under $PYTHON_EXE | layout pictures, the tap check | the image |
+| Yosys | 0.69, with read_slang built in | the logic's synthesis in the flow | the image |
+| OpenROAD and OpenROAD-flow-scripts | OpenROAD 26Q2, the flow under $FLOW_HOME (/opt/orfs/flow) | the logic's place and route and timing | the image |
+| signoff | 1.6c | the project's sign-off | the image (/opt/signoff); not part of the project |
+| sky130A kit | under $PDK_ROOT (/opt/pdk) with sky130_fd_pr and sky130_fd_sc_hd | models, device generators, standard cells | the image |
+| make, patch | Debian 13's | targets and planted faults | `apt-get install make patch` |
+| numpy, pytest, cocotb | 2.4.6, 9.2.0, 2.1.0 | benches, tests, the logic's bench | `python3 -m pip install pytest numpy 'cocotb>=2.1,<3'` |
+| matplotlib | 3.11.2 | the datasheet's curves only | `make matplotlib` installs it where it is missing |
+
+PDK_ROOT must be set (the main job refuses to start without it), and FLOW_HOME and PYTHON_EXE
+name the flow and KLayout's Python where they are not at the paths above. With these in place, one
+reading of the converter for a field given in mT, and the tests of the project's code, are run
+from the project's root by
 
 ```
 python3 -m benches.convert --field 50
 make test
 ```
 
-Both run from the project's root and build what they need first (`make extract`). They need
-ngspice, Icarus Verilog (iverilog and vvp), make, Magic, netgen and the sign-off command `signoff`,
-the sky130A kit, and Python with numpy, pytest and cocotb. The project's sign-off is `signoff`, a
-tool that the project needs and does not provide: `make signoff` runs it whole on
-signoff/mdc.toml, and only a run whose last line is SIGNOFF PASS is signed off.
+Both draw and extract every leaf first where build/ lacks them (`make extract`), and the reading
+prints its CPU estimate at the start and its progress every minute (section 6). `make help` lists
+every target. The project's sign-off is `signoff`, a tool that the project needs and does not
+provide: `make signoff` runs it whole on signoff/mdc.toml, and only a run whose last line is
+SIGNOFF PASS is signed off.
 
 ## 4. Drawn leaves
 
@@ -159,24 +181,31 @@ it, with the runs before and after the fix.
 
 ## 6. Main job and targets
 
-The main job (section 3) checks its arguments before any simulation (a field strictly inside the
-full scale of +-129 mT, a trim code from 0 to 255 with `--code`, 64 to 256 clocks with
-`--clocks`), then the tools and the kit, and stops with a message and a non-zero exit where one is
-wrong. It then draws and extracts every leaf that is missing or older than its script or
-schematic (`make extract`), prints its run folder, and simulates the whole chain at transistor
-level with every leaf extracted from its layout (`--schematic` takes every leaf's schematic) and
-mdc_logic in the loop through d_cosim in its 256-sample mode. It prints what it measured: the ones
-in the reading from a reset integrator, the logic's count, the reading D and the field that D
-reads with the typical gain. It then sizes the behavioural model by block runs at the same corner
+The main job (section 3) checks its arguments before anything is built or simulated: a field
+strictly inside the typical full scale of +-127.8 mT (the 160 mV reference over the typical gain
+of 1.2518 mV/mT, run C2; the specification's +-129 mT is at the planned 1.240 mV/mT), a trim code
+from 0 to 255 with `--code`, 64 to 256 clocks with `--clocks`, a clock of 0.5 to 2 MHz with
+`--clock-mhz` (default 1) and a corner with `--corner NAME`, any corner of signoff/mdc.toml or
+crossings/crossings.toml (default tt_27C_1v80). It then checks the tools and PDK_ROOT's kit. A
+refusal is printed on stderr and ends with exit status 2, and a failure after the start with
+exit status 1. It then draws and extracts every leaf that is missing or older than its script or
+schematic (`make extract`), prints its run folder and its CPU estimate, and simulates the whole
+chain at transistor level with every leaf extracted from its layout (`--schematic` takes every
+leaf's schematic) and mdc_logic in the loop through d_cosim in its 256-sample mode, printing the
+share simulated and the CPU time every minute. It prints what it measured: the ones in the reading
+from a reset integrator, the logic's count, the reading D, the field that D reads with the typical
+gain and the supply current. It then sizes the behavioural model by block runs at the same corner
 and prints the code of one 65536-sample conversion at the same field, with seeded noise estimated
 from .noise, and the field that code reads. One reading takes 327 clocks of simulation (section 7).
 
 `make bench BENCH=mop_loop CORNER=tt_27C_1v80` runs one bench at one corner. Rows not met yet,
 and parts not built yet, stand in signoff/pending, which CI prints. `make tables RUN=name` writes
-doc/results.md from the last whole run.
+doc/results.md from the last whole run, and says to run `make signoff` first where there is none.
 
-The other targets are given in the table below. Each sweep target takes a run name (RUN=name)
-and writes its record, and its -record target writes the record again from the same build folder.
+Every target builds what it needs first (the drawn leaves' layouts and extractions, a leaf's
+sign-off run for its area), and `make help` lists them. The main ones are given in the table
+below. Each sweep target takes a run name (RUN=name) and writes its record, and its -record target
+writes the record again from the same build folder.
 
 | Target | What it does |
 |---|---|
@@ -192,7 +221,7 @@ and writes its record, and its -record target writes the record again from the s
 | `make records` | copies the sweep records into doc/results.md and keeps its table |
 | `make plots-model` | installs matplotlib if it is missing, runs the model bench at typical and draws the transfer, INL and noise curves into doc/plots |
 | `make plots-trim` | draws the trim transfer of the last `make trim-sweep` into doc/plots |
-| `make area` | prints the area of every analog leaf from its last sign-off run |
+| `make area` | prints the area of every analog leaf from its sign-off run, running that run where it is missing |
 
 ## 7. CPU time
 
