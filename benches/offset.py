@@ -31,9 +31,15 @@ def measure(folder):
     worst = trim.worst(residuals.values())
     where = next(key for key, value in residuals.items() if value == worst)
     bench.spice.close()
+    each = {condition_name(temp, vdd): trim.field_mt(value, gain_mv_mt) for (temp, vdd), value in residuals.items()}
     return {"untrimmed_mv": untrimmed * 1e3, "trim_code": code, "codes_tried": len(tried), "trimmed_uv": trimmed * 1e6,
             "gain_mv_mt": gain_mv_mt, "residual_mt": abs(trim.field_mt(worst, gain_mv_mt)),
-            "worst_temp": where[0], "worst_vdd": where[1], "transient_ops": bench.spice.fallbacks}
+            "worst_temp": where[0], "worst_vdd": where[1], "transient_ops": bench.spice.fallbacks, **each}
+
+
+def condition_name(temp, vdd):
+    """The figure of the signed residual at one condition, as residual_m40c_1v62_mt."""
+    return f"residual_{'m' if temp < 0 else ''}{abs(temp):.0f}c_{vdd:.2f}".replace(".", "v") + "_mt"
 
 
 def main():

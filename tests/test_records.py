@@ -105,6 +105,31 @@ def test_mismatch_needs_two_samples(tmp_path):
         mismatch_record.summary(records.samples(tmp_path, "tt_27C_1v80"))
 
 
+def with_conditions(slope, offset=0.0):
+    from benches.offset import SUPPLIES, TEMPERATURES, condition_name
+    return {condition_name(temp, vdd): offset + slope * (vdd - 1.8) for temp in TEMPERATURES for vdd in SUPPLIES}
+
+
+def test_mismatch_by_condition_known_slopes(tmp_path):
+    for sample, slope in ((1, 2.0), (2, -6.0), (3, 1.0)):
+        offset_log(tmp_path, "tt_27C_1v80", sample, untrimmed_mv=1, trim_code=128, gain_mv_mt=1.25, residual_mt=1,
+                   worst_temp=27, worst_vdd=1.8, **with_conditions(slope, offset=0.5))
+    table, (mean, sigma, worst) = mismatch_record.by_condition(records.samples(tmp_path, "tt_27C_1v80"))
+    assert mean == pytest.approx(-1.0)
+    assert sigma == pytest.approx(4.3589, abs=1e-4)
+    assert worst == pytest.approx(-6.0)
+    assert table[(27.0, 1.98)][0] == pytest.approx(0.5 - 0.18)
+    assert table[(27.0, 1.98)][1] == pytest.approx(0.5 + 2.0 * 0.18)
+    assert table[(27.0, 1.62)][1] == pytest.approx(0.5 + 6.0 * 0.18)
+
+
+def test_mismatch_without_conditions_gives_no_table(tmp_path):
+    for sample in (1, 2):
+        offset_log(tmp_path, "tt_27C_1v80", sample, untrimmed_mv=1, trim_code=128, gain_mv_mt=1.25, residual_mt=1,
+                   worst_temp=27, worst_vdd=1.8)
+    assert mismatch_record.by_condition(records.samples(tmp_path, "tt_27C_1v80")) is None
+
+
 # --- Transient sample choice --------------------------------------------------------------
 
 def test_pick_worst_and_median_in_both_orders():

@@ -88,3 +88,61 @@ def test_short_or_garbled_sweep_fails():
         trim.shift_mt(linear()[:100] + [float("nan")] + linear()[101:], GAIN)
     with pytest.raises(trim.SweepError):
         trim.testmode_error_pct([1.0] * 256, 0.0)
+
+
+# --- Conditions after the trim ------------------------------------------------------------
+
+def condition_table(offset_slope=2.0, gain_slope=0.01):
+    from benches import trim_sweep
+    return {(temp, vdd): {"offset_mt": 0.5 + offset_slope * (vdd - 1.8) + 0.01 * temp,
+                          "gain_mv_mt": 1.25 + gain_slope * (vdd - 1.8), "idd_ma": 0.26}
+            for temp in trim_sweep.TEMPERATURES for vdd in trim_sweep.SUPPLIES}
+
+
+def test_supply_sensitivities_have_sign_and_size():
+    from benches import trim_sweep
+    offset_mt_v, gain_pct_v = trim_sweep.sensitivities(condition_table())
+    assert offset_mt_v == pytest.approx(2.0)
+    assert gain_pct_v == pytest.approx(100 * 0.01 / 1.25)
+    offset_mt_v, gain_pct_v = trim_sweep.sensitivities(condition_table(-3.0, -0.02))
+    assert offset_mt_v == pytest.approx(-3.0)
+    assert gain_pct_v == pytest.approx(-100 * 0.02 / 1.25)
+
+
+def test_missing_condition_fails():
+    from benches import trim_sweep
+    table = condition_table()
+    del table[(27.0, 1.98)]
+    with pytest.raises(KeyError):
+        trim_sweep.sensitivities(table)
+
+
+def test_conditions_table_round_trip(tmp_path):
+    import csv
+    from benches import trim_sweep
+    trim_sweep.write_conditions(tmp_path / "conditions.csv", condition_table())
+    rows = list(csv.DictReader(open(tmp_path / "conditions.csv")))
+    assert len(rows) == 9
+    assert rows[0]["temp_c"] == "-40" and rows[0]["vdd_v"] == "1.62"
+    assert float(rows[8]["gain_mv_mt"]) == pytest.approx(1.2518)
+
+
+def test_record_reads_what_the_bench_writes(tmp_path):
+    from benches import trim_sweep
+    from tools import trim_record
+    offsets = linear()
+    trim_sweep.write_table(tmp_path / trim_sweep.TABLE, offsets, GAIN)
+    assert trim_record.sweep_table(tmp_path / trim_sweep.TABLE) == pytest.approx(offsets, abs=1e-10)
+    trim_sweep.write_conditions(tmp_path / trim_sweep.CONDITIONS, condition_table())
+    rows = trim_record.condition_rows(tmp_path / trim_sweep.CONDITIONS)
+    assert rows[0][:2] == (-40.0, 1.62) and rows[-1][:2] == (125.0, 1.98)
+    assert rows[-1][3] == pytest.approx(1.2518)
+
+
+def test_record_refuses_a_short_conditions_table(tmp_path):
+    from tools import records, trim_record
+    (tmp_path / "conditions.csv").write_text("temp_c,vdd_v,offset_mt,gain_mv_mt,idd_ma\n27,1.8,0.1,1.25,0.26\n")
+    with pytest.raises(records.RecordError, match="1 conditions"):
+        trim_record.condition_rows(tmp_path / "conditions.csv")
+    with pytest.raises(records.RecordError, match="missing"):
+        trim_record.condition_rows(tmp_path / "none.csv")

@@ -7,6 +7,7 @@ import statistics
 import sys
 from pathlib import Path
 
+from benches.offset import SUPPLIES, TEMPERATURES, condition_name
 from coomag.corner import CORNERS
 from tools import records
 
@@ -42,6 +43,22 @@ def summary(found):
     }
 
 
+def by_condition(found):
+    """Mean and worst signed residual (mT) at each condition by (temp, vdd), and the supply
+    sensitivity at 27 C (mT/V) as mean, sigma and worst over the samples; None where a sample lacks
+    the residuals by condition."""
+    names = {(temp, vdd): condition_name(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES}
+    if not all(name in figures for figures in found.values() for name in names.values()):
+        return None
+    table = {}
+    for key, name in names.items():
+        values = [figures[name] for figures in found.values()]
+        table[key] = (statistics.mean(values), max(values, key=abs))
+    span = SUPPLIES[-1] - SUPPLIES[0]
+    slopes = [(figures[names[(27.0, SUPPLIES[-1])]] - figures[names[(27.0, SUPPLIES[0])]]) / span for figures in found.values()]
+    return table, (statistics.mean(slopes), statistics.stdev(slopes), max(slopes, key=abs))
+
+
 def commits(folder):
     """The commit of the run, from one file a corner, or from one for the whole run."""
     folder = Path(folder)
@@ -60,6 +77,7 @@ def commits(folder):
 def build(folder, run):
     folder = Path(folder)
     netlists, rows, failures, missing = set(), [], [], []
+    conditions, slopes, lacking = [], [], []
     words = set()
     time_files = []
     for corner in CORNERS:
@@ -79,6 +97,14 @@ def build(folder, run):
                      f"{figures['untrimmed_mean_mt']:.1f} / {figures['untrimmed_sigma_mt']:.1f}",
                      f"{figures['code_low']:.0f} to {figures['code_high']:.0f}"])
         failures += [f"sample {n} at {corner} ({found[n]['residual_mt']:.2f} mT)" for n in figures["over"]]
+        split = by_condition(found)
+        if split is None:
+            lacking.append(corner)
+            continue
+        table, (mean, sigma, worst) = split
+        conditions += [[corner, f"{temp:g}", f"{vdd:g}", f"{table[(temp, vdd)][0]:+.2f}", f"{table[(temp, vdd)][1]:+.2f}"]
+                       for temp in TEMPERATURES for vdd in SUPPLIES]
+        slopes.append([corner, f"{mean:+.2f} / {sigma:.2f}", f"{worst:+.2f}"])
     wall, cpu = records.times(time_files)
 
     lines = [records.first_line("tools/mismatch_record.py", "mismatch"), "",
@@ -92,6 +118,15 @@ def build(folder, run):
     lines += ["", "The spread at each corner is given in the table below (mean / sample standard deviation).", ""]
     lines += records.table(["Corner", "Samples", "Worst residual (mT)", "Worst sample (at)", "Residual mean / sigma (mT)",
                             "Untrimmed mean / sigma (mV)", "Untrimmed mean / sigma (mT)", "Trim codes"], rows)
+    if conditions:
+        lines += ["", "The signed residual at each temperature and supply is given in the table below, as the mean over",
+                  "the samples and the sample furthest from zero.", ""]
+        lines += records.table(["Corner", "Temperature (C)", "Supply (V)", "Mean (mT)", "Worst (mT)"], conditions)
+        lines += ["", "The supply sensitivity of the trimmed offset at 27 C, from 1.62 to 1.98 V, is given in the table",
+                  "below (mean / sample standard deviation over the samples, and the sample furthest from zero).", ""]
+        lines += records.table(["Corner", "Mean / sigma (mT/V)", "Worst (mT/V)"], slopes)
+    if lacking:
+        lines += ["", f"The samples at {', '.join(lacking)} carry no residual by condition, so no table by condition is given there."]
     lines += [""]
     if failures or missing:
         lines += [f"Not met against the specification's {LIMIT_MT:g} mT: " + ", ".join(failures + missing) + "."]

@@ -7,6 +7,7 @@ import csv
 import sys
 from pathlib import Path
 
+from benches.trim_sweep import CONDITIONS, TABLE
 from coomag import converter, trim
 from coomag.corner import CORNERS
 from tools import records
@@ -18,7 +19,7 @@ COMMAND = "signoff sim sweeps/sweeps.toml trim_sweep --corner tt_27C_1v80,ss_m40
 
 
 def sweep_table(path):
-    """Offsets (V) by code from a trim.csv, all 256 codes in order."""
+    """Offsets (V) by code from the bench's table, all 256 codes in order."""
     path = Path(path)
     if not path.is_file():
         raise records.RecordError(f"{path} is missing")
@@ -32,6 +33,22 @@ def sweep_table(path):
     if codes != list(trim.SWEEP_CODES):
         raise records.RecordError(f"{path} does not hold codes 0 to 255 in order")
     return trim.checked(offsets)
+
+
+def condition_rows(path):
+    """(temp, vdd, offset mT, gain mV/mT, idd mA) of every condition after the trim."""
+    path = Path(path)
+    if not path.is_file():
+        raise records.RecordError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        try:
+            rows = [(float(line["temp_c"]), float(line["vdd_v"]), float(line["offset_mt"]), float(line["gain_mv_mt"]),
+                     float(line["idd_ma"])) for line in csv.DictReader(handle)]
+        except (KeyError, TypeError, ValueError):
+            raise records.RecordError(f"{path} holds a line that cannot be read") from None
+    if len(rows) != 9:
+        raise records.RecordError(f"{path} holds {len(rows)} conditions, not 9")
+    return rows
 
 
 def corner_figures(offsets, gain_mv_mt, factor_mt):
@@ -68,10 +85,14 @@ def build(folder, run, mismatch=None, mismatch_run=None):
     _, netlists = records.values(folder / "sim" / "spec" / "values.csv")
     wall, cpu = records.times([folder / "sim.time"])
 
-    sweeps = {}
+    sweeps, conditions = {}, []
     for corner in CORNERS:
         printed = records.figures(spec / corner / "command.log")
-        sweeps[corner] = (sweep_table(spec / corner / "trim.csv"), printed)
+        sweeps[corner] = (sweep_table(spec / corner / TABLE), printed)
+        conditions += [[corner, f"{temp:g}", f"{vdd:g}", f"{offset:+.2f}", f"{gain:.4f}", f"{idd:.4f}"]
+                       for temp, vdd, offset, gain, idd in condition_rows(spec / corner / CONDITIONS)]
+    sensitivity = [[corner, str(int(sweeps[corner][1]["trimmed_code"])), f"{sweeps[corner][1]['offset_supply_mt_v']:+.2f}",
+                    f"{sweeps[corner][1]['gain_supply_pct_v']:+.3f}"] for corner in CORNERS]
     factor_dc = trim.shift_mt(sweeps[TYPICAL][0], sweeps[TYPICAL][1]["gain_mv_mt"])[128]
     factor_transient = converter.TESTMODE_FACTOR_MT
 
@@ -113,6 +134,14 @@ def build(folder, run, mismatch=None, mismatch_run=None):
                             "Testable codes (transient factor)"], rows)
     lines += ["", "The test-mode error in % at selected trim codes, with the DC factor, is given in the table below.", ""]
     lines += records.table(["Corner"] + [str(k) for k in SHOWN_CODES], shown)
+    lines += ["", "After each sweep the part, with no mismatch, was trimmed at 27 C and 1.8 V on the same bench and",
+              "read at every temperature and supply. The offset is referred to the field with the DC gain of the",
+              "same condition, and the supply current is the static one, with the clock at rest. The figures are",
+              "given in the table below.", ""]
+    lines += records.table(["Corner", "Temperature (C)", "Supply (V)", "Offset (mT)", "DC gain (mV/mT)", "Static supply current (mA)"],
+                           conditions)
+    lines += ["", "The supply sensitivities at 27 C, from 1.62 to 1.98 V, are given in the table below.", ""]
+    lines += records.table(["Corner", "Trim code", "Offset (mT/V)", "Gain (%/V)"], sensitivity)
     lines += [""]
     lines += ["The trim codes that mismatch runs chose must be testable at every corner: "
               + ", ".join(f"{codes[0]} to {codes[1]} in run {name}" for name, codes in required.items()) + "."]
