@@ -5,9 +5,10 @@
 the modulator input is the MOP output offset plus (1 + Cref/Cin) times the OTA offset, because the
 running integrator sees the OTA offset on both capacitors."""
 
+import re
 from pathlib import Path
 
-from . import board, chain, sensor, session, trim
+from . import board, chain, netlist, sensor, session, trim
 from .corner import TYPICAL
 
 CREF_OVER_CIN = 1.0
@@ -21,11 +22,64 @@ RELTOL = 1e-5
 # operating point near 0.8 V, where both reference selectors conduct. Up to 174 uA then ran from
 # refp to refn through the 100 ohm board resistors, and the trim DAC's span, fed from the same
 # pins, shrank by up to 22%. The session holds the clock high (phase 1, selectors open) and
-# refuses an operating point that draws more reference current than the trim string's own,
-# about 1 uA (1.25 uA with the resistors at their low corner).
+# refuses an operating point whose reference current, less the trim string's own (about 1 uA,
+# read from the string's end resistors in the same operating point), exceeds 1 uA.
 REF_SOURCES = (("vrefp", "refp_in", "refp"), ("vrefn", "refn_in", "refn"))
 REF_OHMS = board.SOURCE_OHMS
-REF_AMPS_MAX = 2e-6
+REF_EXCESS_AMPS_MAX = 1e-6
+DAC_PATH = "xdut.xmop.xdac"
+DAC_CELL = "trim_dac"
+
+# The kit's res_high_po is rhead and rbody in series between two plate capacitors, and its
+# fixed-width variants wrap it as x0, so rhead carries each one's whole DC current.
+KIT_RESISTOR = re.compile(r"^sky130_fd_pr__res_high_po(_\dp\d\d)?$")
+
+
+def _ports(text, cell):
+    for line in netlist.logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise chain.ChainError(f"the netlist has no .subckt {cell}")
+
+
+def pin_resistors(text, cell, pin, path):
+    """The current vectors of the resistors in `cell`, through its own subcircuits, that end on the
+    net `pin`, each with +1 where the current flows out of the pin. Only capacitors may share the
+    pin with them, so that their currents are all that the cell draws from it."""
+    defined = {words[1] for words in (line.lower().split() for line in netlist.logical_lines(text))
+               if words[0] == ".subckt" and len(words) > 1}
+    try:
+        body = netlist.subcircuit(text, cell)
+    except netlist.NetlistError as error:
+        raise chain.ChainError(str(error)) from None
+    found = []
+    for line in body:
+        words = line.lower().split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if pin not in nodes[:-1] or words[0][0] == "c":
+            continue
+        model = nodes[-1]
+        if words[0][0] == "x" and KIT_RESISTOR.match(model) and pin in nodes[:2]:
+            probe = "x0.rhead" if KIT_RESISTOR.match(model)[1] else "rhead"
+            found.append((f"@r.{path}.{words[0]}.{probe}[i]", 1 if nodes[0] == pin else -1))
+        elif words[0][0] == "x" and model in defined:
+            for port, net in zip(_ports(text, model), nodes[:-1]):
+                if net == pin:
+                    found += pin_resistors(text, model, port, f"{path}.{words[0]}")
+        else:
+            raise chain.ChainError(f"{words[0]} in {cell} ends on {pin}, and only resistors can be probed there")
+    return found
+
+
+def check_reference(pin, pin_amps, string_amps):
+    """Refuses a reference current beyond the trim string's own of more than 1 uA. Both currents
+    flow into the pin from the board."""
+    excess = pin_amps - string_amps
+    if abs(excess) > REF_EXCESS_AMPS_MAX:
+        raise chain.ChainError(f"{excess * 1e6:.2f} uA beyond the trim string's {string_amps * 1e6:.2f} uA flows into "
+                               f"{pin} at DC, which moves the trim DAC's span")
+    return excess
 
 
 class Bench:
@@ -41,6 +95,10 @@ class Bench:
         self.vdd = TYPICAL.vdd
         self.code = chain.MID_CODE
         self.amps = 0.0
+        text = chain.netlist_text()
+        self.string_probes = {pin: pin_resistors(text, DAC_CELL, pin, DAC_PATH) for _, _, pin in REF_SOURCES}
+        if not all(self.string_probes.values()):
+            raise chain.ChainError(f"no resistor of {DAC_CELL} ends on refp or refn")
 
     def set(self, code=None, vdd=None, temp=None, amps=None):
         if vdd is not None:
@@ -69,8 +127,8 @@ class Bench:
         self.spice.operating_point(allow_transient=True)
         for _, outside, pin in REF_SOURCES:
             amps = self.spice.scalar(f"v({outside}) - v({pin})") / REF_OHMS
-            if abs(amps) > REF_AMPS_MAX:
-                raise chain.ChainError(f"{amps * 1e6:.1f} uA flows into {pin} at DC, which moves the trim DAC's span")
+            string = sum(sign * self.spice.scalar(vector) for vector, sign in self.string_probes[pin])
+            check_reference(pin, amps, string)
 
     def gm_sum(self):
         self.operating_point()
