@@ -62,8 +62,9 @@ crossings: run-name extract
 	$(COMMIT) > build/crossings/commit
 	$(TIMED) build/crossings/sim.time $(SIGNOFF) sim crossings/crossings.toml mop_loop ota_loop startup offset mop_headroom \
 		--out build/crossings/sim -j $(JOBS); echo $$? > build/crossings/sim.exit
-	$(TIMED) build/crossings/convert.time $(SIGNOFF) sim crossings/crossings.toml convert --corner tt_27C_1v80,ff_125C_1v62 \
-		--out build/crossings/convert -j 2; echo $$? > build/crossings/convert.exit
+	$(TIMED) build/crossings/convert.time $(SIGNOFF) sim crossings/crossings.toml convert \
+		--corner tt_27C_1v80,ss_m40C_1v62,ff_125C_1v62,ss_27C_1v80_rclow,ff_27C_1v80_rchigh \
+		--out build/crossings/convert -j 5; echo $$? > build/crossings/convert.exit
 	$(MAKE) --no-print-directory crossings-record
 
 crossings-record: run-name

@@ -9,6 +9,7 @@ import pytest
 from tools import crossings_record, mismatch_record, records, tables, transient_record
 
 CASES = Path(__file__).parent / "cases" / "records"
+CONFIG = Path(__file__).parents[1] / "crossings" / "crossings.toml"
 
 
 def offset_log(folder, corner, sample, **figures):
@@ -196,9 +197,60 @@ def test_ota_offsets_from_both_decks(tmp_path):
 
 
 def test_crossings_ratio_of_rows():
-    goal = {"value": "spec.gain_crossing / spec.gain_crossing_typical"}
-    assert crossings_record.ratio(goal, {"gain_crossing": 1.24, "gain_crossing_typical": 1.25}) == pytest.approx(0.992)
-    assert crossings_record.ratio(goal, {"gain_crossing": 1.24}) is None
+    goal = {"figure": "gain_ratio_ff_125C_1v62", "value": "spec.gain_ff_125C_1v62 / spec.gain_crossing_typical"}
+    assert crossings_record.ratio(goal, {"gain_ff_125C_1v62": 1.24, "gain_crossing_typical": 1.25}) == pytest.approx(0.992)
+    assert crossings_record.ratio(goal, {"gain_ff_125C_1v62": 1.24}) is None
+    with pytest.raises(records.RecordError):
+        crossings_record.terms({"figure": "gain", "value": "1.24 / spec.gain_crossing_typical"})
+
+
+CROSSING_GAINS = {"tt_27C_1v80": 1.25, "ss_m40C_1v62": 1.26, "ff_125C_1v62": 1.23, "ss_27C_1v80_rclow": 1.245,
+                  "ff_27C_1v80_rchigh": 1.2505}
+
+
+def crossings_run(folder, gains):
+    """A make crossings folder in which only the convert bench has run."""
+    (folder / "commit").write_text("abc1234\nclean\n")
+    for simulation in crossings_record.SIMULATIONS:
+        (folder / f"{simulation}.time").write_text("60 100 2\n")
+        (folder / f"{simulation}.exit").write_text("1\n")
+    (folder / "sim" / "spec").mkdir(parents=True)
+    (folder / "sim" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nmop_headroom,tt_27C_1v80,60.9,mV,configured\n")
+    (folder / "sim" / "netlists").mkdir()
+    for leaf in records.LEAVES:
+        (folder / "sim" / "netlists" / f"{leaf}.spice").write_text("* netlist\n")
+    for corner, gain in gains.items():
+        log = folder / "convert" / "spec" / "convert" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"count_mismatch = 0\ngain_mv_mt = {gain}\n")
+
+
+def gain_lines(lines):
+    start = lines.index("| Crossing | Gain (mV/mT) | Typical (mV/mT) | Ratio | Limit of the ratio |")
+    return lines[start + 2:start + 6]
+
+
+def test_crossings_record_gives_every_crossing_gain_and_ratio(tmp_path):
+    crossings_run(tmp_path, CROSSING_GAINS)
+    lines, complete = crossings_record.build(tmp_path, CONFIG, "E1")
+    limit = "at least 0.99, at most 1.01"
+    assert gain_lines(lines) == [f"| ss_m40C_1v62 | 1.2600 | 1.2500 | 1.0080 | {limit} |",
+                                 f"| ff_125C_1v62 | 1.2300 | 1.2500 | 0.9840 **fail** | {limit} |",
+                                 f"| ss_27C_1v80_rclow | 1.2450 | 1.2500 | 0.9960 | {limit} |",
+                                 f"| ff_27C_1v80_rchigh | 1.2505 | 1.2500 | 1.0004 | {limit} |"]
+    assert not complete
+    assert "gain_ratio_ff_125C_1v62" in lines[-1] and "gain_ratio_ss_m40C_1v62" not in lines[-1]
+    row = next(line for line in lines if line.startswith("| gain_ss_27C_1v80_rclow |"))
+    assert [cell.strip() for cell in row.split("|")[3:-1]] == ["", "", "", "1.245", ""]
+
+
+def test_crossings_record_without_a_crossing_reading(tmp_path):
+    gains = dict(CROSSING_GAINS)
+    del gains["ff_27C_1v80_rchigh"]
+    crossings_run(tmp_path, gains)
+    lines, complete = crossings_record.build(tmp_path, CONFIG, "E1")
+    assert gain_lines(lines)[3].startswith("| ff_27C_1v80_rchigh | no value | 1.2500 | no value **fail** |")
+    assert not complete and "gain_ratio_ff_27C_1v80_rchigh" in lines[-1]
 
 
 def test_netlist_with_every_leaf_extracted(tmp_path):

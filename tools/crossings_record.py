@@ -10,7 +10,7 @@ from pathlib import Path
 from tools import records
 
 COMMAND = ("signoff sim crossings/crossings.toml mop_loop ota_loop startup offset mop_headroom, "
-           "and convert at tt_27C_1v80 and ff_125C_1v62")
+           "and convert at tt_27C_1v80 and the four crossings")
 SIMULATIONS = ("sim", "convert")
 
 
@@ -47,13 +47,25 @@ def runs(folder, bench, corner):
     return logs
 
 
+def terms(goal):
+    """The row names A and B of a goal of the form spec.A / spec.B."""
+    numerator, _, denominator = (part.strip() for part in goal["value"].partition("/"))
+    if not numerator.startswith("spec.") or not denominator.startswith("spec."):
+        raise records.RecordError(f"goal {goal['figure']} is not a ratio of two rows: {goal['value']}")
+    return numerator.removeprefix("spec."), denominator.removeprefix("spec.")
+
+
 def ratio(goal, values):
     """Value of a goal of the form spec.A / spec.B from the rows' values, or None."""
-    numerator, _, denominator = (part.strip() for part in goal["value"].partition("/"))
-    top, bottom = values.get(numerator.removeprefix("spec.")), values.get(denominator.removeprefix("spec."))
+    numerator, denominator = terms(goal)
+    top, bottom = values.get(numerator), values.get(denominator)
     if top is None or not bottom:
         return None
     return top / bottom
+
+
+def number(value, digits):
+    return "no value" if value is None else f"{value:.{digits}f}"
 
 
 def build(folder, config, run):
@@ -97,16 +109,21 @@ def build(folder, config, run):
             line.append(text)
         cells.append(line)
 
+    # Each goal holds one crossing's row against the typical one
     goals = []
+    by_name = {row["name"]: row for row in rows}
     for goal in setup.get("goal", []):
+        numerator, denominator = terms(goal)
         value = ratio(goal, row_values)
         verdict = judge(value, goal)
         if verdict == "missing":
             missing.append(goal["figure"])
         elif verdict == "fail":
             failures.append(goal["figure"])
-        text = "no value" if value is None else f"{value:.4f}"
-        goals.append([goal["figure"], goal["value"], limit(goal), text + ("" if verdict == "pass" else " **fail**")])
+        where = by_name.get(numerator, {}).get("corners", [numerator])
+        goals.append([where[0] if len(where) == 1 else numerator, number(row_values.get(numerator), 4),
+                      number(row_values.get(denominator), 4), number(value, 4) + ("" if verdict == "pass" else " **fail**"),
+                      limit(goal)])
 
     samples = []
     for log in sorted((folder / "sim" / "spec" / "offset").glob("*/command.log")):
@@ -120,13 +137,14 @@ def build(folder, config, run):
              "Each block's shortest bench was run once at the crossings that the specification's ranges allow,",
              "outside CI, and judged against the specification's limits. The start-up bench runs at each",
              "crossing's own temperature and supply. The offset row takes two mismatch samples, the fewest",
-             "that signoff draws, and each sample is trimmed at 27 C and 1.8 V.", ""]
+             "that signoff draws, and each sample is trimmed at 27 C and 1.8 V. The convert bench runs at",
+             "typical and at every crossing, and each crossing's gain is held within 1% of the typical gain.", ""]
     lines += records.facts(run, records.commit(folder), records.netlist_words(netlists, folder / "sim"), COMMAND, wall, cpu)
     lines += ["", "The rows at each crossing are given in the table below."]
     lines += [""] + records.table(["Row", "Limit", *corners], cells)
     if goals:
-        lines += ["", "The ratios between rows are given in the table below."]
-        lines += [""] + records.table(["Goal", "Value", "Limit", "Found"], goals)
+        lines += ["", "The conversion gain at each crossing and its ratio to the typical gain are given in the table below."]
+        lines += [""] + records.table(["Crossing", "Gain (mV/mT)", "Typical (mV/mT)", "Ratio", "Limit of the ratio"], goals)
     if samples:
         lines += ["", "The offset samples are given in the table below, with the untrimmed offset at the modulator input."]
         lines += [""] + records.table(["Crossing", "Sample", "Untrimmed (mV)", "Trim code", "Residual (mT)", "Worst at"], samples)
