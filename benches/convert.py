@@ -87,6 +87,9 @@ def signoff_run(folder, vdd):
     print(f"model_gain_mv_mt = {model_gain:.5f}")
     print(f"model_error_pct = {model_error:.4f}")
     print(f"idd_ma = {np.mean([r['idd'] for r in results.values()]) * 1e3:.5f}")
+    for pin in ("refp", "refn", "vcm"):
+        print(f"i{pin}_mean_ua = {np.mean([r['references'][pin]['mean'] for r in results.values()]) * 1e6:.4f}")
+        print(f"i{pin}_peak_ua = {max((r['references'][pin]['peak'] for r in results.values()), key=abs) * 1e6:.3f}")
     print(f"shift_mt = {reading.testmode_factor_mt(d_plus, d_minus, d_shift):.4f}")
     print(f"testmode_error_pct = {reading.testmode_error_pct(d_plus, d_minus, d_shift, TESTMODE_FACTOR_MT):.4f}")
     print(f"cpu_s_per_clock = {cpu_per_clock:.4f}")
@@ -125,6 +128,8 @@ def main_job(field_mt, code, folder, clocks, core):
     print(f"  reading D            {d:10.6f}")
     print(f"  field read           {d * reading.VREF_MV / TYPICAL_GAIN_MV_MT:10.3f} mT at the typical gain")
     print(f"  supply current       {results['reading']['idd'] * 1e3:10.4f} mA")
+    for pin, current in results["reading"]["references"].items():
+        print(f"  {pin + ' current':<20} {current['mean'] * 1e6:10.3f} uA mean, {current['peak'] * 1e6:.1f} uA peak")
     print(f"  CPU per clock        {cpu_per_clock:10.3f} s")
     print("Model sized by block runs at the same corner at 1 MHz, noise estimated from .noise")
     print(f"  code, 65536 samples  {code_65536:10d}")

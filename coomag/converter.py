@@ -25,6 +25,9 @@ TESTMODE_FACTOR_MT = -70.435
 # Typical conversion gain of run C2, for turning a reading into a field in the main job.
 TYPICAL_GAIN_MV_MT = 1.2518
 
+# Bench sources of the references, each behind its board resistor (coomag.board)
+REFERENCE_SOURCES = ("vrefp", "vrefn", "vvcm")
+
 # A reading in progress is reported at least this often
 PROGRESS_S = 60.0
 
@@ -68,9 +71,10 @@ def reading_deck(name, field_mt, code, amps_per_mt, clocks=CLOCKS, core=None, lo
     control = f"""
 option klu
 {digital}
-save v(bit) v({vint_p}) v({vint_n}) v(int_rst) i(vvdd)
+save v(bit) v({vint_p}) v({vint_n}) v(int_rst) i(vvdd) {" ".join(f"i({source})" for source in REFERENCE_SOURCES)}
 tran 10n {stop:.6g} 0 20n
 meas tran idd_avg avg i(vvdd) from={reset:.6g} to={stop - 0.05 * chain.clock_s():.6g}
+{reference_measures(reset, stop - 0.05 * chain.clock_s())}
 let vint = v({vint_p}) - v({vint_n})
 let vbit = v(bit)
 let vrst = v(int_rst)
@@ -97,6 +101,36 @@ def decode_table(table, reset, vdd, clocks=CLOCKS):
 def decode(folder, name, reset, vdd, clocks=CLOCKS):
     d, signs, residual, _ = decode_table(wrdata.read(Path(folder) / f"{name}.data", 6), reset, vdd, clocks)
     return d, signs, residual
+
+
+def reference_measures(start, stop):
+    """Mean and peak current that each bench source of refp, refn and vcm supplies while converting."""
+    lines = []
+    for source in REFERENCE_SOURCES:
+        lines += [f"meas tran {source}_avg avg i({source}) from={start:.6g} to={stop:.6g}",
+                  f"meas tran {source}_max max i({source}) from={start:.6g} to={stop:.6g}",
+                  f"meas tran {source}_min min i({source}) from={start:.6g} to={stop:.6g}"]
+    return "\n".join(lines)
+
+
+def measured(log_text, name):
+    for line in log_text.split("\n"):
+        if line.strip().lower().startswith(name + " "):
+            try:
+                return float(line.split("=")[1].split()[0])
+            except (IndexError, ValueError):
+                break
+    raise ConvertError(f"the log has no {name}")
+
+
+def reference_currents(log_text):
+    """Mean and peak current out of each reference source, in A, by pin. ngspice's source current
+    flows into its positive node, so the current supplied is its negative."""
+    found = {}
+    for source in REFERENCE_SOURCES:
+        high, low = -measured(log_text, f"{source}_min"), -measured(log_text, f"{source}_max")
+        found[source[1:]] = {"mean": -measured(log_text, f"{source}_avg"), "peak": max(high, low, key=abs)}
+    return found
 
 
 def supply_current(log_text):
@@ -160,6 +194,7 @@ def run_readings(folder, plan, amps_per_mt, vdd, clocks=CLOCKS, core=None, repor
         d, signs, residual, fall = decode_table(table, reset, vdd, clocks)
         _, count = logic_cosim.logic_count(text, pins.osr)
         results[name] = {"d": d, "ones": int((signs > 0).sum()), "residual": residual, "idd": supply_current(text),
+                         "references": reference_currents(text),
                          "bench_count": int(signs.sum()), "logic_count": count, "fall": fall, "clocks": edge + clocks + 1}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

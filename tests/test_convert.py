@@ -78,3 +78,28 @@ def test_model_error_has_the_sign_of_the_model():
 def test_model_error_refuses_gains_that_cannot_be_compared(gains):
     with pytest.raises(converter.ConvertError):
         convert.model_error_pct(*gains)
+
+
+def test_reference_currents_are_the_sources_negated():
+    log = "\n".join(["vrefp_avg           =  -1.25e-06 from= 6.7e-05 to= 3.2e-04",
+                     "vrefp_max           =  3.0e-05 at= 7e-05", "vrefp_min           =  -4.5e-05 at= 8e-05",
+                     "vrefn_avg           =  2.0e-06 from= 6.7e-05 to= 3.2e-04",
+                     "vrefn_max           =  5.0e-05 at= 7e-05", "vrefn_min           =  -1.0e-05 at= 8e-05",
+                     "vvcm_avg            =  0 from= 6.7e-05 to= 3.2e-04",
+                     "vvcm_max            =  1e-06 at= 7e-05", "vvcm_min            =  -2e-06 at= 8e-05"])
+    found = converter.reference_currents(log)
+    assert found["refp"]["mean"] == pytest.approx(1.25e-6)
+    assert found["refp"]["peak"] == pytest.approx(4.5e-5)
+    assert found["refn"]["mean"] == pytest.approx(-2.0e-6)
+    assert found["refn"]["peak"] == pytest.approx(-5.0e-5)
+    assert found["vcm"]["peak"] == pytest.approx(2e-6)
+    with pytest.raises(converter.ConvertError, match="vvcm_min"):
+        converter.reference_currents(log.replace("vvcm_min", "other"))
+
+
+def test_reading_deck_measures_every_reference():
+    text, _ = converter.reading_deck("plus", 80.0, 128, 1e-9)
+    for source in ("vrefp", "vrefn", "vvcm"):
+        assert f"i({source})" in text.split("tran 10n")[0]
+        for kind in ("avg", "max", "min"):
+            assert f"meas tran {source}_{kind} {kind} i({source})" in text
