@@ -64,6 +64,25 @@ proc centre {name x y {mirror 0}} {
     select clear
 }
 
+# --- Latch-up taps -------------------------------------------------------------
+
+# A row of substrate or well taps at most 10 um apart from x1 to x2, each contacted up to
+# a metal1 strip along the row. The strip runs on to (tx, ty), a tap or pad already joined
+# to the row's net, and climbs there in metal1, so no tap of the row is left on its own li.
+proc taprow {kind x1 x2 y tx ty} {
+    set count [expr {max(1, int(ceil(($x2 - $x1) / 10.0 - 1e-9)))}]
+    set step [expr {($x2 - $x1) / double($count)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set x [expr {$x1 + $i * $step}]
+        square ${kind}diff $x $y 0.6
+        square ${kind}diffcont $x $y 0.17
+        square locali $x $y 0.4
+        square viali $x $y 0.17
+    }
+    rect metal1 [expr {min($x1, $tx) - 0.17}] [expr {$y - 0.17}] [expr {max($x2, $tx) + 0.17}] [expr {$y + 0.17}]
+    rect metal1 [expr {$tx - 0.17}] [expr {min($y, $ty) - 0.17}] [expr {$tx + 0.17}] [expr {max($y, $ty) + 0.17}]
+}
+
 # --- Channels ------------------------------------------------------------------
 # A script sets pitch, channel, capacity, tracks and extent before it draws.
 

@@ -145,15 +145,6 @@ proc tap {kind x y net chan} {
     stub $x $y $net $chan
 }
 
-# Latch-up taps along a row, tied only through their own well or the substrate
-proc taprow {kind x1 x2 y} {
-    for {set x $x1} {$x <= $x2} {set x [expr {$x + 10.0}]} {
-        rect ${kind}diff [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        square ${kind}diffcont $x $y 0.17
-        square locali $x $y 0.4
-    }
-}
-
 # --- Coarse string ---------------------------------------------------------------
 # 98 strips at the generator's own array pitch: a dummy, the lower end string,
 # 16 segments of three, the upper end string and a dummy. Coarse nodes alternate
@@ -211,7 +202,7 @@ for {set s 0} {$s < 16} {incr s} {
 }
 tap nsub 86.0 56.0 coarse8 k1
 tap nsub 86.0 64.5 coarse8 k2
-taprow nsub 2.0 80.0 60.25
+taprow nsub 2.0 80.0 60.25 86.0 56.0
 
 # --- Group switches and mid-scale path ---------------------------------------------
 
@@ -230,8 +221,9 @@ set x [expr {$x - $gpitch / 2.0 + $lpitch / 2.0}]
 mos XMMID0 pfet_01v8_lvt $lw $ll $lnf $x 92.5 {mid_group vss coarse8} up k3
 set x [expr {$x + $lpitch / 2.0 + $gpitch / 2.0}]
 mos XMMID1 pfet_01v8_lvt $lw $ll $gnf $x 92.5 {mid_low vss mid_group} up k3
-tap nsub [expr {$x + $gpitch / 2.0 + 1.0}] 92.5 coarse8 k3
-taprow nsub 2.0 86.0 88.45
+set tx [expr {$x + $gpitch / 2.0 + 1.0}]
+tap nsub $tx 92.5 coarse8 k3
+taprow nsub 2.0 86.0 88.45 $tx 92.5
 
 rect nwell -1.0 51.8 [expr {$x + $gpitch / 2.0 + 2.0}] 97.2
 
@@ -260,7 +252,7 @@ for {set k 0} {$k < 4} {incr k} {
     set level $next
 }
 tap nsub [expr {$x + 0.2}] 114.0 fine_low kf
-taprow nsub 2.0 [expr {$x - 1.0}] 112.75
+taprow nsub 2.0 [expr {$x - 1.0}] 112.75 [expr {$x + 0.2}] 114.0
 rect nwell 0.6 112.0 [expr {$x + 0.9}] 115.4
 
 set x [expr {$x + 4.0}]
@@ -271,7 +263,7 @@ for {set k 0} {$k < 4} {incr k} {
     set x [expr {$x + $tpitch}]
 }
 tap nsub [expr {$x + 0.2}] 114.0 mid_low kf
-taprow nsub $start [expr {$x - 1.0}] 112.75
+taprow nsub $start [expr {$x - 1.0}] 112.75 [expr {$x + 0.2}] 114.0
 rect nwell [expr {$start - 1.4}] 112.0 [expr {$x + 0.9}] 115.4
 
 # --- Fine string -------------------------------------------------------------------
@@ -328,8 +320,8 @@ foreach {name tag hi lo} {segment_n s 5 4 group_n g 7 6} {
 }
 tap nsub [expr {$x + 0.4}] 178.0 vdd kp
 tap psub [expr {$x + 0.4}] 203.0 vss kn
-taprow nsub 2.0 [expr {$x - 1.0}] 176.5
-taprow psub 2.0 [expr {$x - 1.0}] 201.4
+taprow nsub 2.0 [expr {$x - 1.0}] 176.5 [expr {$x + 0.4}] 178.0
+taprow psub 2.0 [expr {$x - 1.0}] 201.4 [expr {$x + 0.4}] 203.0
 rect nwell 0.6 175.9 [expr {$x + 1.1}] 179.4
 
 # --- Wiring ------------------------------------------------------------------------
