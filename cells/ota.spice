@@ -19,8 +19,8 @@ XM4    x2     cmc    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=1   W=1   nf=1 a
 * the drain voltage of the input pair, which has little room at ss and 1.62 V.
 XM5    outp   x1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=2   W=10  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=8 $ wide lvt, low VSG, L=2 for gain at ff
 XM6    outn   x2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  L=2   W=10  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=8 $ wide lvt, low VSG, L=2 for gain at ff
-XM7    outp   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=4   W=12  nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4 $ 30 uA sink, L=4 for gain at ff
-XM8    outn   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=4   W=12  nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4 $ 30 uA sink, L=4 for gain at ff
+XM7    outp   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=2   W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3 $ 30 uA sink, three units of the diode
+XM8    outn   ib     vss    vss  sky130_fd_pr__nfet_01v8      L=2   W=8   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3 $ 30 uA sink, three units of the diode
 
 * --- Miller compensation -----------------------------------------------------
 XRZ1   x1     z1     vss    sky130_fd_pr__res_high_po W=1.41 L=10.31 mult=1 m=1 $ about 2.65 kOhm at a generator width, zero into the left half plane

@@ -150,13 +150,16 @@ matched 2 12.5 {DUM2 XM9_0 XM10_0 XM12_0 XM11_0 XM11_1 XM12_1 XM10_1 XM9_1 DUM3}
     {XM9 {cmc sensep ctail vss} XM10 {x1 vcm ctail vss} XM11 {cmc sensen ctail vss} XM12 {x2 vcm ctail vss}} cmfb
 
 # --- Sinks -------------------------------------------------------------------
+# Every sink is drawn as fingers of the diode's own W and L, so that the copy
+# ratios do not move with the length-dependent threshold.
+
 # name   type          w    l   nf  x         y     drain  gate  source  bulk  chan  mirror
 
-mos XM7  nfet_01v8     12   4   4   -21.645   31.0  {outp  ib    vss     vss}  sink
+mos XM7  nfet_01v8     8    2   3   -16.5     31.0  {outp  ib    vss     vss}  sink
 mos XMT  nfet_01v8     8    2   2   -7.105    31.0  {tail  ib    vss     vss}  sink
 mos XMB  nfet_01v8     8    2   1   0.0       31.0  {ib    ib    vss     vss}  sink
 mos XMC  nfet_01v8     8    2   1   5.96      31.0  {ctail ib    vss     vss}  sink  1
-mos XM8  nfet_01v8     12   4   4   21.645    31.0  {outn  ib    vss     vss}  sink  1
+mos XM8  nfet_01v8     8    2   3   16.5      31.0  {outn  ib    vss     vss}  sink  1
 
 # --- Loads and output devices ------------------------------------------------
 # The loads and the CMFB diode are unit fingers of one width, so that their 5:2
