@@ -1,6 +1,7 @@
 # =============================================================================
 # test_tap_check.py  latch-up tap check on drawn and made-up layouts
 # =============================================================================
+import json
 import os
 import shutil
 import subprocess
@@ -51,7 +52,6 @@ MAKER = textwrap.dedent("""
 
 
 def make_gds(path, diffusions=(), taps=(), nwells=()):
-    import json
     spec = json.dumps([list(diffusions), list(taps), list(nwells), str(path)])
     subprocess.run([PYTHON_EXE, "-c", MAKER, spec], check=True, timeout=60)
     return path

@@ -31,7 +31,7 @@ MCON    = (67, 44)
 METAL1  = (68, 20)
 
 # The disc's polygon lies inside the true circle, so a diffusion passes only when it is at most
-# REACH_UM from a tap in every direction (short by at most 0.1% between the vertices).
+# REACH_UM from a tap in every direction (short by under 0.01% between the vertices).
 DISC_VERTICES = 256
 
 
