@@ -3,8 +3,8 @@
 # logic.py  cocotb bench and reset test of mdc_logic
 # =============================================================================
 """Runs the cocotb cases of tests/logic/conversion.py and the Icarus reset test on
-rtl/mdc_logic.sv, in $SIGNOFF_DIR (build/logic when run by hand). Prints failures and
-unknown_outputs."""
+rtl/mdc_logic.sv, in $SIGNOFF_DIR (build/logic when run by hand). Prints failures, which adds the
+reset test's looks with code_ready high under reset to the cocotb misses, and unknown_outputs."""
 
 import json
 import os
@@ -19,7 +19,7 @@ RTL = ROOT / "rtl" / "mdc_logic.sv"
 CASES = ROOT / "tests" / "logic"
 CASE_MODULE = "tests.logic.conversion"
 RESET_BENCH = CASES / "reset_tb.sv"
-OUTPUT_NAMES = ["test_out"] + [f"trim_out[{i}]" for i in range(8)] + ["int_rst", "code_valid"] + [f"code[{i}]" for i in range(18)]
+OUTPUT_NAMES = ["test_out"] + [f"trim_out[{i}]" for i in range(8)] + ["int_rst", "code_ready", "code_valid"] + [f"code[{i}]" for i in range(18)]
 
 
 class BenchError(Exception):
@@ -79,6 +79,14 @@ def unknown_bits(text):
     return unknown, [OUTPUT_NAMES[int(index)] for index in listed]
 
 
+def stray_strobes(text):
+    """The reset test's count of looks at which code_ready was high under rst_n or int_rst."""
+    found = re.findall(r"^reset_tb: code_ready high under rst_n or int_rst at (\d+) looks$", text, flags=re.M)
+    if len(found) != 1:
+        raise BenchError("the reset test printed no single code_ready line")
+    return int(found[0])
+
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -119,7 +127,7 @@ def run_reset(folder, rtl=RTL):
     (folder / "reset.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"the reset test stopped with exit {run.returncode}")
-    return unknown_bits(run.stdout)
+    return unknown_bits(run.stdout) + (stray_strobes(run.stdout),)
 
 
 def main():
@@ -127,7 +135,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     os.environ.setdefault("TMPDIR", "/tmp")
     try:
-        unknown, names = run_reset(folder)
+        unknown, names, strays = run_reset(folder)
         failures, counts = run_cases(folder)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -139,7 +147,8 @@ def main():
             print(f"logic:   {miss}")
     if names:
         print(f"logic: unknown after reset: {' '.join(names)}")
-    print(f"failures = {failures}")
+    print(f"logic: reset test, code_ready high under rst_n or int_rst at {strays} looks")
+    print(f"failures = {failures + strays}")
     print(f"unknown_outputs = {unknown}")
     return 0
 

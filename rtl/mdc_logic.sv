@@ -16,6 +16,7 @@ module mdc_logic #(
     input  logic        pd,
     output logic [17:0] code,
     output logic        code_valid,
+    output logic        code_ready,
     output logic        int_rst,
     output logic [7:0]  trim_out,
     output logic        test_out
@@ -92,7 +93,8 @@ module mdc_logic #(
     // code spans two trims or mixes two lengths. Power-down holds the same state, so int_rst
     // stays high for RESET_CLOCKS after pd falls while the bias and the MOP wake up.
     // Back-to-back conversions keep the integrator running, so its residual carries into the
-    // next count.
+    // next count. code_ready rises on the edge that loads each new code and falls on the next
+    // edge, so that equal codes of consecutive conversions can still be told apart.
     logic [RESET_BITS-1:0]  reset_count;
     logic [SAMPLE_BITS-1:0] sample_count;
     logic signed [17:0]     sum;
@@ -111,6 +113,7 @@ module mdc_logic #(
             sum          <= '0;
             code         <= '0;
             code_valid   <= 1'b0;
+            code_ready   <= 1'b0;
         end else if (restart || pd_pin) begin
             trim_out     <= trim_next;
             osr_run      <= osr_pin;
@@ -119,7 +122,9 @@ module mdc_logic #(
             sample_count <= '0;
             sum          <= '0;
             code_valid   <= 1'b0;
+            code_ready   <= 1'b0;
         end else if (int_rst) begin
+            code_ready  <= 1'b0;
             reset_count <= reset_count + 1'b1;
             if (reset_count == RESET_BITS'(RESET_CLOCKS - 1))
                 int_rst <= 1'b0;
@@ -128,9 +133,11 @@ module mdc_logic #(
             if (last) begin
                 code         <= (sum + step) <<< weight;
                 code_valid   <= 1'b1;
+                code_ready   <= 1'b1;
                 sum          <= '0;
                 sample_count <= '0;
             end else begin
+                code_ready   <= 1'b0;
                 sum          <= sum + step;
                 sample_count <= sample_count + 1'b1;
             end

@@ -85,8 +85,25 @@ def test_case_names_match_the_module():
 # Reset test
 # -----------------------------------------------------------------------------
 def test_unknown_bits_reads_the_count():
-    text = "reset_tb: output bit 0 unknown\nreset_tb: output bit 10 unknown\nreset_tb: 900 looks, unknown bits 2\n"
+    text = "reset_tb: output bit 0 unknown\nreset_tb: output bit 11 unknown\nreset_tb: 900 looks, unknown bits 2\n"
     assert logic.unknown_bits(text) == (2, ["test_out", "code_valid"])
+    text = "reset_tb: output bit 10 unknown\nreset_tb: output bit 29 unknown\nreset_tb: 900 looks, unknown bits 2\n"
+    assert logic.unknown_bits(text) == (2, ["code_ready", "code[17]"])
+
+
+def test_stray_strobes_read_the_count():
+    assert logic.stray_strobes("reset_tb: code_ready high under rst_n or int_rst at 0 looks\n") == 0
+    assert logic.stray_strobes("x\nreset_tb: code_ready high under rst_n or int_rst at 37 looks\n") == 37
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "reset_tb: code_ready high under rst_n or int_rst at some looks\n",
+    "reset_tb: code_ready high under rst_n or int_rst at 1 looks\nreset_tb: code_ready high under rst_n or int_rst at 0 looks\n",
+])
+def test_stray_strobes_refuse_garbled_output(text):
+    with pytest.raises(logic.BenchError):
+        logic.stray_strobes(text)
 
 
 @pytest.mark.parametrize("text", [
@@ -113,9 +130,28 @@ def variant(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, names", [
     ("            test_out <= 1'b0;", "            test_out <= test_out;", ["test_out"]),
     ("            code         <= '0;\n", "", [f"code[{i}]" for i in range(18)]),
+    ("            code_valid   <= 1'b0;\n            code_ready   <= 1'b0;\n        end else if (restart",
+     "            code_valid   <= 1'b0;\n            code_ready   <= bit_in;\n        end else if (restart", ["code_ready"]),
 ])
 def test_reset_test_finds_registers_without_reset(tmp_path, old, new, names):
-    assert logic.run_reset(tmp_path, variant(tmp_path, old, new)) == (len(names), names)
+    assert logic.run_reset(tmp_path, variant(tmp_path, old, new))[:2] == (len(names), names)
+
+
+@needs_icarus
+def test_reset_test_is_clean_on_the_design(tmp_path):
+    assert logic.run_reset(tmp_path) == (0, [], 0)
+
+
+@needs_icarus
+@pytest.mark.parametrize("old, new", [
+    ("            code_valid   <= 1'b0;\n            code_ready   <= 1'b0;\n        end else if (restart",
+     "            code_valid   <= 1'b0;\n            code_ready   <= 1'b1;\n        end else if (restart"),
+    ("            code_valid   <= 1'b0;\n            code_ready   <= 1'b0;\n        end else if (int_rst)",
+     "            code_valid   <= 1'b0;\n            code_ready   <= 1'b1;\n        end else if (int_rst)"),
+])
+def test_reset_test_finds_code_ready_high_in_reset(tmp_path, old, new):
+    unknown, _, strays = logic.run_reset(tmp_path, variant(tmp_path, old, new))
+    assert unknown == 0 and strays > 0
 
 
 # -----------------------------------------------------------------------------
@@ -134,6 +170,26 @@ def test_trim_codes_case_catches_the_wrong_shift(tmp_path):
     assert failures > 0
     clean, _ = logic.run_cases(tmp_path, logic.RTL, cases=["trim_codes"])
     assert clean == 0
+
+
+
+@needs_icarus
+@pytest.mark.parametrize("old, new, case", [
+    ("                code_ready   <= 1'b1;", "                code_ready   <= ((sum + step) <<< weight) != code;", "equal_codes"),
+    ("                code_ready   <= 1'b0;\n                sum          <= sum + step;", "                sum          <= sum + step;",
+     "equal_codes"),
+    ("                code_ready   <= 1'b1;", "                code_ready   <= sample_count == 0;", "short_modes"),
+])
+def test_cases_catch_a_wrong_strobe(tmp_path, old, new, case):
+    pytest.importorskip("cocotb_tools")
+    failures, _ = logic.run_cases(tmp_path, variant(tmp_path, old, new), cases=[case])
+    assert failures > 0
+
+
+@needs_icarus
+def test_equal_codes_case_is_clean_on_the_design(tmp_path):
+    pytest.importorskip("cocotb_tools")
+    assert logic.run_cases(tmp_path, logic.RTL, cases=["equal_codes"])[0] == 0
 
 
 # -----------------------------------------------------------------------------

@@ -95,6 +95,9 @@ class Logic:
         self.edge = 0
         self.int_rst = None
         self.code_valid = None
+        self.code_ready = None
+        self.strobes = 0
+        self.conversions = 0
 
     async def start(self, trim=MID_CODE, shift=0, bitstream=0, osr=0):
         dut = self.dut
@@ -116,6 +119,8 @@ class Logic:
         self.edge += 1
         self.int_rst = level(self.dut.int_rst)
         self.code_valid = level(self.dut.code_valid)
+        self.code_ready = level(self.dut.code_ready)
+        self.strobes += self.code_ready == 1
 
     def code(self):
         return level(self.dut.code, signed=True)
@@ -132,12 +137,13 @@ class Logic:
         """Runs with random decisions until int_rst falls. `high` counts the clocks of int_rst
         already seen. Returns the clocks that int_rst was high, or None if it never fell."""
         record = self.record
-        valid_seen = False
+        valid_seen = ready_seen = False
         for _ in range(RELEASE_LIMIT):
             if self.int_rst == 0:
                 break
             record.check(self.int_rst == 1, f"{what}: int_rst unknown at edge {self.edge}")
             valid_seen |= self.code_valid != 0
+            ready_seen |= self.code_ready != 0
             high += 1
             self.drive()
             await self.tick()
@@ -145,19 +151,22 @@ class Logic:
             record.check(False, f"{what}: int_rst still high {RELEASE_LIMIT} clocks on")
             return None
         record.check(not valid_seen, f"{what}: code_valid high under int_rst")
+        record.check(not ready_seen, f"{what}: code_ready high or unknown under int_rst")
         record.check(high >= RESET_CLOCKS, f"{what}: int_rst high {high} clocks, fewer than {RESET_CLOCKS}")
         return high
 
     async def convert(self, bits, what, valid=0, stop=None, pins_at=None, watch=None, osr=0):
         """Drives bits from the edge where int_rst fell and checks each whole conversion's code
-        against the model's count, scaled to the full length's weight in a short mode. With
-        `stop` it returns after that many decisions. `pins_at` maps a decision index to pin
-        changes made with that decision, and `watch` is called after each edge."""
+        against the model's count, scaled to the full length's weight in a short mode. code_ready
+        must be high after exactly the edges that end a conversion. With `stop` it returns after
+        that many decisions. `pins_at` maps a decision index to pin changes made with that
+        decision, and `watch` is called after each edge."""
         record = self.record
         samples = SAMPLES >> WEIGHTS[osr]
         previous = self.code() if valid else None
         total = len(bits) if stop is None else stop
         pins_at = pins_at or {}
+        strobes, ends = self.strobes, 0
         for index in range(total):
             self.drive(bits[index], **pins_at.get(index, {}))
             await self.tick()
@@ -171,14 +180,21 @@ class Logic:
                 if self.code_valid != valid:
                     record.check(False, f"{what}: code_valid {self.code_valid} at decision {done}")
                     return False
+                if self.code_ready != 0:
+                    record.check(False, f"{what}: code_ready {self.code_ready} at decision {done}, inside a conversion")
+                    return False
                 if done % samples == samples - 1 and valid:
                     record.equal(self.code(), previous, f"{what}: code one clock before conversion end")
                 continue
             first = done - samples
             expected = model.count(bits[first:done]) << WEIGHTS[osr]
             record.equal(self.code_valid, 1, f"{what}: code_valid after decision {done}")
+            record.equal(self.code_ready, 1, f"{what}: code_ready after decision {done}")
             record.equal(self.code(), expected, f"{what}: code of decisions {first} to {done - 1}")
             valid, previous = 1, expected
+            ends += 1
+        self.conversions += ends
+        record.equal(self.strobes - strobes, ends, f"{what}: code_ready strobes against conversions ended")
         return True
 
 
@@ -188,6 +204,7 @@ async def reset_and_release(logic, what):
     await logic.tick()
     await logic.tick()
     logic.record.equal(logic.int_rst, 1, f"{what}: int_rst in reset")
+    logic.record.equal(logic.code_ready, 0, f"{what}: code_ready in reset")
     logic.dut.rst_n.value = 1
     await logic.tick()
     return await logic.released(what, high=2)
@@ -198,14 +215,18 @@ async def reset_and_release(logic, what):
 # -----------------------------------------------------------------------------
 def case(seed):
     """A cocotb test with its own record and harness. A case that stops on an exception
-    counts it as a failed check before the test fails."""
+    counts it as a failed check before the test fails. Every code_ready strobe that the case
+    saw must belong to a conversion that convert() checked."""
 
     def wrap(body):
         @functools.wraps(body)
         async def run(dut):
             record = Record(body.__name__, dut._log)
+            logic = Logic(dut, record, seed)
             try:
-                await body(dut, Logic(dut, record, seed))
+                await body(dut, logic)
+                dut._log.info("%s: %d code_ready strobes, %d conversions checked", body.__name__, logic.strobes, logic.conversions)
+                record.equal(logic.strobes, logic.conversions, "code_ready strobes in the case against conversions checked")
             except Exception as error:
                 record.check(False, f"case stopped: {error!r}")
                 raise
@@ -255,6 +276,7 @@ async def restart_check(logic, what, trim, valid=1):
             record.equal(logic.trim_out(), before, f"{what}: trim_out {clock} clocks after the pin change")
             record.equal(logic.int_rst, 0, f"{what}: int_rst {clock} clocks after the pin change")
             record.equal(logic.code_valid, valid, f"{what}: code_valid {clock} clocks after the pin change")
+        record.equal(logic.code_ready, 0, f"{what}: code_ready {clock} clocks after the pin change")
     record.equal(logic.trim_out(), trim, f"{what}: trim_out after the synchronisers")
     record.equal(logic.int_rst, 1, f"{what}: int_rst after the synchronisers")
     record.equal(logic.code_valid, 0, f"{what}: code_valid after the synchronisers")
@@ -300,12 +322,13 @@ async def reset_mid_conversion(dut, logic):
         await Timer(300, unit="ns")
         dut.rst_n.value = 0
         await Timer(1, unit="ns")
-        outputs = (level(dut.code, signed=True), level(dut.code_valid), level(dut.int_rst), level(dut.trim_out), level(dut.test_out))
-        record.equal(outputs, (0, 0, 1, MID_CODE, 0), "code, code_valid, int_rst, trim_out, test_out in reset")
+        outputs = (level(dut.code, signed=True), level(dut.code_valid), level(dut.code_ready), level(dut.int_rst), level(dut.trim_out),
+                   level(dut.test_out))
+        record.equal(outputs, (0, 0, 0, 1, MID_CODE, 0), "code, code_valid, code_ready, int_rst, trim_out, test_out in reset")
         for _ in range(3):
             logic.drive()
             await logic.tick()
-            record.equal(logic.int_rst, 1, "int_rst while rst_n is low")
+            record.equal((logic.int_rst, logic.code_ready), (1, 0), "int_rst, code_ready while rst_n is low")
         dut.rst_n.value = 1
         for clock in range(PIN_LATENCY):
             logic.drive()
@@ -421,12 +444,14 @@ async def power_down(dut, logic):
             await logic.tick()
             if clock < PIN_LATENCY:
                 record.equal((logic.int_rst, logic.code_valid), (0, codes), f"{what}: int_rst, code_valid {clock} clocks after pd rose")
+            record.equal(logic.code_ready, 0, f"{what}: code_ready {clock} clocks after pd rose")
         record.equal((logic.int_rst, logic.code_valid), (1, 0), f"{what}: int_rst and code_valid after pd rose")
         for clock in range(200):
             logic.drive()
             await logic.tick()
-            if logic.int_rst != 1 or logic.code_valid != 0:
-                record.check(False, f"{what}: int_rst {logic.int_rst}, code_valid {logic.code_valid} {clock} clocks into pd")
+            if (logic.int_rst, logic.code_valid, logic.code_ready) != (1, 0, 0):
+                record.check(False, f"{what}: int_rst {logic.int_rst}, code_valid {logic.code_valid}, code_ready {logic.code_ready}"
+                                    f" {clock} clocks into pd")
                 break
         record.equal(logic.trim_out(), trim, f"{what}: trim_out kept in pd")
 
@@ -437,3 +462,17 @@ async def power_down(dut, logic):
             await logic.tick()
         if await logic.released(f"{what}: wake-up") is not None:
             await logic.convert(stream(-field, samples, seed=31), f"{what}, after wake-up", osr=osr)
+
+
+@case(seed=11)
+async def equal_codes(dut, logic):
+    """Back-to-back conversions that give the same code. code and code_valid stay as they are,
+    so code_ready alone marks each new code."""
+    await logic.start(trim=MID_CODE, osr=3)
+    for osr, name, pattern, codes in ((3, "all ones", [1], 4), (3, "alternating", [1, 0], 4), (2, "all zeros", [0], 3)):
+        samples = SAMPLES >> WEIGHTS[osr]
+        dut.osr.value = osr
+        what = f"osr {osr}, {codes} conversions of {name}"
+        if await reset_and_release(logic, what) is None:
+            continue
+        await logic.convert(pattern * (codes * samples // len(pattern)), what, osr=osr)

@@ -6,7 +6,7 @@
 
 module reset_tb;
 
-    localparam int OUTPUT_BITS = 29;
+    localparam int OUTPUT_BITS = 30;
     localparam int RUN_CLOCKS  = 2 * 65536 + 400;
 
     logic        clk = 1'b0;
@@ -19,6 +19,7 @@ module reset_tb;
     logic        pd;
     logic [17:0] code;
     logic        code_valid;
+    logic        code_ready;
     logic        int_rst;
     logic [7:0]  trim_out;
     logic        test_out;
@@ -27,19 +28,23 @@ module reset_tb;
 
     always #500 clk = ~clk;
 
-    wire [OUTPUT_BITS-1:0] outputs = {code, code_valid, int_rst, trim_out, test_out};
+    wire [OUTPUT_BITS-1:0] outputs = {code, code_valid, code_ready, int_rst, trim_out, test_out};
 
     // ---------------------------------------------------------------------------
     // Unknown bits, each counted once
     // ---------------------------------------------------------------------------
     logic [OUTPUT_BITS-1:0] unknown = '0;
     int checks = 0;
+    int strays = 0;
     int seed   = 20261223;
 
+    // code_ready must also be low while rst_n is low or int_rst is high
     task automatic look();
         for (int i = 0; i < OUTPUT_BITS; i++)
             if ($isunknown(outputs[i]))
                 unknown[i] = 1'b1;
+        if ((rst_n !== 1'b1 || int_rst !== 1'b0) && code_ready !== 1'b0)
+            strays++;
         checks++;
     endtask
 
@@ -115,6 +120,7 @@ module reset_tb;
         for (int i = 0; i < OUTPUT_BITS; i++)
             if (unknown[i])
                 $display("reset_tb: output bit %0d unknown", i);
+        $display("reset_tb: code_ready high under rst_n or int_rst at %0d looks", strays);
         $display("reset_tb: %0d looks, unknown bits %0d", checks, $countones(unknown));
         $finish;
     end

@@ -316,6 +316,7 @@ SystemVerilog.
 | pd | in | power-down, also wired to mdc |
 | code[17:0] | out | signed sum of 2 bit_in - 1 over one conversion, scaled to the 65536-sample weight |
 | code_valid | out | code holds a whole conversion |
+| code_ready | out | high for one clock with each new code |
 | int_rst | out | integrator reset |
 | trim_out[7:0] | out | trim code to mdc |
 | test_out | out | raw bitstream in test mode |
@@ -329,7 +330,9 @@ wake-up. The 64 clocks were sized for the first trim DAC, whose taps took 20 to 
 aux gates, and for the MOP output's settling with its 31 kHz loop; the wake-up takes 2.75 us at
 every corner (run R11). The decision made just after the edge on which int_rst falls is the first
 one counted, and conversions follow back to back without a new reset, so the integrator's residual
-carries into the next code. In a short mode the sum is shifted left by 4, 6 or 8 bits, so one code
+carries into the next code. code_ready rises on the edge that loads each code and falls on the
+next one, so a controller sees every code even when two in a row are equal. It stays low in reset,
+under int_rst and in power-down. In a short mode the sum is shifted left by 4, 6 or 8 bits, so one code
 step stays about 2 uT and the low bits are zero. rst_n clears every register at once and must be
 released in step with clk, because its release is timed at the pin (recovery and removal) and the
 block has no reset synchroniser of its own.
@@ -341,10 +344,13 @@ Three benches check the logic:
   zeros included), back-to-back conversions, a trim_in change and a tm_shift change
   mid-conversion, a reset mid-conversion, 19 trim codes with and without the shift, test_out,
   back-to-back codes in each short mode, osr changed mid-conversion through every mode, and pd
-  raised mid-conversion in the 256- and 65536-sample modes. Every code is compared exactly with the
-  model's count at its mode's weight. It then runs the reset test tests/logic/reset_tb.sv, which
-  drives unknown inputs, resets twice, changes the length and pulses pd, and counts every unknown
-  output bit after reset. It prints failures and unknown_outputs.
+  raised mid-conversion in the 256- and 65536-sample modes, and back-to-back codes of equal value.
+  Every code is compared exactly with the model's count at its mode's weight, and code_ready must be
+  high after exactly the edges that end a conversion. It then runs the reset test
+  tests/logic/reset_tb.sv, which drives unknown inputs, resets twice, changes the length and pulses
+  pd, counts every unknown output bit after reset and every look at which code_ready is high under
+  rst_n or int_rst. It prints failures (the reset test's code_ready looks included) and
+  unknown_outputs.
 - `flow` (flow/flow.py) takes the block through OpenROAD-flow-scripts on sky130hd at 1 MHz, with the
   slow and fast Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V) and a 5% derate, then times
   the routed block with its parasitics at both corners. It prints setup_slack_ns, hold_slack_ns,
