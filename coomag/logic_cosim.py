@@ -127,7 +127,7 @@ class Pins:
                             "osr1_pin", "osr0_pin", "pd_in"])
         logic_in = " ".join(["d_clk", "d_rstn", *TRIM_IN_NODES, "d_tm_bitstream", "d_tm_shift", "d_osr1", "d_osr0", "d_pd"])
         vector_in = " ".join(["d_clk", "d_rstn", "d_bit", *TRIM_IN_NODES, "d_tm_bitstream", "d_tm_shift", "d_osr1", "d_osr0", "d_pd"])
-        vector_out = " ".join([*CODE_NODES, "d_code_valid", "d_int_rst", *TRIM_OUT_NODES, "d_test_out"])
+        vector_out = " ".join([*CODE_NODES, "d_code_valid", "d_code_ready", "d_int_rst", *TRIM_OUT_NODES, "d_test_out"])
         driven = " ".join(["d_int_rst", *(f"d_trim_out{k}" for k in range(8))])
         buffered = " ".join(["rst_in", *(f"trim{k}_in" for k in range(8))])
         return f"""

@@ -11,7 +11,7 @@ module mdc_logic_cosim #(
     parameter int RESET_CLOCKS = 64
 ) (
     input  logic [15:0] pins,
-    output logic [28:0] outs
+    output logic [29:0] outs
 );
 
     mdc_logic #(
@@ -26,8 +26,9 @@ module mdc_logic_cosim #(
         .tm_shift     (pins[3]),
         .osr          (pins[2:1]),
         .pd           (pins[0]),
-        .code         (outs[28:11]),
-        .code_valid   (outs[10]),
+        .code         (outs[29:12]),
+        .code_valid   (outs[11]),
+        .code_ready   (outs[10]),
         .int_rst      (outs[9]),
         .trim_out     (outs[8:1]),
         .test_out     (outs[0])

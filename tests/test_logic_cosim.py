@@ -68,7 +68,8 @@ def test_pins_deck_has_one_vector_each_way():
     assert len(vectors) == 2
     assert vectors[0][:3] == ["d_clk", "d_rstn", "d_bit"] and len(vectors[0]) == 16
     assert vectors[0][-3:] == ["d_osr1", "d_osr0", "d_pd"]
-    assert vectors[1][0] == "d_code17" and vectors[1][18:20] == ["d_code_valid", "d_int_rst"] and len(vectors[1]) == 29
+    assert vectors[1][0] == "d_code17" and vectors[1][18:21] == ["d_code_valid", "d_code_ready", "d_int_rst"]
+    assert vectors[1][-1] == "d_test_out" and len(vectors[1]) == 30
     assert 'simulation="ivlng" sim_args=["mdc_logic.vvp"]' in text
 
 
@@ -156,6 +157,7 @@ vbit     bit_out  0        pwl(0 {{vdd}} {bit_low_after_s:.9g} {{vdd}} {bit_low_
 tran 10n {stop_s:.9g}
 {logic_cosim.eprint_line()}
 eprint d_int_rst
+eprint d_code_ready
 .endc
 .end
 """
@@ -181,6 +183,13 @@ def test_logic_counts_from_the_edge_after_int_rst_falls(tmp_path, trim_in, tm_sh
     rows = logic_cosim.event_table(done.stdout, ["d_int_rst"])
     falls = [time for (time, now), (_, before) in zip(rows[1:], rows) if now[0][0] == "0" and before[0][0] == "1"]
     assert len(falls) == 1 and edge * 1e-6 < falls[0] < (edge + 0.1) * 1e-6
+
+    # code_ready is high from the edge that loads the code to the next edge
+    rows = logic_cosim.event_table(done.stdout, ["d_code_ready"])
+    high = [time for time, now in rows if now[0][0] == "1"]
+    low = [time for time, now in rows if now[0][0] == "0" and time > 0]
+    assert len(high) == 1 and high[0] == pytest.approx(valid_s, abs=1e-12)
+    assert len(low) == 1 and (edge + 9) * 1e-6 < low[0] < (edge + 9.1) * 1e-6
 
 
 def test_mid_level_bit_spoils_the_code(tmp_path):
