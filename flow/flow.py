@@ -4,7 +4,9 @@
 # =============================================================================
 """Runs the stock flow from $FLOW_HOME into a work folder under $SIGNOFF_DIR (build/flow when
 run by hand), times the final ODB with its SPEF at the slow and fast corners, and prints
-setup_slack_ns, hold_slack_ns and route_violations."""
+setup_slack_ns, hold_slack_ns and route_violations. It then prints each input group's setup and
+hold and each output group's clock-to-out at the pins, one "timing: pin" or "timing: output" line
+a group and corner."""
 
 import json
 import math
@@ -23,6 +25,9 @@ PLATFORM = "sky130hd"
 CORES = 2
 CORNERS = ("slow", "fast")
 FLOW_MINUTES = 20
+# Port groups of the pin timing and the bits of each
+INPUT_GROUPS = {"rst_n": 1, "trim_in": 8, "tm_shift": 1, "tm_bitstream": 1, "osr": 2, "pd": 1, "bit_in": 1}
+OUTPUT_GROUPS = {"code": 18, "code_valid": 1, "code_ready": 1, "int_rst": 1, "trim_out": 8, "test_out": 1}
 
 
 class FlowError(Exception):
@@ -57,6 +62,60 @@ def setup_clean(text):
     if not found:
         raise FlowError("the timing run printed no check_setup section")
     return found.group(1).strip() == ""
+
+
+def pin_timing(text):
+    """Each port group's figures at each corner from interface.tcl's lines: the largest setup and
+    hold of an input group's bits, and the smallest and largest clock-to-out of an output group's.
+    Every bit of every group must be reported exactly once at each corner."""
+    ports = {}
+    for line in text.splitlines():
+        if not line.startswith("interface: "):
+            continue
+        found = re.fullmatch(r"interface: (?:input (?P<input>[\w\[\]]+) setup (?P<setup>\S+) hold (?P<hold>\S+)"
+                             r"|output (?P<output>[\w\[\]]+) min (?P<min>\S+) max (?P<max>\S+)) at (?P<corner>\w+)", line)
+        if not found:
+            raise FlowError(f"unreadable pin timing line '{line}'")
+        kind = "input" if found["input"] else "output"
+        port = found[kind]
+        pair = (found["setup"], found["hold"]) if kind == "input" else (found["min"], found["max"])
+        try:
+            values = tuple(float(value) for value in pair)
+        except ValueError as error:
+            raise FlowError(f"unreadable figure in '{line}'") from error
+        if not all(math.isfinite(value) for value in values):
+            raise FlowError(f"figure not finite in '{line}'")
+        key = (kind, port, found["corner"])
+        if key in ports:
+            raise FlowError(f"{kind} {port} at {found['corner']} reported twice")
+        ports[key] = values
+
+    figures = {}
+    for kind, groups in (("input", INPUT_GROUPS), ("output", OUTPUT_GROUPS)):
+        for corner in CORNERS:
+            for group, width in groups.items():
+                names = [group] if width == 1 else [f"{group}[{bit}]" for bit in range(width)]
+                missing = [name for name in names if (kind, name, corner) not in ports]
+                if missing:
+                    raise FlowError(f"no pin timing for {kind} {', '.join(missing)} at {corner}")
+                values = [ports.pop((kind, name, corner)) for name in names]
+                if kind == "input":
+                    figures[kind, group, corner] = (max(v[0] for v in values), max(v[1] for v in values))
+                else:
+                    figures[kind, group, corner] = (min(v[0] for v in values), max(v[1] for v in values))
+    if ports:
+        raise FlowError(f"pin timing for ports outside the groups: {', '.join(sorted(' '.join(key) for key in ports))}")
+    return figures
+
+
+def pin_lines(figures):
+    lines = []
+    for (kind, group, corner), (first, second) in figures.items():
+        if kind == "input":
+            lines.append(f"timing: pin {group} setup {first:.3f} ns hold {second:.3f} ns at {corner}")
+        else:
+            lines.append(f"timing: output {group} clock-to-out min {first:.3f} max {second:.3f} ns at {corner}")
+    return lines
 
 
 def route_violations(metrics_path, drc_path):
@@ -100,6 +159,17 @@ def environment():
     return flow_home, env
 
 
+def sta(work, script, env):
+    """Runs flow/SCRIPT.tcl in OpenROAD on the routed block, logs it in the work folder and
+    returns its output."""
+    done = subprocess.run(["openroad", "-no_init", "-threads", str(CORES), "-exit", str(FLOW / f"{script}.tcl")],
+                          env=env, capture_output=True, text=True, timeout=600)
+    (work / f"{script}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise FlowError(f"the {script} run stopped with exit {done.returncode}, see {work / f'{script}.log'}")
+    return done.stdout
+
+
 def run_flow(work):
     flow_home, env = environment()
     if work.resolve().is_relative_to(Path(flow_home).resolve()):
@@ -117,25 +187,21 @@ def run_flow(work):
     for name in ("LOGIC_ODB", "LOGIC_SPEF"):
         if not Path(env[name]).exists():
             raise FlowError(f"the flow wrote no {env[name]}")
-    timing = subprocess.run(["openroad", "-no_init", "-threads", str(CORES), "-exit", str(FLOW / "timing.tcl")],
-                            env=env, capture_output=True, text=True, timeout=600)
-    (work / "timing.log").write_text(timing.stdout + timing.stderr)
-    if timing.returncode != 0:
-        raise FlowError(f"the timing run stopped with exit {timing.returncode}, see {work / 'timing.log'}")
-
-    if not setup_clean(timing.stdout):
+    timing = sta(work, "timing", env)
+    if not setup_clean(timing):
         raise FlowError(f"check_setup found unconstrained paths, see {work / 'timing.log'}")
-    setup, hold = worst_slacks(timing.stdout)
+    setup, hold = worst_slacks(timing)
+    pins = pin_timing(sta(work, "interface", env))
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     violations = route_violations(logs / "5_2_route.json", work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt")
-    return setup, hold, violations, die_area(logs / "6_report.json")
+    return setup, hold, violations, die_area(logs / "6_report.json"), pins
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve() / "orfs"
     start = time.monotonic()
     try:
-        setup, hold, violations, area = run_flow(work)
+        setup, hold, violations, area, pins = run_flow(work)
     except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -144,6 +210,7 @@ def main():
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
     print(f"die_area_um2 = {area:.0f}")
+    print("\n".join(pin_lines(pins)))
     return 0
 
 

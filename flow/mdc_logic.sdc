@@ -24,7 +24,13 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late  1.05 -net_delay
 
 # Drivers and loads
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+# The pin timing report takes each input as a ramp at the pin in place of the driver, since
+# OpenSTA cannot remove a driving cell once it is set.
+if { [info exists ::pin_timing] && $::pin_timing } {
+    set_input_transition 0.15 [all_inputs]
+} else {
+    set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+}
 set_load 0.02 [all_outputs]
 
 # Comparator decision and reset

@@ -13,6 +13,7 @@ from benches import logic
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "logic_shift_away.patch"
+PIN_SAMPLE = ROOT / "tests" / "cases" / "interface_timing.txt"
 
 
 def load_flow():
@@ -259,3 +260,74 @@ def test_die_area_refuses_missing_or_garbled_metric(tmp_path, text):
         flow.die_area(report)
     with pytest.raises(flow.FlowError):
         flow.die_area(tmp_path / "absent.json")
+
+
+# -----------------------------------------------------------------------------
+# Pin timing
+# -----------------------------------------------------------------------------
+def interface_text(changes=None, drop=(), extra=""):
+    """interface.tcl's lines for every port at both corners, inputs at setup 0.2 and hold 0.3 ns
+    and outputs at 1.0 to 2.0 ns, with `changes` mapping (port, corner) to other figures."""
+    changes = changes or {}
+    lines = []
+    for corner in flow.CORNERS:
+        for kind, groups, default in (("input", flow.INPUT_GROUPS, (0.2, 0.3)), ("output", flow.OUTPUT_GROUPS, (1.0, 2.0))):
+            words = ("setup", "hold") if kind == "input" else ("min", "max")
+            for group, width in groups.items():
+                for port in [group] if width == 1 else [f"{group}[{bit}]" for bit in range(width)]:
+                    if (port, corner) in drop:
+                        continue
+                    first, second = changes.get((port, corner), default)
+                    lines.append(f"interface: {kind} {port} {words[0]} {first} {words[1]} {second} at {corner}")
+    return "OpenROAD\n" + "\n".join(lines) + "\n" + extra
+
+
+def test_pin_timing_reads_the_routed_sample():
+    figures = flow.pin_timing(PIN_SAMPLE.read_text())
+    assert len(figures) == 2 * (len(flow.INPUT_GROUPS) + len(flow.OUTPUT_GROUPS))
+    # trim_in[0] has the largest setup and trim_in[7] the largest hold
+    assert figures["input", "trim_in", "slow"] == (0.2185, 0.3973)
+    assert figures["input", "bit_in", "fast"] == (2.8725, -0.0913)
+    assert figures["input", "rst_n", "slow"] == (1.1761, 0.9687)
+    # code[1] has the earliest output and code[8] the latest
+    assert figures["output", "code", "slow"] == (1.7806, 2.0925)
+    assert figures["output", "code_ready", "fast"] == (0.6653, 0.7398)
+
+
+@pytest.mark.parametrize("low, high", [("trim_in[0]", "trim_in[7]"), ("trim_in[7]", "trim_in[0]")])
+def test_pin_timing_takes_the_worst_input_bit_in_both_orders(low, high):
+    figures = flow.pin_timing(interface_text({(low, "fast"): (0.5, -0.4), (high, "fast"): (0.1, 0.6)}))
+    assert figures["input", "trim_in", "fast"] == (0.5, 0.6)
+    assert figures["input", "trim_in", "slow"] == (0.2, 0.3)
+    assert figures["input", "osr", "fast"] == (0.2, 0.3)
+
+
+@pytest.mark.parametrize("early, late", [("code[0]", "code[17]"), ("code[17]", "code[0]")])
+def test_pin_timing_takes_the_output_span_in_both_orders(early, late):
+    figures = flow.pin_timing(interface_text({(early, "slow"): (0.9, 1.5), (late, "slow"): (1.2, 2.5)}))
+    assert figures["output", "code", "slow"] == (0.9, 2.5)
+    assert figures["output", "code_valid", "slow"] == (1.0, 2.0)
+
+
+def test_pin_lines_name_each_group_and_corner():
+    lines = flow.pin_lines(flow.pin_timing(interface_text({("bit_in", "slow"): (9.1372, -0.4894), ("int_rst", "fast"): (0.7683, 1.0424)})))
+    assert "timing: pin bit_in setup 9.137 ns hold -0.489 ns at slow" in lines
+    assert "timing: output int_rst clock-to-out min 0.768 max 1.042 ns at fast" in lines
+    assert "timing: pin rst_n setup 0.200 ns hold 0.300 ns at fast" in lines
+    assert len(lines) == 26
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    interface_text(drop={("trim_in[3]", "fast")}),
+    interface_text(drop={("code_ready", "slow")}),
+    interface_text(extra="interface: input pd setup 0.2 hold 0.3 at slow\n"),
+    interface_text(extra="interface: input spare setup 0.2 hold 0.3 at slow\n"),
+    interface_text(extra="interface: input pd setup 0.2 hold 0.3 at typical\n"),
+    interface_text(extra="interface: input pd min 0.2 max 0.3 at typical\n"),
+    interface_text({("pd", "slow"): ("0.2x", 0.3)}),
+    interface_text({("code[4]", "fast"): (1.0, "nan")}),
+])
+def test_pin_timing_refuses_missing_or_garbled_lines(text):
+    with pytest.raises(flow.FlowError):
+        flow.pin_timing(text)
