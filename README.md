@@ -354,7 +354,11 @@ Three benches check the logic:
 - `flow` (flow/flow.py) takes the block through OpenROAD-flow-scripts on sky130hd at 1 MHz, with the
   slow and fast Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V) and a 5% derate, then times
   the routed block with its parasitics at both corners. It prints setup_slack_ns, hold_slack_ns,
-  route_violations and die_area_um2 (16,204 um2 in R11).
+  route_violations and die_area_um2 (16,204 um2 in R11). A second OpenSTA run (flow/interface.tcl)
+  times the pins themselves, with zero external delay, a 0.15 ns ramp on each input and the SDC's
+  derate and clock uncertainty kept. It gives each input group's setup and hold against clk's
+  rising edge (recovery and removal for rst_n) and each output group's clock-to-out into 20 fF,
+  printed as "timing: pin" and "timing: output" lines.
 - `convert` runs the logic inside ngspice through d_cosim with Icarus (coomag/logic_cosim.py and
   the harness coomag/mdc_logic_cosim.sv, which gathers the ports into one input and one output
   vector) in its 256-sample mode, so each reading's code is the logic's own mode-11 code. int_rst
