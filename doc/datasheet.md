@@ -47,24 +47,34 @@ N = 256.
 
 ## 2. Pins
 
-The IP's pins are given in the table below. The nets between mdc_logic and the analog part (bit,
-int_rst and trim_out) are internal, and pd goes to both.
+The IP's pins are given in the table below. Every pin is in the vdd domain (1.62 to 1.98 V, one
+supply for the analog part and the logic), and a digital pin swings from vss to vdd with the
+kit's standard-cell thresholds. The nets between mdc_logic and the analog part (bit, int_rst and
+trim_out) are internal, and pd goes to both. The reset value is the one that rst_n low forces;
+inputs have none.
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| clk | in | 1 MHz clock, 50% duty |
-| rst_n | in | active-low reset of the logic |
-| refp, refn | in | references at vcm + 80 mV and vcm - 80 mV |
-| vcm | in | common-mode reference, 0.90 V |
-| trim_in[7:0] | in | offset trim code |
-| tm_shift | in | test mode, trim shifted 16 codes toward mid-scale |
-| tm_bitstream | in | test mode, bitstream on test_out |
-| osr[1:0] | in | conversion length (section 6), 00 after reset |
-| pd | in | power-down, high to stop every analog current (section 7) |
-| code[17:0] | out | two's-complement sum of 2 bit - 1 over one conversion, scaled to 65536 clocks |
-| code_valid | out | code holds a whole conversion |
-| test_out | out | comparator decision of each clock under tm_bitstream, else 0 |
+| Pin | Direction | Level or range | Reset value | Function |
+|---|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | | analog part and logic |
+| vss | supply | 0 V | | substrate and every return |
+| clk | in | digital | | conversion clock, 1 MHz nominal, 50% duty (section 3) |
+| rst_n | in | digital, asynchronous assertion | | active-low reset of the logic; its release is timed against clk (section 6) |
+| refp | in | analog, 0.98 V | | upper reference, vcm + 80 mV |
+| refn | in | analog, 0.82 V | | lower reference, vcm - 80 mV |
+| vcm | in | analog, 0.90 V | | common-mode reference of the MOP and the integrator |
+| trim_in[7:0] | in | digital, synchronised | | offset trim code |
+| tm_shift | in | digital, synchronised | | test mode, trim shifted 16 codes toward mid-scale |
+| tm_bitstream | in | digital, synchronised | | test mode, bitstream on test_out |
+| osr[1:0] | in | digital, synchronised | | conversion length (section 6) |
+| pd | in | digital; the analog part acts on it at once, the logic after its synchroniser | | power-down, high to stop every analog current (section 7) |
+| code[17:0] | out | digital | 0 | two's-complement sum of 2 bit - 1 over one conversion, scaled to 65536 clocks |
+| code_valid | out | digital | 0 | code holds a whole conversion, high from the first code on |
+| code_ready | out | digital | 0 | high for one clock with each new code (section 6) |
+| test_out | out | digital | 0 | comparator decision of each clock under tm_bitstream, else 0 |
+
+The synchronised inputs act on the third rising edge of clk after they change. The logic starts
+in the 65536-sample mode with the trim at code 128, whatever the pins hold, and takes the pins'
+values through the synchroniser after rst_n rises.
 
 ## 3. Operating conditions
 
@@ -179,15 +189,60 @@ fields across +-100 mT, with seeded noise estimated from .noise.
 | 10 | 1024 | 1.0 ms | 64 codes, 0.13 mT | 0.442 / 0.417 / 0.475 | 0.6 (project) |
 | 11 | 256 | 0.26 ms | 256 codes, 0.50 mT | 0.687 / 0.647 / 0.746 | 1 (project) |
 
-Note that one count of the sum moves the code by two steps, since each decision adds +1 or -1. The
-timing of the logic is given in the table below.
+Note that one count of the sum moves the code by two steps, since each decision adds +1 or -1.
 
-| Event | Clocks |
-|---|---|
-| Trim, test-mode, osr or pd pin change to the logic | 3 |
-| int_rst asserted after a restart, or after pd's fall reaches the logic | 64 |
-| First code after int_rst falls | N |
-| Each further code | N |
+code, code_valid and code_ready change on the rising edge of clk that ends a conversion. code_ready
+is high for that one clock, so a controller that samples on the next rising edge sees every code,
+including two equal codes in a row, and may read code at any time until the following conversion
+ends N clocks later. code_valid rises with the first code and stays high until the next restart
+(rst_n, a trim or osr change, or pd), after which no code_ready comes until a whole conversion has
+run again. The timing of the logic, counted in rising edges of clk from the event named, is given
+in the table below, as the logic's latency testbench checks them in Icarus (tests/logic/latency_tb.sv).
+
+| Event | Clocks to int_rst's fall | Clocks to the first code_ready |
+|---|---|---|
+| rst_n released, pins at their reset values (osr 00, trim_in 128, test modes off) | 64 | 64 + N |
+| rst_n released, any other pin values | 67 | 67 + N |
+| Trim, test-mode or osr pin change | 67 | 67 + N |
+| pd falls (at the pin) | 66 | 66 + N |
+| Each further code | | N |
+
+At 1 MHz the first code after a reset is ready 65.6 ms later in the 65536-sample mode and 0.32 ms
+later in the 256-sample mode. The analog part needs far less: from the supply to a settled MOP and
+OTA takes at most 2.42 us over the locked corners (start-up row), and from pd's fall 2.75 us
+(wake-up row), both inside the 64 clocks of int_rst.
+
+### 6.1 Digital interface timing
+
+The interface figures below come from the routed logic (OpenROAD-flow-scripts on sky130_fd_sc_hd,
+the flow bench's interface report, run L2) at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners, with zero external delay, 0.15 ns input ramps, 20 fF on each output, the 5%
+derate and the clock uncertainty of the constraints (0.2 ns for setup, 0.05 ns for hold). Setup
+and hold are given at the pin against clk's rising edge, the worst bit of each group, and for rst_n
+they are the recovery and removal of its release. bit is internal and given for information.
+
+| Input | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
+|---|---|---|---|---|
+| rst_n (release) | 1.176 | 0.969 | 0.562 | 0.347 |
+| trim_in[7:0] | 0.218 | 0.397 | 0.166 | 0.204 |
+| tm_shift | 0.214 | 0.340 | 0.164 | 0.201 |
+| tm_bitstream | 0.213 | 0.341 | 0.164 | 0.201 |
+| osr[1:0] | 0.207 | 0.346 | 0.161 | 0.204 |
+| pd | 0.209 | 0.344 | 0.162 | 0.203 |
+| bit (internal) | 9.137 | -0.489 | 2.873 | -0.091 |
+
+The synchronised inputs may change at any time. One that misses the window above is taken one
+clock later, so the figures bound when a change counts, not whether it is safe. The clock-to-output
+delays are given in the table below.
+
+| Output | Min, slow (ns) | Max, slow (ns) | Min, fast (ns) | Max, fast (ns) |
+|---|---|---|---|---|
+| code[17:0] | 1.781 | 2.092 | 0.664 | 0.751 |
+| code_valid | 1.809 | 2.091 | 0.678 | 0.750 |
+| code_ready | 1.782 | 2.064 | 0.665 | 0.740 |
+| test_out | 1.749 | 2.030 | 0.652 | 0.728 |
+| int_rst (internal) | 2.107 | 3.055 | 0.768 | 1.042 |
+| trim_out[7:0] (internal) | 1.829 | 2.539 | 0.681 | 0.885 |
 
 ## 7. Power-down
 
