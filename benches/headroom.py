@@ -5,20 +5,34 @@
 """The MOP with its bias, network and trim DAC at its operating point, at every pair of field
 (0 and +-129 mT, through the sensor's bench source) and trim code (0, 128 and 255). Prints the least
 |vds| - |vdsat| over the core's devices at each pair, and margin_mv, the least of all.
-Dummies (drain, gate and source on one net, so vds and vgs are both zero) are left out and counted."""
+Dummies (drain, gate and source on one net, so vds and vgs are both zero) are left out and counted.
 
+margin_trimmed_mv is the same least margin for parts trimmed to each code. At codes 0 and 255 the
+offset that the code cancels is added at the core's inputs, found so that the output at zero field
+comes within 1 mV of code 128's."""
+
+import math
 import sys
 from pathlib import Path
 
-from coomag import board, chain, corner, sensor
+from coomag import board, chain, corner, sensor, session
 
 FIELDS_MT = (0.0, 129.0, -129.0)
 CODES = (0, chain.MID_CODE, 255)
 CORE_PATH = "xcore"
 PREFIX = f"m.{CORE_PATH}."
 
+# Offset search
+NOMINAL_GAIN  = 101.0
+MATCH_V       = 1e-3
+SEARCH_POINTS = 6
+
 
 class ListingError(Exception):
+    pass
+
+
+class SearchError(Exception):
     pass
 
 
@@ -86,12 +100,16 @@ def field_word(field_mt):
     return f"{sign}{abs(field_mt):g}mt"
 
 
-def listing_name(code, field_mt):
-    return f"devices_code{code}_{field_word(field_mt)}.txt"
+def tag(trimmed):
+    return "_trimmed" if trimmed else ""
 
 
-def output_name(code, field_mt):
-    return f"out_code{code}_{field_word(field_mt)}_mv"
+def listing_name(code, field_mt, trimmed=False):
+    return f"devices{tag(trimmed)}_code{code}_{field_word(field_mt)}.txt"
+
+
+def output_name(code, field_mt, trimmed=False):
+    return f"out{tag(trimmed)}_code{code}_{field_word(field_mt)}_mv"
 
 
 def deck(title, commands):
@@ -108,7 +126,12 @@ isens    magp     magn     0
 {trim}
 
 * --- Amplifier, network and trim DAC ------------------------------------------
-{CORE_PATH}    vdd 0 inp inn magp magn auxp auxn outp outn vcm ib outp outn 0 mop_core
+* A trimmed part's offset sits between the network's inputs and the core's, half on each side so that
+* the gates' common mode stays put. A source at one main-pair gate would need an edit of the extracted
+* core, whereas here the core, its main pair's gm reading and the sensor across magp and magn stay as drawn.
+voffp    gatep    inp      0
+voffn    gaten    inn      0
+{CORE_PATH}    vdd 0 gatep gaten magp magn auxp auxn outp outn vcm ib outp outn 0 mop_core
 xfb      outp outn inp inn vcm 0 mop_fb
 xdac     vdd 0 refp refn b0 b1 b2 b3 b4 b5 b6 b7 auxp auxn trim_dac
 
@@ -150,6 +173,110 @@ def simulate(folder, gm_sum, vdd):
 
 
 # -----------------------------------------------------------------------------
+# Trimmed parts
+# -----------------------------------------------------------------------------
+
+def cancelling_offset(output_at, target, tolerance=MATCH_V, points=SEARCH_POINTS, gain=NOMINAL_GAIN):
+    """The input offset whose output lies within tolerance of target, as (volts, output, operating
+    points run). Secant steps from zero offset, the first one taken with the nominal gain."""
+    if not isinstance(target, (int, float)) or not math.isfinite(target):
+        raise SearchError(f"the target output {target!r} is not a number")
+
+    def at(volts):
+        value = output_at(volts)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SearchError(f"the output with {volts * 1e3:.4f} mV at the input is {value!r}")
+        return float(value)
+
+    tried = [(0.0, at(0.0))]
+    while abs(tried[-1][1] - target) > tolerance:
+        if len(tried) >= points:
+            volts, output = tried[-1]
+            raise SearchError(f"the output is still {(output - target) * 1e3:.2f} mV from its target after "
+                              f"{points} operating points ({volts * 1e3:.4f} mV at the input)")
+        if len(tried) == 1:
+            slope = gain
+        else:
+            (volts_before, output_before), (volts, output) = tried[-2:]
+            if output == output_before:
+                raise SearchError(f"the output stays at {output * 1e3:.2f} mV from {volts_before * 1e3:.4f} "
+                                  f"to {volts * 1e3:.4f} mV at the input")
+            slope = (output - output_before) / (volts - volts_before)
+        volts, output = tried[-1]
+        step = volts - (output - target) / slope
+        tried.append((step, at(step)))
+    return (*tried[-1], len(tried))
+
+
+class Trimmed:
+    """The same deck kept loaded, so that the offset search and the nine pairs of trimmed parts run
+    without reloading the models."""
+
+    def __init__(self, spice, gm_sum, vdd):
+        self.spice = spice
+        self.gm_sum = gm_sum
+        self.vdd = vdd
+
+    def set(self, code=None, field_mt=None, offset_v=None):
+        if code is not None:
+            for k, bit in enumerate(chain.bits(code)):
+                self.spice.command(f"alter vtrim{k} dc={self.vdd * bit:g}")
+        if field_mt is not None:
+            self.spice.command(f"alter isens dc={sensor.current(self.gm_sum, field_mt):.9g}")
+        if offset_v is not None:
+            self.spice.command(f"alter voffp dc={offset_v / 2:.9g}")
+            self.spice.command(f"alter voffn dc={-offset_v / 2:.9g}")
+
+    def output(self):
+        self.spice.operating_point()
+        return self.spice.scalar("v(outp) - v(outn)")
+
+    def offsets(self):
+        """Offset in V at each code, with the output found and the points run; code 128's own
+        output at zero field and zero offset is the target."""
+        self.set(code=chain.MID_CODE, field_mt=0.0, offset_v=0.0)
+        target = self.output()
+        found = {chain.MID_CODE: (0.0, target, 1)}
+
+        def output_at(volts):
+            self.set(offset_v=volts)
+            return self.output()
+
+        for code in CODES:
+            if code != chain.MID_CODE:
+                self.set(code=code, field_mt=0.0)
+                found[code] = cancelling_offset(output_at, target)
+        return target, found
+
+    def listings(self, folder, offsets):
+        """Writes the nine trimmed listings; returns the differential output in mV at each pair."""
+        outputs = {}
+        for code in CODES:
+            self.set(code=code, offset_v=offsets[code])
+            for field_mt in FIELDS_MT:
+                self.set(field_mt=field_mt)
+                outputs[output_name(code, field_mt, True)] = self.output() * 1000
+                path = (Path(folder) / listing_name(code, field_mt, True)).resolve()
+                self.spice.command(f"show m : vds vgs vdsat > {path}")
+        return outputs
+
+
+def simulate_trimmed(folder, gm_sum, vdd):
+    """The offset found at each code, as (target in V, {code: (volts, output, points)}), and the
+    differential output in mV at each trimmed pair."""
+    path = Path(folder) / "headroom_trimmed.sp"
+    path.write_text(deck("MOP saturation margins of trimmed parts", ""))
+    spice = session.Session(path, Path(folder) / "headroom_trimmed.log")
+    try:
+        bench = Trimmed(spice, gm_sum, vdd)
+        target, found = bench.offsets()
+        outputs = bench.listings(folder, {code: value[0] for code, value in found.items()})
+    finally:
+        spice.close()
+    return target, found, outputs
+
+
+# -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
@@ -160,32 +287,51 @@ def worst_pair(margins):
     return min(margins, key=lambda pair: margins[pair][0])
 
 
-def summarize(folder):
-    margins = {(code, field_mt): least_margin(read_listing(Path(folder) / listing_name(code, field_mt)), PREFIX)
+def summarize(folder, trimmed=False):
+    """Figures of one set of nine listings, and a line for the worst pair followed by one for each pair."""
+    margins = {(code, field_mt): least_margin(read_listing(Path(folder) / listing_name(code, field_mt, trimmed)), PREFIX)
                for code in CODES for field_mt in FIELDS_MT}
     code, field_mt = worst_pair(margins)
     margin, device, dummies = margins[(code, field_mt)]
-    figures = {f"margin_code{c}_{field_word(f)}_mv": value[0] * 1000 for (c, f), value in margins.items()}
-    figures |= {"worst_code": code, "worst_field_mt": field_mt, "margin_mv": margin * 1000}
-    return figures, f"least margin at {device}, code {code}, {field_mt:g} mT, {dummies} dummies left out"
+    kind = tag(trimmed)
+    figures = {f"margin{kind}_code{c}_{field_word(f)}_mv": value[0] * 1000 for (c, f), value in margins.items()}
+    figures |= {f"worst{kind}_code": code, f"worst{kind}_field_mt": field_mt, f"margin{kind}_mv": margin * 1000}
+    state = "offset cancelled" if trimmed else "no offset"
+    lines = [f"least margin with {state} at {device}, code {code}, {field_mt:g} mT, {dummies} dummies left out"]
+    lines += [f"code {c}, {f:g} mT, {state}: {value[0] * 1000:.1f} mV at {value[1]}" for (c, f), value in margins.items()]
+    return figures, lines
+
+
+def offset_lines(target, found):
+    figures = {f"offset_code{code}_mv": found[code][0] * 1000 for code in CODES}
+    lines = [f"code {code}: {volts * 1000:+.4f} mV at the input, output {output * 1000:.2f} mV against "
+             f"{target * 1000:.2f} mV at code {chain.MID_CODE}, operating points run: {points}"
+             for code, (volts, output, points) in ((code, found[code]) for code in CODES)]
+    return figures, lines
 
 
 def main():
     try:
         folder = Path(corner.run_folder("mop_headroom"))
+        vdd = corner.current().vdd
         gm_sum, amps_per_mt = sensor_scale(folder)
-        outputs = simulate(folder, gm_sum, corner.current().vdd)
-        figures, where = summarize(folder)
-    except (corner.CornerError, chain.ChainError, sensor.SensorError, ListingError) as error:
+        outputs = simulate(folder, gm_sum, vdd)
+        target, found, trimmed_outputs = simulate_trimmed(folder, gm_sum, vdd)
+        figures, lines = summarize(folder)
+        trimmed_figures, trimmed_lines = summarize(folder, trimmed=True)
+        offsets, search_lines = offset_lines(target, found)
+    except (corner.CornerError, chain.ChainError, sensor.SensorError, session.SpiceError, ListingError, SearchError) as error:
         print(f"headroom: {error}", flush=True)
         return 1
     print(f"gm_sum_us = {gm_sum * 1e6:.4f}")
     print(f"sensor_na_per_mt = {amps_per_mt * 1e9:.5f}")
-    for name, value in outputs.items():
+    for name, value in (outputs | trimmed_outputs).items():
         print(f"{name} = {value:.1f}")
-    for name, value in figures.items():
+    for name, value in offsets.items():
+        print(f"{name} = {value:.4f}")
+    for name, value in (figures | trimmed_figures).items():
         print(f"{name} = {value:.1f}" if name.endswith("_mv") else f"{name} = {value:g}")
-    print(where)
+    print("\n".join(search_lines + lines + trimmed_lines))
     return 0
 
 
