@@ -232,6 +232,6 @@ runs), so that its figures differ from R13's by the merge alone.
 | The trim DAC's tap rows reached no net: 34 of its 41 taps were contacted only to islands of local interconnect, and the nearest joined tap lay 41.9 um from the decoder, 58.0 um from the fine selector and 85 to 86 um from the span and group switches. DRC was clean. | Magic's latch-up rule counts a tap once it is contacted to local interconnect. | Every tap row is drawn by one shared helper with mcon and metal1 on each tap and a metal1 strip to the row's end tap: 47 of 47 taps joined, every diffusion within 8.5 um of a joined tap of its kind. A tap check on every drawn GDS (tools/tap_check.py) stands in for DRC, with a planted patch of the old rows that it catches. The seven other leaves passed it unchanged. |
 | The OTA's output sinks carried 3.31 to 3.86 times ib over the corners (35.51, 32.57 and 39.78 uA at tt, ss and ff). | The L = 4 um sinks copied an L = 2 um diode, so the ratio followed the length-dependent threshold. | The sinks are three fingers of the diode's own unit (W = 8 um, L = 2 um): 3.046 times ib at every corner (30.30, 25.67 and 36.57 uA). The OTA draws 89.4 uA at tt against 99.8. Its margins on the extracted OTA moved from 74.48/61.43, 86.43/71.22 and 69.38/57.57 deg (differential/common mode, tt/ss/ff) to 71.95/58.34, 82.84/67.35 and 68.33/56.51, and its DC gain at ff from 62.9 to 60.35 dB, against the 60 dB of the plan's budget (the L = 4 um sinks of section 1 had been chosen for gain). A longer common unit gives back some gain (W = 16 um, L = 4 um: 62.2 dB at ff in an edited extraction) but needs the sink row redrawn, and was not taken. |
 | The integrator's ratio row read abs(step_cref/step_cin) with bit held high, so a reversed reference or a dead bit-low path read 1. A literal -step_cref/step_cin with bit low reads -1 on a correct circuit. | With bit low the Cref plate moves toward refn, in the direction of the Cin step of a positive input. | The bench steps the input negative for bit low, the input that bit low opposes in the loop, so a correct circuit reads +Cref/Cin for both bits. The row takes the one further from 1: 1.000390, 1.000619 and 0.999304 at tt, ss and ff. A reversed reference reads -1.0004 and a dead bit-low path 0.000. |
-| The headroom row over the fields 0 and +-129 mT and the trim codes 0, 128 and 255 misses at ss (25.5 mV, XMOP0) and ff (43.5 mV, XMC2), both at code 0 and -129 mT, against 50 mV. | With no mismatch, codes 0 and 255 leave the trim's whole span at the MOP output (-702 and +698 mV at 0 mT), and -129 mT takes it to -864 mV, beyond the modulator's full scale. A part is trimmed to those codes only when its own offset cancels the span. | Not fixed, and no circuit change was tried. The row stays judged and listed in signoff/pending. |
+| The headroom row over the fields 0 and +-129 mT and the trim codes 0, 128 and 255 misses at ss (25.5 mV, XMOP0) and ff (43.5 mV, XMC2), both at code 0 and -129 mT, against 50 mV. | With no mismatch, codes 0 and 255 leave the trim's whole span at the MOP output (-702 and +698 mV at 0 mT), and -129 mT takes it to -864 mV, beyond the modulator's full scale. A part is trimmed to those codes only when its own offset cancels the span. | Not fixed, and no circuit change was tried. The row stays judged and listed in signoff/pending. A second row, mop_headroom_trimmed, pairs codes 0 and 255 with the input offset that each cancels (+6.97 and -6.92 mV at tt, two sources in series with the core's inputs, set by a secant search to within 1 mV of code 128's output): 82.3, 83.8 and 70.5 mV at tt, ss and ff, and at least 61.5 mV at the crossings (ff, 125 C and 1.62 V, XMC13). At those crossings the first row reads 21.8 mV (ss, 27 C, 1.8 V, res and cap low) and 26.3 mV (ff, 125 C, 1.62 V). |
 | The DC benches' reference-current guard stood at 2 uA, twice the depth that the latch fault of section 7 was caught at, once the trim string drew about 1 uA itself. | The guard judged the whole pin current. | The guard reads the current of the DAC's end resistors on refp and refn in the same operating point and judges the excess at 1 uA: 0.954 uA in the string and 0.3 pA beyond it at tt. The offset bench's 10 samples at tt gave output identical to the old guard's. |
 | The trim-sweep record looked for trim.csv, while the bench writes trim_sweep.csv, so `make trim-sweep` would have stopped before writing its record. | The file name changed on one side only when the benches moved into the package, and no test read a bench's table through the record. | Both take the name from the bench, and a test writes a table with the bench and reads it with the record. |
