@@ -120,6 +120,14 @@ Every configuration gave SIGNOFF PASS.
 | comparator | input pair in ABBA about the tail, latch mirrored, kit NAND cells for the SR latch | input offset by a rising and a falling staircase of 0.05 mV steps, at most 5 mV | 0.025 / 0.025 / 0.05 mV | 1,068 |
 | clkgen | kit cells in one row with taps at both ends and the middle | least gap between one phase's fall and the other's rise, and between a phase and its delayed phase, above 0.3 ns | 0.458 / 0.863 / 0.321 ns | 315 |
 
+Every tap of every leaf (ptaps in the substrate, ntaps in each nwell) is joined by metal1 to its
+net, and every diffusion lies within 15 um of a joined tap of its kind. Magic's latch-up rule counts
+a tap once it is contacted to local interconnect, even where that island reaches no net, so the
+sign-off's DRC cannot show a floating tap. tools/tap_check.py (KLayout under $PYTHON_EXE) checks
+both on each drawn GDS in the tests, and signoff/pending names the gap with a reason that starts
+with 'tool:'. The planted patch trim_dac_floating_taps, the DAC's earlier tap rows with their taps
+contacted only to local interconnect, passes DRC and LVS and is caught by the tap check.
+
 The leaves' planted faults are caught in R13: layout_aux_replica_gate (one aux replica gate on the
 wrong track) by LVS on the MOP core, bias_wide_unit_source (one wide unit's source on vss) by LVS
 on the bias, trim_dac_fine_unit_short (one fine unit 8 um short) by the DAC's step row,
