@@ -60,7 +60,7 @@ MISMATCH_RUN  ?=
 MISMATCH_CODES = $(if $(MISMATCH_RUN),--mismatch $(MISMATCH_DIR) --mismatch-run $(MISMATCH_RUN))
 COMMIT         = { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo dirty || echo clean; }
 
-run-name:
+run-name: ## checks that RUN=name is given, for the targets that write a record
 	@test "$(origin RUN)" = "command line" || test "$(origin RUN)" = "environment" \
 		|| { echo "give the run a name: make $(MAKECMDGOALS) RUN=name" >&2; exit 1; }
 
