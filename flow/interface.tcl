@@ -2,14 +2,7 @@
 # interface.tcl  setup, hold and clock-to-out at the routed logic's pins
 # =============================================================================
 
-set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-define_corners slow fast
-read_liberty -corner slow $lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib
-read_liberty -corner fast $lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
-
-read_db $::env(LOGIC_ODB)
-read_spef $::env(LOGIC_SPEF)
-set ::clock_tree_built 1
+source [file join [file dirname [info script]] routed.tcl]
 set ::pin_timing 1
 read_sdc $::env(LOGIC_SDC)
 

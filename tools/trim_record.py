@@ -18,34 +18,29 @@ SHOWN_CODES = (0, 16, 32, 48, 64, 80, 96, 107, 112, 128, 141, 144, 160, 176, 192
 COMMAND = "signoff sim sweeps/sweeps.toml trim_sweep --corner tt_27C_1v80,ss_m40C_1v62,ff_125C_1v98"
 
 
-def sweep_table(path):
-    """Offsets (V) by code from the bench's table, all 256 codes in order."""
+def read_rows(path, convert):
+    """Every line of a bench's CSV table through convert(line), refusing a missing file or a bad line."""
     path = Path(path)
     if not path.is_file():
         raise records.RecordError(f"{path} is missing")
     with open(path, newline="") as handle:
         try:
-            lines = list(csv.DictReader(handle))
-            codes = [int(line["code"]) for line in lines]
-            offsets = [float(line["offset_uv"]) * 1e-6 for line in lines]
+            return [convert(line) for line in csv.DictReader(handle)]
         except (KeyError, TypeError, ValueError):
             raise records.RecordError(f"{path} holds a line that cannot be read") from None
-    if codes != list(trim.SWEEP_CODES):
+
+
+def sweep_table(path):
+    """Offsets (V) by code from the bench's table, all 256 codes in order."""
+    rows = read_rows(path, lambda line: (int(line["code"]), float(line["offset_uv"]) * 1e-6))
+    if [code for code, _ in rows] != list(trim.SWEEP_CODES):
         raise records.RecordError(f"{path} does not hold codes 0 to 255 in order")
-    return trim.checked(offsets)
+    return trim.checked([offset for _, offset in rows])
 
 
 def condition_rows(path):
     """(temp, vdd, offset mT, gain mV/mT, idd mA) of every condition after the trim."""
-    path = Path(path)
-    if not path.is_file():
-        raise records.RecordError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        try:
-            rows = [(float(line["temp_c"]), float(line["vdd_v"]), float(line["offset_mt"]), float(line["gain_mv_mt"]),
-                     float(line["idd_ma"])) for line in csv.DictReader(handle)]
-        except (KeyError, TypeError, ValueError):
-            raise records.RecordError(f"{path} holds a line that cannot be read") from None
+    rows = read_rows(path, lambda line: tuple(float(line[name]) for name in ("temp_c", "vdd_v", "offset_mt", "gain_mv_mt", "idd_ma")))
     if len(rows) != 9:
         raise records.RecordError(f"{path} holds {len(rows)} conditions, not 9")
     return rows
