@@ -184,3 +184,74 @@ the conversion-length and power-down work.
      - Moderate
      - The DAC's selector is budgeted in MOSFETs (124), and CPU time is recorded by reading.
      - The CPU figures of the README's CPU section and the time of the CI run.
+
+3. Findings on the landed design
+================================
+
+The converter with every leaf drawn was reviewed by reading its sources and records and by short
+runs of the kit's devices. The table below gives each finding, its severity, the fix and the test
+or run that covers it. The design notes (section 13) give the figures before and after each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B11
+     - The merged extractions and the schematics used other model bins than the drawn fingers:
+       the OTA's input pair, four fingers of W = 3 um, was simulated as one device of W = 12 um,
+       and the merge joined fingers of two widths.
+     - Serious
+     - Every schematic is written as its layout draws it, W per finger with m = count, and the
+       merge keys on W, keeps it per finger and writes m = count with the junctions divided.
+     - The merge's test with fingers of W = 3 and W = 2 um (two devices), the width comparison of
+       every leaf's schematic with its extraction, and run B1 against R13, which records every
+       figure that moved (the OTA's current, output common mode and margins, the gain and the
+       supply current).
+   * - B12
+     - The trim DAC's taps were contacted only to islands of local interconnect, 42 to 86 um from
+       the nearest joined tap, and DRC could not see it.
+     - Serious
+     - Every tap row joined by mcon and metal1 to its net; every diffusion of every leaf within
+       15 um of a joined tap of its kind (8.5 um at worst in the DAC).
+     - tools/tap_check.py on every drawn GDS in the tests, the planted patch of the old tap rows
+       that it catches, and the pending row latchup_taps, whose reason starts with 'tool:'.
+   * - B13
+     - The crossings, mismatch, offset-transient and trim-sweep records predated the drawn leaves.
+     - Serious
+     - Every record made again with every leaf extracted, after the repairs of B11, B12 and B14 to
+       B16; the README and the results quote only these.
+     - Records X6 (every crossing's gain within 0.25% of typical), M7 (worst 8.96 mT), O5 and T7.
+   * - B14
+     - The integrator's ratio row read abs(step_cref/step_cin) with bit high only.
+     - Moderate
+     - The signed ratio for bit high and for bit low (the input stepped against each bit), the
+       worse of the two judged.
+     - Row sc_int_charge_ratio, and the tests of its post script with a reversed reference (-1)
+       and a dead bit-low path (0).
+   * - B15
+     - The headroom row looked at 0 mT and code 128 only.
+     - Moderate
+     - The row takes the least margin over 0 and +-129 mT and codes 0, 128 and 255. It misses at
+       ss and ff (25.5 and 43.5 mV), where codes 0 and 255 leave the trim's whole span at the
+       output with no offset to cancel it; that is listed in signoff/pending. A second row pairs
+       each code with the offset it cancels.
+     - Rows mop_headroom (pending) and mop_headroom_trimmed (82.3, 83.8 and 70.5 mV), and record X6.
+   * - B16
+     - The OTA's output sinks (L = 4 um) copied a diode of L = 2 um, so their current moved from
+       3.31 to 3.86 times ib over the corners.
+     - Minor
+     - Sinks of three units of the diode (W = 8 um, L = 2 um): 3.046 times ib at every corner.
+     - Rows ota_pm_differential and ota_pm_common_mode, the OTA's own row, and record X6.
+
+The review's minor points on a first use were repaired as well: the README has a set-up section,
+every make target builds what it needs or names what to run first, the main job takes one full
+scale (127.8 mT at typical), refuses an unset PDK_ROOT before any build, writes every refusal to
+stderr with exit status 2, prints its CPU estimate and its progress each minute and takes
+`--corner`, `make help` lists the targets, the DC benches' guard judges the reference current
+beyond the trim string's own at 1 uA, and the datasheet gives what an integrator needs. The tests
+of the main job's arguments, of the Makefile's messages and of the corners cover them.

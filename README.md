@@ -30,35 +30,40 @@ SystemVerilog.
                                                   | bit
  rst_n, trim_in[7:0], tm_shift,   +--------------v---------------------------+
  tm_bitstream, osr[1:0], pd ----> | mdc_logic: synchronisers, trim and test   | --> code[17:0], code_valid,
-                                  | shift, up-down counter of osr's length    |     test_out
+                                  | shift, up-down counter of osr's length    |     code_ready, test_out
                                   +-------------------------------------------+
                                      | int_rst, trim[7:0] to the analog part
 ```
 
 ## 2. Results
 
-The table below gives the main figures of run R11, the CI run on a clean clone, with every analog
-leaf extracted from its layout (runs R12 and R13, the last CI runs, gave every figure equal). Resolution comes from the behavioural model, sized at each corner
-by block runs of the same run, with its noise estimated from .noise. Every row is met, and the
-verdict on the converter is SIGNOFF OPEN only because one planted fault is a listed miss
-(section 5). doc/results.md lists every row, and doc/datasheet.md gives the converter's data.
+The table below gives the main figures of run R14, the CI run on a clean clone, with every analog
+leaf extracted from its layout. Resolution comes from the behavioural model, sized at each corner
+by block runs of the same run, with its noise estimated from .noise. Every row of the
+specification is met. The verdict on the converter is SIGNOFF OPEN, not PASS, for two listed
+items of signoff/pending: a planted fault that the drawn bias does not let any row catch, and the
+project's headroom row at the trim range's ends with no offset to cancel them (section 4).
+doc/results.md lists every row, and doc/datasheet.md gives the converter's data.
 
 | Row | Limit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V |
 |---|---|---|---|---|
-| Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2508 | 1.2522 | 1.2501 |
-| Test-mode gain error (%) | -3 to +3 | -0.21 | -0.40 | -0.05 |
-| Offset after trim, worst of 10 samples (mT) | at most 25 (stretch 10) | 5.2 | 6.0 | 4.3 |
-| Resolution, 65536 / 4096 / 1024 / 256 samples, model (mT rms) | 1 / 0.5 / 0.6 / 1 | 0.269 / 0.358 / 0.442 / 0.687 | 0.253 / 0.336 / 0.417 / 0.647 | 0.289 / 0.385 / 0.475 / 0.746 |
-| Nonlinearity over +-100 mT, model (% FS) | at most 1 | 0.0017 | 0.0019 | 0.0116 |
-| Supply current (mA) | at most 0.7 at tt | 0.266 | | |
+| Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2507 | 1.2521 | 1.2500 |
+| Test-mode gain error (%) | -3 to +3 | -0.19 | -0.39 | -0.04 |
+| Offset after trim, worst of 10 samples (mT) | at most 25 (stretch 10) | 5.1 | 6.0 | 4.3 |
+| Resolution, 65536 / 4096 / 1024 / 256 samples, model (mT rms) | 1 / 0.5 / 0.6 / 1 | 0.269 / 0.358 / 0.440 / 0.687 | 0.253 / 0.336 / 0.415 / 0.647 | 0.289 / 0.386 / 0.470 / 0.758 |
+| Nonlinearity over +-100 mT, model (% FS) | at most 1 | 0.0018 | 0.0018 | 0.0116 |
+| Supply current (mA) | at most 0.7 at tt | 0.255 | | |
 | Supply current in power-down (uA) | at most 1 at tt and ss, 10 at ff (project) | 0.0025 | 0.0006 | 1.44 |
 | Wake-up from pd's fall (us) | at most 50 (project) | 2.75 | 2.75 | 2.75 |
-| MOP / OTA phase margin, worst of dm and cm (deg) | at least 55 | 74.7 / 61.4 | 78.2 / 71.2 | 70.7 / 57.6 |
-| Bias, MOP and OTA start-up (us) | at most 50 | 2.28 | 2.42 | 2.14 |
+| MOP / OTA phase margin, worst of dm and cm (deg) | at least 55 | 74.7 / 58.3 | 78.2 / 67.3 | 70.7 / 56.5 |
+| Bias, MOP and OTA start-up (us) | at most 50 | 2.27 | 2.46 | 2.11 |
+| MOP headroom of trimmed parts, codes 0 to 255 at 0 and +-129 mT (mV) | at least 50 (project) | 82.3 | 83.8 | 70.5 |
 
 The logic's rows are met as well: 0 failed checks in the cocotb bench, 0 unknown outputs after
-reset, 499.9 ns of setup slack and 0.151 ns of hold slack at the slow and fast corners with a 5%
-derate, and no routing violation.
+reset, 499.9 ns of setup slack and 0.158 ns of hold slack at the slow and fast corners with a 5%
+derate, and no routing violation. Outside CI, every crossing's gain lies within 0.25% of typical
+(record X6), the worst trimmed offset of 30 samples is 8.96 mT (record M7), and a reading at
+1.2 MHz at ss, -40 C and 1.62 V gives the gain of 1 MHz within 0.03% (run F1).
 
 ## 3. Set-up and commands
 
@@ -106,7 +111,7 @@ generators (and, in the comparator and the clock generator, the kit's standard c
 coordinates with no router. Each is judged by its own configuration signoff/LEAF.toml of kind
 analog: DRC, LVS and one row on the leaf alone (two for the DAC). `make layout` draws every leaf
 into build/layout/ and `make extract` extracts them. The table below gives each leaf's matching,
-its row and the row's figures at tt, ss and ff in run R11, with its area (LEAF.area_um2 of R11).
+its row and the row's figures at tt, ss and ff in run R14, with its area (LEAF.area_um2 of R14).
 Every configuration gave SIGNOFF PASS.
 
 | Leaf | Matching | Row on the leaf alone | tt / ss / ff | Area (um2) |
@@ -114,8 +119,8 @@ Every configuration gave SIGNOFF PASS.
 | mop_core | main and aux pairs in two-row common centroids with dummies inside a guard ring, halves mirrored | MOP differential phase margin at gain 101, at least 55 deg | 89.7 / 89.8 / 89.7 | 49,709 |
 | trim_dac | coarse and fine strings as arrays of res_high_po strips with end dummies, selector beside them | worst step against the mid-code step over 256 codes, within 3%; span 16 mV within 3% | -1.48 / -1.67 / -1.54 %; 15.980 / 15.981 / 15.978 mV | 24,889 |
 | mop_fb | R1 and R2 units interleaved, halves mirrored, dummies at the ends | 1 + R2/R1 with wiring resistance, 101 within 0.3% | 100.965 / 100.968 / 100.962 | 8,362 |
-| sc_int | Cin and Cref in a common centroid among Ci's units, switches mirrored | charge ratio Cref/Cin, 1 within 0.3% | 1.0002 / 1.0004 / 0.9993 | 25,525 |
-| ota | input and CMFB pairs in common centroids, unit-finger loads and CMFB diode, outputs mirrored | OTA differential phase margin, at least 55 deg (specification) | 75.6 / 87.3 / 70.5 | 7,995 |
+| sc_int | Cin and Cref in a common centroid among Ci's units, switches mirrored | charge ratio -step_cref/step_cin with bit high and with bit low, the worse within 0.3% of 1 | 1.0004 / 1.0006 / 0.9993 | 25,525 |
+| ota | input and CMFB pairs in common centroids, unit-finger loads and CMFB diode, output sinks as units of their diode, outputs mirrored | OTA differential phase margin, at least 55 deg (specification) | 73.1 / 83.8 / 69.4 | 7,995 |
 | bias | eight wide units four on each side of the reference unit, mirror units in one row, degeneration strip beside them | start-up of the bias alone from 0 V at -40 C and 1.62 V into copies of the MOP's and OTA's ib inputs, at most 50 us | 0.82 / 0.87 / 0.77 us | 3,742 |
 | comparator | input pair in ABBA about the tail, latch mirrored, kit NAND cells for the SR latch | input offset by a rising and a falling staircase of 0.05 mV steps, at most 5 mV | 0.025 / 0.025 / 0.05 mV | 1,068 |
 | clkgen | kit cells in one row with taps at both ends and the middle | least gap between one phase's fall and the other's rise, and between a phase and its delayed phase, above 0.3 ns | 0.458 / 0.863 / 0.321 ns | 315 |
@@ -128,7 +133,7 @@ both on each drawn GDS in the tests, and signoff/pending names the gap with a re
 with 'tool:'. The planted patch trim_dac_floating_taps, the DAC's earlier tap rows with their taps
 contacted only to local interconnect, passes DRC and LVS and is caught by the tap check.
 
-The leaves' planted faults are caught in R13: layout_aux_replica_gate (one aux replica gate on the
+The leaves' planted faults are caught in R14: layout_aux_replica_gate (one aux replica gate on the
 wrong track) by LVS on the MOP core, bias_wide_unit_source (one wide unit's source on vss) by LVS
 on the bias, trim_dac_fine_unit_short (one fine unit 8 um short) by the DAC's step row,
 mop_fb_r2_length (the last R2 unit of each half lengthened) by the network's ratio row, and
@@ -136,7 +141,7 @@ ota_miller_decimal by the OTA's phase margin. The layouts are shown in the datas
 doc/LEAF_layout.png holds each picture, and doc/floorplan.png places the eight leaves beside the
 routed logic.
 
-The converter's own faults are given in the table below with the row that each one fails in R13.
+The converter's own faults are given in the table below with the row that each one fails in R14.
 The start-up injector left out of the drawn bias is not caught, because the drawn bias leaves its
 zero-current state without it, and it stands in signoff/pending as a listed miss.
 
@@ -147,37 +152,47 @@ zero-current state without it, and it stands in signoff/pending as a listed miss
 | bias_pulldown_polarity | gate_n's power-down pull on pdb instead of pd, schematic and layout | bias_startup | yes |
 | mop_fb_r2_length | last R2 unit of each half lengthened | nonlinearity (model) | yes |
 | logic_shift_away | test-mode shift away from mid-scale | logic_bench | yes |
-| clkgen_pd_ungated | the clock gates' pd inputs tied to vss, schematic and layout | pd_supply_current (1.53 uA at tt) | yes |
+| clkgen_pd_ungated | the clock gates' pd inputs tied to vss, schematic and layout | pd_supply_current (1.64 uA at tt) | yes |
+
+The project's headroom row, mop_headroom, takes the least VDS above VDSAT of the MOP core's
+devices over the fields 0 and +-129 mT and the trim codes 0, 128 and 255. With no mismatch in the
+bench, codes 0 and 255 leave the trim's whole span at the MOP output (-702 and +698 mV at 0 mT),
+beyond the modulator's full scale, and the row misses at ss (25.5 mV) and ff (43.5 mV) against
+50 mV. It stands in signoff/pending. A part is trimmed to those codes only when its own offset
+cancels that span, and the row mop_headroom_trimmed, which pairs each code with the offset that it
+cancels, keeps at least 70.5 mV.
 
 ## 5. Sweeps outside CI
 
 Five make targets run what is too long for CI or is needed only now and then, each into its own
 build folder with fixed seeds, and write their records into doc/records/, failures included. The
-records of the last runs say in brief. X5, M6 and O4 ran before most leaves were drawn and T6
-before the bias, comparator and clock generator were drawn and the OTA's loads became unit
-fingers, so none of them is a record of the netlist drawn now; section 8 names each run's netlist.
+records of the last runs are summarised below. X6, M7, O5 and T7 ran with every leaf extracted,
+after the review repairs of the design notes (section 13), and each record names its commit and
+netlist.
 
-- `make crossings RUN=X5`: the loop, start-up, offset and headroom benches at the four crossings
+- `make crossings RUN=X6`: the loop, start-up, offset and headroom benches at the four crossings
   that the ranges allow (ss at -40 C and 1.62 V with res and cap high, ff at 125 C and 1.62 V, and
   ss or ff at 27 C and 1.8 V with res and cap against the transistors), and a convert reading at
-  typical and at ff, 125 C and 1.62 V, with the MOP core extracted. The reading at that crossing
-  gives 1.2487 mV/mT against 1.2530 at typical, 0.34% low (goal within 1%), every core device keeps
-  at least 61.9 mV of VDS above VDSAT, every phase margin is at least 62.35 degrees, every start-up
-  takes at most 2.9 us and every offset sample is within 3.52 mT. Before the headroom change the
-  same reading was 2.5% low.
-- `make mismatch RUN=M6`: the offset bench with 30 samples at each corner after the headroom
-  change, MOP core extracted. The worst residuals are 7.12, 8.58 and 6.59 mT at tt, ss and ff (at
-  most 25, stretch 10), with trim codes 103 to 155. The untrimmed offset's spread rose from 47 to
-  58 mV rms at the modulator input, as the shorter folding sources refer more of their mismatch to
-  the input.
-- `make trim-sweep RUN=T6`: all 256 codes at each corner with the two-stage DAC and every drawn
-  leaf extracted. Every step lies within 1.0% of the mid-code step, and every code is testable
-  within the 3% test-mode limit at every corner, so the codes that M6 chose are testable.
-- `make offset-transient RUN=O4`: a 0 mT transient reading of the worst sample and one near the
-  median at tt, against their DC residuals. They differ by +0.10 and +0.00 mT. This run predates
-  the headroom change and the drawn leaves, and was not repeated.
-
-- `make noise-split RUN=N1`: one .noise run of the MOP at tt with every drawn leaf extracted,
+  typical and at each crossing. Every crossing's gain lies within 0.25% of the typical 1.2507
+  mV/mT (1.2475 at ff, 125 C and 1.62 V, the furthest), against a goal of 1%. Every phase margin
+  is at least 56.30 degrees (the OTA's common-mode loop at ss, 27 C and 1.8 V with res and cap
+  low), every start-up takes at most 2.75 us, and every offset sample is within 4.52 mT. The
+  headroom of trimmed parts (row mop_headroom_trimmed) is at least 61.5 mV; the headroom row
+  with codes 0 and 255 and no offset to cancel them misses at three crossings (21.8 mV at least),
+  as at the locked corners, and stands in signoff/pending.
+- `make mismatch RUN=M7`: the offset bench with 30 samples at each corner. The worst residuals
+  are 6.14, 8.96 and 5.85 mT at tt, ss and ff (at most 25, stretch 10), with trim codes 100 to
+  148. The untrimmed offset's spread is 62.6, 67.7 and 58.0 mV rms at the modulator input. The
+  trimmed offset moves with the supply by -0.53 mT/V on average at 27 C and tt, 3.44 mT/V rms
+  over the samples and -7.94 mT/V at worst.
+- `make trim-sweep RUN=T7`: all 256 codes at each corner, then the part trimmed at 27 C and 1.8 V
+  and read at every temperature and supply. Every step lies within 1.0% of the mid-code step,
+  every code is testable within the 3% test-mode limit at every corner, so the codes that M7
+  chose are testable, and the trimmed part's DC gain moves with the supply by +0.072 to
+  +0.143%/V at 27 C.
+- `make offset-transient RUN=O5`: a 0 mT transient reading of the worst sample of M7 at tt and one
+  near the median, against their DC residuals. They differ by +0.46 and +1.00 mT.
+- `make noise-split RUN=N2`: one .noise run of the MOP at tt with every leaf extracted,
   each device's contribution grouped by the nets that it touches. The two sinks of the folded
   cascode give 45.4% of the flicker power at 1 Hz, the main pair 25.8% and the aux pair 22.5%,
   and the DAC's selector pfets the largest share of the white floor (35.5%). The string's noise
@@ -272,32 +287,36 @@ notes, section 11). With all eight leaves extracted a reading takes 1.16 CPU s a
 The CPU time of each bench in the CI run is given in the table below, from the listing that CI
 prints after the sign-off run (seconds a run folder, each ngspice on one thread).
 
-| Bench | Runs | Seconds in R11 | Note |
+| Bench | Runs | Seconds in R14 | Note |
 |---|---|---|---|
-| convert | 3 | 2938 | three readings and the model's block runs in each, 1.65 to 1.79 CPU s a clock under the run's load |
-| offset | 30 | 2783 | 10 mismatch samples at each corner |
-| powerdown | 3 | 830 | 30 us in power-down and 61 us after pd falls, clock running |
-| logic | 1 | 284 | cocotb bench and reset test in Icarus |
-| flow | 1 | 256 | OpenROAD-flow-scripts, two threads |
-| startup | 3 | 135 | |
-| model | 3 | 120 | |
-| mop_loop | 3 | 45 | |
-| mop_headroom | 3 | 12 | |
-| ota_loop | 3 | 7 | |
+| convert | 3 | 3145 | three readings and the model's block runs in each, 1.72 to 1.91 CPU s a clock under the run's load |
+| offset | 30 | 2789 | 10 mismatch samples at each corner |
+| powerdown | 3 | 828 | 30 us in power-down and 61 us after pd falls, clock running |
+| flow | 1 | 346 | OpenROAD-flow-scripts, two threads, and the interface timing |
+| logic | 1 | 323 | cocotb bench, reset test and strobe count in Icarus |
+| mop_headroom | 3 | 205 | nine operating points, then the end codes' offsets searched in a second session |
+| startup | 3 | 147 | |
+| model | 3 | 147 | |
+| mop_loop | 3 | 46 | |
+| ota_loop | 3 | 8 | |
 
-The whole of R11, with the layout and extraction of the eight leaves, the eleven sign-off runs,
-the planted faults and the tests, took 27.6 minutes of wall time and 152 minutes of CPU time on 8
-cores, within the 30 minutes that CI aims at. On a machine of 2 cores it would take about four
-times as long.
+R14, with the layout and extraction of the eight leaves, the nine sign-off runs one after the
+other, the planted faults and then the tests, took 31.1 minutes of wall time and 163 minutes of
+CPU time on 8 cores, over the 30 minutes that CI aims at. CI now extracts the leaves side by side,
+runs the eight leaves' sign-off runs side by side, and runs the tests beside the converter's
+sign-off run, and run R15 (section 8) gives the time that this takes. On a machine of 2 cores it
+would take about four times as long.
 
 ## 8. Runs
 
 Every figure in this file names one of the runs below. Runs up to R2 simulate the schematic
 (transistors with junction areas and estimated wire loads); runs from X3 to M6 simulate the MOP
 core extracted from its layout and the other blocks from their schematics, T6, C8, R8 to R10 and
-N1 the five (N1 six) leaves drawn then extracted, and P5, R11, C9, R12 and R13 all eight. Runs from X4
-on have the bias's diffusion degeneration resistor. The design notes name the development runs
-behind their own figures.
+N1 the five (N1 six) leaves drawn then extracted, and P5, R11, C9, R12, R13 and every run after
+them all eight. Runs from X4 on have the bias's diffusion degeneration resistor, and runs from B1
+on (but B1 itself) the review repairs of the design notes, section 13: the DAC's taps joined, the
+OTA's sinks as units of their diode and the guard, ratio and headroom benches repaired. The design
+notes name the development runs behind their own figures.
 
 | Run | What was run | Commit |
 |---|---|---|
@@ -335,6 +354,14 @@ behind their own figures.
 | C9 | `python3 -m benches.convert --field 80` in a fresh clone, alone on the machine, every leaf extracted: 208 ones in 256 clocks, 80.435 mT read, 7.2 minutes | 05e1bfc |
 | R12 | the same as R11 after the start-up injector fault was made to build, the layout scripts came to share their narrow contacts (every GDS unchanged) and the documents were written: every figure of the converter and of every leaf equal to R11's, the start-up injector fault not caught and listed as a miss, 357 tests passed, 26.2 minutes, exit 0 | 6b6da8d |
 | R13 | the same as R12 after the MOP core's, trim DAC's and OTA's schematics were written finger by finger and the start-up post scripts came to share their main step: every figure of the converter and of every leaf equal to R12's, the start-up injector fault a listed miss, 357 tests passed, 25.8 minutes, exit 0 | 5f6af06 |
+| B1 | `signoff sim signoff/mdc.toml ota_loop` at the three corners and `convert` at tt, on R13's commit with the earlier finger merge put back, beside other runs (design notes, section 13) | 5f6af06 with the merge tool of 56b7b3a's parent |
+| L2 | `signoff sim signoff/mdc.toml logic flow` after code_ready entered the logic: 0 failures, 0 unknown outputs, 499.9 ns and 0.158 ns of slack, no routing violation, and the interface timing of the datasheet | 738fcaa |
+| L3 | `signoff sim signoff/mdc.toml flow` after the flow's two timing runs came to share one script: every figure equal to L2's; its routed GDS drew doc/floorplan.png | work tree of ecb5345 |
+| F1 | `python3 -m benches.convert --field F --corner ss_m40C_1v62 --clock-mhz 1.2` for F = 80 and -80, two at once beside a mismatch run: D = +0.629353 and -0.622406, 7.4 minutes each | 6326f94 |
+| X6, M7, O5, T7 | `make crossings`, `make mismatch`, `make offset-transient` and `make trim-sweep` with RUN named, every leaf extracted, after the review repairs; their records give commit, netlist, wall and CPU time | 6326f94 (M7, T7), 527fead (X6, O5) |
+| P6 | `make plots-model RUN=P6`, whose files drew the datasheet's model curves, every leaf extracted after the review repairs | 527fead |
+| N2 | `make noise-split RUN=N2`, every leaf extracted after the review repairs: every share equal to N1's; its record gives commit and netlist | 527fead |
+| R14 | `bash .ci/run` with an empty HOME in a clean clone after the review repairs, the records above and code_ready: SIGNOFF PASS on the eight leaves, SIGNOFF OPEN on the converter with 27 of 28 rows met (the headroom row at the trim range's ends, listed), 2 of 2 goals and 5 of 6 faults (the start-up injector fault a listed miss), 474 tests passed, 31.1 minutes, exit 0 | e1ccd40 |
 
 ## 9. Logic
 
@@ -365,7 +392,7 @@ mixes two trims or two lengths. While pd is high the logic holds the same restar
 stays high until 64 clocks after pd's fall has passed the synchroniser, and no code spans a
 wake-up. The 64 clocks were sized for the first trim DAC, whose taps took 20 to 30 us to move the
 aux gates, and for the MOP output's settling with its 31 kHz loop; the wake-up takes 2.75 us at
-every corner (run R11). The decision made just after the edge on which int_rst falls is the first
+every corner (run R14). The decision made just after the edge on which int_rst falls is the first
 one counted, and conversions follow back to back without a new reset, so the integrator's residual
 carries into the next code. code_ready rises on the edge that loads each code and falls on the
 next one, so a controller sees every code even when two in a row are equal. It stays low in reset,
@@ -391,7 +418,7 @@ Three benches check the logic:
 - `flow` (flow/flow.py) takes the block through OpenROAD-flow-scripts on sky130hd at 1 MHz, with the
   slow and fast Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V) and a 5% derate, then times
   the routed block with its parasitics at both corners. It prints setup_slack_ns, hold_slack_ns,
-  route_violations and die_area_um2 (16,204 um2 in R11). A second OpenSTA run (flow/interface.tcl)
+  route_violations and die_area_um2 (16,196 um2 in R14). A second OpenSTA run (flow/interface.tcl)
   times the pins themselves, with zero external delay, a 0.15 ns ramp on each input and the SDC's
   derate and clock uncertainty kept. It gives each input group's setup and hold against clk's
   rising edge (recovery and removal for rst_n) and each output group's clock-to-out into 20 fF,

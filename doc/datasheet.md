@@ -30,7 +30,7 @@ taken through the kit's standard cells.
  clk, pd --> [clkgen] -- phases              [comparator: StrongARM, SR latch]
                                                        | bit
  trim_in, tm_shift, tm_bitstream,
- osr[1:0], pd, rst_n --> [mdc_logic] --> code[17:0], code_valid, test_out
+ osr[1:0], pd, rst_n --> [mdc_logic] --> code[17:0], code_valid, code_ready, test_out
                               | int_rst, trim_out
 ```
 
@@ -78,22 +78,84 @@ values through the synchroniser after rst_n rises.
 
 ## 3. Operating conditions
 
-Every figure of this datasheet holds over the conditions in the table below. The benches drive the
-references and vcm each through 100 ohm with 10 nF of decoupling, and the clock from a 50 ohm
-source with 2 ns edges.
+Every figure of this datasheet holds over the conditions in the table below unless its row names
+others. The benches drive refp, refn and vcm each from a source through 100 ohm with 10 nF to vss
+at the pin, which is the board that the IP assumes, and the clock from a 50 ohm source with 2 ns
+edges.
 
 | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Supply vdd | 1.62 | 1.80 | 1.98 | V |
 | Temperature | -40 | 27 | 125 | C |
-| Clock frequency | | 1.0 | | MHz |
+| Clock frequency | | 1.0 | 1.2 (see below) | MHz |
+| Clock duty cycle | | 50 | | % |
+| refp | | 0.98 | | V |
+| refn | | 0.82 | | V |
 | refp - refn | | 160 | | mV |
 | vcm | | 0.90 | | V |
+| Source resistance of refp, refn and vcm, with 10 nF at the pin | | | 100 | ohm |
 | Field, specified range | -100 | | 100 | mT |
+| Field, full scale at typical (160 mV / 1.2518 mV/mT) | -127.8 | | 127.8 | mT |
+
+The full scale of +-127.8 mT is the one that the main job's argument check uses. The
+specification's +-129 mT is the same 160 mV at the planned gain of 1.240 mV/mT, and section 4 gives
+the full scale at each corner from its own gain.
+
+Every transistor of the IP is a 1.8 V device of the kit (nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
+pfet_01v8_lvt), with the kit's 1.8 V standard cells. The kit's documentation ("SkyWater SKY130 PDK",
+section "Device details", 1.8 V NMOS and PMOS FET) gives the range over which their SPICE models
+are valid as |VDS| and |VGS| from 0 to 1.95 V and VBS from +0.3 to -1.95 V for the NMOS. The
+specification's highest supply, 1.98 V, lies 30 mV above that range, so the figures at 1.98 V use
+the models 30 mV beyond their stated range, and a supply above 1.95 V should be avoided in use.
+
+### 3.1 Reference currents
+
+The mean current that each reference source supplies while the converter runs, over the 256
+counted clocks of a reading, and its peak behind the 100 ohm board resistor are given in the table
+below, as the mean of the convert bench's three readings at each corner. A positive current flows
+out of the source into the pin. refp and refn carry the trim DAC's string (about 1 uA from refp to
+refn) and the reference capacitors' charge, and vcm only the common-mode charge.
+
+| Corner | refp mean / peak (uA) | refn mean / peak (uA) | vcm mean / peak (uA) | Run |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | +0.998 / +1.027 | -0.996 / -1.022 | -0.006 / -0.020 | R14 |
+| ss, -40 C, 1.62 V | +0.933 / +0.963 | -0.936 / -0.965 | +0.038 / +0.053 | R14 |
+| ff, 125 C, 1.98 V | +1.069 / +1.097 | -1.064 / -1.089 | -0.053 / -0.082 | R14 |
+| ff, 125 C, 1.62 V | +1.069 / +1.097 | -1.066 / -1.090 | -0.050 / -0.083 | X6 |
+| ss, 27 C, 1.8 V, res and cap low | +1.185 / +1.210 | -1.184 / -1.208 | +0.018 / +0.027 | X6 |
+| ff, 27 C, 1.8 V, res and cap high | +0.864 / +0.898 | -0.861 / -0.889 | -0.022 / -0.038 | X6 |
+
+Through 100 ohm these currents drop up to 0.12 mV at refp and at refn, in opposite directions,
+so refp - refn is up to 0.24 mV (0.15%) below 160 mV. Every figure of this datasheet includes that
+drop, and a source of lower resistance raises the gain by the same share.
+
+### 3.2 Clock frequency
+
+Every figure of sections 4 to 9 is made at 1.0 MHz. One faster run was made: two readings of
++-80 mT at 1.2 MHz at ss, -40 C and 1.62 V with every leaf extracted (run F1, the main job with
+`--corner ss_m40C_1v62 --clock-mhz 1.2`), the slowest corner for the MOP's settling and the
+comparator. They read D = +0.629353 and -0.622406, a conversion gain of 1.2518 mV/mT against
+1.2521 mV/mT at 1.0 MHz at the same corner (run R14), with the logic's count equal to the bench's and a supply current of 0.2107 mA. The
+logic does not limit the rate: its longest need at a pin is the 9.1 ns setup of bit at the slow
+corner (section 6.1).
+
+### 3.3 Power-up sequence
+
+1. Ramp vdd, refp, refn and vcm together or in any order, with rst_n held low. The start-up bench
+   ramps all four in 1 us from 0 V, with pd low and the integrator in reset, and the bias, MOP and
+   OTA reach their operating point within 2.42 us at every locked corner (start-up row, section 4)
+   and within 2.75 us at every crossing (record X6).
+2. Start clk. It may run from the start, and the logic holds int_rst high until it counts its reset.
+3. Set trim_in, osr and the test-mode pins, then release rst_n against clk's rising edge within
+   the recovery and removal times of section 6.1.
+4. The first code_ready comes 64 + N clocks after the release with the pins at their reset values,
+   and 67 + N clocks otherwise (section 6), 65.6 ms in the 65536-sample mode at 1 MHz.
+
+After power-down, the first code_ready comes 66 + N clocks after pd falls (section 7).
 
 ## 4. Electrical characteristics
 
-The figures below come from run R11, the CI run on a clean clone, at the three locked corners (tt
+The figures below come from run R14, the CI run on a clean clone, at the three locked corners (tt
 at 27 C and 1.8 V, ss at -40 C and 1.62 V, ff at 125 C and 1.98 V, with the resistors and
 capacitors at their high and low corners at ss and ff). The source column says whether a figure
 comes from the transistors (every analog leaf extracted from its layout) or from the behavioural
@@ -103,51 +165,99 @@ transient. Every figure is in the 65536-sample mode unless its row names another
 
 | Parameter | Conditions | tt | ss | ff | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain G | +-80 mT, 256 clocks each, from a reset integrator | 1.2508 | 1.2522 | 1.2501 | 1.203 to 1.277 at tt, 1.155 to 1.328 | mV/mT | transistors |
+| Conversion gain G | +-80 mT, 256 clocks each, from a reset integrator | 1.2507 | 1.2521 | 1.2500 | 1.203 to 1.277 at tt, 1.155 to 1.328 | mV/mT | transistors |
 | Full scale | 160 mV / G | 127.9 | 127.8 | 128.0 | | mT | transistors |
 | Sensitivity | 65536 G / 160 mV | 512.3 | 512.9 | 512.0 | | codes/mT | transistors |
-| Test-mode gain error | 16-code shift at 0 mT, factor 70.435 mT fixed at typical | -0.21 | -0.40 | -0.05 | -3 to +3 | % | transistors |
-| Offset after trim | worst of 10 mismatch samples trimmed at 27 C and 1.8 V, over -40, 27 and 125 C and 1.62, 1.8 and 1.98 V | 5.2 | 6.0 | 4.3 | at most 25 (stretch 10) | mT | transistors, DC |
+| Test-mode gain error | 16-code shift at 0 mT, factor 70.435 mT fixed at typical | -0.19 | -0.39 | -0.04 | -3 to +3 | % | transistors |
+| Offset after trim | worst of 10 mismatch samples trimmed at 27 C and 1.8 V, over -40, 27 and 125 C and 1.62, 1.8 and 1.98 V | 5.1 | 6.0 | 4.3 | at most 25 (stretch 10) | mT | transistors, DC |
 | Resolution | rms of one 65536-sample conversion at 0 mT, flicker from 0.1 Hz, 128 seeds | 0.269 | 0.253 | 0.289 | at most 1 (stretch 0.5) | mT rms | model |
-| Resolution, short modes | 4096 / 1024 / 256 samples (section 6) | 0.358 / 0.442 / 0.687 | 0.336 / 0.417 / 0.647 | 0.385 / 0.475 / 0.746 | 0.5 / 0.6 / 1 (project) | mT rms | model |
-| Nonlinearity | largest deviation from the best line over +-100 mT, 81 fields, full scale 65536 codes | 0.0017 | 0.0019 | 0.0116 | at most 1 | % FS | model |
+| Resolution, short modes | 4096 / 1024 / 256 samples (section 6) | 0.358 / 0.440 / 0.687 | 0.336 / 0.415 / 0.647 | 0.386 / 0.470 / 0.758 | 0.5 / 0.6 / 1 (project) | mT rms | model |
+| Nonlinearity | largest deviation from the best line over +-100 mT, 81 fields, full scale 65536 codes | 0.0018 | 0.0018 | 0.0116 | at most 1 | % FS | model |
 | Model gain error | model against transistors, same readings | +0.03 | -0.08 | +0.02 | -2 to +2 | % | model |
-| Supply current | mean while converting | 0.266 | 0.224 | 0.321 | at most 0.7 at tt | mA | transistors |
+| Supply current | mean while converting | 0.255 | 0.211 | 0.315 | at most 0.7 at tt | mA | transistors |
 | Supply current in power-down | pd high, clock running, after the state has settled | 0.0025 | 0.0006 | 1.44 | at most 1 at tt and ss, 10 at ff (project) | uA | transistors |
 | Wake-up | pd's fall to the start-up end condition below, integrator in reset | 2.75 | 2.75 | 2.75 | at most 50 (project) | us | transistors |
 | MOP phase margin, differential | gain 101, network and integrator load | 89.7 | 89.7 | 89.7 | at least 55 | deg | transistors |
 | MOP phase margin, common mode | same loads | 74.7 | 78.2 | 70.7 | at least 55 | deg | transistors |
-| OTA phase margin, differential / common mode | integrating phase, ib from the bias block | 74.5 / 61.4 | 86.4 / 71.2 | 69.4 / 57.6 | at least 55 | deg | transistors |
-| Start-up | supply at 90% to the MOP and OTA output common modes within 20 mV of vcm and the bias and MOP currents within 10%, from 0 V, at -40 C and 1.62 V for each process | 2.28 | 2.42 | 2.14 | at most 50 | us | transistors |
-| MOP headroom | least VDS above VDSAT over the MOP core's devices | 82.4 | 83.9 | 70.7 | at least 50 (project) | mV | transistors |
+| OTA phase margin, differential / common mode | integrating phase, ib from the bias block | 71.9 / 58.3 | 82.8 / 67.3 | 68.3 / 56.5 | at least 55 | deg | transistors |
+| Start-up | supply at 90% to the MOP and OTA output common modes within 20 mV of vcm and the bias and MOP currents within 10%, from 0 V, at -40 C and 1.62 V for each process | 2.27 | 2.46 | 2.11 | at most 50 | us | transistors |
+| MOP headroom, trimmed parts | least VDS above VDSAT over the MOP core's devices, at 0 and +-129 mT and trim codes 0, 128 and 255, each code with the input offset that it cancels | 82.3 | 83.8 | 70.5 | at least 50 (project) | mV | transistors |
+| MOP headroom, codes alone | the same with no offset at codes 0 and 255, the output beyond full scale | 60.9 | 25.5 | 43.5 | at least 50 (project), not met, see below | mV | transistors |
 | MOP input noise, white | .noise with the network and trim DAC | 91 | 84 | 104 | | nV/rtHz | transistors |
 | MOP input noise at 1 Hz | fitted white and 1/f | 1.74 | 1.63 | 1.87 | | uV/rtHz | transistors |
 
 Note that the supply current at ss and ff and the noise densities are given for information and
-have no limit of their own. The logic's figures are given in the table below, from the same run.
+have no limit of their own. The second headroom row is listed in signoff/pending: a part is
+trimmed to code 0 or 255 only when its own offset cancels the trim's span, which the first row
+models. The logic's figures are given in the table below, from the same run.
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Failed checks | cocotb bench around the model's bitstreams, 10 cases | 0 | 0 | RTL in Icarus |
+| Failed checks | cocotb bench around the model's bitstreams, 11 cases, code_ready counted against conversions | 0 | 0 | RTL in Icarus |
 | Unknown outputs after reset | reset test with unknown inputs | 0 | 0 | RTL in Icarus |
 | Setup slack | routed, ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 499.9 ns | at least 0 | OpenROAD, sky130hd |
-| Hold slack | same corners and derate | 0.151 ns | at least 0 | OpenROAD, sky130hd |
+| Hold slack | same corners and derate | 0.158 ns | at least 0 | OpenROAD, sky130hd |
 | Routing violations | detailed routing | 0 | 0 | OpenROAD, sky130hd |
 | Count against the chain | logic's mode-11 count against the count decoded from bit, three readings a corner | 0 | 0 | transistors and RTL through d_cosim |
+
+### 4.1 Over temperature and supply
+
+A part is trimmed once at 27 C and 1.8 V and then meets every temperature and supply. The table
+below gives, at each of them, the DC gain and the static supply current of a part with no
+mismatch trimmed on the DC bench (run T7), and the trimmed offset of the 30 mismatch samples of
+run M7 at each process corner, as their mean and the sample furthest from zero. The DC bench
+holds the clock high and the integrator in reset, and its operating point leaves the comparator's
+latch at its balance point, which draws current that a clocked comparator does not, so the static
+current reads above the current while converting (table after it).
+
+| Temperature (C) | Supply (V) | DC gain tt / ss / ff (mV/mT) | Trimmed offset, mean and worst of 30, tt (mT) | ss (mT) | ff (mT) | Static supply current tt / ss / ff (mA) |
+|---|---|---|---|---|---|---|
+| -40 | 1.62 | 1.2511 / 1.2513 / 1.2509 | -0.07 / +3.28 | -0.50 / +5.99 | +0.47 / -2.72 | 0.2288 / 0.2109 / 0.2538 |
+| -40 | 1.8 | 1.2513 / 1.2514 / 1.2511 | -0.19 / +4.75 | -0.63 / +7.52 | +0.35 / +3.29 | 0.2470 / 0.2234 / 0.2826 |
+| -40 | 1.98 | 1.2513 / 1.2515 / 1.2512 | -0.31 / +6.14 | -0.76 / +8.96 | +0.25 / +4.29 | 0.2747 / 0.2412 / 0.3234 |
+| 27 | 1.62 | 1.2509 / 1.2511 / 1.2505 | +0.15 / -3.03 | -0.20 / +3.10 | +0.61 / +2.80 | 0.2601 / 0.2369 / 0.2936 |
+| 27 | 1.8 | 1.2512 / 1.2514 / 1.2510 | +0.05 / -2.18 | -0.31 / +2.09 | +0.51 / +2.24 | 0.2859 / 0.2545 / 0.3309 |
+| 27 | 1.98 | 1.2513 / 1.2515 / 1.2511 | -0.04 / +2.32 | -0.40 / -2.48 | +0.43 / -2.43 | 0.3204 / 0.2784 / 0.3765 |
+| 125 | 1.62 | 1.2492 / 1.2500 / 1.2476 | +0.22 / -5.12 | -0.04 / +6.00 | +0.56 / +5.85 | 0.3136 / 0.2811 / 0.3579 |
+| 125 | 1.8 | 1.2508 / 1.2511 / 1.2503 | +0.12 / -4.49 | -0.14 / +5.09 | +0.45 / +5.47 | 0.3468 / 0.3056 / 0.4003 |
+| 125 | 1.98 | 1.2511 / 1.2513 / 1.2508 | +0.05 / -3.95 | -0.21 / +4.34 | +0.38 / -5.34 | 0.3851 / 0.3347 / 0.4474 |
+
+The supply current while converting, the mean over the three readings of the convert bench at
+each corner, is given in the table below.
+
+| Corner | Supply current while converting (mA) | Run |
+|---|---|---|
+| tt, 27 C, 1.8 V | 0.255 | R14 |
+| ss, -40 C, 1.62 V | 0.211 | R14 |
+| ff, 125 C, 1.98 V | 0.315 | R14 |
+| ff, 125 C, 1.62 V | 0.300 | X6 |
+| ss, 27 C, 1.8 V, res and cap low | 0.296 | X6 |
+| ff, 27 C, 1.8 V, res and cap high | 0.223 | X6 |
+| ss, -40 C, 1.62 V, clock at 1.2 MHz | 0.211 | F1 |
+
+The supply sensitivities at 27 C, from 1.62 to 1.98 V, are given in the table below. The offset's
+comes from the 30 samples of run M7 (mean, sample standard deviation and the sample furthest from
+zero), and the gain's from the part with no mismatch of run T7.
+
+| Corner | Offset, mean / sigma (mT/V) | Offset, worst sample (mT/V) | Gain (%/V) |
+|---|---|---|---|
+| tt | -0.53 / 3.44 | -7.94 | +0.097 |
+| ss | -0.57 / 3.81 | -9.37 | +0.072 |
+| ff | -0.50 / 3.18 | -6.62 | +0.143 |
 
 ## 5. Typical curves
 
 The transfer of one 65536-sample conversion and its deviation from the best straight line are
-shown below. They come from the behavioural model sized by block runs at tt (run P5, `make
+shown below. They come from the behavioural model sized by block runs at tt (run P6, `make
 plots-model`, every leaf extracted), with no noise. The deviation stays within one code, so the MOP
 and the modulator add no visible bow over +-100 mT.
 
 ![Transfer and INL](plots/transfer_inl.png)
 
 The MOP's input-referred noise with its resistor network and the trim DAC attached is shown below,
-from .noise in the same run P5, with the white and 1/f fit that the model uses. The white floor
+from .noise in the same run P6, with the white and 1/f fit that the model uses. The white floor
 lies near 91 nV/rtHz and the flicker rises to about 1.7 uV/rtHz at 1 Hz. One conversion averages
-this to 0.269 mT rms at tt. Split by device group (record N1 of `make noise-split`, every leaf in
+this to 0.269 mT rms at tt. Split by device group (record N2 of `make noise-split`, every leaf in
 the MOP's path extracted), the two sinks of the folded cascode give 45.4% of the flicker power at
 1 Hz, the main pair 25.8% and the aux pair 22.5%, so the sinks set the resolution. The largest
 share of the white floor (35.5%) comes from the trim DAC's selector, a chain of four minimum pfets
@@ -157,8 +267,7 @@ noise is common to them and cancels.
 ![Input noise](plots/input_noise.png)
 
 The trim transfer at the modulator input and the size of each code step against the mid-code
-step are shown below for the three corners (run T6, `make trim-sweep`, with the MOP core, DAC,
-network, integrator and OTA extracted, before the bias, comparator and clock generator were drawn).
+step are shown below for the three corners (run T7, `make trim-sweep`, every leaf extracted).
 Every 16th step crosses a coarse segment of the trim DAC and is about 1.5% larger than the fine
 steps, because the span switches and the coarse segment add to the fine unit there. The mid-code
 step is such a step, so the fine steps lie about 0.8% below it.
@@ -179,15 +288,15 @@ The osr pins select the number of clocks of a conversion, as given in the table 
 reset value and the mode in which every figure of section 4 holds. In a short mode the counter
 alone sets the code, so its error is the counter's own quantization (the difference of two
 integrator states, shaped from code to code) together with the noise over a shorter average. The
-resolutions come from the model of run R11, from back-to-back codes after the first one at 128
+resolutions come from the model of run R14, from back-to-back codes after the first one at 128
 fields across +-100 mT, with seeded noise estimated from .noise.
 
 | osr | Clocks N | Conversion time at 1 MHz | Code step | Resolution tt / ss / ff (mT rms) | Limit (mT rms) |
 |---|---|---|---|---|---|
 | 00 | 65536 | 65.5 ms | 1 code, about 2 uT | 0.269 / 0.253 / 0.289 | 1 (specification) |
-| 01 | 4096 | 4.1 ms | 16 codes, 0.03 mT | 0.358 / 0.336 / 0.385 | 0.5 (project) |
-| 10 | 1024 | 1.0 ms | 64 codes, 0.13 mT | 0.442 / 0.417 / 0.475 | 0.6 (project) |
-| 11 | 256 | 0.26 ms | 256 codes, 0.50 mT | 0.687 / 0.647 / 0.746 | 1 (project) |
+| 01 | 4096 | 4.1 ms | 16 codes, 0.03 mT | 0.358 / 0.336 / 0.386 | 0.5 (project) |
+| 10 | 1024 | 1.0 ms | 64 codes, 0.13 mT | 0.440 / 0.415 / 0.470 | 0.6 (project) |
+| 11 | 256 | 0.26 ms | 256 codes, 0.50 mT | 0.687 / 0.647 / 0.758 | 1 (project) |
 
 Note that one count of the sum moves the code by two steps, since each decision adds +1 or -1.
 
@@ -255,9 +364,9 @@ supply current in power-down below leaves the references out. The clock and the 
 keep running.
 
 When pd falls, the start-up injector restarts the bias and the MOP and OTA settle within 2.75 us at
-every corner (run R11), well inside the 64 clocks that the logic keeps int_rst high after pd's fall
-reaches it. The first code after a wake-up is ready 3 + 64 + N clocks after pd falls, 65.6 ms in
-the 65536-sample mode and 0.32 ms in the 256-sample mode.
+every corner (run R14), well inside the 64 clocks that the logic keeps int_rst high after pd's fall
+reaches it. The first code after a wake-up, marked by code_ready, comes 66 + N clocks after pd
+falls, 65.6 ms in the 65536-sample mode and 0.32 ms in the 256-sample mode.
 
 | Parameter | tt | ss | ff | Unit |
 |---|---|---|---|---|
@@ -268,7 +377,7 @@ the 65536-sample mode and 0.32 ms in the 256-sample mode.
 
 The offset is trimmed once at 27 C and 1.8 V with no field on the part. The trim code sets an
 offset that rises with the code by about 4.4 mT a step, from about -562 mT at code 0 to +559 mT at
-code 255 (run T6 at tt, with the five leaves then drawn extracted).
+code 255 (run T7 at tt, every leaf extracted).
 
 1. Apply trim_in = 128 with tm_shift, tm_bitstream and pd low and osr at 00, and wait for
    code_valid.
@@ -294,10 +403,10 @@ a field of 70.4 mT at typical. The tester reads the code change and infers the g
 The factor of 70.435 mT for 16 codes was fixed once from the typical corner's readings (run C2,
 on the schematic) and is the same for every part. The window is the conversion gain's limits at typical (1.203 to
 1.277 mV/mT) narrowed by the largest error of the test-mode gain at 27 C and 1.8 V over all 256
-trim codes with that factor, 0.22% (run T6), so that an accepted part has its gain within those
+trim codes with that factor, 0.22% (run T7), so that an accepted part has its gain within those
 limits. The error of the test-mode gain over the corners is given in section 4. Every trim code
 from 0 to 255 can be tested, since the test-mode error stays within 3% at every code and corner
-(run T6, with the DC factor of that run and with the factor above). The test does not cover the sensor's own sensitivity, which only a field can
+(run T7, with the DC factor of that run and with the factor above). The test does not cover the sensor's own sensitivity, which only a field can
 check.
 
 tm_bitstream puts the comparator's decision of each clock on test_out, so the tester can also
@@ -311,20 +420,20 @@ flow. The areas are given in the table below.
 
 | Block | Area (um2) | Basis |
 |---|---|---|
-| mop_core | 49,709 | drawn (mop_core.area_um2, run R11) |
-| sc_int | 25,525 | drawn (sc_int.area_um2, run R11) |
-| trim_dac | 24,889 | drawn (trim_dac.area_um2, run R11) |
-| mop_fb | 8,362 | drawn (mop_fb.area_um2, run R11) |
-| ota | 7,995 | drawn (ota.area_um2, run R11) |
-| bias | 3,742 | drawn (bias.area_um2, run R11) |
-| comparator | 1,068 | drawn (comparator.area_um2, run R11) |
-| clkgen | 315 | drawn (clkgen.area_um2, run R11) |
-| mdc_logic | 16,204 | routed die (die_area_um2, run R11) |
-| Total | 137,809 | every block drawn or routed |
+| mop_core | 49,709 | drawn (mop_core.area_um2, run R14) |
+| sc_int | 25,525 | drawn (sc_int.area_um2, run R14) |
+| trim_dac | 24,889 | drawn (trim_dac.area_um2, run R14) |
+| mop_fb | 8,362 | drawn (mop_fb.area_um2, run R14) |
+| ota | 7,995 | drawn (ota.area_um2, run R14) |
+| bias | 3,742 | drawn (bias.area_um2, run R14) |
+| comparator | 1,068 | drawn (comparator.area_um2, run R14) |
+| clkgen | 315 | drawn (clkgen.area_um2, run R14) |
+| mdc_logic | 16,204 | routed die (die_area_um2, run R14) |
+| Total | 137,801 | every block drawn or routed |
 
 The total leaves out the wiring between the blocks. The floorplan below places the eight leaves
 and the routed logic side by side at one scale, bottom-aligned, with no routing between them
-(`make floorplan`, from the GDS of run R11's flow).
+(`make floorplan`, from the GDS of run L3's flow).
 
 ![Floorplan](floorplan.png)
 

@@ -2,7 +2,7 @@
 
 # Coomag results
 
-The table below gives every row of the specification as measured in run R11. A blank cell
+The table below gives every row of the specification as measured in run R14. A blank cell
 was not measured in that run, and signoff/pending gives the reason.
 
 | Row | Limit | Unit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V | Source |
@@ -10,23 +10,23 @@ was not measured in that run, and signoff/pending gives the reason.
 | gain_typical | at least 1.203, at most 1.277 | mV/mT | 1.251 |  |  | every analog leaf extracted |
 | gain_low | at least 1.155 | mV/mT | 1.251 | 1.252 | 1.25 | every analog leaf extracted |
 | gain_high | at most 1.328 | mV/mT | 1.251 | 1.252 | 1.25 | every analog leaf extracted |
-| testmode_gain | at least -3, at most 3 | % | -0.2138 | -0.3966 | -0.0455 | every analog leaf extracted |
-| offset_trimmed | at most 25 | mT | 5.157 (worst of 10) | 5.996 (worst of 10) | 4.346 (worst of 10) | every analog leaf extracted |
-| offset_trimmed_stretch | at most 10 | mT | 5.157 (worst of 10) | 5.996 (worst of 10) | 4.346 (worst of 10) | every analog leaf extracted |
+| testmode_gain | at least -3, at most 3 | % | -0.1882 | -0.3936 | -0.0398 | every analog leaf extracted |
+| offset_trimmed | at most 25 | mT | 5.118 (worst of 10) | 6.004 (worst of 10) | 4.292 (worst of 10) | every analog leaf extracted |
+| offset_trimmed_stretch | at most 10 | mT | 5.118 (worst of 10) | 6.004 (worst of 10) | 4.292 (worst of 10) | every analog leaf extracted |
 | resolution | at most 1 | mT | 0.2694 | 0.2526 | 0.2894 | model from block runs, every analog leaf extracted |
 | resolution_stretch | at most 0.5 | mT | 0.2694 | 0.2526 | 0.2894 | model from block runs, every analog leaf extracted |
-| nonlinearity | at most 1 | % | 0.0017 | 0.0019 | 0.0116 | model from block runs, every analog leaf extracted |
-| model_agreement | at least -2, at most 2 | % | 0.0259 | -0.0818 | 0.0204 | model against the transistors, every analog leaf extracted |
-| supply_current | at most 0.7 | mA | 0.2659 |  |  | every analog leaf extracted |
+| nonlinearity | at most 1 | % | 0.0018 | 0.0018 | 0.0116 | model from block runs, every analog leaf extracted |
+| model_agreement | at least -2, at most 2 | % | 0.0302 | -0.0805 | 0.0168 | model against the transistors, every analog leaf extracted |
+| supply_current | at most 0.7 | mA | 0.2555 |  |  | every analog leaf extracted |
 | mop_pm_differential | at least 55 | deg | 89.71 | 89.75 | 89.68 | every analog leaf extracted |
 | mop_pm_common_mode | at least 55 | deg | 74.68 | 78.15 | 70.66 | every analog leaf extracted |
-| ota_pm_differential | at least 55 | deg | 74.48 | 86.43 | 69.38 | every analog leaf extracted |
-| ota_pm_common_mode | at least 55 | deg | 61.43 | 71.22 | 57.57 | every analog leaf extracted |
-| bias_startup | at most 50 (each process at temp -40, vdd 1.62) | us | 2.276 | 2.423 | 2.142 | every analog leaf extracted |
+| ota_pm_differential | at least 55 | deg | 71.95 | 82.84 | 68.33 | every analog leaf extracted |
+| ota_pm_common_mode | at least 55 | deg | 58.34 | 67.35 | 56.51 | every analog leaf extracted |
+| bias_startup | at most 50 (each process at temp -40, vdd 1.62) | us | 2.269 | 2.457 | 2.112 | every analog leaf extracted |
 | logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus |
 | flow_setup_slack | at least 0 | ns | 499.9 |  |  | routed logic, OpenROAD on sky130hd |
-| flow_hold_slack | at least 0 | ns | 0.1509 |  |  | routed logic, OpenROAD on sky130hd |
+| flow_hold_slack | at least 0 | ns | 0.1577 |  |  | routed logic, OpenROAD on sky130hd |
 | flow_route_violations | at most 0 |  | 0 |  |  | routed logic, OpenROAD on sky130hd |
 
 The project's own rows, from the same run, are given in the table below.
@@ -34,12 +34,13 @@ The project's own rows, from the same run, are given in the table below.
 | Row | Limit | Unit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V | Source |
 |---|---|---|---|---|---|---|
 | logic_count_match | at least 0, at most 0 |  | 0 | 0 | 0 | every analog leaf extracted |
-| resolution_4096 | at most 0.5 | mT | 0.3578 | 0.3362 | 0.3847 | model from block runs, every analog leaf extracted |
-| resolution_1024 | at most 0.6 | mT | 0.4415 | 0.417 | 0.475 | model from block runs, every analog leaf extracted |
-| resolution_256 | at most 1 | mT | 0.6865 | 0.647 | 0.7455 | model from block runs, every analog leaf extracted |
-| mop_headroom | at least 50 | mV | 82.4 | 83.9 | 70.7 | every analog leaf extracted |
-| pd_supply_current | at most 1 | uA | 0.0025 | 0.00056 |  | every analog leaf extracted |
-| pd_supply_current_hot | at most 10 | uA |  |  | 1.437 | every analog leaf extracted |
+| resolution_4096 | at most 0.5 | mT | 0.3576 | 0.3359 | 0.3856 | model from block runs, every analog leaf extracted |
+| resolution_1024 | at most 0.6 | mT | 0.4404 | 0.4152 | 0.4701 | model from block runs, every analog leaf extracted |
+| resolution_256 | at most 1 | mT | 0.6865 | 0.647 | 0.7583 | model from block runs, every analog leaf extracted |
+| mop_headroom | at least 50 | mV | 60.9 | 25.5 | 43.5 | every analog leaf extracted |
+| mop_headroom_trimmed | at least 50 | mV | 82.3 | 83.8 | 70.5 | every analog leaf extracted |
+| pd_supply_current | at most 1 | uA | 0.00249 | 0.00055 |  | every analog leaf extracted |
+| pd_supply_current_hot | at most 10 | uA |  |  | 1.435 | every analog leaf extracted |
 | wake_up | at most 50 | us | 2.748 | 2.748 | 2.748 | every analog leaf extracted |
 
 ## Sweeps outside CI
@@ -47,58 +48,66 @@ The project's own rows, from the same run, are given in the table below.
 The sweeps below are too long for CI. Each is a make target that writes its own record, and
 the records are copied here as they stand.
 
-### Corner crossings, run X5
+### Corner crossings, run X6
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow,
 outside CI, and judged against the specification's limits. The start-up bench runs at each
 crossing's own temperature and supply. The offset row takes two mismatch samples, the fewest
-that signoff draws, and each sample is trimmed at 27 C and 1.8 V.
+that signoff draws, and each sample is trimmed at 27 C and 1.8 V. The convert bench runs at
+typical and at every crossing, and each crossing's gain is held within 1% of the typical gain.
 
 | Item | Value |
 |---|---|
-| Run | X5 |
-| Commit | e16ff84 |
-| Netlist | schematic, MOP core extracted |
-| Command | `signoff sim crossings/crossings.toml mop_loop ota_loop startup offset mop_headroom, and convert at tt_27C_1v80 and ff_125C_1v62` |
-| Wall time | 14.8 min |
-| CPU time | 66.9 min |
+| Run | X6 |
+| Commit | 527fead |
+| Netlist | every analog leaf extracted |
+| Command | `signoff sim crossings/crossings.toml mop_loop ota_loop startup offset mop_headroom, and convert at tt_27C_1v80 and the four crossings` |
+| Wall time | 34.5 min |
+| CPU time | 186.2 min |
 
 The rows at each crossing are given in the table below.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_125C_1v62 | ss_27C_1v80_rclow | ff_27C_1v80_rchigh |
 |---|---|---|---|---|---|---|
-| mop_pm_differential | at least 55 deg |  | 89.74 | 89.82 | 89.61 | 89.8 |
-| mop_pm_common_mode | at least 55 deg |  | 78.31 | 69.98 | 71 | 77.98 |
-| ota_pm_differential | at least 55 deg |  | 89.88 | 70.51 | 74.81 | 76.75 |
-| ota_pm_common_mode | at least 55 deg |  | 76.38 | 62.35 | 63.48 | 69.46 |
-| bias_startup | at most 50 us |  | 2.783 | 2.454 | 2.873 | 2.584 |
-| offset_trimmed | at most 25 mT |  | 3.523 (worst of 2) | 2.139 (worst of 2) | 2.858 (worst of 2) | 2.359 (worst of 2) |
-| mop_headroom | at least 50 mV | 82.4 | 83.9 | 61.9 | 96.5 | 71.4 |
-| gain_crossing_typical | at least 1.203, at most 1.277 mV/mT | 1.253 |  |  |  |  |
-| gain_crossing | at least 1.155, at most 1.328 mV/mT |  |  | 1.249 |  |  |
+| mop_pm_differential | at least 55 deg |  | 89.75 | 89.81 | 89.62 | 89.78 |
+| mop_pm_common_mode | at least 55 deg |  | 78.15 | 69.79 | 70.81 | 77.8 |
+| ota_pm_differential | at least 55 deg |  | 82.84 | 69.12 | 71.99 | 71.94 |
+| ota_pm_common_mode | at least 55 deg |  | 67.35 | 56.43 | 56.3 | 59.94 |
+| bias_startup | at most 50 us |  | 2.457 | 2.506 | 2.753 | 2.476 |
+| offset_trimmed | at most 25 mT |  | 3.655 (worst of 2) | 2.948 (worst of 2) | 4.524 (worst of 2) | 2.648 (worst of 2) |
+| mop_headroom | at least 50 mV | 60.9 | 25.5 **fail** | 26.3 **fail** | 21.8 **fail** | 71.1 |
+| mop_headroom_trimmed | at least 50 mV | 82.3 | 83.8 | 61.5 | 92.9 | 71.3 |
+| gain_crossing_typical | at least 1.203, at most 1.277 mV/mT | 1.251 |  |  |  |  |
+| gain_ss_m40C_1v62 | at least 1.155, at most 1.328 mV/mT |  | 1.252 |  |  |  |
+| gain_ff_125C_1v62 | at least 1.155, at most 1.328 mV/mT |  |  | 1.248 |  |  |
+| gain_ss_27C_1v80_rclow | at least 1.155, at most 1.328 mV/mT |  |  |  | 1.251 |  |
+| gain_ff_27C_1v80_rchigh | at least 1.155, at most 1.328 mV/mT |  |  |  |  | 1.25 |
 
-The ratios between rows are given in the table below.
+The conversion gain at each crossing and its ratio to the typical gain are given in the table below.
 
-| Goal | Value | Limit | Found |
-|---|---|---|---|
-| gain_crossing_ratio | spec.gain_crossing / spec.gain_crossing_typical | at least 0.99, at most 1.01 | 0.9966 |
+| Crossing | Gain (mV/mT) | Typical (mV/mT) | Ratio | Limit of the ratio |
+|---|---|---|---|---|
+| ss_m40C_1v62 | 1.2521 | 1.2507 | 1.0012 | at least 0.99, at most 1.01 |
+| ff_125C_1v62 | 1.2475 | 1.2507 | 0.9975 | at least 0.99, at most 1.01 |
+| ss_27C_1v80_rclow | 1.2512 | 1.2507 | 1.0004 | at least 0.99, at most 1.01 |
+| ff_27C_1v80_rchigh | 1.2502 | 1.2507 | 0.9996 | at least 0.99, at most 1.01 |
 
 The offset samples are given in the table below, with the untrimmed offset at the modulator input.
 
 | Crossing | Sample | Untrimmed (mV) | Trim code | Residual (mT) | Worst at |
 |---|---|---|---|---|---|
-| ff_125C_1v62 | 1 | -48.24 | 137 | 2.14 | -40 C, 1.98 V |
-| ff_125C_1v62 | 2 | 22.87 | 124 | 1.72 | 125 C, 1.98 V |
-| ff_27C_1v80_rchigh | 1 | -48.93 | 137 | 1.06 | 125 C, 1.98 V |
-| ff_27C_1v80_rchigh | 2 | 23.66 | 124 | 2.36 | -40 C, 1.98 V |
-| ss_27C_1v80_rclow | 1 | -62.79 | 139 | 2.86 | -40 C, 1.98 V |
-| ss_27C_1v80_rclow | 2 | 27.25 | 123 | 1.32 | -40 C, 1.98 V |
-| ss_m40C_1v62 | 1 | -62.77 | 139 | 3.52 | -40 C, 1.62 V |
-| ss_m40C_1v62 | 2 | 28.09 | 123 | 2.66 | -40 C, 1.98 V |
+| ff_125C_1v62 | 1 | -8.41 | 130 | 2.95 | -40 C, 1.98 V |
+| ff_125C_1v62 | 2 | 20.77 | 124 | 1.43 | -40 C, 1.98 V |
+| ff_27C_1v80_rchigh | 1 | -8.49 | 130 | 2.65 | -40 C, 1.98 V |
+| ff_27C_1v80_rchigh | 2 | 21.58 | 124 | 2.31 | -40 C, 1.98 V |
+| ss_27C_1v80_rclow | 1 | -18.17 | 131 | 2.20 | -40 C, 1.62 V |
+| ss_27C_1v80_rclow | 2 | 23.96 | 124 | 4.52 | -40 C, 1.98 V |
+| ss_m40C_1v62 | 1 | -17.87 | 131 | 2.41 | -40 C, 1.62 V |
+| ss_m40C_1v62 | 2 | 24.39 | 123 | 3.66 | 125 C, 1.62 V |
 
-Every row was met at every crossing.
+Not met: mop_headroom at ss_m40C_1v62, mop_headroom at ff_125C_1v62, mop_headroom at ss_27C_1v80_rclow.
 
-### Offset after trim with 30 mismatch samples, run M6
+### Offset after trim with 30 mismatch samples, run M7
 
 The offset bench ran 30 fixed-seed mismatch samples at each of the three corners, one signoff
 call and one output folder a corner. Each sample is trimmed at 27 C and 1.8 V and its residual is
@@ -108,24 +117,66 @@ The wall time is the sum of the three corners' calls, which may have overlapped.
 
 | Item | Value |
 |---|---|
-| Run | M6 |
-| Commit | e16ff84 with uncommitted changes |
-| Netlist | schematic, MOP core extracted |
+| Run | M7 |
+| Commit | 6326f94 |
+| Netlist | every analog leaf extracted |
 | Command | `signoff sim signoff/mdc.toml offset --corner C --samples 30` |
-| Wall time | 26.3 min |
-| CPU time | 76.7 min |
+| Wall time | 27.9 min |
+| CPU time | 64.9 min |
 
 The spread at each corner is given in the table below (mean / sample standard deviation).
 
 | Corner | Samples | Worst residual (mT) | Worst sample (at) | Residual mean / sigma (mT) | Untrimmed mean / sigma (mV) | Untrimmed mean / sigma (mT) | Trim codes |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 30 | 7.12 | 30 (-40 C, 1.98 V) | 3.21 / 1.92 | 8.0 / 57.7 | 6.4 / 46.1 | 104 to 154 |
-| ss_m40C_1v62 | 30 | 8.58 | 13 (-40 C, 1.98 V) | 3.28 / 1.94 | 8.3 / 60.7 | 6.6 / 48.4 | 103 to 155 |
-| ff_125C_1v98 | 30 | 6.59 | 15 (-40 C, 1.98 V) | 2.70 / 1.48 | 7.7 / 55.2 | 6.2 / 44.1 | 106 to 153 |
+| tt_27C_1v80 | 30 | 6.14 | 28 (-40 C, 1.98 V) | 2.85 / 1.44 | 0.0 / 62.6 | 0.0 / 50.1 | 102 to 146 |
+| ss_m40C_1v62 | 30 | 8.96 | 28 (-40 C, 1.98 V) | 3.58 / 2.00 | -0.4 / 67.7 | -0.3 / 54.1 | 100 to 148 |
+| ff_125C_1v98 | 30 | 5.85 | 17 (125 C, 1.62 V) | 2.80 / 1.18 | 0.4 / 58.0 | 0.4 / 46.4 | 105 to 145 |
+
+The signed residual at each temperature and supply is given in the table below, as the mean over
+the samples and the sample furthest from zero.
+
+| Corner | Temperature (C) | Supply (V) | Mean (mT) | Worst (mT) |
+|---|---|---|---|---|
+| tt_27C_1v80 | -40 | 1.62 | -0.07 | +3.28 |
+| tt_27C_1v80 | -40 | 1.8 | -0.19 | +4.75 |
+| tt_27C_1v80 | -40 | 1.98 | -0.31 | +6.14 |
+| tt_27C_1v80 | 27 | 1.62 | +0.15 | -3.03 |
+| tt_27C_1v80 | 27 | 1.8 | +0.05 | -2.18 |
+| tt_27C_1v80 | 27 | 1.98 | -0.04 | +2.32 |
+| tt_27C_1v80 | 125 | 1.62 | +0.22 | -5.12 |
+| tt_27C_1v80 | 125 | 1.8 | +0.12 | -4.49 |
+| tt_27C_1v80 | 125 | 1.98 | +0.05 | -3.95 |
+| ss_m40C_1v62 | -40 | 1.62 | -0.50 | +5.99 |
+| ss_m40C_1v62 | -40 | 1.8 | -0.63 | +7.52 |
+| ss_m40C_1v62 | -40 | 1.98 | -0.76 | +8.96 |
+| ss_m40C_1v62 | 27 | 1.62 | -0.20 | +3.10 |
+| ss_m40C_1v62 | 27 | 1.8 | -0.31 | +2.09 |
+| ss_m40C_1v62 | 27 | 1.98 | -0.40 | -2.48 |
+| ss_m40C_1v62 | 125 | 1.62 | -0.04 | +6.00 |
+| ss_m40C_1v62 | 125 | 1.8 | -0.14 | +5.09 |
+| ss_m40C_1v62 | 125 | 1.98 | -0.21 | +4.34 |
+| ff_125C_1v98 | -40 | 1.62 | +0.47 | -2.72 |
+| ff_125C_1v98 | -40 | 1.8 | +0.35 | +3.29 |
+| ff_125C_1v98 | -40 | 1.98 | +0.25 | +4.29 |
+| ff_125C_1v98 | 27 | 1.62 | +0.61 | +2.80 |
+| ff_125C_1v98 | 27 | 1.8 | +0.51 | +2.24 |
+| ff_125C_1v98 | 27 | 1.98 | +0.43 | -2.43 |
+| ff_125C_1v98 | 125 | 1.62 | +0.56 | +5.85 |
+| ff_125C_1v98 | 125 | 1.8 | +0.45 | +5.47 |
+| ff_125C_1v98 | 125 | 1.98 | +0.38 | -5.34 |
+
+The supply sensitivity of the trimmed offset at 27 C, from 1.62 to 1.98 V, is given in the table
+below (mean / sample standard deviation over the samples, and the sample furthest from zero).
+
+| Corner | Mean / sigma (mT/V) | Worst (mT/V) |
+|---|---|---|
+| tt_27C_1v80 | -0.53 / 3.44 | -7.94 |
+| ss_m40C_1v62 | -0.57 / 3.81 | -9.37 |
+| ff_125C_1v98 | -0.50 / 3.18 | -6.62 |
 
 Every sample meets the specification's 25 mT at every corner.
 
-### Trim sweep over all 256 codes, run T6
+### Trim sweep over all 256 codes, run T7
 
 Every trim code was stepped on the DC offset bench (integrator in reset, one loaded ngspice
 session, no mismatch) at each corner's own temperature and supply. The offset is read at the
@@ -134,7 +185,7 @@ k - 16 from code 128 up, else to k + 16), and that shift is referred to the fiel
 magnetic gain of the same corner (+-80 mT on the same bench).
 
 The test-mode error is scaled by the DC shift at code 128 at tt, -70.302 mT, which lies
--0.188% from the transient factor of -70.435 mT that the convert bench uses.
+-0.189% from the transient factor of -70.435 mT that the convert bench uses.
 The DC factor is the one applied, because the sweep measures DC shifts, and a factor from the same
 bench leaves only the trim's non-linearity and its corner dependence in the error. Any difference
 between DC and clocked readings at typical is common to every code. The range with the transient
@@ -142,12 +193,12 @@ factor is given beside it.
 
 | Item | Value |
 |---|---|
-| Run | T6 |
-| Commit | 4839b12 |
-| Netlist | schematic, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| Run | T7 |
+| Commit | 6326f94 |
+| Netlist | every analog leaf extracted |
 | Command | `signoff sim sweeps/sweeps.toml trim_sweep --corner tt_27C_1v80,ss_m40C_1v62,ff_125C_1v98` |
-| Wall time | 12.5 min |
-| CPU time | 31.6 min |
+| Wall time | 22.2 min |
+| CPU time | 40.0 min |
 
 The figures of each corner are given in the table below. Step ratios are each code's step over
 the mid-code step (code 127 to 128), and the testable range holds code 128 and every code whose
@@ -156,21 +207,64 @@ test-mode error is within the specification's 3%.
 | Corner | DC gain (mV/mT) | Mid step (mV) | Span (mV) | Shift at 128 (mT) | Step ratios | Worst step | Testable codes (DC factor) | Testable codes (transient factor) |
 |---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | 1.2512 | 5.535 | 1402.7 | -70.302 | 0.992 to 1.009 | 1.009 (239 to 240) | 0 to 255 | 0 to 255 |
-| ss_m40C_1v62 | 1.2513 | 5.534 | 1400.2 | -70.163 | 0.990 to 1.009 | 0.990 (0 to 1) | 0 to 255 | 0 to 255 |
-| ff_125C_1v98 | 1.2508 | 5.548 | 1403.9 | -70.404 | 0.990 to 1.008 | 0.990 (1 to 2) | 0 to 255 | 0 to 255 |
+| ss_m40C_1v62 | 1.2513 | 5.535 | 1400.2 | -70.163 | 0.990 to 1.009 | 0.990 (0 to 1) | 0 to 255 | 0 to 255 |
+| ff_125C_1v98 | 1.2508 | 5.548 | 1403.9 | -70.403 | 0.990 to 1.009 | 0.990 (1 to 2) | 0 to 255 | 0 to 255 |
 
 The test-mode error in % at selected trim codes, with the DC factor, is given in the table below.
 
 | Corner | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 107 | 112 | 128 | 141 | 144 | 160 | 176 | 192 | 208 | 224 | 240 | 255 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | -0.03 | -0.01 | -0.00 | -0.00 | +0.00 | +0.02 | +0.03 | +0.04 | +0.00 | +0.00 | +0.01 | +0.06 | +0.08 | +0.09 | +0.10 | +0.12 | +0.15 | +0.17 | +0.18 |
-| ss_m40C_1v62 | -0.25 | -0.22 | -0.21 | -0.19 | -0.18 | -0.18 | -0.17 | -0.16 | -0.20 | -0.20 | -0.18 | -0.13 | -0.11 | -0.09 | -0.05 | -0.02 | +0.00 | +0.02 | +0.03 |
+| ss_m40C_1v62 | -0.25 | -0.22 | -0.21 | -0.19 | -0.19 | -0.18 | -0.17 | -0.16 | -0.20 | -0.20 | -0.18 | -0.13 | -0.11 | -0.09 | -0.05 | -0.02 | +0.00 | +0.02 | +0.03 |
 | ff_125C_1v98 | +0.08 | +0.09 | +0.11 | +0.13 | +0.15 | +0.16 | +0.18 | +0.19 | +0.14 | +0.14 | +0.15 | +0.20 | +0.21 | +0.22 | +0.24 | +0.24 | +0.24 | +0.25 | +0.26 |
 
-The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1, 103 to 155 in run M6.
+After each sweep the part, with no mismatch, was trimmed at 27 C and 1.8 V on the same bench and
+read at every temperature and supply. The offset is referred to the field with the DC gain of the
+same condition, and the supply current is the static one, with the clock at rest. The figures are
+given in the table below.
+
+| Corner | Temperature (C) | Supply (V) | Offset (mT) | DC gain (mV/mT) | Static supply current (mA) |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | -40 | 1.62 | +0.02 | 1.2511 | 0.2288 |
+| tt_27C_1v80 | -40 | 1.8 | +0.02 | 1.2513 | 0.2470 |
+| tt_27C_1v80 | -40 | 1.98 | +0.02 | 1.2513 | 0.2747 |
+| tt_27C_1v80 | 27 | 1.62 | +0.02 | 1.2509 | 0.2601 |
+| tt_27C_1v80 | 27 | 1.8 | +0.02 | 1.2512 | 0.2859 |
+| tt_27C_1v80 | 27 | 1.98 | +0.02 | 1.2513 | 0.3204 |
+| tt_27C_1v80 | 125 | 1.62 | +0.01 | 1.2492 | 0.3136 |
+| tt_27C_1v80 | 125 | 1.8 | +0.01 | 1.2508 | 0.3468 |
+| tt_27C_1v80 | 125 | 1.98 | +0.02 | 1.2511 | 0.3851 |
+| ss_m40C_1v62 | -40 | 1.62 | +0.02 | 1.2513 | 0.2109 |
+| ss_m40C_1v62 | -40 | 1.8 | +0.02 | 1.2514 | 0.2234 |
+| ss_m40C_1v62 | -40 | 1.98 | +0.02 | 1.2515 | 0.2412 |
+| ss_m40C_1v62 | 27 | 1.62 | +0.02 | 1.2511 | 0.2369 |
+| ss_m40C_1v62 | 27 | 1.8 | +0.02 | 1.2514 | 0.2545 |
+| ss_m40C_1v62 | 27 | 1.98 | +0.02 | 1.2515 | 0.2784 |
+| ss_m40C_1v62 | 125 | 1.62 | +0.02 | 1.2500 | 0.2811 |
+| ss_m40C_1v62 | 125 | 1.8 | +0.02 | 1.2511 | 0.3056 |
+| ss_m40C_1v62 | 125 | 1.98 | +0.02 | 1.2513 | 0.3347 |
+| ff_125C_1v98 | -40 | 1.62 | +0.02 | 1.2509 | 0.2538 |
+| ff_125C_1v98 | -40 | 1.8 | +0.02 | 1.2511 | 0.2826 |
+| ff_125C_1v98 | -40 | 1.98 | +0.02 | 1.2512 | 0.3234 |
+| ff_125C_1v98 | 27 | 1.62 | +0.02 | 1.2505 | 0.2936 |
+| ff_125C_1v98 | 27 | 1.8 | +0.02 | 1.2510 | 0.3309 |
+| ff_125C_1v98 | 27 | 1.98 | +0.02 | 1.2511 | 0.3765 |
+| ff_125C_1v98 | 125 | 1.62 | +0.02 | 1.2476 | 0.3579 |
+| ff_125C_1v98 | 125 | 1.8 | +0.02 | 1.2503 | 0.4003 |
+| ff_125C_1v98 | 125 | 1.98 | +0.02 | 1.2508 | 0.4474 |
+
+The supply sensitivities at 27 C, from 1.62 to 1.98 V, are given in the table below.
+
+| Corner | Trim code | Offset (mT/V) | Gain (%/V) |
+|---|---|---|---|
+| tt_27C_1v80 | 128 | +0.00 | +0.097 |
+| ss_m40C_1v62 | 128 | +0.00 | +0.072 |
+| ff_125C_1v98 | 128 | +0.00 | +0.143 |
+
+The trim codes that mismatch runs chose must be testable at every corner: 107 to 141 in run R1, 100 to 148 in run M7.
 They are testable at every corner.
 
-### Transient offset at 0 mT against the DC offset, run O4
+### Transient offset at 0 mT against the DC offset, run O5
 
 Two mismatch samples of the offset run at tt_27C_1v80 were read again: the sample with the worst
 residual, and the sample nearest the median residual. Each one is trimmed by the offset bench's
@@ -184,23 +278,23 @@ trimmed code is given from both decks beside it.
 
 | Item | Value |
 |---|---|
-| Run | O4 |
-| Commit | 5e4cfee with uncommitted changes |
-| Netlist | schematic, MOP core extracted |
-| Command | `python3 benches/offset_transient.py SAMPLE_FOLDER OUT, both samples at once` |
-| Wall time | 5.7 min |
-| CPU time | 11.1 min |
+| Run | O5 |
+| Commit | 527fead |
+| Netlist | every analog leaf extracted |
+| Command | `python3 -m benches.offset_transient SAMPLE_FOLDER OUT, both samples at once` |
+| Wall time | 21.9 min |
+| CPU time | 20.8 min |
 
 The two samples are given in the table below (first offset run / this run where both are shown).
 
 | Sample | Chosen as | Seed | Trim code | Untrimmed (mV) | OTA offset, DC / transient (mV) | MOP output, DC / transient (mV) | DC residual (mT) | Transient (mT) | Difference (mT) |
 |---|---|---|---|---|---|---|---|---|---|
-| 10 | worst at tt | 10 | 135 / 135 | -40.505 / -40.505 | 4.5841 / 4.5841 | -11.337 / -11.337 | -1.73 | -1.64 | +0.10 |
-| 26 | near the median | 26 | 140 / 140 | -66.056 / -66.056 | -4.2958 / -4.2958 | 8.577 / 8.577 | -0.01 | -0.01 | +0.00 |
+| 28 | worst at tt | 28 | 109 / 109 | 105.693 / 105.693 | 0.9685 / 0.9685 | -2.358 / -2.358 | -0.34 | +0.13 | +0.46 |
+| 8 | near the median | 8 | 140 / 140 | -64.511 / -64.511 | 5.3247 / 5.3247 | -8.275 / -8.275 | +1.90 | +2.90 | +1.00 |
 
 Both readings agree with their DC residuals within 2 mT.
 
-### MOP noise by device group, run N1
+### MOP noise by device group, run N2
 
 The MOP was run in .noise at tt with its feedback network, the bias block and the trim DAC at
 code 128, and every device's own contribution to the output noise was kept. Each contribution
@@ -220,12 +314,12 @@ bench's reference resistors.
 
 | Item | Value |
 |---|---|
-| Run | N1 |
-| Commit | a6bc46f |
-| Netlist | schematic, bias, mop_core, mop_fb, trim_dac, ota, sc_int extracted |
+| Run | N2 |
+| Commit | 527fead |
+| Netlist | schematic, bias, mop_core, mop_fb, trim_dac, ota, sc_int, comparator, clkgen extracted |
 | Command | `make noise-split RUN=name` |
-| Wall time | 9 s |
-| CPU time | 9 s |
+| Wall time | 7 s |
+| CPU time | 7 s |
 
 Each group's input-referred density and share at 1 Hz and 10 kHz, its share of the variance of
 one 65536-sample conversion (the average of 65536 samples at 1 MHz, 0.1 Hz to 10 kHz) and its
