@@ -235,3 +235,12 @@ runs), so that its figures differ from R13's by the merge alone.
 | The headroom row over the fields 0 and +-129 mT and the trim codes 0, 128 and 255 misses at ss (25.5 mV, XMOP0) and ff (43.5 mV, XMC2), both at code 0 and -129 mT, against 50 mV. | With no mismatch, codes 0 and 255 leave the trim's whole span at the MOP output (-702 and +698 mV at 0 mT), and -129 mT takes it to -864 mV, beyond the modulator's full scale. A part is trimmed to those codes only when its own offset cancels the span. | Not fixed, and no circuit change was tried. The row stays judged and listed in signoff/pending. A second row, mop_headroom_trimmed, pairs codes 0 and 255 with the input offset that each cancels (+6.97 and -6.92 mV at tt, two sources in series with the core's inputs, set by a secant search to within 1 mV of code 128's output): 82.3, 83.8 and 70.5 mV at tt, ss and ff, and at least 61.5 mV at the crossings (ff, 125 C and 1.62 V, XMC13). At those crossings the first row reads 21.8 mV (ss, 27 C, 1.8 V, res and cap low) and 26.3 mV (ff, 125 C, 1.62 V). |
 | The DC benches' reference-current guard stood at 2 uA, twice the depth that the latch fault of section 7 was caught at, once the trim string drew about 1 uA itself. | The guard judged the whole pin current. | The guard reads the current of the DAC's end resistors on refp and refn in the same operating point and judges the excess at 1 uA: 0.954 uA in the string and 0.3 pA beyond it at tt. The offset bench's 10 samples at tt gave output identical to the old guard's. |
 | The trim-sweep record looked for trim.csv, while the bench writes trim_sweep.csv, so `make trim-sweep` would have stopped before writing its record. | The file name changed on one side only when the benches moved into the package, and no test read a bench's table through the record. | Both take the name from the bench, and a test writes a table with the bench and reads it with the record. |
+
+Against R13, run R14 (the first CI run with every repair above) moved these figures: the supply
+current at tt from 0.266 to 0.255 mA (the OTA's sinks), the gain from 1.2508, 1.2522 and 1.2501
+to 1.2507, 1.2521 and 1.2500 mV/mT at tt, ss and ff, the test-mode error from -0.21, -0.40 and
+-0.05 to -0.19, -0.39 and -0.04%, the OTA's common-mode margin from 61.4, 71.2 and 57.6 to 58.3,
+67.3 and 56.5 deg, and the 256-sample resolution at ff from 0.746 to 0.758 mT (the model takes
+the OTA's lower gain). The offset rows did not move beyond 0.1 mT. The convert bench read 1.72 to
+1.91 CPU s a clock under CI's load against 1.65 to 1.79 in R11, with three more saved currents
+and nine more measures in each reading.
