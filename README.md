@@ -38,7 +38,7 @@ SystemVerilog.
 ## 2. Results
 
 The table below gives the main figures of run R14, the CI run on a clean clone, with every analog
-leaf extracted from its layout. Resolution comes from the behavioural model, sized at each corner
+leaf extracted from its layout (run R15, the last CI run, gave every figure equal). Resolution comes from the behavioural model, sized at each corner
 by block runs of the same run, with its noise estimated from .noise. Every row of the
 specification is met. The verdict on the converter is SIGNOFF OPEN, not PASS, for two listed
 items of signoff/pending: a planted fault that the drawn bias does not let any row catch, and the
@@ -304,8 +304,8 @@ R14, with the layout and extraction of the eight leaves, the nine sign-off runs 
 other, the planted faults and then the tests, took 31.1 minutes of wall time and 163 minutes of
 CPU time on 8 cores, over the 30 minutes that CI aims at. CI now extracts the leaves side by side,
 runs the eight leaves' sign-off runs side by side, and runs the tests beside the converter's
-sign-off run, and run R15 (section 8) gives the time that this takes. On a machine of 2 cores it
-would take about four times as long.
+sign-off run: R15 took 25.9 minutes of wall time and 164 minutes of CPU time on 8 cores, within
+the 30 minutes. On a machine of 2 cores it would take about four times as long.
 
 ## 8. Runs
 
@@ -362,6 +362,7 @@ notes name the development runs behind their own figures.
 | P6 | `make plots-model RUN=P6`, whose files drew the datasheet's model curves, every leaf extracted after the review repairs | 527fead |
 | N2 | `make noise-split RUN=N2`, every leaf extracted after the review repairs: every share equal to N1's; its record gives commit and netlist | 527fead |
 | R14 | `bash .ci/run` with an empty HOME in a clean clone after the review repairs, the records above and code_ready: SIGNOFF PASS on the eight leaves, SIGNOFF OPEN on the converter with 27 of 28 rows met (the headroom row at the trim range's ends, listed), 2 of 2 goals and 5 of 6 faults (the start-up injector fault a listed miss), 474 tests passed, 31.1 minutes, exit 0 | e1ccd40 |
+| R15 | the same as R14 after CI came to run the leaves' extraction and sign-off runs side by side and the tests beside the converter's run: every figure equal to R14's, 474 tests passed, 25.9 minutes, exit 0 | 70f3639 |
 
 ## 9. Logic
 
