@@ -1,8 +1,9 @@
 # =============================================================================
 # __init__.py  behavioural model of the Coomag converter
 # =============================================================================
-from .loop import bitstream, codes, conversion, count, gain_mv_mt, reading, run, running_codes
-from .parameters import SAMPLES, ModelError, Parameters, ideal_parameters
+from .loop import (bitstream, codes, conversion, count, gain_mv_mt, reading, run, run_spinning, running_codes,
+                   spin_phases)
+from .parameters import HOLD_CLOCKS, PHASE_CLOCKS, SAMPLES, ModelError, Parameters, ideal_parameters
 
 
 def parameters_at(folder, core=None):

@@ -12,6 +12,10 @@ SENSOR_V_MT = 12.4e-6
 CLOCK_S = 1e-6
 SAMPLES = 65536
 
+# Current spinning: counted clocks a phase, and clocks held at each phase change
+PHASE_CLOCKS = 512
+HOLD_CLOCKS = 32
+
 
 class ModelError(Exception):
     pass
@@ -43,6 +47,10 @@ class Parameters:
     comparator_offset_v: float
     vref_v: float
     clock_s: float = CLOCK_S
+
+    # Offset of the trimmed chain at the modulator input (X_static), which spinning cancels
+    static_offset_v: float = 0.0
+
     source: str = "design"
     notes: dict = field(default_factory=dict)
 
@@ -52,6 +60,8 @@ class Parameters:
             raise ModelError("the MOP transfer needs two columns of equal length")
         if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))) or np.any(np.diff(inputs) <= 0):
             raise ModelError("the MOP transfer must be finite and rise in input")
+        if not math.isfinite(self.static_offset_v):
+            raise ModelError("the static offset must be finite")
         positive = (self.sensor_v_mt, self.cin_f, self.cref_f, self.ci_f, self.ota_gain, self.vref_v, self.clock_s,
                     self.flicker_from_hz)
         if not all(value > 0 for value in positive):
