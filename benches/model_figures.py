@@ -27,6 +27,8 @@ SHORT_MODES = {"4096": 4096, "1024": 1024, "256": 256}
 MODE_CODES = 4
 MODE_SPAN_MT = 100.0
 INL_FIELDS_MT = np.linspace(-100.0, 100.0, 81)
+# Static offset left for spinning to cancel: half the trim step, at the modulator input
+STATIC_OFFSET_MT = 2.2
 # Full scale is the code at +129 mT, 65536 codes, the stricter of the two readings (the other
 # being the 131072-code span from -129 to +129 mT).
 FULL_SCALE_CODES = model.SAMPLES
@@ -48,11 +50,11 @@ def write_curves(folder, parameters, support, fields_mt, codes):
             table.writerow([f"{f:.6g}", f"{density * 1e9:.6g}", f"{fitted * 1e9:.6g}"])
 
 
-def mode_resolution(parameters, samples, codes_per_mt, seed):
+def mode_resolution(parameters, samples, codes_per_mt, seed, spin=False):
     """rms noise of the codes of a short mode about the best line through them, in mT: the
     counter's quantization with the seeded noise."""
     fields = np.random.default_rng(seed).uniform(-MODE_SPAN_MT, MODE_SPAN_MT, CONVERSIONS)
-    codes = model.running_codes(parameters, fields, samples, MODE_CODES, seed=seed + 1)[:, 1:]
+    codes = model.running_codes(parameters, fields, samples, MODE_CODES, seed=seed + 1, spin=spin)[:, 1:]
     return measure.line_residual(np.repeat(fields, MODE_CODES - 1), codes.ravel()) / codes_per_mt
 
 
@@ -74,6 +76,17 @@ def figures(parameters, support, folder=None):
     inl = measure.inl_pct_fs(INL_FIELDS_MT, inl_codes, FULL_SCALE_CODES)
     deviation, where = measure.worst_deviation(INL_FIELDS_MT, inl_codes)
     loop_s = time.process_time() - started
+
+    # Spin mode, same seeds and fields
+    started = time.process_time()
+    spun = model.codes(p, np.zeros(CONVERSIONS), seed=SEED, spin=True)
+    resolution_spin = measure.spread(spun) / codes_per_mt
+    modes_spin = {name: mode_resolution(p, samples, codes_per_mt, SEED + samples, spin=True)
+                  for name, samples in SHORT_MODES.items()}
+    offset = p.with_changes(static_offset_v=STATIC_OFFSET_MT * gain * 1e-3)
+    offset_spin = model.codes(offset, [0.0], spin=True)[0] / codes_per_mt
+    spin_s = time.process_time() - started
+
     if folder is not None:
         write_curves(folder, p, support, INL_FIELDS_MT, inl_codes)
 
@@ -90,6 +103,11 @@ def figures(parameters, support, folder=None):
     show("resolution_mt", resolution)
     for name, value in modes.items():
         show(f"resolution_{name}_mt", value)
+    show("resolution_spin_mt", resolution_spin)
+    for name, value in modes_spin.items():
+        show(f"resolution_spin_{name}_mt", value)
+    show("offset_spin_static_mt", offset_spin)
+    show("zero_spin_code", float(np.mean(spun)), 1)
     show("inl_pct_fs", inl)
     show("inl_worst_codes", deviation, 1)
     show("inl_worst_at_mt", where, 1)
@@ -118,6 +136,7 @@ def figures(parameters, support, folder=None):
     show("conversions", CONVERSIONS, 0)
     show("block_cpu_s", support["cpu_s"], 1)
     show("loop_cpu_s", loop_s, 1)
+    show("spin_loop_cpu_s", spin_s, 1)
     return lines
 
 

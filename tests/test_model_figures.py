@@ -36,3 +36,26 @@ def test_outside_signoff_the_bench_refuses(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_figures.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().out
+
+
+def test_spin_mode_quantization_is_the_counter_alone():
+    # Without noise or offset the demodulated loop is the plain first-order loop
+    p = model.ideal_parameters()
+    per_mt = codes_per_mt(p)
+    for samples in (256, 1024):
+        off = model_figures.mode_resolution(p, samples, per_mt, 7)
+        spun = model_figures.mode_resolution(p, samples, per_mt, 7, spin=True)
+        assert spun == pytest.approx(off, rel=1e-9)
+    assert model_figures.mode_resolution(p, 256, per_mt, 7, spin=True) == pytest.approx(0.82 * 129 / 256, rel=0.2)
+
+
+def test_spin_mode_keeps_white_noise_and_drops_flicker():
+    p = model.ideal_parameters()
+    per_mt = codes_per_mt(p)
+    quiet = model_figures.mode_resolution(p, 4096, per_mt, 7, spin=True)
+    white = model_figures.mode_resolution(p.with_changes(white_v_rthz=100e-9), 4096, per_mt, 7, spin=True)
+    assert (white ** 2 - quiet ** 2) ** 0.5 == pytest.approx(0.089, rel=0.2)
+    flicker = p.with_changes(flicker_v2=(5e-6) ** 2)
+    off = model_figures.mode_resolution(flicker, 4096, per_mt, 7)
+    spun = model_figures.mode_resolution(flicker, 4096, per_mt, 7, spin=True)
+    assert spun < 0.3 * off
