@@ -19,7 +19,8 @@ RTL = ROOT / "rtl" / "mdc_logic.sv"
 CASES = ROOT / "tests" / "logic"
 CASE_MODULE = "tests.logic.conversion"
 RESET_BENCH = CASES / "reset_tb.sv"
-OUTPUT_NAMES = ["test_out"] + [f"trim_out[{i}]" for i in range(8)] + ["int_rst", "code_ready", "code_valid"] + [f"code[{i}]" for i in range(18)]
+OUTPUT_NAMES = (["test_out"] + [f"trim_out[{i}]" for i in range(8)] + ["int_rst", "code_ready", "code_valid"] + [f"code[{i}]" for i in range(18)]
+                + ["s", "hold"])
 
 
 class BenchError(Exception):

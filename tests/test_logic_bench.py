@@ -90,6 +90,8 @@ def test_unknown_bits_reads_the_count():
     assert logic.unknown_bits(text) == (2, ["test_out", "code_valid"])
     text = "reset_tb: output bit 10 unknown\nreset_tb: output bit 29 unknown\nreset_tb: 900 looks, unknown bits 2\n"
     assert logic.unknown_bits(text) == (2, ["code_ready", "code[17]"])
+    text = "reset_tb: output bit 30 unknown\nreset_tb: output bit 31 unknown\nreset_tb: 900 looks, unknown bits 2\n"
+    assert logic.unknown_bits(text) == (2, ["s", "hold"])
 
 
 def test_stray_strobes_read_the_count():
@@ -131,6 +133,8 @@ def variant(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, names", [
     ("            test_out <= 1'b0;", "            test_out <= test_out;", ["test_out"]),
     ("            code         <= '0;\n", "", [f"code[{i}]" for i in range(18)]),
+    ("            s            <= 1'b1;\n            hold         <= 1'b0;\n            code ", "            hold         <= 1'b0;\n            code ", ["s"]),
+    ("            s            <= 1'b1;\n            hold         <= 1'b0;\n            code ", "            s            <= 1'b1;\n            code ", ["hold"]),
     ("            code_valid   <= 1'b0;\n            code_ready   <= 1'b0;\n        end else if (restart",
      "            code_valid   <= 1'b0;\n            code_ready   <= bit_in;\n        end else if (restart", ["code_ready"]),
 ])

@@ -27,6 +27,8 @@ PERIOD_NS = 1000
 DECISION_NS = 5
 PIN_LATENCY = 3
 RELEASE_LIMIT = RESET_CLOCKS + 8
+PHASE_CLOCKS = 512
+HOLD_CLOCKS = 32
 TRIM_CODES = (0, 1, 15, 16, 17, 100, 111, 112, 127, 128, 129, 143, 144, 145, 200, 239, 240, 254, 255)
 
 
@@ -82,6 +84,99 @@ def stream(field_mt, samples, seed=None):
 
 
 # -----------------------------------------------------------------------------
+# Spin mode reference
+# -----------------------------------------------------------------------------
+def phase_clocks(osr):
+    return min(PHASE_CLOCKS, (SAMPLES >> WEIGHTS[osr]) // 2)
+
+
+def code_clocks(osr):
+    samples = SAMPLES >> WEIGHTS[osr]
+    return samples + HOLD_CLOCKS * (samples // phase_clocks(osr) - 1)
+
+
+def spin_schedule(osr, codes):
+    """One entry an edge from the one after int_rst falls: the sign that the edge's decision is
+    counted with (0 on a held edge), then s, hold and whether a code is loaded, as they stand
+    after the edge. A phase change comes after a phase's last decision, except at a code's end,
+    and holds the next HOLD_CLOCKS edges."""
+    samples = SAMPLES >> WEIGHTS[osr]
+    phase = phase_clocks(osr)
+    s = 1
+    edges = []
+    for _ in range(codes):
+        for decision in range(samples):
+            end = decision == samples - 1
+            change = decision % phase == phase - 1 and not end
+            sign = 1 if s else -1
+            if change:
+                s ^= 1
+            edges.append((sign, s, int(change), int(end)))
+            if change:
+                edges += [(0, s, int(held < HOLD_CLOCKS - 1), 0) for held in range(HOLD_CLOCKS)]
+    return edges
+
+
+def spin_stream(field_mt, offset_mt, schedule, rng, seed=None, held=None):
+    """Decisions for a schedule. The modulator sees s B + X in each phase, so phase A's decisions
+    run on from one model stream at field + offset and phase B's from another at -field +
+    offset. Held edges get random decisions, or `held`, which a count of held edges would pick
+    up."""
+    signs = [sign for sign, _, _, _ in schedule]
+    streams = {1: iter(stream(field_mt + offset_mt, signs.count(1), seed=seed)),
+               -1: iter(stream(offset_mt - field_mt, signs.count(-1), seed=None if seed is None else seed + 1))}
+    return [next(streams[sign]) if sign else (rng.getrandbits(1) if held is None else held) for sign in signs]
+
+
+def phase_misses(history, osr):
+    """Misses of the phase timing in a record of (s, hold, code_ready) after each edge from the
+    one after int_rst falls, judged without the reference: every hold lasts HOLD_CLOCKS edges,
+    s changes exactly where hold rises, a phase counts phase_clocks decisions, codes come every
+    code_clocks edges with no change at their boundary, and each code starts in the phase that
+    ended the last, phase A for the first after a restart."""
+    misses = []
+    phase = phase_clocks(osr)
+    s_before, hold_before = 1, 0
+    counted = run = 0
+    code = 0
+    first_sign = None
+    strobes = []
+    for edge, (s, hold, ready) in enumerate(history, start=1):
+        if not hold_before:
+            counted += 1
+            if first_sign is None:
+                first_sign = s_before
+                if first_sign != (code + 1) % 2:
+                    misses.append(f"code {code} starts with s {first_sign}")
+        if s != s_before and not (hold and not hold_before):
+            misses.append(f"s changes without hold rising at edge {edge}")
+        if hold and not hold_before:
+            if s == s_before:
+                misses.append(f"hold rises without an s change at edge {edge}")
+            if counted != phase:
+                misses.append(f"phase of {counted} decisions ends at edge {edge}")
+            counted = 0
+        if hold:
+            run += 1
+        elif hold_before:
+            if run != HOLD_CLOCKS:
+                misses.append(f"hold high {run} clocks up to edge {edge}")
+            run = 0
+        if ready:
+            strobes.append(edge)
+            if hold or s != s_before:
+                misses.append(f"phase change at the code end of edge {edge}")
+            if counted != phase:
+                misses.append(f"last phase of {counted} decisions at the code end of edge {edge}")
+            counted, code, first_sign = 0, code + 1, None
+        s_before, hold_before = s, hold
+    gaps = {after - before for before, after in zip(strobes, strobes[1:])}
+    if gaps - {code_clocks(osr)}:
+        misses.append(f"codes {sorted(gaps)} clocks apart, not {code_clocks(osr)}")
+    return misses
+
+
+# -----------------------------------------------------------------------------
 # Harness
 # -----------------------------------------------------------------------------
 class Logic:
@@ -96,10 +191,12 @@ class Logic:
         self.int_rst = None
         self.code_valid = None
         self.code_ready = None
+        self.s = None
+        self.hold = None
         self.strobes = 0
         self.conversions = 0
 
-    async def start(self, trim=MID_CODE, shift=0, bitstream=0, osr=0):
+    async def start(self, trim=MID_CODE, shift=0, bitstream=0, osr=0, spin=0):
         dut = self.dut
         dut.rst_n.value = 0
         dut.bit_in.value = 0
@@ -108,6 +205,7 @@ class Logic:
         dut.tm_bitstream.value = bitstream
         dut.osr.value = osr
         dut.pd.value = 0
+        dut.spin.value = spin
         cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start())
         await self.tick()
         await self.tick()
@@ -120,6 +218,8 @@ class Logic:
         self.int_rst = level(self.dut.int_rst)
         self.code_valid = level(self.dut.code_valid)
         self.code_ready = level(self.dut.code_ready)
+        self.s = level(self.dut.s)
+        self.hold = level(self.dut.hold)
         self.strobes += self.code_ready == 1
 
     def code(self):
@@ -196,6 +296,38 @@ class Logic:
         self.conversions += ends
         record.equal(self.strobes - strobes, ends, f"{what}: code_ready strobes against conversions ended")
         return True
+
+    async def spin_convert(self, field_mt, offset_mt, codes, what, osr, seed=None, stop=None, valid=0, held=None):
+        """Spin mode from the edge where int_rst fell: decisions from spin_stream, and s, hold,
+        code_ready, code_valid and each code checked edge by edge against spin_schedule, then
+        the record judged by phase_misses. The code is the demodulated count over the counted
+        decisions at the mode's weight. Returns the record, or None after a miss."""
+        record = self.record
+        schedule = spin_schedule(osr, codes)
+        bits = spin_stream(field_mt, offset_mt, schedule, self.rng, seed, held)
+        total = len(schedule) if stop is None else stop
+        strobes, ends, demodulated = self.strobes, 0, 0
+        history = []
+        for index in range(total):
+            sign, s, hold, end = schedule[index]
+            self.drive(bits[index])
+            await self.tick()
+            history.append((self.s, self.hold, self.code_ready))
+            demodulated += sign * (2 * bits[index] - 1)
+            got = (self.int_rst, self.s, self.hold, self.code_ready, self.code_valid)
+            expected = (0, s, hold, end, valid or end)
+            if got != expected:
+                record.check(False, f"{what}: int_rst, s, hold, code_ready, code_valid {got} against {expected} at edge {index + 1}")
+                return None
+            if end:
+                record.equal(self.code(), demodulated << WEIGHTS[osr], f"{what}: code {ends} at edge {index + 1}")
+                demodulated, valid = 0, 1
+                ends += 1
+        self.conversions += ends
+        record.equal(self.strobes - strobes, ends, f"{what}: code_ready strobes against codes ended")
+        misses = phase_misses(history, osr)
+        record.check(not misses, f"{what}: phase timing, {'; '.join(misses[:5])}")
+        return history
 
 
 async def reset_and_release(logic, what):
@@ -476,3 +608,164 @@ async def equal_codes(dut, logic):
         if await reset_and_release(logic, what) is None:
             continue
         await logic.convert(pattern * (codes * samples // len(pattern)), what, osr=osr)
+
+
+# -----------------------------------------------------------------------------
+# Spin mode cases
+# -----------------------------------------------------------------------------
+def spin_rest(logic, what):
+    """s and hold at their reset values, phase A and no hold."""
+    return logic.record.equal((logic.s, logic.hold), (1, 0), f"{what}: s, hold")
+
+
+async def spin_reset_and_release(logic, what):
+    logic.dut.rst_n.value = 0
+    await logic.tick()
+    spin_rest(logic, f"{what}, in reset")
+    return await reset_and_release(logic, what)
+
+
+@case(seed=12)
+async def spin_modes(dut, logic):
+    """Back-to-back codes in spin mode in each osr mode from one integrator reset, each the
+    demodulated count of its counted decisions at the mode's weight, with an offset that the
+    demodulation cancels."""
+    await logic.start(trim=MID_CODE, osr=3, spin=1)
+    for osr, field, offset, codes, seed in ((3, 47.0, 30.0, 4, 41), (2, -88.0, -20.0, 3, 42), (1, 23.0, 45.0, 2, 43), (0, -9.0, 12.0, 1, 44)):
+        dut.osr.value = osr
+        what = f"spin, osr {osr}, {codes} codes at {field} mT"
+        if await spin_reset_and_release(logic, what) is None:
+            continue
+        spin_rest(logic, f"{what}, at release")
+        await logic.spin_convert(field, offset, codes, what, osr, seed=seed)
+
+
+@case(seed=13)
+async def spin_back_to_back(dut, logic):
+    """Mode-11 codes in spin mode come every 288 clocks with one phase change each, and each code
+    starts in the phase that ended the last."""
+    record = logic.record
+    await logic.start(trim=90, osr=3, spin=1)
+    if await spin_reset_and_release(logic, "spin back to back") is None:
+        return
+    history = await logic.spin_convert(61.0, -25.0, 8, "spin, osr 3, eight codes at 61 mT", 3, seed=51)
+    if history is None:
+        return
+    ends = [edge for edge, (_, _, ready) in enumerate(history, start=1) if ready]
+    record.equal(ends, [288 * (code + 1) for code in range(8)], "edges of the eight code_ready strobes")
+    record.equal([history[edge - 1][0] for edge in ends], [0, 1] * 4, "s at each code end")
+    changes = sum(1 for before, after in zip(history, history[1:]) if before[0] != after[0])
+    record.equal(changes, 8, "phase changes over eight codes")
+
+
+async def spin_restart_check(logic, what, trim, valid=1):
+    if await restart_check(logic, what, trim, valid) is None:
+        return None
+    return spin_rest(logic, f"{what}, at release")
+
+
+@case(seed=14)
+async def spin_restart(dut, logic):
+    """spin changed in the middle of a conversion restarts it, from spin off, from the middle of a
+    hold and from phase B, and the next codes are those of the new mode."""
+    await logic.start(trim=150, osr=3)
+    await reset_and_release(logic, "spin off")
+    if not await logic.convert(stream(33.0, 2 * 256), "spin off, 33 mT", stop=256 + 100, osr=3):
+        return
+    dut.spin.value = 1
+    if not await spin_restart_check(logic, "spin 0 to 1", 150):
+        return
+
+    # Into a hold of the second code, then back to spin off
+    if await logic.spin_convert(-71.0, 15.0, 2, "spin, -71 mT", 3, seed=61, stop=288 + 128 + 10) is None:
+        return
+    logic.record.equal(logic.hold, 1, "hold before spin falls")
+    dut.spin.value = 0
+    if not await spin_restart_check(logic, "spin 1 to 0 in a hold", 150):
+        return
+    off = []
+    if not await logic.convert(stream(-5.0, 3 * 256), "spin off again, -5 mT", stop=2 * 256 + 60, osr=3,
+                               watch=lambda: off.append((logic.s, logic.hold))):
+        return
+    logic.record.check(set(off) == {(1, 0)}, f"s, hold in spin off: {sorted(set(off))}")
+
+    # Into phase B of the first code
+    dut.spin.value = 1
+    if not await spin_restart_check(logic, "spin 0 to 1 again", 150):
+        return
+    if await logic.spin_convert(19.0, -40.0, 2, "spin, 19 mT", 3, seed=62, stop=128 + 32 + 50) is None:
+        return
+    logic.record.equal(logic.s, 0, "s before spin falls in phase B")
+    dut.spin.value = 0
+    if await spin_restart_check(logic, "spin 1 to 0 in phase B", 150, valid=0):
+        await logic.convert(stream(88.0, 256), "spin off after phase B, 88 mT", osr=3)
+
+
+@case(seed=15)
+async def spin_power_down(dut, logic):
+    """pd in spin mode holds the restart state with s and hold at their reset values, and the
+    first code after the wake-up starts in phase A."""
+    record = logic.record
+    await logic.start(trim=60, osr=2, spin=1)
+    if await spin_reset_and_release(logic, "spin power-down") is None:
+        return
+    # Into the hold of the second code
+    if await logic.spin_convert(44.0, 8.0, 2, "spin, osr 2, 44 mT", 2, seed=71, stop=1056 + 512 + 5) is None:
+        return
+    record.equal((logic.s, logic.hold), (1, 1), "s, hold before pd rises")
+    dut.pd.value = 1
+    for clock in range(1, PIN_LATENCY + 1):
+        logic.drive()
+        await logic.tick()
+    record.equal((logic.int_rst, logic.code_valid, logic.code_ready), (1, 0, 0), "int_rst, code_valid, code_ready after pd rose")
+    spin_rest(logic, "after pd rose")
+    for clock in range(300):
+        logic.drive()
+        await logic.tick()
+        if (logic.int_rst, logic.s, logic.hold) != (1, 1, 0):
+            record.check(False, f"int_rst {logic.int_rst}, s {logic.s}, hold {logic.hold} {clock} clocks into pd")
+            break
+    dut.pd.value = 0
+    for _ in range(PIN_LATENCY - 1):
+        logic.drive()
+        await logic.tick()
+    if await logic.released("spin wake-up") is not None:
+        spin_rest(logic, "at wake-up")
+        await logic.spin_convert(-44.0, 8.0, 2, "spin after wake-up, -44 mT", 2, seed=72)
+
+
+@case(seed=16)
+async def spin_shift(dut, logic):
+    """tm_shift forces spin off: with spin high the conversion is that of spin off, with s and hold
+    at rest, and setting or clearing tm_shift restarts in the other mode."""
+    record = logic.record
+    await logic.start(trim=100, shift=1, osr=3, spin=1)
+    if await spin_reset_and_release(logic, "spin under tm_shift") is None:
+        return
+    record.equal(logic.trim_out(), 116, "trim_out under tm_shift")
+    off = []
+    if not await logic.convert(stream(-36.0, 3 * 256, seed=81), "spin under tm_shift, -36 mT", stop=2 * 256 + 77, osr=3,
+                               watch=lambda: off.append((logic.s, logic.hold))):
+        return
+    record.check(set(off) == {(1, 0)}, f"s, hold under tm_shift: {sorted(set(off))}")
+    dut.tm_shift.value = 0
+    if not await spin_restart_check(logic, "tm_shift cleared", 100):
+        return
+    if await logic.spin_convert(52.0, -12.0, 2, "spin, 52 mT", 3, seed=82, stop=288 + 200) is None:
+        return
+    dut.tm_shift.value = 1
+    if not await spin_restart_check(logic, "tm_shift set", 116):
+        return
+    off.clear()
+    await logic.convert(stream(14.0, 256), "tm_shift set again, 14 mT", osr=3, watch=lambda: off.append((logic.s, logic.hold)))
+    record.check(set(off) == {(1, 0)}, f"s, hold under tm_shift again: {sorted(set(off))}")
+
+
+@case(seed=17)
+async def spin_timing(dut, logic):
+    """The phase timing judged from s, hold and code_ready alone in the 1024-clock mode, with
+    every held decision high so that a counted hold would move the code."""
+    await logic.start(trim=MID_CODE, osr=2, spin=1)
+    if await spin_reset_and_release(logic, "spin timing") is None:
+        return
+    await logic.spin_convert(-120.0, 0.0, 3, "spin, osr 2, -120 mT", 2, held=1)

@@ -5,7 +5,8 @@
 
 module latency_tb #(
     parameter int SAMPLES = 4096,
-    parameter logic [1:0] OSR = 2'b00
+    parameter logic [1:0] OSR = 2'b00,
+    parameter logic SPIN = 1'b0
 );
     logic        clk = 1'b0, rst_n = 1'b0, bit_in = 1'b0, pd = 1'b0;
     logic [7:0]  trim_in = 8'd128;
@@ -16,7 +17,8 @@ module latency_tb #(
     int          edges = 0, start;
 
     mdc_logic #(.SAMPLES(SAMPLES)) dut (.clk, .rst_n, .bit_in, .trim_in, .tm_bitstream(1'b0), .tm_shift(1'b0), .osr, .pd,
-                                        .code, .code_valid, .code_ready, .int_rst, .trim_out, .test_out);
+                                        .spin(SPIN), .code, .code_valid, .code_ready, .int_rst, .trim_out, .test_out,
+                                        .s(), .hold());
 
     always #500 clk = ~clk;
 

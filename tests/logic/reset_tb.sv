@@ -6,7 +6,7 @@
 
 module reset_tb;
 
-    localparam int OUTPUT_BITS = 30;
+    localparam int OUTPUT_BITS = 32;
     localparam int RUN_CLOCKS  = 2 * 65536 + 400;
 
     logic        clk = 1'b0;
@@ -17,18 +17,21 @@ module reset_tb;
     logic        tm_shift;
     logic [1:0]  osr;
     logic        pd;
+    logic        spin;
     logic [17:0] code;
     logic        code_valid;
     logic        code_ready;
     logic        int_rst;
     logic [7:0]  trim_out;
     logic        test_out;
+    logic        s;
+    logic        hold;
 
     mdc_logic dut (.*);
 
     always #500 clk = ~clk;
 
-    wire [OUTPUT_BITS-1:0] outputs = {code, code_valid, code_ready, int_rst, trim_out, test_out};
+    wire [OUTPUT_BITS-1:0] outputs = {hold, s, code, code_valid, code_ready, int_rst, trim_out, test_out};
 
     // ---------------------------------------------------------------------------
     // Unknown bits, each counted once
@@ -55,6 +58,7 @@ module reset_tb;
         tm_shift     = $urandom_range(1);
         osr          = $urandom_range(3);
         pd           = 1'b0;
+        spin         = 1'b1;
     endtask
 
     task automatic unknown_pins();
@@ -64,6 +68,7 @@ module reset_tb;
         tm_shift     = 1'bx;
         osr          = 2'bx;
         pd           = 1'bx;
+        spin         = 1'bx;
     endtask
 
     // ---------------------------------------------------------------------------
@@ -83,7 +88,8 @@ module reset_tb;
         end
 
         // Release under known pins, then conversions with random decisions, new trims in the
-        // integrator reset and after the conversions, new lengths and a power-down between them
+        // integrator reset and after the conversions, new lengths and a power-down between them,
+        // with spin on except between clocks 50000 and 80000
         random_pins();
         #200 rst_n = 1'b1;
         for (int clock = 0; clock < RUN_CLOCKS; clock++) begin
@@ -97,6 +103,10 @@ module reset_tb;
                 tm_bitstream = $urandom_range(1);
             if (clock == 60000 || clock == 90000)
                 osr = $urandom_range(3);
+            if (clock == 50000)
+                spin = 1'b0;
+            if (clock == 80000)
+                spin = 1'b1;
             if (clock == 70000)
                 pd = 1'b1;
             if (clock == 70500)
