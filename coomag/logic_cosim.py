@@ -123,17 +123,20 @@ class Pins:
 
     def text(self):
         """Deck lines from the tester pins to the buffer inputs rst_in and trim0_in ... trim7_in. The
-        tester's pd pin, pd_in, goes to the logic and to mdc's buffer."""
+        tester's pd pin, pd_in, goes to the logic and to mdc's buffer. spin is held low, and the
+        logic's s and hold outputs end at d_s and d_hold, since the analog part does not take
+        them yet."""
         trim_out(self.trim_in, self.tm_shift)
         if self.osr not in MODE_WEIGHTS:
             raise CosimError(f"osr {self.osr!r} is not one of 0 to 3")
         rise = self.release_s + 2e-9
         trim = "\n".join(f"vtrimin{k} trim_in{k} 0        {{vdd*{(self.trim_in >> k) & 1}}}" for k in range(8))
         pins_in = " ".join(["clk", "rstn_pin", *(f"trim_in{k}" for k in range(7, -1, -1)), "tm_bitstream_pin", "tm_shift_pin",
-                            "osr1_pin", "osr0_pin", "pd_in"])
-        logic_in = " ".join(["d_clk", "d_rstn", *TRIM_IN_NODES, "d_tm_bitstream", "d_tm_shift", "d_osr1", "d_osr0", "d_pd"])
-        vector_in = " ".join(["d_clk", "d_rstn", "d_bit", *TRIM_IN_NODES, "d_tm_bitstream", "d_tm_shift", "d_osr1", "d_osr0", "d_pd"])
-        vector_out = " ".join([*CODE_NODES, "d_code_valid", "d_code_ready", "d_int_rst", *TRIM_OUT_NODES, "d_test_out"])
+                            "osr1_pin", "osr0_pin", "pd_in", "spin_pin"])
+        logic_in = " ".join(["d_clk", "d_rstn", *TRIM_IN_NODES, "d_tm_bitstream", "d_tm_shift", "d_osr1", "d_osr0", "d_pd", "d_spin"])
+        vector_in = " ".join(["d_clk", "d_rstn", "d_bit", *TRIM_IN_NODES, "d_tm_bitstream", "d_tm_shift", "d_osr1", "d_osr0", "d_pd",
+                              "d_spin"])
+        vector_out = " ".join([*CODE_NODES, "d_code_valid", "d_code_ready", "d_int_rst", *TRIM_OUT_NODES, "d_test_out", "d_s", "d_hold"])
         driven = " ".join(["d_int_rst", *(f"d_trim_out{k}" for k in range(8))])
         buffered = " ".join(["rst_in", *(f"trim{k}_in" for k in range(8))])
         return f"""
@@ -145,6 +148,7 @@ vtmbits  tm_bitstream_pin 0 {{vdd*{int(bool(self.tm_bitstream))}}}
 vosr1    osr1_pin 0        {{vdd*{self.osr >> 1}}}
 vosr0    osr0_pin 0        {{vdd*{self.osr & 1}}}
 vpd      pd_in    0        0
+vspin    spin_pin 0        0
 
 * --- mdc_logic through d_cosim -------------------------------------------------------
 * One threshold on clk and the tester pins, since an unknown level between two thresholds

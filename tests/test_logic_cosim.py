@@ -66,10 +66,10 @@ def test_pins_deck_has_one_vector_each_way():
     logic_line = text[text.index("alogic"):text.index("mdc_logic\n")]
     vectors = [part.split("]")[0].split() for part in logic_line.replace("\n+", " ").split("[")[1:]]
     assert len(vectors) == 2
-    assert vectors[0][:3] == ["d_clk", "d_rstn", "d_bit"] and len(vectors[0]) == 16
-    assert vectors[0][-3:] == ["d_osr1", "d_osr0", "d_pd"]
+    assert vectors[0][:3] == ["d_clk", "d_rstn", "d_bit"] and len(vectors[0]) == 17
+    assert vectors[0][-4:] == ["d_osr1", "d_osr0", "d_pd", "d_spin"]
     assert vectors[1][0] == "d_code17" and vectors[1][18:21] == ["d_code_valid", "d_code_ready", "d_int_rst"]
-    assert vectors[1][-1] == "d_test_out" and len(vectors[1]) == 30
+    assert vectors[1][-3:] == ["d_test_out", "d_s", "d_hold"] and len(vectors[1]) == 32
     assert 'simulation="ivlng" sim_args=["mdc_logic.vvp"]' in text
 
 
@@ -81,6 +81,7 @@ def test_pins_deck_drives_the_tester_pins():
     assert "vtmshift tm_shift_pin 0    {vdd*1}" in text
     assert "vosr1    osr1_pin 0        {vdd*1}" in text and "vosr0    osr0_pin 0        {vdd*1}" in text
     assert "vpd      pd_in    0        0" in text
+    assert "vspin    spin_pin 0        0" in text
     mode_01 = logic_cosim.Pins(97, osr=1).text()
     assert "vosr1    osr1_pin 0        {vdd*0}" in mode_01 and "vosr0    osr0_pin 0        {vdd*1}" in mode_01
     assert "pwl(0 0 3.75e-06 0 3.752e-06 {vdd})" in text
