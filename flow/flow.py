@@ -26,8 +26,8 @@ CORES = 2
 CORNERS = ("slow", "fast")
 FLOW_MINUTES = 20
 # Port groups of the pin timing and the bits of each
-INPUT_GROUPS = {"rst_n": 1, "trim_in": 8, "tm_shift": 1, "tm_bitstream": 1, "osr": 2, "pd": 1, "bit_in": 1}
-OUTPUT_GROUPS = {"code": 18, "code_valid": 1, "code_ready": 1, "int_rst": 1, "trim_out": 8, "test_out": 1}
+INPUT_GROUPS = {"rst_n": 1, "trim_in": 8, "tm_shift": 1, "tm_bitstream": 1, "osr": 2, "pd": 1, "spin": 1, "bit_in": 1}
+OUTPUT_GROUPS = {"code": 18, "code_valid": 1, "code_ready": 1, "int_rst": 1, "trim_out": 8, "test_out": 1, "s": 1, "hold": 1}
 
 
 class FlowError(Exception):

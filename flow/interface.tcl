@@ -10,7 +10,7 @@ read_sdc $::env(LOGIC_SDC)
 # The SDC's external delays would hide the pins' own needs, so every input and output is timed
 # with zero external delay, and the hold exception of the synchronised pins is lifted. Inputs
 # are 0.15 ns ramps at the pins, and the derates, clock uncertainty and output load stay.
-set sync_pins [get_ports {trim_in[*] tm_shift tm_bitstream osr[*] pd}]
+set sync_pins [get_ports {trim_in[*] tm_shift tm_bitstream osr[*] pd spin}]
 set_input_delay 0.0 -clock clk [all_inputs -no_clocks]
 set_output_delay 0.0 -clock clk [all_outputs]
 unset_path_exceptions -hold -from $sync_pins

@@ -5,7 +5,7 @@
 current_design mdc_logic
 
 set period    1000.0
-set sync_pins [get_ports {trim_in[*] tm_shift tm_bitstream osr[*] pd}]
+set sync_pins [get_ports {trim_in[*] tm_shift tm_bitstream osr[*] pd spin}]
 set data_pins [get_ports {bit_in rst_n}]
 
 # Clock
@@ -40,7 +40,7 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock clk -max 100.0 $data_pins
 set_input_delay -clock clk -min 2.0   $data_pins
 
-# Trim, test, length and power-down pins
+# Trim, test, length, power-down and spin pins
 # These are quasi-static and each enters a two-flop synchroniser, so they keep a setup bound
 # of half a period and no hold check.
 set_input_delay -clock clk -max [expr {$period / 2}] $sync_pins
