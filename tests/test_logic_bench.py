@@ -290,12 +290,14 @@ def test_pin_timing_reads_the_routed_sample():
     figures = flow.pin_timing(PIN_SAMPLE.read_text())
     assert len(figures) == 2 * (len(flow.INPUT_GROUPS) + len(flow.OUTPUT_GROUPS))
     # trim_in[0] has the largest setup and trim_in[7] the largest hold
-    assert figures["input", "trim_in", "slow"] == (0.2185, 0.3973)
-    assert figures["input", "bit_in", "fast"] == (2.8725, -0.0913)
-    assert figures["input", "rst_n", "slow"] == (1.1761, 0.9687)
-    # code[1] has the earliest output and code[8] the latest
-    assert figures["output", "code", "slow"] == (1.7806, 2.0925)
-    assert figures["output", "code_ready", "fast"] == (0.6653, 0.7398)
+    assert figures["input", "trim_in", "slow"] == (0.2233, 0.4102)
+    assert figures["input", "bit_in", "fast"] == (3.5862, 0.0999)
+    assert figures["input", "rst_n", "slow"] == (1.0504, 0.9830)
+    assert figures["input", "spin", "fast"] == (0.1632, 0.2018)
+    # code[5] has the earliest output and code[7] the latest
+    assert figures["output", "code", "slow"] == (1.7891, 2.1020)
+    assert figures["output", "code_ready", "fast"] == (0.6825, 0.7544)
+    assert figures["output", "hold", "slow"] == (1.9998, 2.2475)
 
 
 @pytest.mark.parametrize("low, high", [("trim_in[0]", "trim_in[7]"), ("trim_in[7]", "trim_in[0]")])
