@@ -320,7 +320,7 @@ def test_pin_lines_name_each_group_and_corner():
     assert "timing: pin bit_in setup 9.137 ns hold -0.489 ns at slow" in lines
     assert "timing: output int_rst clock-to-out min 0.768 max 1.042 ns at fast" in lines
     assert "timing: pin rst_n setup 0.200 ns hold 0.300 ns at fast" in lines
-    assert len(lines) == 26
+    assert len(lines) == 2 * (len(flow.INPUT_GROUPS) + len(flow.OUTPUT_GROUPS)) == 32
 
 
 @pytest.mark.parametrize("text", [
