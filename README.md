@@ -379,19 +379,22 @@ SystemVerilog.
 | tm_shift | in | shifts the trim 16 codes toward mid-scale |
 | osr[1:0] | in | conversion length: 65536 (00, reset value), 4096 (01), 1024 (10) or 256 (11) samples |
 | pd | in | power-down, also wired to mdc |
-| code[17:0] | out | signed sum of 2 bit_in - 1 over one conversion, scaled to the 65536-sample weight |
+| spin | in | current spinning on (1) or off (0, reset value); tm_shift forces it off |
+| code[17:0] | out | signed sum of 2 bit_in - 1 (s (2 bit_in - 1) in spin mode) over one conversion, scaled to the 65536-sample weight |
 | code_valid | out | code holds a whole conversion |
 | code_ready | out | high for one clock with each new code |
 | int_rst | out | integrator reset |
 | trim_out[7:0] | out | trim code to mdc |
 | test_out | out | raw bitstream in test mode |
+| s | out | spin phase, 1 in phase A and 0 in phase B; 1 in reset and with spin off |
+| hold | out | high for the 32 held clocks at each phase change, to stop the clock generator's phases |
 
 With tm_shift, trim_out is trim_in - 16 when trim_in[7] is 1 and trim_in + 16 otherwise. Every
-pin but clk, rst_n and bit_in passes through a two-stage synchroniser. Any change of trim_out or
-of osr restarts the conversion, holds int_rst for 64 clocks and clears code_valid, so that no code
-mixes two trims or two lengths. While pd is high the logic holds the same restart state, so int_rst
-stays high until 64 clocks after pd's fall has passed the synchroniser, and no code spans a
-wake-up. The 64 clocks were sized for the first trim DAC, whose taps took 20 to 30 us to move the
+pin but clk, rst_n and bit_in passes through a two-stage synchroniser. Any change of trim_out, of
+osr or of the spin mode restarts the conversion, holds int_rst for 64 clocks and clears
+code_valid, so that no code mixes two trims, two lengths or two modes. While pd is high the logic
+holds the same restart state, so int_rst stays high until 64 clocks after pd's fall has passed the
+synchroniser, and no code spans a wake-up. The 64 clocks were sized for the first trim DAC, whose taps took 20 to 30 us to move the
 aux gates, and for the MOP output's settling with its 31 kHz loop; the wake-up takes 2.75 us at
 every corner (run R14). The decision made just after the edge on which int_rst falls is the first
 one counted, and conversions follow back to back without a new reset, so the integrator's residual
@@ -402,6 +405,27 @@ step stays about 2 uT and the low bits are zero. rst_n clears every register at 
 released in step with clk, because its release is timed at the pin (recovery and removal) and the
 block has no reset synchroniser of its own.
 
+With spin high and tm_shift low, a conversion is made of phases of 512 counted clocks, or N/2
+where that is shorter: two phases of 128 in mode 11, two of 512 in mode 10, eight of 512 in mode 01
+and 128 of 512 in mode 00. At each change between phases s toggles and hold is high for 32 clocks,
+on which no decision is counted, so that the MOP output can settle while the clock generator stops
+the modulator. The counter adds s (2 bit_in - 1), the demodulated decision, and each code still
+counts N decisions at the same weight. The last phase of a code carries on into the next code, so
+back-to-back codes have no phase change between them and the phase order alternates from code to
+code. The first code after a restart starts in phase A. The clocks of one code are given in the
+table below.
+
+| osr | Phases | Clocks a code, spin off | Clocks a code, spin on |
+|---|---|---|---|
+| 00 | 128 of 512 | 65536 | 69600 |
+| 01 | 8 of 512 | 4096 | 4320 |
+| 10 | 2 of 512 | 1024 | 1056 |
+| 11 | 2 of 128 | 256 | 288 |
+
+tm_shift forces spin off, because the trim's shift is part of the static offset that spinning
+cancels. In reset, in the restart state and in power-down, s is 1 and hold is low, as they are
+with spin off. The analog part does not use s or hold yet, and the convert bench ties spin low.
+
 Three benches check the logic:
 
 - `logic` (benches/logic.py) runs the cocotb testbench tests/logic/conversion.py in Icarus around
@@ -411,11 +435,18 @@ Three benches check the logic:
   back-to-back codes in each short mode, osr changed mid-conversion through every mode, and pd
   raised mid-conversion in the 256- and 65536-sample modes, and back-to-back codes of equal value.
   Every code is compared exactly with the model's count at its mode's weight, and code_ready must be
-  high after exactly the edges that end a conversion. It then runs the reset test
-  tests/logic/reset_tb.sv, which drives unknown inputs, resets twice, changes the length and pulses
-  pd, counts every unknown output bit after reset and every look at which code_ready is high under
-  rst_n or int_rst. It prints failures (the reset test's code_ready looks included) and
-  unknown_outputs.
+  high after exactly the edges that end a conversion. The spin cases drive phase A's decisions
+  from a model stream at the field plus an offset and phase B's from one at the offset less the
+  field, with random decisions on the held clocks, and compare s, hold, code_ready, code_valid and
+  every code edge by edge with a reference of the phase sequence. They cover each osr mode,
+  eight back-to-back mode-11 codes (one every 288 clocks, no change at a code boundary), spin
+  changed mid-conversion (from spin off, in a hold and in phase B), pd in spin mode and tm_shift
+  forcing spin off. Every spin run is also judged from s, hold and code_ready alone: each hold lasts
+  32 clocks, s changes only where hold rises, and each phase counts its length of decisions. It
+  then runs the reset test tests/logic/reset_tb.sv, which drives unknown inputs, resets twice,
+  changes the length and the spin mode and pulses pd, counts every unknown output bit after reset
+  (s and hold included) and every look at which code_ready is high under rst_n or int_rst. It
+  prints failures (the reset test's code_ready looks included) and unknown_outputs.
 - `flow` (flow/flow.py) takes the block through OpenROAD-flow-scripts on sky130hd at 1 MHz, with the
   slow and fast Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V) and a 5% derate, then times
   the routed block with its parasitics at both corners. It prints setup_slack_ns, hold_slack_ns,
@@ -426,9 +457,10 @@ Three benches check the logic:
   printed as "timing: pin" and "timing: output" lines.
 - `convert` runs the logic inside ngspice through d_cosim with Icarus (coomag/logic_cosim.py and
   the harness coomag/mdc_logic_cosim.sv, which gathers the ports into one input and one output
-  vector) in its 256-sample mode, so each reading's code is the logic's own mode-11 code. int_rst
-  and the trim code, the test-mode shift included, come from the logic, and the logic's count must
-  equal the count decoded from bit (row logic_count_match, a row of the project's own).
+  vector) in its 256-sample mode with spin low, so each reading's code is the logic's own mode-11
+  code. int_rst and the trim code, the test-mode shift included, come from the logic, and the
+  logic's count must equal the count decoded from bit (row logic_count_match, a row of the
+  project's own).
 
 ## 10. Documents
 

@@ -50,8 +50,9 @@ N = 256.
 The IP's pins are given in the table below. Every pin is in the vdd domain (1.62 to 1.98 V, one
 supply for the analog part and the logic), and a digital pin swings from vss to vdd with the
 kit's standard-cell thresholds. The nets between mdc_logic and the analog part (bit, int_rst and
-trim_out) are internal, and pd goes to both. The reset value is the one that rst_n low forces;
-inputs have none.
+trim_out) are internal, and pd goes to both. The logic's spin phase outputs s and hold are
+internal too, but the analog part does not use them yet, so spin must be held low. The reset
+value is the one that rst_n low forces; inputs have none.
 
 | Pin | Direction | Level or range | Reset value | Function |
 |---|---|---|---|---|
@@ -67,6 +68,7 @@ inputs have none.
 | tm_bitstream | in | digital, synchronised | | test mode, bitstream on test_out |
 | osr[1:0] | in | digital, synchronised | | conversion length (section 6) |
 | pd | in | digital; the analog part acts on it at once, the logic after its synchroniser | | power-down, high to stop every analog current (section 7) |
+| spin | in | digital, synchronised | | current spinning, high to spin; forced off by tm_shift |
 | code[17:0] | out | digital | 0 | two's-complement sum of 2 bit - 1 over one conversion, scaled to 65536 clocks |
 | code_valid | out | digital | 0 | code holds a whole conversion, high from the first code on |
 | code_ready | out | digital | 0 | high for one clock with each new code (section 6) |
