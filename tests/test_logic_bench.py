@@ -90,6 +90,8 @@ def test_unknown_bits_reads_the_count():
     assert logic.unknown_bits(text) == (2, ["test_out", "code_valid"])
     text = "reset_tb: output bit 10 unknown\nreset_tb: output bit 29 unknown\nreset_tb: 900 looks, unknown bits 2\n"
     assert logic.unknown_bits(text) == (2, ["code_ready", "code[17]"])
+    text = "reset_tb: output bit 30 unknown\nreset_tb: output bit 31 unknown\nreset_tb: 900 looks, unknown bits 2\n"
+    assert logic.unknown_bits(text) == (2, ["s", "hold"])
 
 
 def test_stray_strobes_read_the_count():
@@ -131,6 +133,8 @@ def variant(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, names", [
     ("            test_out <= 1'b0;", "            test_out <= test_out;", ["test_out"]),
     ("            code         <= '0;\n", "", [f"code[{i}]" for i in range(18)]),
+    ("            s            <= 1'b1;\n            hold         <= 1'b0;\n            code ", "            hold         <= 1'b0;\n            code ", ["s"]),
+    ("            s            <= 1'b1;\n            hold         <= 1'b0;\n            code ", "            s            <= 1'b1;\n            code ", ["hold"]),
     ("            code_valid   <= 1'b0;\n            code_ready   <= 1'b0;\n        end else if (restart",
      "            code_valid   <= 1'b0;\n            code_ready   <= bit_in;\n        end else if (restart", ["code_ready"]),
 ])
@@ -286,12 +290,14 @@ def test_pin_timing_reads_the_routed_sample():
     figures = flow.pin_timing(PIN_SAMPLE.read_text())
     assert len(figures) == 2 * (len(flow.INPUT_GROUPS) + len(flow.OUTPUT_GROUPS))
     # trim_in[0] has the largest setup and trim_in[7] the largest hold
-    assert figures["input", "trim_in", "slow"] == (0.2185, 0.3973)
-    assert figures["input", "bit_in", "fast"] == (2.8725, -0.0913)
-    assert figures["input", "rst_n", "slow"] == (1.1761, 0.9687)
-    # code[1] has the earliest output and code[8] the latest
-    assert figures["output", "code", "slow"] == (1.7806, 2.0925)
-    assert figures["output", "code_ready", "fast"] == (0.6653, 0.7398)
+    assert figures["input", "trim_in", "slow"] == (0.2233, 0.4102)
+    assert figures["input", "bit_in", "fast"] == (3.5862, 0.0999)
+    assert figures["input", "rst_n", "slow"] == (1.0504, 0.9830)
+    assert figures["input", "spin", "fast"] == (0.1632, 0.2018)
+    # code[5] has the earliest output and code[7] the latest
+    assert figures["output", "code", "slow"] == (1.7891, 2.1020)
+    assert figures["output", "code_ready", "fast"] == (0.6825, 0.7544)
+    assert figures["output", "hold", "slow"] == (1.9998, 2.2475)
 
 
 @pytest.mark.parametrize("low, high", [("trim_in[0]", "trim_in[7]"), ("trim_in[7]", "trim_in[0]")])
@@ -314,7 +320,7 @@ def test_pin_lines_name_each_group_and_corner():
     assert "timing: pin bit_in setup 9.137 ns hold -0.489 ns at slow" in lines
     assert "timing: output int_rst clock-to-out min 0.768 max 1.042 ns at fast" in lines
     assert "timing: pin rst_n setup 0.200 ns hold 0.300 ns at fast" in lines
-    assert len(lines) == 26
+    assert len(lines) == 2 * (len(flow.INPUT_GROUPS) + len(flow.OUTPUT_GROUPS)) == 32
 
 
 @pytest.mark.parametrize("text", [
