@@ -68,7 +68,7 @@ value is the one that rst_n low forces; inputs have none.
 | tm_bitstream | in | digital, synchronised | | test mode, bitstream on test_out |
 | osr[1:0] | in | digital, synchronised | | conversion length (section 6) |
 | pd | in | digital; the analog part acts on it at once, the logic after its synchroniser | | power-down, high to stop every analog current (section 7) |
-| spin | in | digital, synchronised | | current spinning, high to spin; forced off by tm_shift |
+| spin | in | digital, synchronised | | reserved for current spinning, which the analog part does not have yet: hold low |
 | code[17:0] | out | digital | 0 | two's-complement sum of 2 bit - 1 over one conversion, scaled to 65536 clocks |
 | code_valid | out | digital | 0 | code holds a whole conversion, high from the first code on |
 | code_ready | out | digital | 0 | high for one clock with each new code (section 6) |
