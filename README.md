@@ -29,8 +29,9 @@ SystemVerilog.
                                       [comparator: StrongARM and SR latch]
                                                   | bit
  rst_n, trim_in[7:0], tm_shift,   +--------------v---------------------------+
- tm_bitstream, osr[1:0], pd ----> | mdc_logic: synchronisers, trim and test   | --> code[17:0], code_valid,
-                                  | shift, up-down counter of osr's length    |     code_ready, test_out
+ tm_bitstream, osr[1:0], pd,      | mdc_logic: synchronisers, trim and test   | --> code[17:0], code_valid,
+ spin (held low) ---------------> | shift, up-down counter of osr's length,   |     code_ready, test_out
+                                  | spin phases (section 10)                  |
                                   +-------------------------------------------+
                                      | int_rst, trim[7:0] to the analog part
 ```
@@ -462,7 +463,35 @@ Three benches check the logic:
   logic's count must equal the count decoded from bit (row logic_count_match, a row of the
   project's own).
 
-## 10. Documents
+## 10. Current spinning
+
+Current spinning (the plan's section 12) reverses each MAGFET half's channel between two phases,
+so that the field's sign alternates while every static offset and 1/f source keeps its own, and
+the logic counts the demodulated decisions. Two parts of it are built: the logic's spin mode
+(section 9) and the behavioural model's. The circuit's parts, the reversible MAGFET halves in the
+MOP core, the exchange of the integrating capacitors in sc_int and the hold of the clock
+generator, are not in the drawn converter yet, so spin must be held low and no transistor figure
+is given for the mode.
+
+The model's spin mode runs the same loop with the field entering as s x B, every static offset
+and the noise unmodulated, phases of 512 counted clocks (N/2 where shorter) with 32 held clocks
+at each change, the integrator's state negated at each change and the decisions demodulated. Its
+resolution with the noise of .noise, in run R16, is given in the table below against the mode
+without spinning. A static offset of half a trim step at the modulator input leaves no offset in a
+spin-mode code, against 0.016 mT of the model's own MOP offset that spin off keeps.
+
+| Mode | Spin off tt / ss / ff (mT rms) | Spin on tt / ss / ff (mT rms) | Spin-on limit (project) |
+|---|---|---|---|
+| 00, 65536 samples | 0.269 / 0.253 / 0.289 | SPIN00 | 0.1 |
+| 01, 4096 samples | 0.358 / 0.336 / 0.386 | SPIN01 | 0.5 |
+| 10, 1024 samples | 0.440 / 0.415 / 0.470 | SPIN10 | 0.6 |
+| 11, 256 samples | 0.687 / 0.647 / 0.758 | SPIN11 | 1 |
+
+The model leaves out what the circuit will add: the MOP's settling in the hold, the exchange
+switches' charge, the mismatch of each half's two source paths and drain-side devices, and a real
+MAGFET's forward-reverse asymmetry.
+
+## 11. Documents
 
 The datasheet (doc/datasheet.md) gives the converter's pins, conditions, characteristics, modes,
 power-down, curves, trim and test procedures and area. Its curves are drawn by tools/plots.py

@@ -247,3 +247,14 @@ to 1.2507, 1.2521 and 1.2500 mV/mT at tt, ss and ff, the test-mode error from -0
 the OTA's lower gain). The offset rows did not move beyond 0.1 mT. The convert bench read 1.72 to
 1.91 CPU s a clock under CI's load against 1.65 to 1.79 in R11, with three more saved currents
 and nine more measures in each reading.
+
+## 14. Current spinning, logic and model
+
+The figures below come from development runs of the logic bench and the model bench (`signoff sim
+signoff/mdc.toml logic flow model`) and from the model's own tests.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A model test that put phase A exactly at full scale saw one low decision. | The sum rounded just below the reference in floating point. | The test sits at 99.9% of full scale, where a reset loop has exactly one low decision, the second. |
+| An even grid of 1,800 field and offset cases barely showed the missing state exchange (3.07 counts at worst without it, 1.89 with it). | The grid's regular offsets fell where the boundary terms nearly cancel. | A seeded random set over the same ranges gives the plan's contrast: 1.89 counts with the exchange and 4.25 without it. |
+| The pin-timing test broke once the flow reported spin, s and hold. | Its sample of the interface report lacked the new ports, and the test counted a fixed 26 lines. | The sample is the new run's report, and the test derives the line count from the port groups (32). |
