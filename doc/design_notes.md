@@ -258,3 +258,4 @@ signoff/mdc.toml logic flow model`) and from the model's own tests.
 | A model test that put phase A exactly at full scale saw one low decision. | The sum rounded just below the reference in floating point. | The test sits at 99.9% of full scale, where a reset loop has exactly one low decision, the second. |
 | An even grid of 1,800 field and offset cases barely showed the missing state exchange (3.07 counts at worst without it, 1.89 with it). | The grid's regular offsets fell where the boundary terms nearly cancel. | A seeded random set over the same ranges gives the plan's contrast: 1.89 counts with the exchange and 4.25 without it. |
 | The pin-timing test broke once the flow reported spin, s and hold. | Its sample of the interface report lacked the new ports, and the test counted a fixed 26 lines. | The sample is the new run's report, and the test derives the line count from the port groups (32). |
+| The drawn MOP core, extracted with its wiring resistance (parasitics = "rc"), shows 0.72 mV of input offset at tt (0.60 mV at ss and 0.90 mV at ff, about 58 mT), found while a spin row was being built on that extraction. | Not yet found. A capacitance-only extraction, which the converter's configuration uses, cannot show an offset of wiring resistance, so no converter figure holds it. | Open. It lies well inside the trim's +-7 mV, so the trim at 27 C removes it, but its drift over temperature is not in the offset rows. The core's routes of the two halves' source paths are the first place to look. |
