@@ -39,7 +39,8 @@ SystemVerilog.
 ## 2. Results
 
 The table below gives the main figures of run R14, the CI run on a clean clone, with every analog
-leaf extracted from its layout (run R15, the last CI run, gave every figure equal). Resolution comes from the behavioural model, sized at each corner
+leaf extracted from its layout (runs R15 and R16, the last CI runs, gave every figure equal, but R16's
+hold slack of the logic with its spin mode). Resolution comes from the behavioural model, sized at each corner
 by block runs of the same run, with its noise estimated from .noise. Every row of the
 specification is met. The verdict on the converter is SIGNOFF OPEN, not PASS, for two listed
 items of signoff/pending: a planted fault that the drawn bias does not let any row catch, and the
@@ -61,8 +62,8 @@ doc/results.md lists every row, and doc/datasheet.md gives the converter's data.
 | MOP headroom of trimmed parts, codes 0 to 255 at 0 and +-129 mT (mV) | at least 50 (project) | 82.3 | 83.8 | 70.5 |
 
 The logic's rows are met as well: 0 failed checks in the cocotb bench, 0 unknown outputs after
-reset, 499.9 ns of setup slack and 0.158 ns of hold slack at the slow and fast corners with a 5%
-derate, and no routing violation. Outside CI, every crossing's gain lies within 0.25% of typical
+reset, 499.9 ns of setup slack and 0.144 ns of hold slack (run R16) at the slow and fast corners
+with a 5% derate, and no routing violation. Outside CI, every crossing's gain lies within 0.25% of typical
 (record X6), the worst trimmed offset of 30 samples is 8.96 mT (record M7), and a reading at
 1.2 MHz at ss, -40 C and 1.62 V gives the gain of 1 MHz within 0.03% (run F1).
 
@@ -305,8 +306,9 @@ R14, with the layout and extraction of the eight leaves, the nine sign-off runs 
 other, the planted faults and then the tests, took 31.1 minutes of wall time and 163 minutes of
 CPU time on 8 cores, over the 30 minutes that CI aims at. CI now extracts the leaves side by side,
 runs the eight leaves' sign-off runs side by side, and runs the tests beside the converter's
-sign-off run: R15 took 25.9 minutes of wall time and 164 minutes of CPU time on 8 cores, within
-the 30 minutes. On a machine of 2 cores it would take about four times as long.
+sign-off run: R15 took 25.9 minutes of wall time and 164 minutes of CPU time on 8 cores, and R16,
+with the logic's and the model's spin modes and another job on the machine, 27.1 minutes and 149
+minutes, within the 30 minutes. On a machine of 2 cores it would take about four times as long.
 
 ## 8. Runs
 
@@ -364,6 +366,7 @@ notes name the development runs behind their own figures.
 | N2 | `make noise-split RUN=N2`, every leaf extracted after the review repairs: every share equal to N1's; its record gives commit and netlist | 527fead |
 | R14 | `bash .ci/run` with an empty HOME in a clean clone after the review repairs, the records above and code_ready: SIGNOFF PASS on the eight leaves, SIGNOFF OPEN on the converter with 27 of 28 rows met (the headroom row at the trim range's ends, listed), 2 of 2 goals and 5 of 6 faults (the start-up injector fault a listed miss), 474 tests passed, 31.1 minutes, exit 0 | e1ccd40 |
 | R15 | the same as R14 after CI came to run the leaves' extraction and sign-off runs side by side and the tests beside the converter's run: every figure equal to R14's, 474 tests passed, 25.9 minutes, exit 0 | 70f3639 |
+| R16 | the same as R15 after the logic's spin mode and the model's spin rows: every analog figure equal to R15's, hold slack 0.144 ns, the four spin rows met, 31 of 32 rows met (the headroom row at the trim range's ends, listed), 505 tests passed, 27.1 minutes beside another job, exit 0 | 9313453 |
 
 ## 9. Logic
 
@@ -451,7 +454,7 @@ Three benches check the logic:
 - `flow` (flow/flow.py) takes the block through OpenROAD-flow-scripts on sky130hd at 1 MHz, with the
   slow and fast Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V) and a 5% derate, then times
   the routed block with its parasitics at both corners. It prints setup_slack_ns, hold_slack_ns,
-  route_violations and die_area_um2 (16,196 um2 in R14). A second OpenSTA run (flow/interface.tcl)
+  route_violations and die_area_um2 (17,210 um2 in R16, with the spin logic). A second OpenSTA run (flow/interface.tcl)
   times the pins themselves, with zero external delay, a 0.15 ns ramp on each input and the SDC's
   derate and clock uncertainty kept. It gives each input group's setup and hold against clk's
   rising edge (recovery and removal for rst_n) and each output group's clock-to-out into 20 fF,
@@ -482,10 +485,10 @@ spin-mode code, against 0.016 mT of the model's own MOP offset that spin off kee
 
 | Mode | Spin off tt / ss / ff (mT rms) | Spin on tt / ss / ff (mT rms) | Spin-on limit (project) |
 |---|---|---|---|
-| 00, 65536 samples | 0.269 / 0.253 / 0.289 | SPIN00 | 0.1 |
-| 01, 4096 samples | 0.358 / 0.336 / 0.386 | SPIN01 | 0.5 |
-| 10, 1024 samples | 0.440 / 0.415 / 0.470 | SPIN10 | 0.6 |
-| 11, 256 samples | 0.687 / 0.647 / 0.758 | SPIN11 | 1 |
+| 00, 65536 samples | 0.269 / 0.253 / 0.289 | 0.026 / 0.024 / 0.030 | 0.1 |
+| 01, 4096 samples | 0.358 / 0.336 / 0.386 | 0.096 / 0.090 / 0.109 | 0.5 |
+| 10, 1024 samples | 0.440 / 0.415 / 0.470 | 0.211 / 0.204 / 0.237 | 0.6 |
+| 11, 256 samples | 0.687 / 0.647 / 0.758 | 0.566 / 0.571 / 0.591 | 1 |
 
 The model leaves out what the circuit will add: the MOP's settling in the hold, the exchange
 switches' charge, the mismatch of each half's two source paths and drain-side devices, and a real

@@ -138,7 +138,7 @@ Every figure of sections 4 to 9 is made at 1.0 MHz. One faster run was made: two
 `--corner ss_m40C_1v62 --clock-mhz 1.2`), the slowest corner for the MOP's settling and the
 comparator. They read D = +0.629353 and -0.622406, a conversion gain of 1.2518 mV/mT against
 1.2521 mV/mT at 1.0 MHz at the same corner (run R14), with the logic's count equal to the bench's and a supply current of 0.2107 mA. The
-logic does not limit the rate: its longest need at a pin is the 9.1 ns setup of bit at the slow
+logic does not limit the rate: its longest need at a pin is the 11.3 ns setup of bit at the slow
 corner (section 6.1).
 
 ### 3.3 Power-up sequence
@@ -195,10 +195,10 @@ models. The logic's figures are given in the table below, from the same run.
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Failed checks | cocotb bench around the model's bitstreams, 11 cases, code_ready counted against conversions | 0 | 0 | RTL in Icarus |
+| Failed checks | cocotb bench around the model's bitstreams, 17 cases (6 of them in spin mode, run R16), code_ready counted against conversions | 0 | 0 | RTL in Icarus |
 | Unknown outputs after reset | reset test with unknown inputs | 0 | 0 | RTL in Icarus |
 | Setup slack | routed, ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 499.9 ns | at least 0 | OpenROAD, sky130hd |
-| Hold slack | same corners and derate | 0.158 ns | at least 0 | OpenROAD, sky130hd |
+| Hold slack | same corners and derate | 0.144 ns (run R16, with the spin logic; 0.158 ns in R14) | at least 0 | OpenROAD, sky130hd |
 | Routing violations | detailed routing | 0 | 0 | OpenROAD, sky130hd |
 | Count against the chain | logic's mode-11 count against the count decoded from bit, three readings a corner | 0 | 0 | transistors and RTL through d_cosim |
 
@@ -326,21 +326,23 @@ OTA takes at most 2.42 us over the locked corners (start-up row), and from pd's 
 ### 6.1 Digital interface timing
 
 The interface figures below come from the routed logic (OpenROAD-flow-scripts on sky130_fd_sc_hd,
-the flow bench's interface report, run L2) at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-Liberty corners, with zero external delay, 0.15 ns input ramps, 20 fF on each output, the 5%
-derate and the clock uncertainty of the constraints (0.2 ns for setup, 0.05 ns for hold). Setup
-and hold are given at the pin against clk's rising edge, the worst bit of each group, and for rst_n
-they are the recovery and removal of its release. bit is internal and given for information.
+the flow bench's interface report in run R16) at its slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty corners, with zero external delay, 0.15 ns input ramps, 20 fF on each
+output, the 5% derate and the clock uncertainty of the constraints (0.2 ns for setup, 0.05 ns for
+hold). Setup and hold are given at the pin against clk's rising edge, the worst bit of each group,
+and for rst_n they are the recovery and removal of its release. bit is internal and given for
+information.
 
 | Input | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
 |---|---|---|---|---|
-| rst_n (release) | 1.176 | 0.969 | 0.562 | 0.347 |
-| trim_in[7:0] | 0.218 | 0.397 | 0.166 | 0.204 |
-| tm_shift | 0.214 | 0.340 | 0.164 | 0.201 |
-| tm_bitstream | 0.213 | 0.341 | 0.164 | 0.201 |
-| osr[1:0] | 0.207 | 0.346 | 0.161 | 0.204 |
-| pd | 0.209 | 0.344 | 0.162 | 0.203 |
-| bit (internal) | 9.137 | -0.489 | 2.873 | -0.091 |
+| rst_n (release) | 1.050 | 0.983 | 0.516 | 0.347 |
+| trim_in[7:0] | 0.223 | 0.410 | 0.166 | 0.205 |
+| tm_shift | 0.221 | 0.334 | 0.166 | 0.200 |
+| tm_bitstream | 0.199 | 0.353 | 0.157 | 0.208 |
+| osr[1:0] | 0.214 | 0.344 | 0.164 | 0.204 |
+| pd | 0.211 | 0.342 | 0.162 | 0.203 |
+| spin | 0.215 | 0.339 | 0.163 | 0.202 |
+| bit (internal) | 11.257 | 0.037 | 3.586 | 0.100 |
 
 The synchronised inputs may change at any time. One that misses the window above is taken one
 clock later, so the figures bound when a change counts, not whether it is safe. The clock-to-output
@@ -348,12 +350,13 @@ delays are given in the table below.
 
 | Output | Min, slow (ns) | Max, slow (ns) | Min, fast (ns) | Max, fast (ns) |
 |---|---|---|---|---|
-| code[17:0] | 1.781 | 2.092 | 0.664 | 0.751 |
-| code_valid | 1.809 | 2.091 | 0.678 | 0.750 |
-| code_ready | 1.782 | 2.064 | 0.665 | 0.740 |
-| test_out | 1.749 | 2.030 | 0.652 | 0.728 |
-| int_rst (internal) | 2.107 | 3.055 | 0.768 | 1.042 |
-| trim_out[7:0] (internal) | 1.829 | 2.539 | 0.681 | 0.885 |
+| code[17:0] | 1.789 | 2.102 | 0.667 | 0.755 |
+| code_valid | 1.801 | 2.080 | 0.673 | 0.746 |
+| code_ready | 1.826 | 2.103 | 0.682 | 0.754 |
+| test_out | 1.764 | 2.046 | 0.659 | 0.736 |
+| int_rst (internal) | 1.822 | 2.419 | 0.660 | 0.842 |
+| trim_out[7:0] (internal) | 1.863 | 2.600 | 0.695 | 0.909 |
+| s, hold (internal, for current spinning) | 2.000 | 2.733 | 0.727 | 0.956 |
 
 ## 7. Power-down
 
@@ -430,12 +433,12 @@ flow. The areas are given in the table below.
 | bias | 3,742 | drawn (bias.area_um2, run R14) |
 | comparator | 1,068 | drawn (comparator.area_um2, run R14) |
 | clkgen | 315 | drawn (clkgen.area_um2, run R14) |
-| mdc_logic | 16,204 | routed die (die_area_um2, run R14) |
-| Total | 137,801 | every block drawn or routed |
+| mdc_logic | 17,210 | routed die (die_area_um2, run R16) |
+| Total | 138,815 | every block drawn or routed |
 
 The total leaves out the wiring between the blocks. The floorplan below places the eight leaves
 and the routed logic side by side at one scale, bottom-aligned, with no routing between them
-(`make floorplan`, from the GDS of run L3's flow).
+(`make floorplan`, from the GDS of run R16's flow).
 
 ![Floorplan](floorplan.png)
 

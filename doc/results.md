@@ -2,7 +2,7 @@
 
 # Coomag results
 
-The table below gives every row of the specification as measured in run R14. A blank cell
+The table below gives every row of the specification as measured in run R16. A blank cell
 was not measured in that run, and signoff/pending gives the reason.
 
 | Row | Limit | Unit | tt 27 C 1.8 V | ss -40 C 1.62 V | ff 125 C 1.98 V | Source |
@@ -26,7 +26,7 @@ was not measured in that run, and signoff/pending gives the reason.
 | logic_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 |  |  | RTL in Icarus |
 | flow_setup_slack | at least 0 | ns | 499.9 |  |  | routed logic, OpenROAD on sky130hd |
-| flow_hold_slack | at least 0 | ns | 0.1577 |  |  | routed logic, OpenROAD on sky130hd |
+| flow_hold_slack | at least 0 | ns | 0.1437 |  |  | routed logic, OpenROAD on sky130hd |
 | flow_route_violations | at most 0 |  | 0 |  |  | routed logic, OpenROAD on sky130hd |
 
 The project's own rows, from the same run, are given in the table below.
@@ -37,6 +37,10 @@ The project's own rows, from the same run, are given in the table below.
 | resolution_4096 | at most 0.5 | mT | 0.3576 | 0.3359 | 0.3856 | model from block runs, every analog leaf extracted |
 | resolution_1024 | at most 0.6 | mT | 0.4404 | 0.4152 | 0.4701 | model from block runs, every analog leaf extracted |
 | resolution_256 | at most 1 | mT | 0.6865 | 0.647 | 0.7583 | model from block runs, every analog leaf extracted |
+| resolution_spin | at most 0.1 | mT | 0.0262 | 0.0244 | 0.0297 | model from block runs, every analog leaf extracted |
+| resolution_spin_4096 | at most 0.5 | mT | 0.0964 | 0.0898 | 0.109 | model from block runs, every analog leaf extracted |
+| resolution_spin_1024 | at most 0.6 | mT | 0.2111 | 0.2042 | 0.2372 | model from block runs, every analog leaf extracted |
+| resolution_spin_256 | at most 1 | mT | 0.5656 | 0.571 | 0.5913 | model from block runs, every analog leaf extracted |
 | mop_headroom | at least 50 | mV | 60.9 | 25.5 | 43.5 | every analog leaf extracted |
 | mop_headroom_trimmed | at least 50 | mV | 82.3 | 83.8 | 70.5 | every analog leaf extracted |
 | pd_supply_current | at most 1 | uA | 0.00249 | 0.00055 |  | every analog leaf extracted |
