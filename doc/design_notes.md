@@ -235,6 +235,7 @@ runs), so that its figures differ from R13's by the merge alone.
 | The headroom row over the fields 0 and +-129 mT and the trim codes 0, 128 and 255 misses at ss (25.5 mV, XMOP0) and ff (43.5 mV, XMC2), both at code 0 and -129 mT, against 50 mV. | With no mismatch, codes 0 and 255 leave the trim's whole span at the MOP output (-702 and +698 mV at 0 mT), and -129 mT takes it to -864 mV, beyond the modulator's full scale. A part is trimmed to those codes only when its own offset cancels the span. | Not fixed, and no circuit change was tried. The row stays judged and listed in signoff/pending. A second row, mop_headroom_trimmed, pairs codes 0 and 255 with the input offset that each cancels (+6.97 and -6.92 mV at tt, two sources in series with the core's inputs, set by a secant search to within 1 mV of code 128's output): 82.3, 83.8 and 70.5 mV at tt, ss and ff, and at least 61.5 mV at the crossings (ff, 125 C and 1.62 V, XMC13). At those crossings the first row reads 21.8 mV (ss, 27 C, 1.8 V, res and cap low) and 26.3 mV (ff, 125 C, 1.62 V). |
 | The DC benches' reference-current guard stood at 2 uA, twice the depth that the latch fault of section 7 was caught at, once the trim string drew about 1 uA itself. | The guard judged the whole pin current. | The guard reads the current of the DAC's end resistors on refp and refn in the same operating point and judges the excess at 1 uA: 0.954 uA in the string and 0.3 pA beyond it at tt. The offset bench's 10 samples at tt gave output identical to the old guard's. |
 | The flow's first pin timing figures carried the delay of a buf_2 driver, 0.14 ns on clk at the slow corner. | set_input_transition does not remove the constraints' driving cell in OpenSTA. | The interface run sets a 0.15 ns input ramp in place of the driving cell (a switch that only that run sets), so the flow's own figures are unchanged. |
+| The first interface report stopped on OpenSTA's API: this version gives a path end no arrival property, and get_property refuses a list of ports (STA-2201). | The script asked for both in one call. | The interface run reads each arrival from the path's last point and loops over the ports one at a time. |
 | A reset test variant with code_ready's reset line removed was not flagged as an unknown output. | Icarus loads the register with a known 0 before the first reset, because an unknown rst_n takes the else branch. | The test's variant takes its reset value from bit_in, which is unknown under reset, and a second test covers a known 1 held in reset. |
 | Run R14 took 31.1 minutes, over the 30 that CI aims at. | The converter's sign-off run takes 24.3 minutes of it, and the eight leaves' sign-off runs (3.6 minutes), the leaves' extraction and the tests (2.7 minutes) ran one after the other around it. | CI extracts the leaves side by side (36 s to 11 s, the same netlists), runs the leaves' sign-off runs side by side and the tests beside the converter's run (run R15). |
 | The trim-sweep record looked for trim.csv, while the bench writes trim_sweep.csv, so `make trim-sweep` would have stopped before writing its record. | The file name changed on one side only when the benches moved into the package, and no test read a bench's table through the record. | Both take the name from the bench, and a test writes a table with the bench and reads it with the record. |
