@@ -247,6 +247,12 @@ or run that covers it. The design notes (section 13) give the figures before and
      - Minor
      - Sinks of three units of the diode (W = 8 um, L = 2 um): 3.046 times ib at every corner.
      - Rows ota_pm_differential and ota_pm_common_mode, the OTA's own row, and record X6.
+   * - B17
+     - The short modes' resolutions rest on a 1/f noise fit lying below .noise from 10 Hz to
+       1 kHz.
+     - Minor
+     - The documents say the 4096- and 1024-sample figures read low.
+     - Datasheet sections 4 and 6, README results table.
 
 The review's minor points on a first use were repaired as well: the README has a set-up section,
 every make target builds what it needs or names what to run first, the main job takes one full

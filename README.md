@@ -52,7 +52,7 @@ doc/results.md lists every row, and doc/datasheet.md gives the converter's data.
 | Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2507 | 1.2521 | 1.2500 |
 | Test-mode gain error (%) | -3 to +3 | -0.19 | -0.39 | -0.04 |
 | Offset after trim, worst of 10 samples (mT) | at most 25 (stretch 10) | 5.1 | 6.0 | 4.3 |
-| Resolution, 65536 / 4096 / 1024 / 256 samples, model (mT rms) | 1 / 0.5 / 0.6 / 1 | 0.269 / 0.358 / 0.440 / 0.687 | 0.253 / 0.336 / 0.415 / 0.647 | 0.289 / 0.386 / 0.470 / 0.758 |
+| Resolution, 65536 / 4096 / 1024 / 256 samples, model (mT rms, 4096 and 1024 read low because the noise fit lies below .noise from 10 Hz to 1 kHz) | 1 / 0.5 / 0.6 / 1 | 0.269 / 0.358 / 0.440 / 0.687 | 0.253 / 0.336 / 0.415 / 0.647 | 0.289 / 0.386 / 0.470 / 0.758 |
 | Nonlinearity over +-100 mT, model (% FS) | at most 1 | 0.0018 | 0.0018 | 0.0116 |
 | Supply current (mA) | at most 0.7 at tt | 0.255 | | |
 | Supply current in power-down (uA) | at most 1 at tt and ss, 10 at ff (project) | 0.0025 | 0.0006 | 1.44 |
