@@ -248,8 +248,8 @@ or run that covers it. The design notes (section 13) give the figures before and
      - Sinks of three units of the diode (W = 8 um, L = 2 um): 3.046 times ib at every corner.
      - Rows ota_pm_differential and ota_pm_common_mode, the OTA's own row, and record X6.
    * - B17
-     - The short modes' resolutions rest on a 1/f noise fit lying below .noise from 10 Hz to
-       1 kHz.
+     - The short modes' resolutions rest on a white and 1/f noise fit that lies below the
+       .noise spectrum in their band.
      - Minor
      - The documents say the 4096- and 1024-sample figures read low.
      - Datasheet sections 4 and 6, README results table.

@@ -39,8 +39,8 @@ SystemVerilog.
 ## 2. Results
 
 The table below gives the main figures of run R14, the CI run on a clean clone, with every analog
-leaf extracted from its layout (runs R15 and R16, the last CI runs, gave every figure equal, but R16's
-hold slack of the logic with its spin mode). Resolution comes from the behavioural model, sized at each corner
+leaf extracted from its layout (runs R15 to R17, the later CI runs, gave every figure equal, but the
+hold slack of the logic with its spin mode in R16 and R17). Resolution comes from the behavioural model, sized at each corner
 by block runs of the same run, with its noise estimated from .noise. Every row of the
 specification is met. The verdict on the converter is SIGNOFF OPEN, not PASS, for two listed
 items of signoff/pending: a planted fault that the drawn bias does not let any row catch, and the
@@ -52,7 +52,7 @@ doc/results.md lists every row, and doc/datasheet.md gives the converter's data.
 | Conversion gain (mV/mT) | 1.203 to 1.277 at tt, 1.155 to 1.328 | 1.2507 | 1.2521 | 1.2500 |
 | Test-mode gain error (%) | -3 to +3 | -0.19 | -0.39 | -0.04 |
 | Offset after trim, worst of 10 samples (mT) | at most 25 (stretch 10) | 5.1 | 6.0 | 4.3 |
-| Resolution, 65536 / 4096 / 1024 / 256 samples, model (mT rms, 4096 and 1024 read low because the noise fit lies below .noise from 10 Hz to 1 kHz) | 1 / 0.5 / 0.6 / 1 | 0.269 / 0.358 / 0.440 / 0.687 | 0.253 / 0.336 / 0.415 / 0.647 | 0.289 / 0.386 / 0.470 / 0.758 |
+| Resolution, 65536 / 4096 / 1024 / 256 samples, model (mT rms, 4096 and 1024 understate the noise, datasheet section 6) | 1 / 0.5 / 0.6 / 1 | 0.269 / 0.358 / 0.440 / 0.687 | 0.253 / 0.336 / 0.415 / 0.647 | 0.289 / 0.386 / 0.470 / 0.758 |
 | Nonlinearity over +-100 mT, model (% FS) | at most 1 | 0.0018 | 0.0018 | 0.0116 |
 | Supply current (mA) | at most 0.7 at tt | 0.255 | | |
 | Supply current in power-down (uA) | at most 1 at tt and ss, 10 at ff (project) | 0.0025 | 0.0006 | 1.44 |
@@ -308,7 +308,8 @@ CPU time on 8 cores, over the 30 minutes that CI aims at. CI now extracts the le
 runs the eight leaves' sign-off runs side by side, and runs the tests beside the converter's
 sign-off run: R15 took 25.9 minutes of wall time and 164 minutes of CPU time on 8 cores, and R16,
 with the logic's and the model's spin modes and another job on the machine, 27.1 minutes and 149
-minutes, within the 30 minutes. On a machine of 2 cores it would take about four times as long.
+minutes, within the 30 minutes. R17 took 27.5 minutes of wall time. On a machine of 2 cores it
+would take about four times as long.
 
 ## 8. Runs
 
@@ -367,6 +368,7 @@ notes name the development runs behind their own figures.
 | R14 | `bash .ci/run` with an empty HOME in a clean clone after the review repairs, the records above and code_ready: SIGNOFF PASS on the eight leaves, SIGNOFF OPEN on the converter with 27 of 28 rows met (the headroom row at the trim range's ends, listed), 2 of 2 goals and 5 of 6 faults (the start-up injector fault a listed miss), 474 tests passed, 31.1 minutes, exit 0 | e1ccd40 |
 | R15 | the same as R14 after CI came to run the leaves' extraction and sign-off runs side by side and the tests beside the converter's run: every figure equal to R14's, 474 tests passed, 25.9 minutes, exit 0 | 70f3639 |
 | R16 | the same as R15 after the logic's spin mode and the model's spin rows: every analog figure equal to R15's, hold slack 0.144 ns, the four spin rows met, 31 of 32 rows met (the headroom row at the trim range's ends, listed), 505 tests passed, 27.1 minutes beside another job, exit 0 | 9313453 |
+| R17 | the same as R16 after the datasheet's note on the short modes' noise: every figure of the results table, as printed, equal to R16's, and its block runs' .noise spectra read against the model's noise fit for the datasheet's section 6, 505 tests passed, 27.5 minutes, exit 0 | 2242650 |
 
 ## 9. Logic
 

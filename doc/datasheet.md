@@ -173,7 +173,7 @@ transient. Every figure is in the 65536-sample mode unless its row names another
 | Test-mode gain error | 16-code shift at 0 mT, factor 70.435 mT fixed at typical | -0.19 | -0.39 | -0.04 | -3 to +3 | % | transistors |
 | Offset after trim | worst of 10 mismatch samples trimmed at 27 C and 1.8 V, over -40, 27 and 125 C and 1.62, 1.8 and 1.98 V | 5.1 | 6.0 | 4.3 | at most 25 (stretch 10) | mT | transistors, DC |
 | Resolution | rms of one 65536-sample conversion at 0 mT, flicker from 0.1 Hz, 128 seeds | 0.269 | 0.253 | 0.289 | at most 1 (stretch 0.5) | mT rms | model |
-| Resolution, short modes | 4096 / 1024 / 256 samples (section 6), 4096 and 1024 read low because the noise fit lies below .noise from 10 Hz to 1 kHz | 0.358 / 0.440 / 0.687 | 0.336 / 0.415 / 0.647 | 0.386 / 0.470 / 0.758 | 0.5 / 0.6 / 1 (project) | mT rms | model |
+| Resolution, short modes | 4096 / 1024 / 256 samples, the first two understating the noise (section 6) | 0.358 / 0.440 / 0.687 | 0.336 / 0.415 / 0.647 | 0.386 / 0.470 / 0.758 | 0.5 / 0.6 / 1 (project) | mT rms | model |
 | Nonlinearity | largest deviation from the best line over +-100 mT, 81 fields, full scale 65536 codes | 0.0018 | 0.0018 | 0.0116 | at most 1 | % FS | model |
 | Model gain error | model against transistors, same readings | +0.03 | -0.08 | +0.02 | -2 to +2 | % | model |
 | Supply current | mean while converting | 0.255 | 0.211 | 0.315 | at most 0.7 at tt | mA | transistors |
@@ -292,8 +292,8 @@ alone sets the code, so its error is the counter's own quantization (the differe
 integrator states, shaped from code to code) together with the noise over a shorter average. The
 resolutions come from the model of run R14, from back-to-back codes after the first one at 128
 fields across +-100 mT. The model's seeded noise is the white and 1/f fit to the MOP's .noise
-spectrum. The fit lies below the spectrum between about 10 Hz and 1 kHz, so the 4096- and
-1024-sample figures understate the noise.
+spectrum. The fit lies below the spectrum between about 10 Hz and 1 kHz at every corner (block
+runs of run R17), so the 4096- and 1024-sample figures understate the noise.
 
 | osr | Clocks N | Conversion time at 1 MHz | Code step | Resolution tt / ss / ff (mT rms) | Limit (mT rms) |
 |---|---|---|---|---|---|
