@@ -7,8 +7,8 @@
 XRunit0    high        low         vss sky130_fd_pr__res_high_po_0p35 L=2.2   mult=1 m=1 $ 3 kOhm unit, three in parallel make R_c = 1 kOhm
 XRunit1    high        low         vss sky130_fd_pr__res_high_po_0p35 L=2.2   mult=1 m=1 $ coarse unit
 XRunit2    high        low         vss sky130_fd_pr__res_high_po_0p35 L=2.2   mult=1 m=1 $ coarse unit
-XMlow      low_bus     select_n    low         well      sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36    nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 0.45 kOhm at ss and -40 C, two thirds of the span path
-XMhigh     high_bus    select_n    high        well      sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36    nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ as the low switch
+XMlow      low_bus     select_n    low         well      sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=6 $ 0.47 kOhm at ss and -40 C, two thirds of the span path
+XMhigh     high_bus    select_n    high        well      sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6     nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=6 $ as the low switch
 .ends trim_dac_segment
 
 * --- End string ---------------------------------------------------------------

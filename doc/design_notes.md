@@ -260,3 +260,13 @@ signoff/mdc.toml logic flow model`) and from the model's own tests.
 | An even grid of 1,800 field and offset cases barely showed the missing state exchange (3.07 counts at worst without it, 1.89 with it). | The grid's regular offsets fell where the boundary terms nearly cancel. | A seeded random set over the same ranges gives the plan's contrast: 1.89 counts with the exchange and 4.25 without it. |
 | The pin-timing test broke once the flow reported spin, s and hold. | Its sample of the interface report lacked the new ports, and the test counted a fixed 26 lines. | The sample is the new run's report, and the test derives the line count from the port groups (32). |
 | The drawn MOP core, extracted with its wiring resistance (parasitics = "rc"), shows 0.72 mV of input offset at tt (0.60 mV at ss and 0.90 mV at ff, about 58 mT), found while a spin row was being built on that extraction. | Not yet found. A capacitance-only extraction, which the converter's configuration uses, cannot show an offset of wiring resistance, so no converter figure holds it. | Open. It lies well inside the trim's +-7 mV, so the trim at 27 C removes it, but its drift over temperature is not in the offset rows. The core's routes of the two halves' source paths are the first place to look. |
+
+## 15. Trim DAC schematic
+
+The figures below come from a one-device ngspice test of the span switch at ss and -40 C, with the
+well at 1.62 V and 1 mV across the switch, and from `signoff run signoff/trim_dac.toml` and
+`signoff run signoff/mop_core.toml` on the work tree of 4bd1e6a.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The trim DAC's schematic held each span switch as one device of W = 36 um, where the layout draws six fingers of W = 6 um (32 devices against 192 fingers). At the source voltage where the wide device gives 0.45 kOhm (0.97 V), its six fingers give 0.47 kOhm, 4.5% more. | The segment subcircuit kept its two switches at their summed width, and LVS matched the wide device against its parallel fingers, so no check told them apart. | The span switches are W = 6 um with m = 6. A test compares every drawn leaf's schematic with its extraction by model, W per finger and L, dummies aside, and fails on the old schematic. The converter's benches already took the DAC from its merged extraction, which keeps W per finger, so no converter figure moves. The DAC's own sign-off run passes, and the MOP core's, whose loop bench takes the DAC from its schematic, gives every figure as in the last CI run. |
