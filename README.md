@@ -39,8 +39,8 @@ SystemVerilog.
 ## 2. Results
 
 The table below gives the main figures of run R14, the CI run on a clean clone, with every analog
-leaf extracted from its layout (runs R15 to R17, the later CI runs, gave every figure equal, but the
-hold slack of the logic with its spin mode in R16 and R17). Resolution comes from the behavioural model, sized at each corner
+leaf extracted from its layout (runs R15 to R18, the later CI runs, gave every figure equal, but the
+hold slack of the logic with its spin mode from R16 on). Resolution comes from the behavioural model, sized at each corner
 by block runs of the same run, with its noise estimated from .noise. Every row of the
 specification is met. The verdict on the converter is SIGNOFF OPEN, not PASS, for two listed
 items of signoff/pending: a planted fault that the drawn bias does not let any row catch, and the
@@ -308,7 +308,7 @@ CPU time on 8 cores, over the 30 minutes that CI aims at. CI now extracts the le
 runs the eight leaves' sign-off runs side by side, and runs the tests beside the converter's
 sign-off run: R15 took 25.9 minutes of wall time and 164 minutes of CPU time on 8 cores, and R16,
 with the logic's and the model's spin modes and another job on the machine, 27.1 minutes and 149
-minutes, within the 30 minutes. R17 took 27.5 minutes of wall time. On a machine of 2 cores it
+minutes, within the 30 minutes. R17 and R18 took 27.5 and 26.6 minutes of wall time. On a machine of 2 cores it
 would take about four times as long.
 
 ## 8. Runs
@@ -369,6 +369,7 @@ notes name the development runs behind their own figures.
 | R15 | the same as R14 after CI came to run the leaves' extraction and sign-off runs side by side and the tests beside the converter's run: every figure equal to R14's, 474 tests passed, 25.9 minutes, exit 0 | 70f3639 |
 | R16 | the same as R15 after the logic's spin mode and the model's spin rows: every analog figure equal to R15's, hold slack 0.144 ns, the four spin rows met, 31 of 32 rows met (the headroom row at the trim range's ends, listed), 505 tests passed, 27.1 minutes beside another job, exit 0 | 9313453 |
 | R17 | the same as R16 after the datasheet's note on the short modes' noise: every figure of the results table, as printed, equal to R16's, and its block runs' .noise spectra read against the model's noise fit for the datasheet's section 6, 505 tests passed, 27.5 minutes, exit 0 | 2242650 |
+| R18 | the same as R17 after the trim DAC's span switches were written in its schematic as six fingers, with a test of every leaf's schematic against its extraction: every figure of the results table, as printed, equal to R17's, 514 tests passed, 26.6 minutes, exit 0 | 025c6a5 |
 
 ## 9. Logic
 

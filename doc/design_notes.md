@@ -269,4 +269,4 @@ well at 1.62 V and 1 mV across the switch, and from `signoff run signoff/trim_da
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The trim DAC's schematic held each span switch as one device of W = 36 um, where the layout draws six fingers of W = 6 um (32 devices against 192 fingers). At the source voltage where the wide device gives 0.45 kOhm (0.97 V), its six fingers give 0.47 kOhm, 4.5% more. | The segment subcircuit kept its two switches at their summed width, and LVS matched the wide device against its parallel fingers, so no check told them apart. | The span switches are W = 6 um with m = 6. A test compares every drawn leaf's schematic with its extraction by model, W per finger and L, dummies aside, and fails on the old schematic. The converter's benches already took the DAC from its merged extraction, which keeps W per finger, so no converter figure moves. The DAC's own sign-off run passes, and the MOP core's, whose loop bench takes the DAC from its schematic, gives every figure as in the last CI run. |
+| The trim DAC's schematic held each span switch as one device of W = 36 um, where the layout draws six fingers of W = 6 um (32 devices against 192 fingers). At the source voltage where the wide device gives 0.45 kOhm (0.97 V), its six fingers give 0.47 kOhm, 4.5% more. | The segment subcircuit kept its two switches at their summed width, and LVS matched the wide device against its parallel fingers, so no check told them apart. | The span switches are W = 6 um with m = 6. A test compares every drawn leaf's schematic with its extraction by model, W per finger and L, dummies aside, and fails on the old schematic. The converter's benches already took the DAC from its merged extraction, which keeps W per finger, so no converter figure moves. The DAC's own sign-off run passes, and the MOP core's, whose loop bench takes the DAC from its schematic, gives every figure as in run R17. |
